@@ -1,0 +1,41 @@
+# SADL and dac8 flow
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+CELLS := dac8_unit dac8_switch
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py
+
+export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
+
+.PHONY: all gds netlists signoff test clean
+
+all: signoff
+
+$(STAMP): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+gds: $(GDS)
+
+build/gds/%.gds: $(SOURCES) | $(STAMP)
+	$(PY) designs/dac8/layout.py $* -o $@
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym | $(STAMP)
+	bash designs/dac8/xschem/netlist.sh $* build/netlist
+
+signoff: $(GDS) $(NETLISTS) | $(STAMP)
+	signoff run signoff/dac8.toml
+
+test: $(NETLISTS) | $(STAMP)
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

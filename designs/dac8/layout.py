@@ -1,0 +1,118 @@
+"""Layout generator for the dac8 cells."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import klayout.db as db  # noqa: E402
+
+from sadl import devices, route  # noqa: E402
+from sadl.tech import KitError, Tech  # noqa: E402
+
+# device sizes in um, shared with the schematics (tests/test_schematics.py)
+SIZES = {
+    "dac8_unit": {
+        "M1": {"w": 1.4, "l": 2.0},    # source
+        "M2": {"w": 0.5, "l": 0.13},   # cascode
+    },
+    "dac8_switch": {
+        "M1": {"w": 0.5, "l": 0.13},   # OUTP side
+        "M2": {"w": 0.5, "l": 0.13},   # OUTN side
+    },
+}
+
+
+def _tie_left_of(cell, tech, device):
+    """ptap1 left of a device's Activ, at the pSD and Activ spacings."""
+    probe = devices.place(cell, tech, "ptap1", 0.0, 0.0)
+    tie_box = probe.bbox
+    probe.instance.delete()
+    activ = device.box("B")
+    clearance = max(tech.rule("pSD_d"), tech.rule("Act_b"))
+    x = activ.left - clearance - tie_box.right
+    x = round(x / tech.size_grid - 0.5) * tech.size_grid
+    return devices.place(cell, tech, "ptap1", x, activ.bottom)
+
+
+def unit(layout, tech):
+    size = SIZES["dac8_unit"]
+    cell = layout.create_cell("dac8_unit")
+
+    source = devices.place(cell, tech, "nmos", 0.0, 0.0, ng=1, **size["M1"])
+    gap = max(tech.rule("Act_b"), tech.rule("M1_b")) + 0.1
+    cascode = devices.place(cell, tech, "nmos", source.bbox.right + gap, 0.0, ng=1, **size["M2"])
+    tie = _tie_left_of(cell, tech, source)
+
+    # VSS: tie to source
+    route.join(cell, tech, "Metal1", tie.box("B"), source.box("S"))
+
+    # mid: source drain to cascode source, kept short
+    route.join(cell, tech, "Metal1", source.box("D"), cascode.box("S"))
+
+    vbias = route.gate_contact(cell, tech, source.box("G"))
+    vcas = route.gate_contact(cell, tech, cascode.box("G"))
+
+    drain = route.fill_area(cell, tech, cascode.box("D"))
+    route.pin(cell, tech, "Metal1", drain, "D")
+    route.pin(cell, tech, "Metal1", vbias, "VBIAS")
+    route.pin(cell, tech, "Metal1", vcas, "VCAS")
+    route.pin(cell, tech, "Metal1", tie.box("B"), "VSS")
+    return cell
+
+
+def switch(layout, tech):
+    size = SIZES["dac8_switch"]
+    if size["M1"] != size["M2"]:
+        raise ValueError("the switch pair is drawn as one two-finger device and needs equal halves")
+    cell = layout.create_cell("dac8_switch")
+
+    # Two fingers share the middle diffusion, which is the common node S.
+    pair = devices.place(cell, tech, "nmos", 0.0, 0.0, ng=2,
+                         w=round(2 * size["M1"]["w"], 3), l=size["M1"]["l"])
+    tie = _tie_left_of(cell, tech, pair)
+
+    swp = route.gate_contact(cell, tech, pair.box("G", 0))
+    swn = route.gate_contact(cell, tech, pair.box("G", 1))
+
+    for box, name in ((pair.box("S", 0), "OUTP"), (pair.box("D", 0), "S"), (pair.box("S", 1), "OUTN")):
+        route.pin(cell, tech, "Metal1", route.fill_area(cell, tech, box), name)
+    route.pin(cell, tech, "Metal1", swp, "SWP")
+    route.pin(cell, tech, "Metal1", swn, "SWN")
+    route.pin(cell, tech, "Metal1", tie.box("B"), "VSS")
+    return cell
+
+
+CELLS = {"dac8_unit": unit, "dac8_switch": switch}
+
+
+def build(name, path, kit="ihp-sg13g2"):
+    tech = Tech(kit)
+    layout = devices.new_layout(tech)
+    top = CELLS[name](layout, tech)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    options.select_cell(top.cell_index())
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Writes the GDS of one dac8 cell.")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args(argv)
+    try:
+        build(args.cell, args.output, args.kit)
+    except (KitError, ValueError) as error:
+        print(f"layout.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+"""Kit PCells placed by name, with their terminals found on the drawn layers."""
+
+import contextlib
+import os
+import shutil
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from sadl.tech import Tech, parse_um
+
+LIBRARY = "SG13_dev"
+BUILD = Path(os.environ.get("SADL_BUILD", Path(__file__).resolve().parents[1] / "build"))
+
+
+def load_library(tech):
+    """Registers SG13_dev once per process, without the KLayout GUI."""
+    if LIBRARY in db.Library.library_names():
+        return
+    for path in (tech.pycell_path, tech.pycell_path / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+
+    # The kit writes each preprocessed PCell module under the temporary folder by a fixed
+    # name, so parallel builds need a folder each. No .pyc may land in the kit.
+    BUILD.mkdir(parents=True, exist_ok=True)
+    sys.pycache_prefix = str(BUILD / "pycache")
+    private = tempfile.mkdtemp(prefix="pcell-", dir=BUILD)
+    tempfile.tempdir = private
+    try:
+        with _quiet_psutil_warning():
+            import sg13g2_pycell_lib  # noqa: F401  registers the library
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
+
+    if LIBRARY not in db.Library.library_names():
+        raise RuntimeError(f"{LIBRARY} did not register from {tech.pycell_path}")
+
+
+@contextlib.contextmanager
+def _quiet_psutil_warning():
+    """The kit looks for psutil once per PCell module and KLayout's logger prints a warning
+    each time on file descriptor 1. We keep psutil out of the venv, because with it the
+    kit's #ifdef blocks follow the names of the parent processes, so the warning is
+    dropped here and anything else the import prints is passed on."""
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with tempfile.TemporaryFile(mode="w+b") as capture:
+        os.dup2(capture.fileno(), 1)
+        try:
+            yield
+        finally:
+            sys.stdout.flush()
+            os.dup2(saved, 1)
+            os.close(saved)
+            capture.seek(0)
+            for line in capture.read().decode(errors="replace").splitlines():
+                if "Python package 'psutil' not found" not in line:
+                    print(line)
+
+
+def new_layout(tech):
+    load_library(tech)
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
+def size_string(tech, kind, name, value):
+    """Checks a W or L in microns and gives the PCell's string form."""
+    low, high = tech.device_limits(kind)[name]
+    steps = value / tech.size_grid
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"{kind} {name}={value} um is off the {tech.size_grid * 1000:.0f} nm grid")
+    if not low - 1e-9 <= value <= high + 1e-9:
+        raise ValueError(f"{kind} {name}={value} um is outside {low} to {high} um")
+    return f"{round(steps) * tech.size_grid:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+@dataclass
+class Device:
+    """A placed PCell. Terminal boxes are in um, in the parent cell's frame."""
+
+    kind: str
+    instance: db.Instance
+    terminals: dict = field(default_factory=dict)
+
+    def box(self, terminal, index=0):
+        return self.terminals[terminal][index]
+
+    @property
+    def bbox(self):
+        return self.instance.dbbox()
+
+
+def _boxes(layout, cell, tech, layer, trans):
+    index = layout.find_layer(*tech.layer(layer))
+    if index is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((p.bbox().to_dtype(layout.dbu).transformed(trans) for p in region.each()),
+                  key=lambda b: (b.left, b.bottom))
+
+
+def _mos_terminals(layout, pcell, tech, trans):
+    activ = _boxes(layout, pcell, tech, "Activ", trans)
+    gates = [b for b in _boxes(layout, pcell, tech, "GatPoly", trans)]
+    stripes = _boxes(layout, pcell, tech, "Metal1", trans)
+    if not activ or not gates or len(stripes) != len(gates) + 1:
+        raise RuntimeError(f"unexpected PCell drawing for {pcell.name}: "
+                           f"{len(stripes)} Metal1 stripes for {len(gates)} gates")
+
+    # Stripes alternate source and drain from the left, as the PCell draws them.
+    return {
+        "S": stripes[0::2],
+        "D": stripes[1::2],
+        "G": gates,
+        "B": [activ[0]],
+    }
+
+
+def place(cell, tech, kind, x=0.0, y=0.0, **params):
+    """Places nmos, pmos or ptap1 at (x, y) um. Sizes are in um; ng and the rest pass as strings."""
+    layout = cell.layout()
+    strings = {}
+    for name, value in params.items():
+        if kind in ("nmos", "pmos") and name in ("w", "l"):
+            value = parse_um(value) if isinstance(value, str) else value
+            strings[name] = size_string(tech, kind, name, value)
+        else:
+            strings[name] = str(value)
+
+    pcell = layout.create_cell(kind, LIBRARY, strings)
+    if pcell is None:
+        raise RuntimeError(f"{LIBRARY} has no PCell {kind}")
+    trans = db.DCplxTrans(1.0, 0, False, x, y)
+    instance = cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
+    device = Device(kind, instance)
+
+    if kind in ("nmos", "pmos"):
+        device.terminals = _mos_terminals(layout, pcell, tech, trans)
+    elif kind in ("ptap1", "ntap1"):
+        device.terminals = {"B": _boxes(layout, pcell, tech, "Metal1", trans)[:1]}
+    else:
+        raise ValueError(f"no terminal finder for {kind}")
+    return device

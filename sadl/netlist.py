@@ -1,0 +1,79 @@
+"""Device sizes read back from a SPICE netlist."""
+
+import re
+from pathlib import Path
+
+from sadl.tech import parse_um
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_devices(path, cell):
+    """Subcircuit calls of .subckt cell -> {instance: {"model", "w", "l", "ng", "m"}}, sizes in um."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist {path}")
+    devices, inside, found = {}, False, False
+    for line in _logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if not keyword.startswith("x"):
+            raise NetlistError(f"{path.name}: line not read: {line!r}")
+        params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+        plain = [word for word in re.sub(r"\w+\s*=\s*\S+", "", line).split()]
+        try:
+            devices[words[0][1:]] = {
+                "model": plain[-1],
+                "w": parse_um(params["w"]),
+                "l": parse_um(params["l"]),
+                "ng": int(params.get("ng", 1)),
+                "m": int(params.get("m", 1)),
+            }
+        except (KeyError, ValueError, IndexError) as error:
+            raise NetlistError(f"{path.name}: device line not read ({error}): {line!r}") from None
+    if not found:
+        raise NetlistError(f"{path.name} has no .subckt {cell}")
+    return devices
+
+
+def size_mismatches(devices, sizes):
+    """Differences between netlist devices and {instance: {"w", "l"}} in um."""
+    problems = []
+    for name in sorted(set(devices) | set(sizes)):
+        if name not in devices:
+            problems.append(f"{name} is not in the netlist")
+        elif name not in sizes:
+            problems.append(f"{name} is in the netlist only")
+        else:
+            for key in ("w", "l"):
+                if abs(devices[name][key] - sizes[name][key]) > 1e-6:
+                    problems.append(f"{name} {key}: netlist {devices[name][key]} um, layout {sizes[name][key]} um")
+            if devices[name]["ng"] != 1 or devices[name]["m"] != 1:
+                problems.append(f"{name} has ng or m other than 1")
+    return problems

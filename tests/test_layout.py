@@ -1,0 +1,98 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sadl import devices, route
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = ROOT / "designs" / "dac8" / "layout.py"
+
+
+def _generate(*args):
+    return subprocess.run([sys.executable, str(GENERATOR), *args], capture_output=True, text=True,
+                          cwd=ROOT, timeout=300)
+
+
+def test_wrong_kit_writes_nothing(tmp_path):
+    target = tmp_path / "out" / "dac8_unit.gds"
+    result = _generate("dac8_unit", "-o", str(target), "--kit", "nokit")
+    assert result.returncode != 0
+    assert "unknown kit 'nokit'" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cell", ["dac8_unit", "dac8_switch"])
+def test_builds_are_identical(tmp_path, cell):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    for target in (first, second):
+        result = _generate(cell, "-o", str(target))
+        assert result.returncode == 0, result.stderr
+    assert first.read_bytes() == second.read_bytes()
+
+
+def _labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    names = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                names.add((layout.get_info(index).layer, layout.get_info(index).datatype, shape.text.string))
+    return top.name, names
+
+
+@pytest.mark.parametrize("cell, ports", [
+    ("dac8_unit", {"D", "VBIAS", "VCAS", "VSS"}),
+    ("dac8_switch", {"S", "SWP", "SWN", "OUTP", "OUTN", "VSS"}),
+])
+def test_ports_labelled_on_metal1_in_top(tmp_path, cell, ports):
+    target = tmp_path / f"{cell}.gds"
+    assert _generate(cell, "-o", str(target)).returncode == 0
+    name, labels = _labels(target)
+    assert name == cell
+    assert labels == {(8, 25, port) for port in ports}
+
+
+@pytest.fixture
+def cell(tech):
+    layout = devices.new_layout(tech)
+    yield layout.create_cell("probe")
+    del layout
+
+
+def test_via1_pads_meet_area(cell, tech):
+    lower, upper = route.via1(cell, tech, 1.0, 1.0)
+    assert lower.width() * lower.height() >= tech.rule("M1_d") - 1e-9
+    assert upper.width() * upper.height() >= tech.rule("Mn_d") - 1e-9
+    cut = tech.rule("V1_a")
+    assert (lower.width() - cut) / 2 >= tech.rule("V1_c1") - 1e-9
+    assert (upper.width() - cut) / 2 >= tech.rule("Mn_c1") - 1e-9
+
+
+def test_gate_contact_clears_stripes(cell, tech):
+    nmos = devices.place(cell, tech, "nmos", 0, 0, w=0.5, l=0.13, ng=1)
+    pad = route.gate_contact(cell, tech, nmos.box("G"))
+    assert pad.bottom - nmos.box("D").top >= tech.rule("M1_b") - 1e-9
+    assert pad.width() * pad.height() >= tech.rule("M1_d") - 1e-9
+
+
+@pytest.mark.parametrize("height, grown", [(0.56, True), (0.565, False), (0.6, False)])
+def test_fill_area_just_under_and_at_limit(cell, tech, height, grown):
+    box = db.DBox(0, 0, 0.16, height)
+    result = route.fill_area(cell, tech, box)
+    assert result.width() * result.height() >= tech.rule("M1_d") - 1e-9
+    assert (result != box) == grown
+
+
+def test_off_grid_shape_refused(cell, tech):
+    with pytest.raises(ValueError, match="drawing grid"):
+        route.rect(cell, tech, "Metal1", 0, 0, 0.1234, 1)
+
+
+def test_join_needs_facing_boxes(cell, tech):
+    with pytest.raises(ValueError, match="face"):
+        route.join(cell, tech, "Metal1", db.DBox(0, 0, 1, 1), db.DBox(2, 2, 3, 3))
