@@ -12,7 +12,7 @@ SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists signoff test clean
+.PHONY: all gds netlists signoff test probe clean
 
 all: signoff
 
@@ -36,6 +36,17 @@ signoff: $(GDS) $(NETLISTS) | $(STAMP)
 
 test: $(NETLISTS) | $(STAMP)
 	$(PY) -m pytest -q tests
+
+PROCESS ?= tt
+TEMP ?= 27
+PROBE := build/probe-$(PROCESS)-$(TEMP)
+
+probe: build/netlist/dac8_unit.spice build/netlist/dac8_switch.spice | $(STAMP)
+	mkdir -p $(PROBE)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PROBE)/
+	printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n' $(PROCESS) $(TEMP) > $(PROBE)/corner.inc
+	cd $(PROBE) && PDK=ihp-sg13g2 ngspice -b ../../designs/dac8/probe/unit_hand.sp > unit_hand.out 2>&1
+	grep -E '^[a-z_]+ += ' $(PROBE)/unit_hand.out
 
 clean:
 	rm -rf build

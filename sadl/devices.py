@@ -43,10 +43,9 @@ def load_library(tech):
 
 @contextlib.contextmanager
 def _quiet_psutil_warning():
-    """The kit looks for psutil once per PCell module and KLayout's logger prints a warning
-    each time on file descriptor 1. We keep psutil out of the venv, because with it the
-    kit's #ifdef blocks follow the names of the parent processes, so the warning is
-    dropped here and anything else the import prints is passed on."""
+    """Drops the kit's 'psutil not found' warnings, which KLayout's logger prints on file
+    descriptor 1 once per PCell module, and passes anything else on. psutil stays out of the
+    venv because with it the kit's #ifdef blocks follow the names of the parent processes."""
     sys.stdout.flush()
     saved = os.dup(1)
     with tempfile.TemporaryFile(mode="w+b") as capture:
@@ -115,18 +114,18 @@ def _mos_terminals(layout, pcell, tech, trans):
         raise RuntimeError(f"unexpected PCell drawing for {pcell.name}: "
                            f"{len(stripes)} Metal1 stripes for {len(gates)} gates")
 
-    # Stripes alternate source and drain from the left, as the PCell draws them.
+    # Stripes alternate source and drain from the left, as the PCell draws them. The body
+    # is the well where the PCell draws one (pmos), else the Activ over the substrate.
+    well = _boxes(layout, pcell, tech, "NWell", trans)
     return {
         "S": stripes[0::2],
         "D": stripes[1::2],
         "G": gates,
-        "B": [activ[0]],
+        "B": well[:1] or activ[:1],
     }
 
 
-def place(cell, tech, kind, x=0.0, y=0.0, **params):
-    """Places nmos, pmos or ptap1 at (x, y) um. Sizes are in um; ng and the rest pass as strings."""
-    layout = cell.layout()
+def _pcell(layout, tech, kind, params):
     strings = {}
     for name, value in params.items():
         if kind in ("nmos", "pmos") and name in ("w", "l"):
@@ -134,10 +133,22 @@ def place(cell, tech, kind, x=0.0, y=0.0, **params):
             strings[name] = size_string(tech, kind, name, value)
         else:
             strings[name] = str(value)
-
     pcell = layout.create_cell(kind, LIBRARY, strings)
     if pcell is None:
         raise RuntimeError(f"{LIBRARY} has no PCell {kind}")
+    return pcell
+
+
+def footprint(layout, tech, kind, **params):
+    """Bounding box in um of a PCell at the origin, before it is placed."""
+    return _pcell(layout, tech, kind, params).dbbox()
+
+
+def place(cell, tech, kind, x=0.0, y=0.0, **params):
+    """Places nmos, pmos, ptap1 or ntap1 at (x, y) um. W and L are in um or strings such as
+    '1.4u'; ng and the other parameters pass to the PCell as strings."""
+    layout = cell.layout()
+    pcell = _pcell(layout, tech, kind, params)
     trans = db.DCplxTrans(1.0, 0, False, x, y)
     instance = cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
     device = Device(kind, instance)

@@ -41,6 +41,13 @@ def test_nmos_terminals_where_drawn(cell, tech):
     assert gate.width() == pytest.approx(2.0)
 
 
+def test_pmos_body_is_its_well(cell, tech):
+    pmos = devices.place(cell, tech, "pmos", -2.0, 0.5, w=1.0, l=0.13, ng=1)
+    assert pmos.terminals["B"] == _drawn(cell, tech, pmos, "NWell")
+    assert pmos.box("B").contains(pmos.box("S").p1) and pmos.box("B").contains(pmos.box("D").p2)
+    assert [pmos.box("S"), pmos.box("D")] == _drawn(cell, tech, pmos, "Metal1")
+
+
 def test_two_fingers_share_drain(cell, tech):
     pair = devices.place(cell, tech, "nmos", 0, 0, w=1.0, l=0.13, ng=2)
     assert len(pair.terminals["S"]) == 2

@@ -1,6 +1,7 @@
 """Layout generator for the dac8 cells."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -26,13 +27,10 @@ SIZES = {
 
 def _tie_left_of(cell, tech, device):
     """ptap1 left of a device's Activ, at the pSD and Activ spacings."""
-    probe = devices.place(cell, tech, "ptap1", 0.0, 0.0)
-    tie_box = probe.bbox
-    probe.instance.delete()
+    tie = devices.footprint(cell.layout(), tech, "ptap1")
     activ = device.box("B")
     clearance = max(tech.rule("pSD_d"), tech.rule("Act_b"))
-    x = activ.left - clearance - tie_box.right
-    x = round(x / tech.size_grid - 0.5) * tech.size_grid
+    x = math.floor((activ.left - clearance - tie.right) / tech.size_grid) * tech.size_grid
     return devices.place(cell, tech, "ptap1", x, activ.bottom)
 
 
@@ -41,8 +39,8 @@ def unit(layout, tech):
     cell = layout.create_cell("dac8_unit")
 
     source = devices.place(cell, tech, "nmos", 0.0, 0.0, ng=1, **size["M1"])
-    gap = max(tech.rule("Act_b"), tech.rule("M1_b")) + 0.1
-    cascode = devices.place(cell, tech, "nmos", source.bbox.right + gap, 0.0, ng=1, **size["M2"])
+    cascode = devices.place(cell, tech, "nmos", source.bbox.right + tech.rule("Act_b"), 0.0,
+                            ng=1, **size["M2"])
     tie = _tie_left_of(cell, tech, source)
 
     # VSS: tie to source

@@ -1,4 +1,4 @@
-# The shell may export PDK for another kit (sky130A on the shared machines)
-# and the kit rc builds its library and model paths from it, so pin it here.
+# The machine's environment sets PDK to sky130A, and the kit's rc builds its library and
+# model paths from PDK, so it is set here first.
 set env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

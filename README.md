@@ -1,0 +1,49 @@
+# SADL
+
+SADL is a Python library of layout primitives for the IHP SG13G2 open PDK. It places the kit's
+SG13_dev PCells with klayout.db and draws the contacts, wires and pins between them. The blocks
+built with it are signed off with the same flow. The first block is dac8, an 8-bit segmented
+current-steering DAC (31 unary cells of 8 LSB and binary cells of 4, 2 and 1 LSB, 10 uA per LSB,
+200 MS/s, 1.2 V supply, signed off at 1.08 V).
+
+So far dac8 has its unit current source (dac8_unit) and the switch pair of one LSB
+(dac8_switch). docs/design.md describes them, and signoff/pending lists what is still open.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | builds every layout and netlist and runs `signoff run signoff/dac8.toml` |
+| `make test` | the unit tests (pytest) |
+| `make probe PROCESS=tt TEMP=27` | the operating-point probe of the unit and switch used in docs/design.md |
+| `make clean` | removes build/ |
+
+Both `make` and `make test` set up everything themselves on a fresh machine. The first target
+creates a virtual environment in build/venv with the pinned packages of requirements.txt.
+`.ci/run` installs the Debian packages it uses, checks for the tools below and runs `make test`
+and then `make`.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the sign-off: DRC, LVS, RC extraction, benches and planted faults |
+| KLayout Python module (klayout 0.30.12 from PyPI) | layout generation with the kit's PCells |
+| xschem | schematics, netlisted in batch mode for LVS |
+| ngspice | probes and benches |
+| Magic, netgen, KLayout | run by `signoff` |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | PCells, rules, models, xschem symbols |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
+that everything that failed is on signoff/pending. Every package named in the plan was served
+by PyPI, so none had to be replaced.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| sadl/ | the library: tech, devices, route, netlist |
+| designs/dac8/ | layout generator, xschem schematics and symbols, probe deck |
+| signoff/ | dac8.toml, the locked limits and the open items |
+| tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
+| docs/ | design notes and the review table |
