@@ -46,7 +46,7 @@ def _snap_up(tech, value):
     return math.ceil(value / tech.grid - 1e-6) * tech.grid
 
 
-def gate_contact(cell, tech, gate, side="top", above=None):
+def gate_contact(cell, tech, gate, side="top"):
     """Poly head, contact and Metal1 pad at one end of a gate finger.
 
     The pad clears the device's Metal1 stripes, which end at the Activ edge, by the Metal1
@@ -55,7 +55,7 @@ def gate_contact(cell, tech, gate, side="top", above=None):
     cut = tech.rule("Cnt_a")
     side_len = _pad(tech, cut, max(tech.rule("Cnt_d"), tech.rule("M1_c1")), "M1_d")
     activ_edge = gate.top - tech.rule("Gat_c") if side == "top" else gate.bottom + tech.rule("Gat_c")
-    gap = tech.rule("M1_b") if above is None else above
+    gap = tech.rule("M1_b")
     centre = _snap(tech, round((gate.left + gate.right) / 2 / tech.grid) * tech.grid)
     half = side_len / 2
     if side == "top":
@@ -95,14 +95,12 @@ def pin(cell, tech, metal, box, name):
 
 
 def fill_area(cell, tech, box, metal="Metal1", rule="M1_d", grow="down"):
-    """Lengthens a metal box at one end until it meets the minimum area. Returns the new box."""
+    """Lengthens a metal box down or up until it meets the minimum area. Returns the new box."""
+    if grow not in ("down", "up"):
+        raise ValueError(f"fill_area grows down or up, not {grow}")
     area = tech.rule(rule)
     if box.width() * box.height() >= area - 1e-9:
         return box
-    if grow in ("down", "up"):
-        extra = _snap_up(tech, area / box.width()) - box.height()
-        bottom, top = (box.bottom - extra, box.top) if grow == "down" else (box.bottom, box.top + extra)
-        return rect(cell, tech, metal, box.left, bottom, box.right, top)
-    extra = _snap_up(tech, area / box.height()) - box.width()
-    left, right = (box.left - extra, box.right) if grow == "left" else (box.left, box.right + extra)
-    return rect(cell, tech, metal, left, box.bottom, right, box.top)
+    extra = _snap_up(tech, area / box.width()) - box.height()
+    bottom, top = (box.bottom - extra, box.top) if grow == "down" else (box.bottom, box.top + extra)
+    return rect(cell, tech, metal, box.left, bottom, box.right, top)

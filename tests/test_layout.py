@@ -75,17 +75,28 @@ def test_via1_pads_meet_area(cell, tech):
 
 def test_gate_contact_clears_stripes(cell, tech):
     nmos = devices.place(cell, tech, "nmos", 0, 0, w=0.5, l=0.13, ng=1)
-    pad = route.gate_contact(cell, tech, nmos.box("G"))
-    assert pad.bottom - nmos.box("D").top >= tech.rule("M1_b") - 1e-9
-    assert pad.width() * pad.height() >= tech.rule("M1_d") - 1e-9
+    top = route.gate_contact(cell, tech, nmos.box("G"))
+    bottom = route.gate_contact(cell, tech, nmos.box("G"), side="bottom")
+    assert top.bottom - nmos.box("D").top >= tech.rule("M1_b") - 1e-9
+    assert nmos.box("D").bottom - bottom.top >= tech.rule("M1_b") - 1e-9
+    for pad in (top, bottom):
+        assert pad.width() * pad.height() >= tech.rule("M1_d") - 1e-9
+        assert pad.center().x == pytest.approx(nmos.box("G").center().x)
 
 
 @pytest.mark.parametrize("height, grown", [(0.56, True), (0.565, False), (0.6, False)])
-def test_fill_area_just_under_and_at_limit(cell, tech, height, grown):
+@pytest.mark.parametrize("grow", ["down", "up"])
+def test_fill_area_just_under_and_at_limit(cell, tech, height, grown, grow):
     box = db.DBox(0, 0, 0.16, height)
-    result = route.fill_area(cell, tech, box)
+    result = route.fill_area(cell, tech, box, grow=grow)
     assert result.width() * result.height() >= tech.rule("M1_d") - 1e-9
     assert (result != box) == grown
+    assert (result.top == box.top) if grow == "down" else (result.bottom == box.bottom)
+
+
+def test_fill_area_refuses_sideways(cell, tech):
+    with pytest.raises(ValueError, match="down or up"):
+        route.fill_area(cell, tech, db.DBox(0, 0, 0.16, 0.2), grow="left")
 
 
 def test_off_grid_shape_refused(cell, tech):

@@ -31,7 +31,7 @@ the latch and the top follow.
 Both halves are 0.5 um / 0.13 um. They are drawn as one two-finger device, so S is the shared
 middle diffusion and its capacitance stays small.
 
-## Unit sizing by hand
+## First-order sizing of the unit
 
 This first sizing is a hand calculation. Sizing code following the thesis replaces it in the
 next step.
@@ -87,17 +87,17 @@ of the bias cell must be chosen against this corner, and the static bench must s
 ## Layout
 
 The layout generator is designs/dac8/layout.py. Sizes live in its SIZES table, and a test holds
-the xschem netlists to it. M1 and M2 sit side by side, so the node between them (mid) is a
-Metal1 bar of 0.77 um by 0.5 um from M1's drain to M2's source. Each gate gets a poly head with one contact
-and a 0.3 um Metal1 pad above the device, clear of the source and drain stripes by the Metal1
-space. A ptap1 left of the devices ties the substrate to VSS (LU.b). Every port is a Metal1 pin
-shape with a Metal1 text label in the top cell.
+the xschem netlists to it. M1 and M2 sit side by side, so the node between them (mid) is a Metal1
+bar of 0.67 um by 0.5 um from M1's drain to M2's source. Each gate gets a poly head with one
+contact and a 0.3 um Metal1 pad above the device, clear of the source and drain stripes by the
+Metal1 space. A ptap1 left of the devices ties the substrate to VSS (LU.b). Every port is a
+Metal1 pin shape with a Metal1 text label in the top cell.
 
-From the `signoff run` of `make`, on 2026-12-19:
+From the `signoff run` that `make` starts in .ci/run on a clean clone, 2026-12-19:
 
 | cell | area (um2) | extracted wiring (fF) |
 | --- | --- | --- |
-| dac8_unit | 9.99 | 1.04 |
+| dac8_unit | 9.79 | 1.03 |
 | dac8_switch | 2.75 | 0.55 |
 
 ## Rules for parts not built yet
