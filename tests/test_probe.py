@@ -1,5 +1,4 @@
-import os
-import shutil
+import re
 import subprocess
 from pathlib import Path
 
@@ -14,19 +13,18 @@ FIGURES = ["vds_switch", "rds_switch", "gm_over_i_source", "gm_over_i_cascode", 
 
 
 @pytest.fixture(scope="module")
-def tt(tmp_path_factory):
-    base = tmp_path_factory.mktemp("probe")
-    (base / "netlist").mkdir()
-    for cell in ("dac8_unit", "dac8_switch"):
-        shutil.copy(ROOT / "build" / "netlist" / f"{cell}.spice", base / "netlist")
-    run = base / "run"
-    run.mkdir()
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
-    (run / "corner.inc").write_text(".lib cornerMOSlv.lib mos_tt\n.temp 27\n")
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=run, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=600)
-    assert result.returncode == 0, result.stderr[-2000:]
-    return read_figures(result.stdout + result.stderr, FIGURES)
+def tt():
+    result = subprocess.run(["make", "--no-print-directory", "probe", "PROCESS=tt", "TEMP=27"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+    return read_figures((ROOT / "build" / "probe-tt-27" / "unit_hand.out").read_text(), FIGURES)
+
+
+def test_probe_devices_sized_as_the_unit(generator):
+    lines = {line.split()[0]: line for line in DECK.read_text().splitlines() if line.startswith("X")}
+    for name, device in (("XS", "M1"), ("XC", "M2")):
+        sizes = dict(re.findall(r"\b([wl])=([0-9.]+)u", lines[name]))
+        assert {key: float(value) for key, value in sizes.items()} == generator.SIZES["dac8_unit"][device]
 
 
 def test_unit_current_near_one_lsb(tt):
