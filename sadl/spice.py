@@ -1,7 +1,15 @@
-"""Figures printed by an ngspice batch run."""
+"""ngspice runs on the kit's models, and the figures they print."""
 
 import math
+import os
 import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from sadl.tech import kit_root
 
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 _TROUBLE = re.compile(r"error|failed|out of interval|singular|timestep too small", re.I)
@@ -9,6 +17,66 @@ _TROUBLE = re.compile(r"error|failed|out of interval|singular|timestep too small
 
 class SpiceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+
+    def model_lines(self, mismatch=False):
+        """Library and temperature lines for a deck at this corner."""
+        suffix = "_mismatch" if mismatch else ""
+        return (f".lib cornerMOSlv.lib mos_{self.process}{suffix}\n"
+                f".lib cornerRES.lib res_{self.res}\n"
+                f".temp {self.temp:g}\n")
+
+
+def load_corners(limits):
+    """[[corner]] tables of a limits file -> {name: Corner}."""
+    path = Path(limits)
+    if not path.is_file():
+        raise SpiceError(f"no limits file {path}")
+    try:
+        tables = tomllib.loads(path.read_text()).get("corner", [])
+        corners = {table["name"]: Corner(table["name"], table["process"], float(table["vdd"]),
+                                         float(table["temp"]), table.get("res", "typ"))
+                   for table in tables}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SpiceError(f"{path}: corners not read ({error})") from None
+    if not corners:
+        raise SpiceError(f"{path} has no [[corner]]")
+    return corners
+
+
+def run(deck, folder, name="run", timeout=600):
+    """Runs one ngspice batch job on one thread in its own folder and returns what it printed.
+
+    The deck's control section must set num_threads=1 itself; the kit's .spiceinit is copied
+    beside the deck, since it loads the PSP model from $PDK_ROOT.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "num_threads=1" not in deck:
+        raise SpiceError(f"{name}: the deck does not set num_threads=1")
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice did not finish") from None
+    text = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(text)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}: {text[-500:]}")
+    return text
 
 
 def read_figures(text, names):
