@@ -1,6 +1,7 @@
 """Layout generator for the dac8 cells."""
 
 import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -12,17 +13,20 @@ import klayout.db as db  # noqa: E402
 from sadl import devices, route  # noqa: E402
 from sadl.tech import KitError, Tech  # noqa: E402
 
-# device sizes in um, shared with the schematics (tests/test_schematics.py)
-SIZES = {
-    "dac8_unit": {
-        "M1": {"w": 1.4, "l": 2.0},    # source
-        "M2": {"w": 0.5, "l": 0.13},   # cascode
-    },
-    "dac8_switch": {
-        "M1": {"w": 0.5, "l": 0.13},   # OUTP side
-        "M2": {"w": 0.5, "l": 0.13},   # OUTN side
-    },
-}
+SIZING = Path(__file__).with_name("sizing.json")
+
+
+def load_sizes(path=SIZING):
+    """Device sizes in um from sizing.json, which the schematics carry too."""
+    try:
+        cells = json.loads(Path(path).read_text())["cells"]
+        return {cell: {name: {"w": float(size["w"]), "l": float(size["l"])} for name, size in devices.items()}
+                for cell, devices in cells.items()}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"sizes not read from {path}: {error!r}") from None
+
+
+SIZES = load_sizes()
 
 
 def _tie_left_of(cell, tech, device):

@@ -1,0 +1,79 @@
+"""Runs the unit cell bench (unit.sp) at one corner with the bias and load that sizing.json gives.
+
+Under `signoff run` the corner, header, netlists and run folder come from the SIGNOFF_*
+variables. Otherwise (`make stack`) they come from the arguments and the schematic netlists.
+"""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
+
+from sadl.sizing.stack import rppd_sheet  # noqa: E402
+from sadl.spice import SpiceError, load_corners, read_figures, run  # noqa: E402
+
+DECK = Path(__file__).with_name("unit.sp")
+SIZING = ROOT / "designs" / "dac8" / "sizing.json"
+LIMITS = ROOT / "signoff" / "dac8.limits.toml"
+FIGURES = ["current_ua", "v_ol", "s_level", "x_level", "margin_source_mv", "margin_cascode_mv",
+           "margin_switch_mv", "rout_mohm", "zhalf_kohm", "top_current_ua", "compression_pct"]
+
+
+def bench_include(sizing, corner, header, netlists):
+    """bench.inc: models or the sign-off header, the corner's bias and load, sizes and cells."""
+    bias = sizing["bias"].get(corner.name)
+    if bias is None:
+        raise SpiceError(f"sizing.json has no bias for corner {corner.name}")
+    load = sizing["load"]
+    scale = rppd_sheet(corner.res) / rppd_sheet("typ")
+    rfull = load["r_l_ohm"] * scale * sizing["cell"]["units"]
+    unit, switch = sizing["cells"]["dac8_unit"], sizing["cells"]["dac8_switch"]
+    lines = [header,
+             f".param vbias={bias['vbias_v']:.6g} vcas={bias['vcas_v']:.6g}",
+             f".param rfull={rfull:.6g} fhalf={sizing['cell']['sample_rate_hz'] / 2:.6g}",
+             f".param w1={unit['M1']['w']}u l1={unit['M1']['l']}u w2={unit['M2']['w']}u l2={unit['M2']['l']}u",
+             f".param w3={switch['M1']['w']}u l3={switch['M1']['l']}u"]
+    lines += [f".include {path}" for path in netlists]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="dac8 unit cell bench at one corner.")
+    parser.add_argument("--corner", help="corner name, when not run by signoff")
+    parser.add_argument("--folder", help="run folder, when not run by signoff")
+    parser.add_argument("--sizing", default=str(SIZING))
+    args = parser.parse_args(argv)
+
+    try:
+        sizing = json.loads(Path(args.sizing).read_text())
+        corners = load_corners(LIMITS)
+        if "SIGNOFF_CORNER" in os.environ:
+            corner = corners[os.environ["SIGNOFF_CORNER"]]
+            header = f".include {os.environ['SIGNOFF_HEADER']}"
+            netlists = [os.environ["SIGNOFF_NETLIST"]]
+            folder = Path(os.environ["SIGNOFF_DIR"])
+        else:
+            if not args.corner or not args.folder:
+                parser.error("--corner and --folder are needed outside signoff")
+            corner = corners[args.corner]
+            header = corner.model_lines() + f".param vdd={corner.vdd:g}"
+            netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("dac8_unit", "dac8_switch")]
+            folder = Path(args.folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "bench.inc").write_text(bench_include(sizing, corner, header, netlists))
+        text = run(DECK.read_text(), folder, "unit")
+        figures = read_figures(text, FIGURES)
+    except (OSError, KeyError, ValueError, SpiceError) as error:
+        print(f"unit.py: {error!r}", file=sys.stderr)
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
