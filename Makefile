@@ -8,6 +8,7 @@ STAMP := $(VENV)/.installed
 CELLS := dac8_unit dac8_switch
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/netlist-lvs/%.spice)
 SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
@@ -26,15 +27,18 @@ gds: $(GDS)
 build/gds/%.gds: $(SOURCES) | $(STAMP)
 	$(PY) designs/dac8/layout.py $* -o $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(LVS_NETLISTS)
 
-build/netlist/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym | $(STAMP)
+build/netlist/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym designs/dac8/xschem/netlist.sh | $(STAMP)
 	bash designs/dac8/xschem/netlist.sh $* build/netlist
 
-signoff: $(GDS) $(NETLISTS) | $(STAMP)
+build/netlist-lvs/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym designs/dac8/xschem/netlist.sh | $(STAMP)
+	bash designs/dac8/xschem/netlist.sh --lvs $* build/netlist-lvs
+
+signoff: $(GDS) $(LVS_NETLISTS) | $(STAMP)
 	signoff run signoff/dac8.toml
 
-test: $(NETLISTS) | $(STAMP)
+test: $(NETLISTS) $(LVS_NETLISTS) | $(STAMP)
 	$(PY) -m pytest -q tests
 
 PROCESS ?= tt
@@ -44,7 +48,7 @@ PROBE := build/probe-$(PROCESS)-$(TEMP)
 probe: build/netlist/dac8_unit.spice build/netlist/dac8_switch.spice | $(STAMP)
 	mkdir -p $(PROBE)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PROBE)/
-	printf '.lib cornerMOSlv.lib mos_%s\n.temp %s\n' $(PROCESS) $(TEMP) > $(PROBE)/corner.inc
+	printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_typ\n.temp %s\n' $(PROCESS) $(TEMP) > $(PROBE)/corner.inc
 	cd $(PROBE) && PDK=ihp-sg13g2 ngspice -b ../../designs/dac8/probe/unit_hand.sp > unit_hand.out 2>&1
 	grep -E '^[a-z_]+ += ' $(PROBE)/unit_hand.out
 

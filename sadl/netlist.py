@@ -5,6 +5,8 @@ from pathlib import Path
 
 from sadl.tech import parse_um
 
+TIES = ("ptap1", "ntap1")
+
 
 class NetlistError(RuntimeError):
     pass
@@ -26,7 +28,8 @@ def _logical_lines(text):
 
 
 def read_devices(path, cell):
-    """Subcircuit calls of .subckt cell -> {instance: {"model", "w", "l", "ng", "m"}}, sizes in um."""
+    """Subcircuit calls of .subckt cell -> {instance: {"model", "w", "l", "ng", "m"}}, sizes in um.
+    The kit's substrate and well ties are left out, as the layout draws them at the PCell's size."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist {path}")
@@ -47,6 +50,8 @@ def read_devices(path, cell):
             raise NetlistError(f"{path.name}: line not read: {line!r}")
         params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
         plain = [word for word in re.sub(r"\w+\s*=\s*\S+", "", line).split()]
+        if plain and plain[-1] in TIES:
+            continue
         try:
             devices[words[0][1:]] = {
                 "model": plain[-1],

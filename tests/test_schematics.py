@@ -38,3 +38,21 @@ def test_missing_netlist_or_cell_fails(tmp_path):
         read_devices(tmp_path / "none.spice", "dac8_unit")
     with pytest.raises(NetlistError, match="no .subckt dac8_switch"):
         read_devices(CASES / "dac8_unit_wide.spice", "dac8_switch")
+
+
+def test_tie_left_out_of_sizes(generator):
+    devices = read_devices(CASES / "dac8_unit_tied.spice", "dac8_unit")
+    assert sorted(devices) == ["M1", "M2"]
+    assert size_mismatches(devices, generator.SIZES["dac8_unit"]) == []
+
+
+@pytest.mark.parametrize("cell", ["dac8_unit", "dac8_switch"])
+def test_both_netlists_carry_the_tie(cell):
+    simulation = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text().splitlines()
+    lvs = (ROOT / "build" / "netlist-lvs" / f"{cell}.spice").read_text().splitlines()
+    assert [line for line in simulation if " ptap1 " in line] == [
+        "XR1 VSS sub ptap1 R=262.8 w=0.78e-6 l=0.78e-6"]
+    assert [line for line in lvs if " ptap1 " in line] == [
+        "RR1 VSS sub ptap1 A=6.084e-13 P=3.12e-06"]
+    devices = sorted(line.split()[0] for line in lvs if line.startswith(("M", "R", "X")))
+    assert devices == ["MM1", "MM2", "RR1"]

@@ -7,8 +7,14 @@ fail() {
     exit 1
 }
 
+# xschem's LVS mode writes each symbol's lvs_format (M and R devices) instead of its format.
+mode="set lvs_netlist 0"
+if [ "${1:-}" = "--lvs" ]; then
+    mode="set lvs_netlist 1"
+    shift
+fi
 if [ $# -ne 2 ]; then
-    echo "usage: $0 CELL OUTDIR" >&2
+    echo "usage: $0 [--lvs] CELL OUTDIR" >&2
     exit 2
 fi
 cell=$1
@@ -36,7 +42,7 @@ log=$(mktemp)
 trap 'rm -f "$log"' EXIT
 if ! xschem -n -s -q -x -r \
         --rcfile "$here/xschemrc" \
-        --tcl 'set top_is_subckt 1; set undo_type memory' \
+        --tcl "set top_is_subckt 1; set undo_type memory; $mode" \
         -o "$outdir" -N "$cell.spice" "$schematic" >"$log" 2>&1; then
     cat "$log" >&2
     fail "xschem failed on $schematic"

@@ -18,6 +18,7 @@ the latch and the top follow.
 | --- | --- | --- | --- |
 | M1 | 1.4 | 2.0 | source |
 | M2 | 0.5 | 0.13 | cascode |
+| R1 | 0.78 | 0.78 | the kit's ptap1, from VSS to the bodies' net sub |
 
 ## dac8_switch
 
@@ -29,7 +30,8 @@ the latch and the top follow.
 | VSS | supply | substrate tie |
 
 Both halves are 0.5 um / 0.13 um. They are drawn as one two-finger device, so S is the shared
-middle diffusion and its capacitance stays small.
+middle diffusion and its capacitance stays small. The bodies reach VSS through the kit's ptap1
+(R1, 0.78 um x 0.78 um), drawn left of the pair as in dac8_unit.
 
 ## First-order sizing of the unit
 
@@ -66,7 +68,9 @@ drain compliant down to about 0.45 V at tt, which leaves about 0.6 V of output s
 `make probe` runs designs/dac8/probe/unit_hand.sp on the schematic netlists. It calibrates VBIAS
 for 10 uA in the lone source device at V_DS = 0.5 V, holds VCAS at 1.0 V and sweeps the unit's
 drain. The compliance is the drain voltage at which the unit current is 1 percent below its value
-at 0.8 V. Figures from `make probe` at three corners, run on 2026-12-19:
+at 0.8 V. The schematic netlists hold each cell's ptap1 as a call of the kit's ptap1 subcircuit,
+a 262.8 ohm resistor, so the probe also loads res_typ of cornerRES.lib. Figures from `make probe`
+at three corners, run on 2026-12-19 with the ptap1 in both cells:
 
 | figure | tt, 27 C | ss, 125 C | ff, -40 C |
 | --- | --- | --- | --- |
