@@ -13,7 +13,7 @@ SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists signoff test probe clean
+.PHONY: all gds netlists signoff lvs-klayout test probe clean
 
 all: signoff
 
@@ -38,7 +38,14 @@ build/netlist-lvs/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym d
 signoff: $(GDS) $(LVS_NETLISTS) | $(STAMP)
 	signoff run signoff/dac8.toml
 
-test: $(NETLISTS) $(LVS_NETLISTS) | $(STAMP)
+# Every cell is checked before the target fails, so one run lists all mismatches.
+lvs-klayout: $(GDS) $(LVS_NETLISTS) | $(STAMP)
+	status=0; for cell in $(CELLS); do \
+	    $(PY) -m sadl.klayout_lvs $$cell --layout build/gds/$$cell.gds \
+	        --netlist build/netlist-lvs/$$cell.spice --run-dir build/lvs-klayout/$$cell || status=1; \
+	done; exit $$status
+
+test: $(NETLISTS) lvs-klayout | $(STAMP)
 	$(PY) -m pytest -q tests
 
 PROCESS ?= tt

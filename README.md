@@ -14,7 +14,8 @@ So far dac8 has its unit current source (dac8_unit) and the switch pair of one L
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout and netlist and runs `signoff run signoff/dac8.toml` |
-| `make test` | the unit tests (pytest) |
+| `make test` | `make lvs-klayout`, then the unit tests (pytest) |
+| `make lvs-klayout` | the kit's KLayout LVS deck on the layout and LVS netlist of each cell |
 | `make probe PROCESS=tt TEMP=27` | the operating-point probe of the unit and switch used in docs/design.md |
 | `make clean` | removes build/ |
 
@@ -23,15 +24,36 @@ creates a virtual environment in build/venv with the pinned packages of requirem
 `.ci/run` installs the Debian packages it uses, checks for the tools below and runs `make test`
 and then `make`.
 
+## Netlists
+
+designs/dac8/xschem/netlist.sh writes two netlists of each schematic. Both hold the kit's ptap1
+(R1) between VSS and the net sub of the device bodies, as the layout draws it.
+
+| netlist | written by | ptap1 line | used by |
+| --- | --- | --- | --- |
+| build/netlist/CELL.spice | `netlist.sh CELL build/netlist` | `XR1 VSS sub ptap1 R=262.8 w=0.78e-6 l=0.78e-6` | `make probe`, benches, tests |
+| build/netlist-lvs/CELL.spice | `netlist.sh --lvs CELL build/netlist-lvs` | `RR1 VSS sub ptap1 A=6.084e-13 P=3.12e-06` | `signoff`'s LVS, `make lvs-klayout` |
+
+The simulation netlist calls the kit's ptap1 subcircuit, a resistor defined in resistors_mod.lib,
+so a deck that includes it loads cornerRES.lib as well as cornerMOSlv.lib. The LVS netlist is
+written in xschem's LVS mode, which gives M devices. The kit's deck reads the X lines of the
+simulation netlist as subcircuit calls and fails it.
+
+`make lvs-klayout` runs sadl/klayout_lvs.py on each cell, with the deck's outputs in
+build/lvs-klayout/CELL/. A cell passes when the deck's log or its .lvsdb report says that the
+netlists match and neither says that they do not. A missing input, report or log, a report
+that KLayout cannot read, an exit other than 0 and a run over 600 s all fail.
+
 ## Tools
 
 | tool | used for |
 | --- | --- |
 | `signoff` | the sign-off: DRC, LVS, RC extraction, benches and planted faults |
 | KLayout Python module (klayout 0.30.12 from PyPI) | layout generation with the kit's PCells |
-| xschem | schematics, netlisted in batch mode for LVS |
+| xschem | schematics, netlisted in batch mode for simulation and for LVS |
 | ngspice | probes and benches |
 | Magic, netgen, KLayout | run by `signoff` |
+| the kit's KLayout LVS deck (run_lvs.py), run by `$PYTHON_EXE` | `make lvs-klayout` |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | PCells, rules, models, xschem symbols |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
@@ -42,7 +64,7 @@ by PyPI, so none had to be replaced.
 
 | path | contents |
 | --- | --- |
-| sadl/ | the library: tech, devices, route, netlist |
+| sadl/ | the library: tech, devices, route, netlist, spice, klayout_lvs |
 | designs/dac8/ | layout generator, xschem schematics and symbols, probe deck |
 | signoff/ | dac8.toml, the locked limits and the open items |
 | tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
