@@ -9,11 +9,13 @@ CELLS := dac8_unit dac8_switch
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist-lvs/%.spice)
-SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py
+SIZING := designs/dac8/sizing.json
+SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py $(SIZING)
+CORNERS := tt ss_hot ff_cold
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists signoff lvs-klayout test probe clean
+.PHONY: all gds netlists signoff lvs-klayout test fit sizing stack clean
 
 all: signoff
 
@@ -48,16 +50,19 @@ lvs-klayout: $(GDS) $(LVS_NETLISTS) | $(STAMP)
 test: $(NETLISTS) lvs-klayout | $(STAMP)
 	$(PY) -m pytest -q tests
 
-PROCESS ?= tt
-TEMP ?= 27
-PROBE := build/probe-$(PROCESS)-$(TEMP)
+# Both rewrite committed files: fit.json, then sizing.json and the sizes in the schematics.
+fit: | $(STAMP)
+	$(PY) -m sadl.sizing.fit -o designs/dac8/fit.json
 
-probe: build/netlist/dac8_unit.spice build/netlist/dac8_switch.spice | $(STAMP)
-	mkdir -p $(PROBE)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PROBE)/
-	printf '.lib cornerMOSlv.lib mos_%s\n.lib cornerRES.lib res_typ\n.temp %s\n' $(PROCESS) $(TEMP) > $(PROBE)/corner.inc
-	cd $(PROBE) && PDK=ihp-sg13g2 ngspice -b ../../designs/dac8/probe/unit_hand.sp > unit_hand.out 2>&1
-	grep -E '^[a-z_]+ += ' $(PROBE)/unit_hand.out
+sizing: | $(STAMP)
+	$(PY) -m sadl.sizing.cell designs/dac8/targets.toml -o $(SIZING)
+	$(PY) -m sadl.xschem $(SIZING) designs/dac8/xschem
+
+stack: $(NETLISTS) | $(STAMP)
+	for corner in $(CORNERS); do \
+	    echo "corner $$corner"; \
+	    $(PY) designs/dac8/bench/unit.py --corner $$corner --folder build/stack/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

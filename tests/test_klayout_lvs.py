@@ -1,3 +1,4 @@
+import re
 import os
 import subprocess
 import sys
@@ -61,9 +62,11 @@ def test_switch_matches_through_main(tmp_path):
 def test_wider_source_fails(tmp_path):
     text = UNIT_NETLIST.read_text()
     source = [line for line in text.splitlines() if line.startswith("MM1 ")]
-    assert len(source) == 1 and " w=1.4u " in source[0]
+    assert len(source) == 1
+    width = re.search(r" w=([0-9.]+)u ", source[0])
+    wider = source[0].replace(width.group(0), f" w={float(width.group(1)) + 0.1:.2f}u ")
     netlist = tmp_path / "dac8_unit.spice"
-    netlist.write_text(text.replace(source[0], source[0].replace(" w=1.4u ", " w=1.5u ")))
+    netlist.write_text(text.replace(source[0], wider))
     result = _check("dac8_unit", UNIT_GDS, netlist, tmp_path / "run")
     assert result.returncode == 1
     assert _one_line(result.stderr).startswith(

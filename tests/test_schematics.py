@@ -15,11 +15,11 @@ def test_schematic_sizes_equal_layout(generator, cell):
     assert {device["model"] for device in devices.values()} == {"sg13_lv_nmos"}
 
 
-def test_wider_device_is_caught(generator):
+def test_wider_device_is_caught():
     devices = read_devices(CASES / "dac8_unit_wide.spice", "dac8_unit")
     assert devices["M1"]["w"] == pytest.approx(1.41)
-    assert size_mismatches(devices, generator.SIZES["dac8_unit"]) == [
-        "M1 w: netlist 1.41 um, layout 1.4 um"]
+    drawn = {"M1": {"w": 1.4, "l": 2.0}, "M2": {"w": 0.5, "l": 0.13}}
+    assert size_mismatches(devices, drawn) == ["M1 w: netlist 1.41 um, layout 1.4 um"]
 
 
 def test_missing_and_extra_devices():
@@ -40,10 +40,11 @@ def test_missing_netlist_or_cell_fails(tmp_path):
         read_devices(CASES / "dac8_unit_wide.spice", "dac8_switch")
 
 
-def test_tie_left_out_of_sizes(generator):
+def test_tie_left_out_of_sizes():
     devices = read_devices(CASES / "dac8_unit_tied.spice", "dac8_unit")
     assert sorted(devices) == ["M1", "M2"]
-    assert size_mismatches(devices, generator.SIZES["dac8_unit"]) == []
+    drawn = {"M1": {"w": 1.4, "l": 2.0}, "M2": {"w": 0.5, "l": 0.13}}
+    assert size_mismatches(devices, drawn) == []
 
 
 @pytest.mark.parametrize("cell", ["dac8_unit", "dac8_switch"])

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sadl.sizing import thesis
-from sadl.sizing.thesis import Mismatch
+from sadl.sizing.thesis import DeviceShare
 
 # Section 2.2 and 2.3 examples of the thesis
 K0 = 225.6e-6
@@ -125,10 +125,10 @@ def test_cascode_on_grid(c_ds0, bound):
 
 
 def test_unit_sigma_budget():
-    source = Mismatch(sigma_vt_v=3.9e-3 / math.sqrt(2.8), vt_sensitivity_per_v=8.3, sigma_beta=0.005 / math.sqrt(2.8),
+    source = DeviceShare(sigma_vt_v=3.9e-3 / math.sqrt(2.8), vt_sensitivity_per_v=8.3, sigma_beta=0.005 / math.sqrt(2.8),
                       beta_sensitivity=1)
-    cascode = Mismatch(sigma_vt_v=15e-3, vt_sensitivity_per_v=0.47)
-    switch = Mismatch(sigma_vt_v=10e-3, vt_sensitivity_per_v=0.1)
+    cascode = DeviceShare(sigma_vt_v=15e-3, vt_sensitivity_per_v=0.47)
+    switch = DeviceShare(sigma_vt_v=10e-3, vt_sensitivity_per_v=0.1)
     total = thesis.unit_sigma([source, cascode, switch])
     assert total == pytest.approx(thesis.unit_sigma([switch, cascode, source]))
     assert total == pytest.approx(math.sqrt((3.9e-3 * 8.3) ** 2 / 2.8 + 0.005**2 / 2.8 + 0.00705**2 + 0.001**2))

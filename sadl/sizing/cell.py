@@ -97,16 +97,20 @@ def _folder_name(candidate):
                                                candidate.switch_w))
 
 
-def failures(points, targets, bench):
-    """Margins at every corner, the feed at its corner, and the source's gm/I at tt."""
-    found = stack.check(points, bench, targets["headroom"]["feed_corner"])
+def _gm_over_i(points, targets, bench):
     limit = targets["headroom"]["source_gm_over_i_max"]
+    found = []
     for point in points:
         if point.corner == "tt":
             gm_over_i = point["di_source"] / bench.unit_a
             if gm_over_i > limit:
                 found.append(f"tt: source gm/I is {gm_over_i:.1f} /V, over {limit:g} /V")
     return found
+
+
+def failures(points, targets, bench):
+    """Margins at every corner, the feed at its corner, and the source's gm/I at tt."""
+    return stack.check(points, bench, targets["headroom"]["feed_corner"]) + _gm_over_i(points, targets, bench)
 
 
 def c_eq_f(w2_um, l2_um, c_o1, c_ds0, unit, fit):
@@ -130,14 +134,9 @@ def _cascode_line(job):
         candidate = stack.Stack(source[0], source[1], width, length, switch_w,
                                 feed_w=targets["headroom"]["feed_w_um"],
                                 feed_l=targets["headroom"]["feed_l_um"])
-        try:
-            points = _evaluate((candidate, corners, Path(folder) / _folder_name(candidate), bench))
-        except SpiceError as error:
-            # a cascode too narrow to carry the unit at any VCAS up to VDD has no bias point
-            tried.append({"cascode_w_um": width, "cascode_l_um": length,
-                          "failures": [f"no operating point ({str(error).split(';')[0][:100]})"]})
-            continue
-        problems = failures(points, targets, bench)
+        points, problems = stack.assess(candidate, corners, Path(folder) / _folder_name(candidate), bench,
+                                        targets["headroom"]["feed_corner"])
+        problems += _gm_over_i(points, targets, bench)
         tried.append({"cascode_w_um": width, "cascode_l_um": length, "failures": problems[:1]})
         if not problems:
             return {"candidate": candidate, "points": points, "optimum": optimum, "tried": tried,
@@ -180,7 +179,7 @@ def _shares(point, candidate, mismatch, unit):
     for name, (width, length, slope, gm) in devices.items():
         sigma_vt, sigma_beta = mismatch.sigma(width, length)
         sensitivity = point[slope] / unit
-        parts[name] = thesis.Mismatch(sigma_vt, sensitivity, sigma_beta, sensitivity * unit / point[gm])
+        parts[name] = thesis.DeviceShare(sigma_vt, sensitivity, sigma_beta, sensitivity * unit / point[gm])
     return parts
 
 

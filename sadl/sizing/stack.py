@@ -15,6 +15,8 @@ from sadl.spice import SpiceError, read_figures, run
 from sadl.tech import kit_root
 
 NMOS = "sg13_lv_nmos"
+# V_OL is read off a 1 mV sweep, so margins are judged to 0.1 mV
+MARGIN_RESOLUTION_V = 1e-4
 PMOS = "sg13_lv_pmos"
 
 # figures that every corner's run prints
@@ -300,7 +302,39 @@ def check(points, bench=Bench(), feed_corner="ss_hot"):
         for device, margin in point.margins().items():
             if device == "feed" and point.corner != feed_corner:
                 continue
-            if margin < bench.margin_v - 1e-3:
+            if margin < bench.margin_v - MARGIN_RESOLUTION_V:
                 failures.append(f"{point.corner}: {device} V_DS - V_DSAT is {margin * 1000:.0f} mV, "
                                 f"under {bench.margin_v * 1000:.0f} mV")
     return failures
+
+
+_MEASURES = {
+    "vg1": "no VBIAS up to 1 V gives one LSB in the source",
+    "vcas": "no VCAS up to VDD gives one LSB in the cascode",
+    "vgf": "the feed device cannot carry one LSB into VCAS",
+    "v_ol": "the switch never reaches its margin in the output sweep",
+}
+
+
+def _no_bias(message):
+    for measure, words in _MEASURES.items():
+        if f"meas dc {measure} " in message:
+            return f"no bias point, {words}"
+    return f"no bias point ({message.split(';')[0][:120]})"
+
+
+def assess(candidate, corners, folder, bench=Bench(), feed_corner="ss_hot"):
+    """Runs every corner and returns (points, failures).
+
+    A corner where the replica finds no bias point (no VBIAS, VCAS or V_OL in the sweep) is a
+    failure of the candidate, named with its corner, and has no point.
+    """
+    points, failures = [], []
+    for corner in corners:
+        try:
+            points.append(evaluate(candidate, corner, folder, bench))
+        except SpiceError as error:
+            failures.append(f"{corner.name}: {_no_bias(str(error))}")
+    if points:
+        failures += check(points, bench, feed_corner)
+    return points, failures

@@ -205,7 +205,7 @@ def size_cascode(c_o1_f, v_gt2, c_ds0_f_per_um, i_d, k0, b_um_per_v, a_per_v=0.0
 # Unit mismatch budget
 
 @dataclass(frozen=True)
-class Mismatch:
+class DeviceShare:
     """One device's part in a unit's sigma(I)/I. vt_sensitivity_per_v is (1/I) dI/dV_T and
     beta_sensitivity is (beta/I) dI/dbeta, both taken from an operating point."""
     sigma_vt_v: float

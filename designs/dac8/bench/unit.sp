@@ -13,6 +13,8 @@ Vln outn 0 {vdd}
 Rload vlp outp {rfull}
 * holds OUTP at its level while the cell is steered away
 Ihold outp 0 0
+* carries fs/2 into the control section, which does not expand parameters
+Rfhalf fhalf 0 {fhalf}
 
 * shadow devices at the cell's own terminal voltages, for V_DS - V_DSAT
 Bsource_d sd1 0 V = v(xunit.mid)
@@ -26,6 +28,12 @@ XS3 sd3 swp ss3 0 sg13_lv_nmos w={w3} l={l3} ng=1 m=1
 
 .control
 set num_threads=1
+let vdd_level = @vlp[dc]
+let rfull = @rload[resistance]
+let fhalf = @rfhalf[resistance]
+set vdds = "$&vdd_level"
+set rfulls = "$&rfull"
+set fhalfs = "$&fhalf"
 
 * full-scale output level
 op
@@ -42,9 +50,9 @@ set currents = "$&current"
 
 * output resistance at the full-scale level, and the cell's admittance at fs/2
 alter Vlp ac = 1
-ac lin 3 1k {fhalf}
+ac lin 3 1k $fhalfs
 let y_on = -i(Vlp)
-let z_load_on = 1 / y_on - {rfull}
+let z_load_on = 1 / y_on - $rfulls
 let rout_mohm = mag(z_load_on[0]) / 1e6
 print rout_mohm
 let y_on_half = 1 / z_load_on[2]
@@ -55,17 +63,17 @@ set yi_ons = "$&yi_on"
 
 * the same with the cell steered to OUTN and OUTP held at its level
 alter Vswp dc = 0
-alter Vswn dc = {vdd}
+alter Vswn dc = $vdds
 alter Ihold dc = $currents
-ac lin 3 1k {fhalf}
-let z_load_off = 1 / (-i(Vlp)) - {rfull}
+ac lin 3 1k $fhalfs
+let z_load_off = 1 / (-i(Vlp)) - $rfulls
 let y_off_half = 1 / z_load_off[2]
 let y_cell = $yr_ons + j($yi_ons) - y_off_half
 let zhalf_kohm = 1 / mag(y_cell) / 1e3
 print zhalf_kohm
 alter Vlp ac = 0
 alter Ihold dc = 0
-alter Vswp dc = {vdd}
+alter Vswp dc = $vdds
 alter Vswn dc = 0
 
 * output at VDD

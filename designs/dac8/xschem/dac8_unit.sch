@@ -18,16 +18,16 @@ N 360 -100 360 0 {lab=sub}
 N 360 0 360 10 {lab=sub}
 N 360 70 360 80 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2
-l=0.13u
-w=0.5u
+l=0.2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1
-l=2u
-w=1.4u
+l=2.18u
+w=5.45u
 ng=1
 m=1
 model=sg13_lv_nmos

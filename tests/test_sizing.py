@@ -1,0 +1,112 @@
+import json
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sadl.sizing import cell, stack
+from sadl.sizing.cell import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = json.loads((ROOT / "designs" / "dac8" / "sizing.json").read_text())
+TARGETS = ROOT / "designs" / "dac8" / "targets.toml"
+FIT = ROOT / "designs" / "dac8" / "fit.json"
+
+
+def test_generated_and_says_by_what():
+    assert "sadl.sizing.cell" in SIZING["generated"] and "make sizing" in SIZING["generated"]
+
+
+def test_every_size_on_the_grid_and_over_the_kit_minimum():
+    for devices in SIZING["cells"].values():
+        for size in devices.values():
+            for key, least in (("w", cell.KIT_MIN_W_UM), ("l", cell.KIT_MIN_L_UM)):
+                assert size[key] >= least
+                assert size[key] * 100 == pytest.approx(round(size[key] * 100), abs=1e-6)
+
+
+def test_cascode_not_under_the_eq_2_17_optimum():
+    cascode = SIZING["cascode"]
+    assert cascode["w_um"] >= cascode["eq_2_17_w_um"]
+    assert cascode["l_um"] >= cell.KIT_MIN_L_UM
+
+
+def test_unit_sigma_within_the_budget():
+    matching = SIZING["matching"]
+    assert matching["unit_sigma"] <= matching["unit_sigma_target"] * (1 + 1e-6)
+    assert matching["score"]["sets_passing"] >= 0.95
+
+
+def test_margins_and_feed_in_the_file():
+    for corner, figures in SIZING["stack"].items():
+        for device, margin in figures["margins_v"].items():
+            if device != "feed" or corner == SIZING["feed"]["corner"]:
+                assert margin >= 0.05 - stack.MARGIN_RESOLUTION_V, (corner, device)
+
+
+def test_rows_by_hand():
+    # 0.1 LSB of bow is 0.1 * 4 / 255 of the unit current lost at full scale
+    rows = SIZING["rows"]
+    assert rows["unit_compression_pct"]["max"] == pytest.approx(100 * 0.4 / 255, abs=1e-4)
+    swing = SIZING["load"]["r_l_ohm"] * 2.55e-3
+    assert rows["unit_rout_mohm"]["min"] == pytest.approx(swing / (0.4 / 255 * 10e-6) / 1e6, rel=1e-3)
+    # 50 dBc by equation 2.3 needs R_T of 3.95 R_L
+    assert rows["unit_zhalf_kohm"]["min"] == pytest.approx(255 * 3.946 * SIZING["load"]["r_l_ohm"] / 1e3, rel=1e-3)
+
+
+def test_rows_of_the_signoff_configuration_follow_sizing():
+    config = tomllib.loads((ROOT / "signoff" / "dac8.toml").read_text())
+    limits = {row["name"]: row for row in config["spec"]}
+    figures = {"unit_current": "unit_current_ua", "unit_rout": "unit_rout_mohm",
+               "unit_compression": "unit_compression_pct", "unit_zhalf": "unit_zhalf_kohm"}
+    for name, key in figures.items():
+        for bound, value in SIZING["rows"][key].items():
+            assert limits[name][bound] == value, (name, bound)
+
+
+def test_eq_2_14_against_the_ac_run():
+    for corner, figures in SIZING["output_impedance"].items():
+        simulated = SIZING["stack"][corner]
+        assert figures["z_dc_ohm"] == pytest.approx(simulated["z_dc_ohm"], rel=0.1)
+        assert figures["z_half_ohm"] == pytest.approx(simulated["z_half_cell_ohm"], rel=0.3)
+        assert figures["r_t_half_ohm"] > figures["needed_r_t_ohm"]
+
+
+def test_targets_missing_or_garbled(tmp_path):
+    with pytest.raises(SizingError, match="no targets file"):
+        cell.load_targets(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("limits = \n")
+    with pytest.raises(SizingError):
+        cell.load_targets(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text("\n".join(line for line in TARGETS.read_text().splitlines() if not line.startswith("margin_v")))
+    with pytest.raises(SizingError, match="margin_v"):
+        cell.load_targets(short)
+
+
+def test_fit_missing_or_garbled(tmp_path):
+    with pytest.raises(SizingError, match="no fit file"):
+        cell.load_fit(tmp_path / "none.json")
+    garbled = tmp_path / "fit.json"
+    garbled.write_text(FIT.read_text().replace('"k0_a_per_v2"', '"k0"'))
+    with pytest.raises(SizingError, match="not read"):
+        cell.load_fit(garbled)
+    negative = tmp_path / "negative.json"
+    negative.write_text(json.dumps(dict(json.loads(FIT.read_text()), k0_a_per_v2=-1)))
+    with pytest.raises(SizingError, match="out of range"):
+        cell.load_fit(negative)
+
+
+@pytest.mark.parametrize("gm_over_i, refused", [(11.9, False), (12.1, True)])
+def test_source_gm_over_i_limit_at_tt(gm_over_i, refused):
+    targets = cell.load_targets(TARGETS)
+    bench = cell._bench(targets)
+    figures = {"vds_source": 0.3, "vdsat_source": 0.2, "vds_cascode": 0.3, "vdsat_cascode": 0.2,
+               "vds_switch": 0.3, "vdsat_switch": 0.2, "feed_vds": 0.4, "feed_vdsat": 0.2}
+    points = [stack.Point("tt", dict(figures, di_source=gm_over_i * 10e-6)),
+              stack.Point("ff_cold", dict(figures, di_source=20 * 10e-6))]
+    for order in (points, points[::-1]):
+        found = cell.failures(order, targets, bench)
+        assert bool(found) == refused
+        assert all(failure.startswith("tt: ") for failure in found)
