@@ -1,29 +1,118 @@
-Design review cases
+Design review table
 ===================
 
-Cases found by reading the plan a second time. Both held for the plan as it was written, and
-both concern parts that are not built yet. docs/design.md states the rule that each part must
-keep, and signoff/pending keeps the case open with the part.
+Each finding of the reviews of the dac8 plan and of its first cells, with its failing case, its
+severity, the fix (or the reason there is none yet) and the test or run that covers it. R1 to R8
+come from the review of the plan, R9 to R12 from the review of the first cells and of the
+changed plan, and C1 and C2 from the second reading of the plan. Severity is high where the
+finding would let a signed-off block miss the specification or make sign-off impossible, medium
+where it would cost a check or a run, and low where it bears on the next release only.
 
-Static bench blind to output compression
-----------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 24 24
 
-The static bench adds the currents of single cells. That sum is linear by construction, so a
-cell current that drops when many cells pull the output low reads as almost no INL. The loss
-would come at ss_hot, where the cascode needs the most headroom. The unit probe shows the
-drain compliance of dac8_unit rising from 0.44 V at tt to 0.60 V at ss and 125 C (VCAS held at
-1.0 V; ``make probe`` at both corners), so the case is real for this design. The static bench
-therefore also runs 1/4, 1/2 and 3/4 of the cells on OUTP and adds their departure from the
-cell sum to the transfer curve, and its comparison with a full code sweep runs at ss_hot as
-well as at tt. Open on the rows dac8:spec:inl, dnl, inl_mc and inl_mc_3sigma.
-
-Latch timing of T and B
------------------------
-
-The plan said only that every cell switches on the falling edge. Data launched on that edge
-reaches latches that are transparent while CLK is low, so the decoder's skew passes straight
-to the output, for example a 0.5 ns drop to code 120 at the 127 to 128 step. A bench decoder
-with equal line delays would hide the fault, and so would a latch that never holds. T and B
-therefore change only while CLK is high, with setup before the falling edge and hold after the
-rising edge, and the bench decoder spreads unequal line delays over that window. Open on the
-row unbuilt:bench:decoder.
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1 Monte Carlo rows fill the CI hour
+     - 40 samples at three corners of a 60 s static bench is 120 core-minutes, the whole hour
+       of a 2-core machine.
+     - high
+     - The budget is in core-minutes for the whole `signoff run`, and every check is timed on
+       the extracted dac8 when the top first runs.
+     - Not yet. The top does not exist. `make test` and `make` took 77 s together in .ci/run on
+       2026-12-19.
+   * - R2 a clocked latch makes a fast static bench impossible
+     - 256 settled codes through an edge-triggered latch need a 256-period transient per sample.
+     - high
+     - A transparent-low latch, and a 36-point DC cell sweep with CLK held low.
+     - Not yet. The latch comes with dac8_switch's four weights and the bench with the top.
+   * - R3 full-scale current cannot be read through the loads
+     - rppd spread puts a true 2.55 mA at 2.86 mA at ss_hot and 2.27 mA at ff_cold when read as
+       a voltage.
+     - high
+     - Separate load tops VLP and VLN, fed through 0 V sources.
+     - Not yet. Comes with dac8_load and the benches. The unit bench already reads its current
+       through the load's own source (doc/design.md).
+   * - R4 SFDR figure and analysis proofs
+     - A raw coherent SFDR of an ideal 8-bit DAC reads 57 to 63 dBc, and equation 6.1 is a loss
+       of SNR, not of tone amplitude.
+     - high
+     - N = 71, M = 7, quantization-error subtraction, and three proofs.
+     - Not yet. Comes with sadl.spectrum.
+   * - R5 equation 2.17 optimum below the kit's minimum
+     - The optimum cascode is 0.2 to 0.4 um wide at an L under 0.13 um, which the PCell cannot
+       draw.
+     - medium
+     - Sizing minimises C_EQ over W2 with L2 held at or above 0.13 um and every size on the
+       10 nm grid.
+     - tests/test_thesis.py (held and free optimum, bounds, grid). tests/test_sizing.py
+       (sizing.json on the grid and over the kit's minimum, cascode not under the optimum).
+       `make sizing` put the optimum at 0.24 um / 0.2 um.
+   * - R6 sizing aimed at a different statistic
+     - At a mid-scale sigma of 0.167 LSB, all 40 samples pass only 40 to 60 percent of the time.
+     - high
+     - Sizing scores a unit sigma with the rows' own statistics on Gaussian draws, Delta I of
+       one LSB.
+     - sadl/sizing/inl.py and tests/test_inl.py (hand cases, R11 scores, picker). `make sizing`
+       picked 1.61 percent for 95 percent of 500 sets.
+   * - R7 wildcard pending rows
+     - A met row could fail again unseen while another row of the same wildcard is open.
+     - medium
+     - Each open item is named, and `signoff` fails a row under which nothing fails.
+     - `signoff run` in CI. This issue removed the four rows that it met.
+   * - R8 no hold node to trim
+     - A trim bank on the shared VBIAS moves every cell at once.
+     - low
+     - A trim source per cell joins at its switch pair in the next release.
+     - Next release. dac8_switch keeps room when the latch is added.
+   * - R9 the hand-sized stack does not fit 1.08 V at ss_hot
+     - A 0.5 um / 0.13 um switch puts S at 0.40 V at ss_hot, and the 1.4 um / 2.0 um source
+       with a 0.5 um / 0.13 um cascode needs 0.60 V there.
+     - high
+     - Sizing sizes the switch width per LSB, the source overdrive, the cascode, R_L and VCAS per
+       corner together, with 50 mV of V_DS - V_DSAT on every device at every corner.
+     - tests/test_stack.py (the hand sizing of tests/cases/stack_hand.json refused at ss_hot,
+       the sized stack fitting every corner). tests/test_unit_bench.py and `make stack` (the
+       stack bench at three corners). The unit rows of `signoff run` on the extracted cells.
+   * - R10 the kit's KLayout LVS deck fails on the committed netlists
+     - run_lvs.py extracts the ptap1 as a device and reads X lines as subcircuit calls.
+     - medium
+     - The schematics carry the kit's ptap1, and LVS netlists are written in xschem's LVS mode.
+     - `make lvs-klayout`, run by `make test` on every cell, and tests/test_klayout_lvs.py.
+   * - R11 the mismatch budget leaves out the cascode, and ff_cold is the matching corner
+     - A source sized for 1.6 percent at tt is near 2.0 percent at ff_cold, and with the
+       cascode the rows pass about 6 percent of the time.
+     - high
+     - The unit sigma is budgeted at ff_cold from each device's sensitivity at the operating
+       point, with V_X as the replica sets it.
+     - tests/test_montecarlo.py (two units at ff_cold, 300 samples: 1.55 percent against the
+       1.61 percent budget, and the sources alone against Pelgrom).
+   * - R12 the bias replica has no headroom of its own at ss_hot
+     - A diode replica puts VCAS at 0.93 V at ss_hot with a 0.5 um cascode, which leaves its
+       PMOS feed 0.15 V.
+     - high
+     - Sizing includes a 4 um / 1 um PMOS feed into VCAS and holds it to 50 mV of margin at
+       ss_hot, and takes the cascode width under that constraint.
+     - In part. tests/test_stack.py (feed margin just past the limit, judged at ss_hot). The feed
+       keeps 137 mV at ss_hot in sizing.json. The bias cell and its bench of V_X per corner come
+       with dac8_bias.
+   * - C1 static bench blind to output compression
+     - A cell-sum INL is linear by construction, so a loss of current that depends on how many
+       cells pull the output low reads as no INL. The drain compliance of the first unit rose
+       from 0.44 V at tt to 0.60 V at ss_hot.
+     - high
+     - The static bench also runs 1/4, 1/2 and 3/4 of the cells on OUTP, and its comparison
+       with a full code sweep runs at ss_hot as well as at tt.
+     - Open with the rows inl, dnl, inl_mc and inl_mc_3sigma. The unit rows bound the
+       compression of one unit at full scale (0.104 percent at ss_hot on the extracted cells).
+   * - C2 latch timing of T and B
+     - Data launched on the falling edge reaches latches that are transparent while CLK is low,
+       so decoder skew reaches the output, and equal bench line delays would hide it.
+     - medium
+     - T and B change only while CLK is high, and the bench decoder spreads unequal line delays
+       over that window.
+     - Open with unbuilt:bench:decoder.

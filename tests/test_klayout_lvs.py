@@ -1,5 +1,5 @@
-import re
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -114,19 +114,13 @@ def test_layout_that_is_no_gds_fails(tmp_path):
 
 # Inputs refused before the deck runs
 
-def test_missing_layout_fails(tmp_path):
-    missing = tmp_path / "none.gds"
-    result = _check("dac8_unit", missing, UNIT_NETLIST, tmp_path / "run")
+@pytest.mark.parametrize("missing", ["layout", "netlist"])
+def test_missing_input_fails(tmp_path, missing):
+    absent = tmp_path / ("none.gds" if missing == "layout" else "none.spice")
+    layout, netlist = (absent, UNIT_NETLIST) if missing == "layout" else (UNIT_GDS, absent)
+    result = _check("dac8_unit", layout, netlist, tmp_path / "run")
     assert result.returncode == 1
-    assert _one_line(result.stderr) == f"klayout_lvs: dac8_unit: FAIL: no layout {missing}"
-    assert not (tmp_path / "run").exists()
-
-
-def test_missing_netlist_fails(tmp_path):
-    missing = tmp_path / "none.spice"
-    result = _check("dac8_unit", UNIT_GDS, missing, tmp_path / "run")
-    assert result.returncode == 1
-    assert _one_line(result.stderr) == f"klayout_lvs: dac8_unit: FAIL: no netlist {missing}"
+    assert _one_line(result.stderr) == f"klayout_lvs: dac8_unit: FAIL: no {missing} {absent}"
     assert not (tmp_path / "run").exists()
 
 

@@ -44,7 +44,7 @@ def test_margins_and_feed_in_the_file():
                 assert margin >= 0.05 - stack.MARGIN_RESOLUTION_V, (corner, device)
 
 
-def test_rows_by_hand():
+def test_rows_from_the_compression_share():
     # 0.1 LSB of bow is 0.1 * 4 / 255 of the unit current lost at full scale
     rows = SIZING["rows"]
     assert rows["unit_compression_pct"]["max"] == pytest.approx(100 * 0.4 / 255, abs=1e-4)
@@ -110,3 +110,18 @@ def test_source_gm_over_i_limit_at_tt(gm_over_i, refused):
         found = cell.failures(order, targets, bench)
         assert bool(found) == refused
         assert all(failure.startswith("tt: ") for failure in found)
+
+
+@pytest.mark.parametrize("z_half, short", [(1.0e6, False), (0.13e6, True)])
+def test_impedance_at_fs2_against_equation_2_3(z_half, short):
+    # R_L of 131 ohm at typical needs R_T of 517 ohm, so 255 units need 131.8 kohm each
+    targets = cell.load_targets(TARGETS)
+    bench = cell._bench(targets)
+    corners = list(cell.load_corners(ROOT / "signoff" / "dac8.limits.toml").values())
+    level = {"tt": 0.7235, "ss_hot": 1.08 - 131 * 2.55e-3 * 286 / 260, "ff_cold": 0.7}
+    points = [stack.Point(corner.name, {"v_ol": level[corner.name], "z_half_cell": 5e6}) for corner in corners]
+    points[1].figures["z_half_cell"] = z_half
+    for order in (points, points[::-1]):
+        found = cell._impedance_short(order, corners, targets, bench)
+        assert bool(found) == short
+        assert all(failure.startswith("ss_hot: ") for failure in found)

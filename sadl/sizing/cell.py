@@ -108,6 +108,21 @@ def _gm_over_i(points, targets, bench):
     return found
 
 
+def _impedance_short(points, corners, targets, bench):
+    """The unit's impedance at fs/2 from the AC run against what equation 2.3 needs at this R_L.
+
+    The capacitance at S grows with the switch width, so a narrow switch is checked here too.
+    """
+    r_l, _ = stack.load_resistance(points, {corner.name: corner for corner in corners}, bench)
+    needed = thesis.r_t_for_sfdr(targets["output"]["sfdr_dbc"], r_l)
+    found = []
+    for point in points:
+        r_t = point["z_half_cell"] / bench.units
+        if r_t < needed:
+            found.append(f"{point.corner}: R_T at fs/2 is {r_t:.0f} ohm, under {needed:.0f} ohm")
+    return found
+
+
 def failures(points, targets, bench):
     """Margins at every corner, the feed at its corner, and the source's gm/I at tt."""
     return stack.check(points, bench, targets["headroom"]["feed_corner"]) + _gm_over_i(points, targets, bench)
@@ -137,6 +152,8 @@ def _cascode_line(job):
         points, problems = stack.assess(candidate, corners, Path(folder) / _folder_name(candidate), bench,
                                         targets["headroom"]["feed_corner"])
         problems += _gm_over_i(points, targets, bench)
+        if not problems:
+            problems += _impedance_short(points, corners, targets, bench)
         tried.append({"cascode_w_um": width, "cascode_l_um": length, "failures": problems[:1]})
         if not problems:
             return {"candidate": candidate, "points": points, "optimum": optimum, "tried": tried,

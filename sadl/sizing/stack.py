@@ -99,6 +99,14 @@ op
 let vx = {op['r1']}[vdss] + {replica_margin}
 set vxs = "$&vx"
 """ for _ in range(bench.passes))
+    sensitivities = "".join(f"""let shifted = {base} + 1m
+set shifteds = "$&shifted"
+alter {source} dc = $shifteds
+op
+let di_{name} = (-i(Vo) - $i0s) / 1m
+print di_{name}
+alter {source} dc = {base}
+""" for name, source, base in (("source", "Vb", "$vg1s"), ("cascode", "Vc", "$vcs"), ("switch", "Vg", f"{vdd:g}")))
     return f"""* dac8 stack at {corner.name}
 {corner.model_lines()}
 * source replica, drain at V_X
@@ -211,25 +219,7 @@ alter Vo dc = {vdd}
 op
 let i0 = -i(Vo)
 set i0s = "$&i0"
-let shifted = $vg1s + 1m
-set shifteds = "$&shifted"
-alter Vb dc = $shifteds
-op
-let di_source = (-i(Vo) - $i0s) / 1m
-print di_source
-alter Vb dc = $vg1s
-let shifted = $vcs + 1m
-set shifteds = "$&shifted"
-alter Vc dc = $shifteds
-op
-let di_cascode = (-i(Vo) - $i0s) / 1m
-print di_cascode
-alter Vc dc = $vcs
-alter Vg dc = {vdd + 0.001:g}
-op
-let di_switch = (-i(Vo) - $i0s) / 1m
-print di_switch
-.endc
+{sensitivities}.endc
 .end
 """
 

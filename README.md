@@ -7,7 +7,9 @@ current-steering DAC (31 unary cells of 8 LSB and binary cells of 4, 2 and 1 LSB
 200 MS/s, 1.2 V supply, signed off at 1.08 V).
 
 So far dac8 has its unit current source (dac8_unit) and the switch pair of one LSB
-(dac8_switch). docs/design.md describes them, and signoff/pending lists what is still open.
+(dac8_switch), sized together by sadl.sizing from designs/dac8/targets.toml. doc/design.md
+describes them, doc/design_review.rst holds the review table, and signoff/pending lists what is
+still open.
 
 ## Commands
 
@@ -16,7 +18,9 @@ So far dac8 has its unit current source (dac8_unit) and the switch pair of one L
 | `make` | builds every layout and netlist and runs `signoff run signoff/dac8.toml` |
 | `make test` | `make lvs-klayout`, then the unit tests (pytest) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout and LVS netlist of each cell |
-| `make probe PROCESS=tt TEMP=27` | the operating-point probe of the unit and switch used in docs/design.md |
+| `make stack` | the unit cell bench on the schematic netlists at tt, ss_hot and ff_cold |
+| `make fit` | rewrites designs/dac8/fit.json, the first-order MOS parameters (about 10 s) |
+| `make sizing` | rewrites designs/dac8/sizing.json and the sizes in the schematics (about 3 minutes on 4 workers) |
 | `make clean` | removes build/ |
 
 Both `make` and `make test` set up everything themselves on a fresh machine. The first target
@@ -31,7 +35,7 @@ designs/dac8/xschem/netlist.sh writes two netlists of each schematic. Both hold 
 
 | netlist | written by | ptap1 line | used by |
 | --- | --- | --- | --- |
-| build/netlist/CELL.spice | `netlist.sh CELL build/netlist` | `XR1 VSS sub ptap1 R=262.8 w=0.78e-6 l=0.78e-6` | `make probe`, benches, tests |
+| build/netlist/CELL.spice | `netlist.sh CELL build/netlist` | `XR1 VSS sub ptap1 R=262.8 w=0.78e-6 l=0.78e-6` | `make stack`, benches, tests |
 | build/netlist-lvs/CELL.spice | `netlist.sh --lvs CELL build/netlist-lvs` | `RR1 VSS sub ptap1 A=6.084e-13 P=3.12e-06` | `signoff`'s LVS, `make lvs-klayout` |
 
 The simulation netlist calls the kit's ptap1 subcircuit, a resistor defined in resistors_mod.lib,
@@ -44,6 +48,18 @@ build/lvs-klayout/CELL/. A cell passes when the deck's log or its .lvsdb report 
 netlists match and neither says that they do not. A missing input, report or log, a report
 that KLayout cannot read, an exit other than 0 and a run over 600 s all fail.
 
+## Sizing
+
+designs/dac8/fit.json and designs/dac8/sizing.json are generated and committed with their
+generators (sadl/sizing/fit.py and sadl/sizing/cell.py). Neither `make` nor `make test` reruns
+them, because the sizing search takes minutes. Tests hold the committed files to a fresh fit, to
+fresh stack runs, to the schematics and to the rows of signoff/dac8.toml, so a stale file fails.
+After a change to targets.toml or to the sizing code, run `make sizing` and commit what it wrote.
+
+The unit bench (designs/dac8/bench/unit.py and unit.sp) is a command bench of `signoff`, which
+runs it on the extracted cells at the three corners. Its rows (unit_current, unit_rout,
+unit_compression, unit_zhalf) are the project's own, with the limits that sizing.json states.
+
 ## Tools
 
 | tool | used for |
@@ -51,7 +67,7 @@ that KLayout cannot read, an exit other than 0 and a run over 600 s all fail.
 | `signoff` | the sign-off: DRC, LVS, RC extraction, benches and planted faults |
 | KLayout Python module (klayout 0.30.12 from PyPI) | layout generation with the kit's PCells |
 | xschem | schematics, netlisted in batch mode for simulation and for LVS |
-| ngspice | probes and benches |
+| ngspice | the fit, sizing and the benches, one thread a run |
 | Magic, netgen, KLayout | run by `signoff` |
 | the kit's KLayout LVS deck (run_lvs.py), run by `$PYTHON_EXE` | `make lvs-klayout` |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | PCells, rules, models, xschem symbols |
@@ -64,8 +80,9 @@ by PyPI, so none had to be replaced.
 
 | path | contents |
 | --- | --- |
-| sadl/ | the library: tech, devices, route, netlist, spice, klayout_lvs |
-| designs/dac8/ | layout generator, xschem schematics and symbols, probe deck |
+| sadl/ | the library: tech, devices, route, netlist, spice, xschem, klayout_lvs |
+| sadl/sizing/ | the thesis method: fit, mismatch, thesis equations, INL scoring, stack, cell, Monte Carlo |
+| designs/dac8/ | targets.toml, fit.json and sizing.json (generated), layout generator, xschem schematics, unit bench |
 | signoff/ | dac8.toml, the locked limits and the open items |
 | tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
-| docs/ | design notes and the review table |
+| doc/ | design notes and the review table |

@@ -1,0 +1,216 @@
+# dac8 design notes
+
+dac8 steers 255 unit currents of 10 uA between OUTP and OUTN. Each LSB is a cascoded NMOS
+current source (dac8_unit) under one half of a differential NMOS switch pair (dac8_switch). The
+switch gate is driven to VDD, so the switch's source S sits one V_GS below VDD, and the source
+and the cascode must both stay saturated below S while the output sits at its full-scale low
+level. At 1.08 V that is the binding constraint, so the three devices are sized together, with
+the load R_L and the cascode bias VCAS that follow from them. The array, the bias, the loads,
+the latch and the top come later.
+
+## Cells
+
+dac8_unit:
+
+| port | direction | description |
+| --- | --- | --- |
+| D | output | cascode drain, to the common node S of a switch pair |
+| VBIAS | input | gate of the source M1 |
+| VCAS | input | gate of the cascode M2 |
+| VSS | supply | source of M1 and the substrate tie |
+
+dac8_switch (one LSB):
+
+| port | direction | description |
+| --- | --- | --- |
+| S | input | common source, fed by the cell's unit sources |
+| SWP, SWN | input | gates of the two halves |
+| OUTP, OUTN | output | drains, to the loads |
+| VSS | supply | substrate tie |
+
+| cell | device | W (um) | L (um) | role |
+| --- | --- | --- | --- | --- |
+| dac8_unit | M1 | 5.45 | 2.18 | source |
+| dac8_unit | M2 | 6.0 | 0.2 | cascode |
+| dac8_switch | M1, M2 | 1.5 | 0.13 | switch halves, per LSB |
+
+Each schematic also holds the kit's ptap1 (R1) between VSS and the body net sub, because the
+layout draws one and the kit's KLayout LVS deck extracts it as a device. The sizes come from
+designs/dac8/sizing.json. `make sizing` writes that file and the w= and l= of M1 and M2 in both
+schematics, and the layout generator reads the same file. tests/test_schematics.py holds the
+netlists to it.
+
+## Sizing
+
+Sizing follows Design of a High Speed Digital to Analog Converter (chapter 2 and appendix A) and
+runs in sadl.sizing. The targets (unit current, margins, the feed device of the bias replica,
+the search candidates) are in designs/dac8/targets.toml. All figures below are from the
+committed designs/dac8/fit.json (`make fit`) and designs/dac8/sizing.json (`make sizing`), both
+run on 2026-12-19.
+
+### First-order parameters
+
+`make fit` runs a characterisation bench on sg13_lv_nmos in the manner of appendix A, at 10 uA,
+V_DS = 0.5 V and V_GT = 0.1 V, with V_TH from the PSP operating point.
+
+| parameter | value | note |
+| --- | --- | --- |
+| k0 | 439.5 uA/V2 | from W = A L + B over L = 0.3 to 4 um (eq. A.2 to A.4), at tt |
+| lambda(L) = A L + B | A = 0.277 /V, B = 0.150 um/V | eq. A.5, same range |
+| C_DS0 | 0.94 fF/um at L = 0.13 um, 0.92 fF/um at 2 um | junction plus gate-drain overlap |
+| A_VT | 3.9 mV um | sg13g2_lv_nmos_delvto_mm of the kit's mismatch library |
+| A_beta | 0.5 percent um | sg13g2_lv_nmos_factuo_mm |
+| sigma of W, of L | 4 nm, 2 nm | absolute, per device |
+
+| corner | V_T0 at L = 0.13 um (V) | gamma (sqrt V) | V_T0 at L = 2 um (V) | gamma (sqrt V) |
+| --- | --- | --- | --- | --- |
+| tt | 0.450 | 0.200 | 0.229 | 0.222 |
+| ss_hot | 0.458 | 0.203 | 0.196 | 0.238 |
+| ff_cold | 0.419 | 0.199 | 0.230 | 0.213 |
+
+Short devices have a threshold about 0.2 V higher than long ones (halo implants), and the
+straight-line fits are poor below 0.3 um (the fitted W is 0.43 um at L = 0.13 um against
+0.96 um simulated). Sizing therefore uses the fit only where the thesis does, for the first
+guess of the cascode by equation 2.17, and takes every headroom figure from ngspice operating
+points.
+
+### Unit sigma from the rows
+
+The two Monte Carlo rows judge the largest |INL| over 256 codes in each of 40 samples and its
+mean plus three sigma, so sizing scores a unit sigma by drawing 255 Gaussian units in 500 sets
+of 40 (seed 255) with the segmented assignment and an endpoint fit. The largest sigma at which
+95 percent of the sets pass both rows is 1.61 percent. There the largest |INL| has a mean of
+0.223 LSB and a spread of 0.067 LSB, and the worst-sample row alone passes in 95.4 percent of
+the sets.
+
+### The stack
+
+For each candidate, sizing runs one ngspice deck per corner (sadl/sizing/stack.py). VBIAS gives
+10 uA in a lone source whose drain is held at V_X, and V_X is the source's own V_DSAT plus
+60 mV. VCAS is V_X plus the V_GS of a lone cascode at 10 uA. A 4 um / 1 um PMOS, the feed device
+of the future bias replica, carries 10 uA from VDD into VCAS. With the switch gate at VDD, the
+output is swept down from VDD, and V_OL is the level at which the switch keeps 50 mV of
+V_DS - V_DSAT. At that level the source and the cascode must also keep 50 mV, and the feed must
+keep 50 mV at ss_hot. R_L is the drop VDD - V_OL over 2.55 mA, scaled from the corner's rppd
+sheet resistance back to the typical one, and taken at the worst corner.
+
+The search takes the narrowest switch per LSB first (it gives the largest R_L), then the
+highest source overdrive (the smallest W/L, so the smallest area), then the cascode length
+whose smallest fitting width has the least C_EQ. A source whose gm/I at tt is over 12 /V is
+refused, to keep it out of weak inversion. The first fit is a 1.5 um switch per LSB, a source
+of W/L = 2.5 and a 6 um / 0.2 um cascode, which gives R_L = 131.0 ohm, limited at ss_hot.
+
+| corner | VBIAS (V) | VCAS (V) | V_X (V) | V_OL (V) | S at V_OL (V) | S with output at VDD (V) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.363 | 0.624 | 0.235 | 0.695 | 0.487 | 0.516 |
+| ss_hot | 0.374 | 0.668 | 0.289 | 0.712 | 0.485 | 0.516 |
+| ff_cold | 0.342 | 0.579 | 0.201 | 0.701 | 0.506 | 0.531 |
+
+V_DS - V_DSAT at V_OL, in mV:
+
+| corner | source | cascode | switch | feed |
+| --- | --- | --- | --- | --- |
+| tt | 57 | 129 | 50 | 229 |
+| ss_hot | 51 | 50 | 50 | 137 |
+| ff_cold | 60 | 199 | 50 | 307 |
+
+At ss_hot every device of the stack is at its margin, so the design has no slack there. VCAS
+must be delivered per corner by dac8_bias (0.579 to 0.668 V). It is not a fixed voltage.
+
+### Source and cascode
+
+The unit sigma is taken at ff_cold, where the source's gm/I is highest (14.0 /V). The
+sensitivities of the unit current to each gate come from the operating point, so the cascode's
+threshold error enters through the source's drain. Of the 1.61 percent, the cascode takes
+0.16 percent and the switch 0.03 percent, which leaves 1.60 percent for the source. Pelgrom
+with A_VT, A_beta and the W and L sigmas then gives W x L = 11.9 um2 at W/L = 2.5, drawn as
+5.45 um / 2.18 um. The unit sigma of the three devices is 1.603 percent.
+
+Equation 2.17 puts the cascode at 0.24 um / 0.2 um (C_EQ = 0.69 fF), far under anything that
+fits. Feed headroom and the cascode's own margin at ss_hot raise it to 6.0 um at 0.2 um
+(C_EQ = 5.7 fF). At 0.13 um the halo threshold needs the same 6 um for a slightly larger C_EQ.
+
+### Output impedance
+
+Equation 2.14 is applied twice (the cascode over the source, then the switch over node S with
+its capacitance) with gm, gds and capacitances of each corner's operating point. R_T is the
+impedance of one unit over 255, and equation 2.3 needs R_T of at least 3.95 R_L, 517 ohm, for
+50 dBc. The same deck's AC run gives a second figure, with the switch's own drain capacitance
+taken out because it loads the output whether the unit is on or off.
+
+| corner | equation 2.14, DC (Mohm) | AC run, DC (Mohm) | equation 2.14, 100 MHz (Mohm) | AC run, 100 MHz (Mohm) | R_T at 100 MHz (kohm) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 34.8 | 34.8 | 2.02 | 1.96 | 7.9 |
+| ss_hot | 28.1 | 28.1 | 1.72 | 1.67 | 6.7 |
+| ff_cold | 42.5 | 42.5 | 2.33 | 2.25 | 9.1 |
+
+### Unit Monte Carlo
+
+tests/test_montecarlo.py runs two units that share VBIAS and VCAS at ff_cold with the kit's
+mismatch models (300 samples, seed 11), each with its switch half and its output at V_OL. On
+2026-12-19 the unit sigma read 1.55 percent against the 1.61 percent budget, and the run with
+mismatch on the sources alone read 1.47 percent against 1.59 percent from Pelgrom.
+
+## Unit bench
+
+designs/dac8/bench/unit.sp holds one unit and its switch half with the bias of sizing.json for
+the corner. The load is 255 R_L (scaled by the corner's rppd sheet resistance), so one unit puts
+OUTP at its full-scale level. Shadow devices of the same sizes sit at the cell's terminal
+voltages and give each device's V_DS - V_DSAT, which the extracted netlist cannot give by name.
+It prints the current at the full-scale level and with OUTP at VDD, the output resistance at
+1 kHz, the compression between the two, and the impedance that the unit adds at fs/2 (on minus
+off admittance, with OUTP held at its level). `make stack` runs it on the schematic netlists,
+and `signoff run` runs it on the extracted cells, where the rows below are the project's own
+(signoff/dac8.toml). Their limits come from sizing.json: 10 uA within 2 percent, a compression
+that bows the transfer by at most 0.1 LSB (0.4/255 of the current), the output resistance that
+keeps it there, and the fs/2 impedance that equation 2.3 needs for 50 dBc.
+
+From the `signoff run` of `make` on 2026-12-19, on the extracted cells:
+
+| row | limit | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| unit_current (uA) | 9.8 to 10.2 | 9.984 | 9.966 | 10.000 |
+| unit_rout (Mohm) | at least 21.3 | 38.2 | 28.1 | 49.4 |
+| unit_compression (%) | at most 0.157 | 0.075 | 0.104 | 0.053 |
+| unit_zhalf (kohm) | at least 131.8 | 2432 | 1851 | 2990 |
+
+The planted fault cascode_narrow (tests/faults/cascode_narrow.patch) draws the cascode 1 um wide
+in sizing.json and the schematic alike, so LVS still matches, while VCAS stays as sized for
+6 um. In that `signoff run` the row unit_current caught it with 8.72 uA at ss_hot.
+
+Equation 2.14 is checked on the extracted cells by this AC run, which carries the extracted
+capacitances. The hand form of equation 2.14 is not evaluated with extracted capacitances.
+
+## The first hand sizing
+
+The first cells were sized with a first-order calculation alone (source 1.4 um / 2.0 um, cascode
+and switch 0.5 um / 0.13 um). tests/cases/stack_hand.json holds those sizes, and the stack check
+refuses them: at ss_hot no VCAS up to VDD gives 10 uA in the cascode, and at tt and ff_cold the
+source and the cascode lose their margins.
+
+## Layout
+
+The layout generator is designs/dac8/layout.py. M1 and M2 sit side by side, so the node between
+them (mid) is a short Metal1 bar. Each gate gets a poly head with one contact and a Metal1 pad
+above the device. A ptap1 left of the devices ties the substrate to VSS (LU.b). Every port is a
+Metal1 pin shape with a Metal1 text label in the top cell. The switch pair is one two-finger
+device whose middle diffusion is S.
+
+From the `signoff run` of `make` on 2026-12-19, DRC, LVS and extraction pass for both cells.
+dac8_unit is 33.3 um2 and dac8_switch 5.12 um2.
+
+## Rules for parts not built yet
+
+Static bench. The cell-sum method adds single-cell currents, so it cannot see a current loss that
+depends on how many cells are on one output. In every static run the bench also sets 1/4, 1/2
+and 3/4 of the cells on OUTP, and the departure of those three points from the cell sum,
+interpolated over the codes, is added to the transfer curve before INL and DNL are computed.
+The agreement with a full code sweep is checked at ss_hot as well as at tt.
+
+Timing of T and B. The latches are transparent while CLK is low, so T[30:0] and B[2:0] may change
+only while CLK is high. They are set up before the falling edge and held after the rising edge.
+The bench decoder gives its lines unequal delays spread over that window, so a latch that does
+not hold, or data launched on the falling edge, shows up in the SFDR and glitch figures.
+
+Bias. dac8_bias must deliver the VCAS of each corner above, from a replica fed by a PMOS that
+keeps 50 mV of margin at ss_hot, and its bench prints V_X at each corner.
