@@ -107,7 +107,9 @@ def test_unlabelled_port_fails(tmp_path):
 
 
 def test_layout_that_is_no_gds_fails(tmp_path):
-    result = _check("dac8_unit", CASES / "dac8_unit_text.gds", UNIT_NETLIST, tmp_path)
+    layout = tmp_path / "dac8_unit.gds"
+    layout.write_text("a text file in place of the GDS of dac8_unit\n")
+    result = _check("dac8_unit", layout, UNIT_NETLIST, tmp_path / "run")
     assert result.returncode == 1
     assert "FAIL: run_lvs.py exited 1" in _one_line(result.stderr)
 

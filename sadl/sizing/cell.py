@@ -219,7 +219,7 @@ def size_source(best, aspect, targets, corners, folder, sigma_target, mismatch):
             break
         candidate = replace(candidate, source_w=width, source_l=length)
         points = _evaluate((candidate, order, Path(folder) / ("final_" + _folder_name(candidate)), bench))
-    problems = failures(points, targets, bench)
+    problems = failures(points, targets, bench) + _impedance_short(points, order, targets, bench)
     if problems:
         raise SizingError("the sized source breaks the stack: " + "; ".join(problems))
     point = next(p for p in points if p.corner == matching)
@@ -252,7 +252,7 @@ def impedance(points, r_l, targets, bench):
     return result
 
 
-def rows(points, r_l, targets, bench):
+def rows(r_l, targets, bench):
     """Limits of the unit bench's rows, from the tolerance and the compression share of INL."""
     tolerance = targets["output"]["unit_current_tolerance"]
     unit = bench.unit_a
@@ -326,7 +326,7 @@ def size(targets_path, folder):
                     "eq_2_17_c_eq_f": best["optimum"].c_eq_f},
         "source_aspect": aspect,
         "output_impedance": impedance(points, r_l, targets, bench),
-        "rows": rows(points, r_l, targets, bench),
+        "rows": rows(r_l, targets, bench),
         "search": record,
     }
 
