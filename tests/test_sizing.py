@@ -125,3 +125,11 @@ def test_impedance_at_fs2_against_equation_2_3(z_half, short):
         found = cell._impedance_short(order, corners, targets, bench)
         assert bool(found) == short
         assert all(failure.startswith("ss_hot: ") for failure in found)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cascode_line_of_least_c_eq(order):
+    lines = [{"candidate": "0.13 um", "c_eq_f": 5.8e-15}, {"candidate": None, "c_eq_f": None},
+             {"candidate": "0.2 um", "c_eq_f": 5.7e-15}, {"candidate": "0.5 um", "c_eq_f": 6.1e-15}][::order]
+    assert cell.least_c_eq(lines)["candidate"] == "0.2 um"
+    assert cell.least_c_eq([{"candidate": None}]) is None

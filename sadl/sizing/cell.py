@@ -161,6 +161,12 @@ def _cascode_line(job):
     return {"candidate": None, "tried": tried, "optimum": optimum}
 
 
+def least_c_eq(lines):
+    """The fitting cascode line of least C_EQ, or None when no length fits."""
+    fitting = [line for line in lines if line["candidate"] is not None]
+    return min(fitting, key=lambda line: line["c_eq_f"]) if fitting else None
+
+
 def search(targets, fit, corners, folder):
     """Narrowest switch first, then the highest source overdrive, then the cascode of least C_EQ.
 
@@ -180,9 +186,8 @@ def search(targets, fit, corners, folder):
                 for line in lines:
                     record.extend({"switch_w_um": switch_w, "source_aspect": aspect, **entry}
                                   for entry in line["tried"])
-                fitting = [line for line in lines if line["candidate"] is not None]
-                if fitting:
-                    best = min(fitting, key=lambda line: line["c_eq_f"])
+                best = least_c_eq(lines)
+                if best is not None:
                     return best, aspect, record
     raise SizingError("no candidate of the search fits every margin at every corner")
 
