@@ -23,7 +23,7 @@ where it would cost a check or a run, and low where it bears on the next release
      - high
      - The budget is in core-minutes for the whole `signoff run`, and every check is timed on
        the extracted dac8 when the top first runs.
-     - Not yet. The top does not exist. `make test` and `make` took 71 s together in .ci/run on
+     - Not yet. The top does not exist. `make test` and `make` took 77 s together in .ci/run on
        2 cores (taskset) on 2026-12-19.
    * - R2 a clocked latch makes a fast static bench impossible
      - 256 settled codes through an edge-triggered latch need a 256-period transient per sample.
