@@ -128,12 +128,6 @@ def failures(points, targets, bench):
     return stack.check(points, bench, targets["headroom"]["feed_corner"]) + _gm_over_i(points, targets, bench)
 
 
-def c_eq_f(w2_um, l2_um, c_o1, c_ds0, unit, fit):
-    """C_EQ of eq. 2.17 at the drawn W2 and L2, with V_GT2 by the square law of the fit."""
-    v_gt2 = float(thesis.square_law_v_gt(w2_um, l2_um, unit, fit["k0"]))
-    return c_ds0 * w2_um + c_o1 * v_gt2 * (fit["lambda_a"] * l2_um + fit["lambda_b"]) / (2 * l2_um)
-
-
 def _cascode_line(job):
     """Smallest cascode width at one length that fits, from the eq. 2.17 optimum upwards."""
     source, switch_w, length, fit, targets, corners, folder, bench = job
@@ -157,7 +151,8 @@ def _cascode_line(job):
         tried.append({"cascode_w_um": width, "cascode_l_um": length, "failures": problems[:1]})
         if not problems:
             return {"candidate": candidate, "points": points, "optimum": optimum, "tried": tried,
-                    "c_eq_f": c_eq_f(width, length, c_o1, c_ds0, unit, fit)}
+                    "c_eq_f": float(thesis.drawn_c_eq_f(width, length, c_o1, c_ds0, unit, fit["k0"],
+                                                        fit["lambda_b"], fit["lambda_a"]))}
     return {"candidate": None, "tried": tried, "optimum": optimum}
 
 

@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+from sadl.sizing.stack import NMOS, device_line
 from sadl.spice import SpiceError, read_figures, run
 
 
@@ -18,9 +19,11 @@ def deck(sizing, corner, samples, seed, source_only=False):
     devices = []
     for index in (1, 2):
         devices += [
-            f"XA{index} x{index} vbias 0 0 sg13_lv_nmos w={unit['M1']['w']}u l={unit['M1']['l']}u ng=1 m=1",
-            f"XB{index} s{index} vcas x{index} 0 sg13_lv_nmos w={unit['M2']['w']}u l={unit['M2']['l']}u ng=1 m=1{others}",
-            f"XC{index} o{index} vdd s{index} 0 sg13_lv_nmos w={switch['M1']['w']}u l={switch['M1']['l']}u ng=1 m=1{others}",
+            device_line(f"a{index}", f"x{index}", "vbias", "0", "0", NMOS, unit["M1"]["w"], unit["M1"]["l"]),
+            device_line(f"b{index}", f"s{index}", "vcas", f"x{index}", "0", NMOS,
+                        unit["M2"]["w"], unit["M2"]["l"]) + others,
+            device_line(f"c{index}", f"o{index}", "vdd", f"s{index}", "0", NMOS,
+                        switch["M1"]["w"], switch["M1"]["l"]) + others,
             f"Vo{index} o{index} 0 {level:.6g}",
         ]
     body = "\n".join(devices)

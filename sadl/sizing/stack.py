@@ -78,7 +78,7 @@ class Point:
         }
 
 
-def _device(name, drain, gate, source, body, model, w, l):
+def device_line(name, drain, gate, source, body, model, w, l):
     return f"X{name} {drain} {gate} {source} {body} {model} w={w:g}u l={l:g}u ng=1 m=1"
 
 
@@ -110,25 +110,25 @@ alter {source} dc = {base}
     return f"""* dac8 stack at {corner.name}
 {corner.model_lines()}
 * source replica, drain at V_X
-{_device('r1', 'rd1', 'rg1', '0', '0', NMOS, stack.source_w, stack.source_l)}
+{device_line('r1', 'rd1', 'rg1', '0', '0', NMOS, stack.source_w, stack.source_l)}
 Vrd1 rd1 0 0.3
 Vrg1 rg1 0 0.5
 
 * cascode replica, source at V_X
-{_device('r2', 'rd2', 'rg2', 'rs2', '0', NMOS, stack.cascode_w, stack.cascode_l)}
+{device_line('r2', 'rd2', 'rg2', 'rs2', '0', NMOS, stack.cascode_w, stack.cascode_l)}
 Vrd2 rd2 0 0.6
 Vrg2 rg2 0 0.8
 Vrs2 rs2 0 0.3
 
 * feed device of the bias replica, VDD into VCAS
-{_device('rf', 'rdf', 'rgf', 'vdd', 'vdd', PMOS, stack.feed_w, stack.feed_l)}
+{device_line('rf', 'rdf', 'rgf', 'vdd', 'vdd', PMOS, stack.feed_w, stack.feed_l)}
 Vrdf rdf 0 0.7
 Vrgf rgf 0 0.5
 
 * one LSB of the cell
-{_device('m1', 'x', 'vb', '0', '0', NMOS, stack.source_w, stack.source_l)}
-{_device('m2', 's', 'vc', 'x', '0', NMOS, stack.cascode_w, stack.cascode_l)}
-{_device('m3', 'o', 'g', 's', '0', NMOS, stack.switch_w, stack.switch_l)}
+{device_line('m1', 'x', 'vb', '0', '0', NMOS, stack.source_w, stack.source_l)}
+{device_line('m2', 's', 'vc', 'x', '0', NMOS, stack.cascode_w, stack.cascode_l)}
+{device_line('m3', 'o', 'g', 's', '0', NMOS, stack.switch_w, stack.switch_l)}
 Vdd vdd 0 {vdd}
 Vb vb 0 0.4
 Vc vc 0 0.7

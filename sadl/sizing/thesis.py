@@ -144,6 +144,12 @@ def square_law_v_gt(w_um, l_um, i_d, k0):
     return np.sqrt(2 * i_d * np.asarray(l_um) / (k0 * np.asarray(w_um)))
 
 
+def drawn_c_eq_f(w2_um, l2_um, c_o1_f, c_ds0_f_per_um, i_d, k0, b_um_per_v, a_per_v=0.0):
+    """C_EQ of eq. 2.17 at a drawn W2 and L2, with V_GT2 from the square law."""
+    overdrive = square_law_v_gt(w2_um, l2_um, i_d, k0)
+    return c_ds0_f_per_um * w2_um + c_o1_f * overdrive * (a_per_v * l2_um + b_um_per_v) / (2 * l2_um)
+
+
 @dataclass(frozen=True)
 class Cascode:
     w_um: float
@@ -170,8 +176,7 @@ def size_cascode(c_o1_f, v_gt2, c_ds0_f_per_um, i_d, k0, b_um_per_v, a_per_v=0.0
 
     def c_eq(widths):
         lengths = np.maximum(l_floor, cascode_length_um(widths, v_gt2, i_d, k0))
-        overdrive = square_law_v_gt(widths, lengths, i_d, k0)
-        return c_ds0_f_per_um * widths + c_o1_f * overdrive * (a_per_v * lengths + b_um_per_v) / (2 * lengths)
+        return drawn_c_eq_f(widths, lengths, c_o1_f, c_ds0_f_per_um, i_d, k0, b_um_per_v, a_per_v)
 
     # Search range
     kit_start = snap_um(w_min_um)
@@ -197,7 +202,7 @@ def size_cascode(c_o1_f, v_gt2, c_ds0_f_per_um, i_d, k0, b_um_per_v, a_per_v=0.0
     wanted = cascode_length_um(best, v_gt2, i_d, k0)
     length = max(l_floor, snap_um(wanted, "nearest"))
     overdrive = float(square_law_v_gt(best, length, i_d, k0))
-    c_eq_f = c_ds0_f_per_um * best + c_o1_f * overdrive * (a_per_v * length + b_um_per_v) / (2 * length)
+    c_eq_f = float(drawn_c_eq_f(best, length, c_o1_f, c_ds0_f_per_um, i_d, k0, b_um_per_v, a_per_v))
     return Cascode(best, length, overdrive, c_eq_f, wanted < l_floor,
                    best == start and kit_start >= bound_start, best == start and bound_start >= kit_start)
 
