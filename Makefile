@@ -5,17 +5,20 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-CELLS := dac8_unit dac8_switch
+DAC8_CELLS := dac8_unit dac8_switch
+SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard
+CELLS := $(DAC8_CELLS) $(SADL_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist-lvs/%.spice)
 SIZING := designs/dac8/sizing.json
 SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py $(SIZING)
+NETLIST_SH := designs/dac8/xschem/netlist.sh
 CORNERS := tt ss_hot ff_cold
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists signoff lvs-klayout test fit sizing stack clean
+.PHONY: all gds netlists schematics signoff lvs-klayout test fit sizing stack clean
 
 all: signoff
 
@@ -29,16 +32,31 @@ gds: $(GDS)
 build/gds/%.gds: $(SOURCES) | $(STAMP)
 	$(PY) designs/dac8/layout.py $* -o $@
 
+build/gds/sadl_%.gds: $(SOURCES) designs/sadl/layout.py | $(STAMP)
+	$(PY) designs/sadl/layout.py sadl_$* -o $@
+
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
-build/netlist/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym designs/dac8/xschem/netlist.sh | $(STAMP)
-	bash designs/dac8/xschem/netlist.sh $* build/netlist
+build/netlist/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym $(NETLIST_SH) | $(STAMP)
+	bash $(NETLIST_SH) $* build/netlist
 
-build/netlist-lvs/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym designs/dac8/xschem/netlist.sh | $(STAMP)
-	bash designs/dac8/xschem/netlist.sh --lvs $* build/netlist-lvs
+build/netlist-lvs/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym $(NETLIST_SH) | $(STAMP)
+	bash $(NETLIST_SH) --lvs $* build/netlist-lvs
 
+build/netlist/sadl_%.spice: designs/sadl/xschem/sadl_%.sch $(NETLIST_SH) | $(STAMP)
+	bash $(NETLIST_SH) sadl_$* build/netlist designs/sadl/xschem
+
+build/netlist-lvs/sadl_%.spice: designs/sadl/xschem/sadl_%.sch $(NETLIST_SH) | $(STAMP)
+	bash $(NETLIST_SH) --lvs sadl_$* build/netlist-lvs designs/sadl/xschem
+
+# Rewrites the committed demo schematics from the tables in schematics.py.
+schematics:
+	python3 designs/sadl/xschem/schematics.py
+
+# The demo cells are signed off after dac8, under the same rules.
 signoff: $(GDS) $(LVS_NETLISTS) | $(STAMP)
 	signoff run signoff/dac8.toml
+	signoff run signoff/sadl.toml
 
 # Every cell is checked before the target fails, so one run lists all mismatches.
 lvs-klayout: $(GDS) $(LVS_NETLISTS) | $(STAMP)

@@ -70,15 +70,18 @@ def new_layout(tech):
     return layout
 
 
-def size_string(tech, kind, name, value):
-    """Checks a W or L in microns and gives the PCell's string form."""
+def size_string(tech, kind, name, value, fingers=1):
+    """Checks a W or L in microns and gives the PCell's string form. W is the total over the
+    fingers, and the kit's limits hold for one finger."""
     low, high = tech.device_limits(kind)[name]
-    steps = value / tech.size_grid
-    if abs(steps - round(steps)) > 1e-6:
-        raise ValueError(f"{kind} {name}={value} um is off the {tech.size_grid * 1000:.0f} nm grid")
-    if not low - 1e-9 <= value <= high + 1e-9:
-        raise ValueError(f"{kind} {name}={value} um is outside {low} to {high} um")
-    return f"{round(steps) * tech.size_grid:.3f}".rstrip("0").rstrip(".") + "u"
+    each = value / fingers if name == "w" else value
+    for size in (value, each):
+        steps = size / tech.size_grid
+        if abs(steps - round(steps)) > 1e-6:
+            raise ValueError(f"{kind} {name}={size} um is off the {tech.size_grid * 1000:.0f} nm grid")
+    if not low - 1e-9 <= each <= high + 1e-9:
+        raise ValueError(f"{kind} {name}={each} um per finger is outside {low} to {high} um")
+    return f"{round(value / tech.size_grid) * tech.size_grid:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 @dataclass
@@ -127,10 +130,11 @@ def _mos_terminals(layout, pcell, tech, trans):
 
 def _pcell(layout, tech, kind, params):
     strings = {}
+    fingers = int(params.get("ng", 1))
     for name, value in params.items():
         if kind in ("nmos", "pmos") and name in ("w", "l"):
             value = parse_um(value) if isinstance(value, str) else value
-            strings[name] = size_string(tech, kind, name, value)
+            strings[name] = size_string(tech, kind, name, value, fingers)
         else:
             strings[name] = str(value)
     pcell = layout.create_cell(kind, LIBRARY, strings)

@@ -13,14 +13,14 @@ if [ "${1:-}" = "--lvs" ]; then
     mode="set lvs_netlist 1"
     shift
 fi
-if [ $# -ne 2 ]; then
-    echo "usage: $0 [--lvs] CELL OUTDIR" >&2
+if [ $# -lt 2 ] || [ $# -gt 3 ]; then
+    echo "usage: $0 [--lvs] CELL OUTDIR [FOLDER OF THE SCHEMATIC]" >&2
     exit 2
 fi
 cell=$1
 outdir=$2
 here=$(dirname "$0")
-schematic=$here/$cell.sch
+schematic=${3:-$here}/$cell.sch
 netlist=$outdir/$cell.spice
 
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem" ]; then

@@ -1,0 +1,115 @@
+"""Layout generator for the demo cells of the SADL primitives."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "designs" / "dac8"))
+
+import klayout.db as db  # noqa: E402
+
+from sadl import devices, patterns, primitives, route  # noqa: E402
+from sadl.tech import KitError, Tech  # noqa: E402
+
+# finger of every matched demo device, um
+FINGER_W = 2.0
+FINGER_L = 1.0
+
+
+def _tie_left(cell, tech, placed, net):
+    """ptap1 left of what was placed, joined to the Metal1 box of net at its left end."""
+    tie = devices.footprint(cell.layout(), tech, "ptap1")
+    metal, bus = placed.terminals[net]
+    if metal != "Metal1":
+        raise ValueError(f"{net} is on {metal}, and the tie joins Metal1")
+    clearance = max(tech.rule("pSD_d"), tech.rule("Act_b")) + 0.2
+    left = placed.bbox.left - clearance - tie.right
+    x = math.floor(left / tech.size_grid) * tech.size_grid
+    y = math.floor((bus.center().y - tie.height() / 2) / tech.size_grid) * tech.size_grid
+    device = devices.place(cell, tech, "ptap1", x, y)
+    route.join(cell, tech, "Metal1", device.box("B"), bus)
+    return device
+
+
+def mirror(layout, tech):
+    cell = layout.create_cell("sadl_mirror")
+    placed = primitives.matched_mirror(cell, tech, ratio=(1, 4), w=FINGER_W, l=FINGER_L, pattern="centroid")
+    _tie_left(cell, tech, placed, "VSS")
+    return cell, placed
+
+
+def pair_interdigitated(layout, tech):
+    cell = layout.create_cell("sadl_pair_id")
+    placed = primitives.interdigitated_pair(cell, tech, units=2, w=FINGER_W, l=FINGER_L)
+    tie = _tie_vss(cell, tech, placed)
+    placed.terminals["VSS"] = ("Metal1", tie)
+    return cell, placed
+
+
+def _tie_vss(cell, tech, placed):
+    """ptap1 left of a pair, labelled VSS, because the pair's source bus is its tail."""
+    footprint = devices.footprint(cell.layout(), tech, "ptap1")
+    clearance = max(tech.rule("pSD_d"), tech.rule("Act_b")) + 0.4
+    x = math.floor((placed.bbox.left - clearance - footprint.right) / tech.size_grid) * tech.size_grid
+    y = math.floor(placed.bbox.bottom / tech.size_grid) * tech.size_grid
+    tie = devices.place(cell, tech, "ptap1", x, y).box("B")
+    route.pin(cell, tech, "Metal1", tie, "VSS")
+    return tie
+
+
+def pair_centroid(layout, tech):
+    cell = layout.create_cell("sadl_pair_cc")
+    placed = primitives.common_centroid_pair(cell, tech, rows=2, columns=2, w=FINGER_W, l=FINGER_L)
+    placed.terminals["VSS"] = ("Metal1", _tie_vss(cell, tech, placed))
+    return cell, placed
+
+
+def guard(layout, tech):
+    cell = layout.create_cell("sadl_guard")
+    placed = primitives.interdigitated_pair(cell, tech, units=2, w=FINGER_W, l=FINGER_L)
+    ring = primitives.guard_ring(cell, tech, cell.dbbox(), net="VSS")
+    placed.terminals.update(ring.terminals)
+    placed.ring = ring.ring
+    return cell, placed
+
+
+CELLS = {
+    "sadl_mirror": mirror,
+    "sadl_pair_id": pair_interdigitated,
+    "sadl_pair_cc": pair_centroid,
+    "sadl_guard": guard,
+}
+
+
+def build(name, path, kit="ihp-sg13g2"):
+    tech = Tech(kit)
+    layout = devices.new_layout(tech)
+    top, _ = CELLS[name](layout, tech)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    options.select_cell(top.cell_index())
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Writes the GDS of one SADL demo cell.")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args(argv)
+    try:
+        build(args.cell, args.output, args.kit)
+    except (KitError, ValueError) as error:
+        print(f"layout.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

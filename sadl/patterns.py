@@ -1,0 +1,189 @@
+"""Index patterns for matched devices, as plain data.
+
+A row is a list of member names and a grid is a list of rows, row 0 at the bottom. DUMMY marks a
+position that holds a device that takes no part in the circuit.
+"""
+
+from fractions import Fraction
+
+DUMMY = "dummy"
+
+
+class PatternError(ValueError):
+    pass
+
+
+def _check_counts(counts):
+    if not isinstance(counts, dict) or not counts:
+        raise PatternError(f"counts must be a non-empty mapping of member to count, not {counts!r}")
+    for name, count in counts.items():
+        if not isinstance(name, str) or not name or name == DUMMY:
+            raise PatternError(f"member name {name!r} is not allowed")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise PatternError(f"member {name} needs a whole count of 1 or more, not {count!r}")
+    return dict(counts)
+
+
+def spread(counts):
+    """Members in one sequence, each spread as evenly as its count allows.
+
+    Each slot goes to the member that is furthest behind its share, ties to the member named
+    first, so the result is the same on every run.
+    """
+    counts = _check_counts(counts)
+    total = sum(counts.values())
+    placed = {name: 0 for name in counts}
+    order = []
+    for slot in range(total):
+        due = {name: Fraction(count * (slot + 1), total) - placed[name]
+               for name, count in counts.items() if placed[name] < count}
+        name = max(due, key=lambda key: (due[key], -list(counts).index(key)))
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def interdigitated(counts, dummies=1):
+    """One row such as ABAB, with the given number of dummies at each end."""
+    return with_end_dummies(spread(counts), dummies)
+
+
+def _odd_members(counts):
+    return sorted(name for name, count in counts.items() if count % 2)
+
+
+def common_centroid_row(counts, dummies=1):
+    """One row, mirror-symmetric about its middle, such as ABBA.
+
+    Every count must be even, except that one member may have an odd count and then takes the
+    middle position (1:4 gives BBABB).
+    """
+    counts = _check_counts(counts)
+    odd = _odd_members(counts)
+    if len(odd) > 1:
+        raise PatternError(f"a common-centroid row needs even counts, and {', '.join(odd)} "
+                           f"have odd ones; only one member can sit on the middle")
+    halves = {name: count // 2 for name, count in counts.items() if count // 2}
+    half = spread(halves) if halves else []
+    middle = odd[:1]
+    return with_end_dummies(half + middle + half[::-1], dummies)
+
+
+def with_end_dummies(row, dummies):
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise PatternError(f"dummies must be a count of 0 or more, not {dummies!r}")
+    return [DUMMY] * dummies + list(row) + [DUMMY] * dummies
+
+
+def common_centroid_grid(counts, rows, columns):
+    """A rows x columns grid, point-symmetric about its centre, so that every member's centroid
+    is the centre. The cross-coupled quad is common_centroid_grid({'A': 2, 'B': 2}, 2, 2).
+
+    The counts must fill the grid. Every count must be even, except on a grid with a centre
+    position (odd rows and odd columns), which one member with an odd count takes.
+    """
+    counts = _check_counts(counts)
+    for name, value in (("rows", rows), ("columns", columns)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise PatternError(f"{name} must be a count of 1 or more, not {value!r}")
+    positions = rows * columns
+    total = sum(counts.values())
+    if total != positions:
+        raise PatternError(f"the counts add up to {total} units, and a {rows} x {columns} grid "
+                           f"has {positions} positions")
+    odd = _odd_members(counts)
+    has_centre = rows % 2 == 1 and columns % 2 == 1
+    if len(odd) > (1 if has_centre else 0):
+        where = "only the one on the centre may be odd" if has_centre else "this grid has no centre position"
+        raise PatternError(f"a common-centroid grid needs even counts, and {', '.join(odd)} "
+                           f"have odd ones; {where}")
+
+    # The first half of the positions in row order is filled, and each is reflected
+    # through the centre.
+    grid = [[None] * columns for _ in range(rows)]
+    halves = {name: count // 2 for name, count in counts.items() if count // 2}
+    order = spread(halves) if halves else []
+    for index, name in enumerate(order):
+        row, column = divmod(index, columns)
+        grid[row][column] = name
+        grid[rows - 1 - row][columns - 1 - column] = name
+    if has_centre:
+        grid[rows // 2][columns // 2] = odd[0]
+    return grid
+
+
+def with_dummy_ring(grid, width=1):
+    """The grid inside a ring of dummies, width positions wide."""
+    _check_grid(grid)
+    if isinstance(width, bool) or not isinstance(width, int) or width < 1:
+        raise PatternError(f"the dummy ring needs a width of 1 or more, not {width!r}")
+    columns = len(grid[0]) + 2 * width
+    ring = [[DUMMY] * columns for _ in range(width)]
+    body = [[DUMMY] * width + list(row) + [DUMMY] * width for row in grid]
+    return ring + body + [list(row) for row in ring]
+
+
+def unit_array(counts, rows, columns, ring=1):
+    """A unit-array map: a common-centroid interior of rows x columns inside a dummy ring."""
+    return with_dummy_ring(common_centroid_grid(counts, rows, columns), ring)
+
+
+def _check_grid(grid):
+    if not isinstance(grid, (list, tuple)) or not grid:
+        raise PatternError("a grid is a non-empty list of rows")
+    width = None
+    for row in grid:
+        if not isinstance(row, (list, tuple)) or not row:
+            raise PatternError("every row of a grid is a non-empty list")
+        if width is not None and len(row) != width:
+            raise PatternError(f"rows of {width} and {len(row)} positions in one grid")
+        width = len(row)
+        for name in row:
+            if not isinstance(name, str) or not name:
+                raise PatternError(f"position holds {name!r}, not a member name")
+    return grid
+
+
+def as_grid(pattern):
+    """A row or a grid, as a grid."""
+    if isinstance(pattern, (list, tuple)) and pattern and all(isinstance(name, str) for name in pattern):
+        return [list(pattern)]
+    return _check_grid(pattern)
+
+
+def counts_of(pattern):
+    found = {}
+    for row in as_grid(pattern):
+        for name in row:
+            found[name] = found.get(name, 0) + 1
+    return found
+
+
+def centre(pattern):
+    grid = as_grid(pattern)
+    return ((len(grid[0]) - 1) / 2, (len(grid) - 1) / 2)
+
+
+def centroids(pattern):
+    """Each member's centroid as (column, row) in positions, dummies left out."""
+    sums = {}
+    for row_index, row in enumerate(as_grid(pattern)):
+        for column, name in enumerate(row):
+            if name == DUMMY:
+                continue
+            x, y, n = sums.get(name, (0, 0, 0))
+            sums[name] = (x + column, y + row_index, n + 1)
+    return {name: (x / n, y / n) for name, (x, y, n) in sums.items()}
+
+
+def ring_positions(pattern, width=1):
+    """(column, row) of every position in the outer ring of the given width."""
+    grid = as_grid(pattern)
+    rows, columns = len(grid), len(grid[0])
+    return [(column, row) for row in range(rows) for column in range(columns)
+            if min(row, column, rows - 1 - row, columns - 1 - column) < width]
+
+
+def dummy_ring_complete(pattern, width=1):
+    grid = as_grid(pattern)
+    return all(grid[row][column] == DUMMY for column, row in ring_positions(grid, width))

@@ -1,0 +1,405 @@
+"""Matching primitives: matched mirror, interdigitated and common-centroid pairs, guard ring and
+unit-cell array. Each draws into a given cell and returns a Placed record. Coordinates are in um.
+
+Matched devices are drawn as one multi-finger nmos per row. A unit is two fingers around one
+drain stripe, so neighbouring units share their source stripes and the common source is one
+net. Active gates are contacted at the top and reach their Metal2 tracks above the row; dummy
+units have gate and drain tied to the source bus below the row.
+"""
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from sadl import devices, patterns, route
+from sadl.patterns import DUMMY
+
+TRACK_W = 0.2      # Metal2 and Metal3 tracks, one via wide
+TRACK_PITCH = 0.6
+BUS_H = 0.4        # Metal1 source bus
+ROW_GAP = 0.4
+STRAP_GAP = 0.6
+
+
+class PrimitiveError(ValueError):
+    pass
+
+
+@dataclass
+class Position:
+    member: str
+    row: int
+    column: int
+    box: db.DBox
+
+
+@dataclass
+class Placed:
+    """What a primitive drew: the pattern, one position per unit, and each terminal's metal box."""
+
+    cell: db.Cell
+    pattern: list
+    positions: list = field(default_factory=list)
+    terminals: dict = field(default_factory=dict)
+    ring: db.DBox = None
+
+    def centroid(self, member):
+        boxes = [p.box for p in self.positions if p.member == member]
+        if not boxes:
+            raise KeyError(member)
+        return (sum(b.center().x for b in boxes) / len(boxes), sum(b.center().y for b in boxes) / len(boxes))
+
+    @property
+    def bbox(self):
+        return self.cell.dbbox()
+
+
+def _length(name, value, low=0.0):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PrimitiveError(f"{name} must be a length in um, not {value!r}")
+    if value <= low:
+        raise PrimitiveError(f"{name} = {value} um must be more than {low} um")
+    return float(value)
+
+
+def _count(name, value, low=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < low:
+        raise PrimitiveError(f"{name} must be a whole number of {low} or more, not {value!r}")
+    return value
+
+
+def _snap(tech, value):
+    return round(value / tech.grid) * tech.grid
+
+
+class _Drawing:
+    """Rectangles and vias on one cell, each snapped to the drawing grid."""
+
+    def __init__(self, cell, tech):
+        self.cell, self.tech = cell, tech
+        self.v1 = tech.rule("V1_a")
+        self.v2 = tech.rule("Vn_a")
+        self.m1_pad = max(self.v1 + 2 * tech.rule("V1_c1"), math.sqrt(tech.rule("M1_d")))
+        self.m1_pad = math.ceil(self.m1_pad / tech.grid - 1e-6) * tech.grid
+        self.m2_pad = math.ceil(math.sqrt(tech.rule("Mn_d")) / tech.grid - 1e-6) * tech.grid
+
+    def rect(self, layer, left, bottom, right, top):
+        s = lambda v: _snap(self.tech, v)  # noqa: E731
+        return route.rect(self.cell, self.tech, layer, s(left), s(bottom), s(right), s(top))
+
+    def hbar(self, layer, x1, x2, y, width=TRACK_W, end=None):
+        end = TRACK_W / 2 + self.tech.rule("Mn_c1") if end is None else end
+        left, right = min(x1, x2) - end, max(x1, x2) + end
+        return self.rect(layer, left, y - width / 2, right, y + width / 2)
+
+    def vbar(self, layer, x, y1, y2, width=TRACK_W, end=None):
+        end = TRACK_W / 2 + self.tech.rule("Mn_c1") if end is None else end
+        bottom, top = min(y1, y2) - end, max(y1, y2) + end
+        return self.rect(layer, x - width / 2, bottom, x + width / 2, top)
+
+    def via1(self, x, y):
+        """Via1 with its Metal1 pad; the Metal2 is the track it lands on."""
+        half = self.v1 / 2
+        self.rect("Via1", x - half, y - half, x + half, y + half)
+        pad = self.m1_pad / 2
+        return self.rect("Metal1", x - pad, y - pad, x + pad, y + pad)
+
+    def via2(self, x, y):
+        half = self.v2 / 2
+        return self.rect("Via2", x - half, y - half, x + half, y + half)
+
+
+def _check_finger(tech, w, l):
+    w = _length("finger width", w)
+    l = _length("finger length", l)
+    for name, value in (("w", w), ("l", l)):
+        low, high = tech.device_limits("nmos")[name]
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise PrimitiveError(f"finger {name} = {value} um is outside the kit's {low} to {high} um")
+        if abs(value / tech.size_grid - round(value / tech.size_grid)) > 1e-6:
+            raise PrimitiveError(f"finger {name} = {value} um is off the {tech.size_grid * 1000:.0f} nm grid")
+    return w, l
+
+
+def _finger_row(draw, row, w, l, x, y, gates, drains, source, tracks):
+    """One multi-finger nmos with a unit per pattern entry. Returns the device, its unit boxes,
+    its Metal2 tracks by net and its Metal1 source bus."""
+    tech = draw.tech
+    fingers = 2 * len(row)
+    device = devices.place(draw.cell, tech, "nmos", x, y, w=round(w * fingers, 3), l=l, ng=fingers)
+    stripes_s, stripes_d, gate_boxes = device.terminals["S"], device.terminals["D"], device.terminals["G"]
+    activ = device.box("B")
+
+    # Stub routing needs a Metal1 via pad beside each gate pad over the finger.
+    stripe_to_gate = gate_boxes[0].center().x - stripes_s[0].center().x
+    clearance = stripe_to_gate - draw.m1_pad
+    if clearance < tech.rule("M1_b") - 1e-9:
+        raise PrimitiveError(f"fingers of L = {l} um leave {clearance:.3f} um between the drain and gate "
+                             f"via pads, under the {tech.rule('M1_b')} um Metal1 space; use a longer L")
+
+    pad_side = draw.m1_pad
+    bus_top = activ.bottom - tech.rule("M1_b") - pad_side
+    bus = draw.rect("Metal1", stripes_s[0].left, bus_top - BUS_H, stripes_s[-1].right, bus_top)
+
+    # source stripes down to the bus
+    for stripe in stripes_s:
+        draw.rect("Metal1", stripe.left, bus_top, stripe.right, stripe.bottom)
+
+    pads_top = activ.top + tech.rule("M1_b") + pad_side
+    first_track = pads_top + tech.rule("Mn_b") + TRACK_W / 2 + 0.1
+    track_y = {net: first_track + index * TRACK_PITCH for index, net in enumerate(tracks)}
+    landings = {net: [] for net in tracks}
+
+    units = []
+    for index, member in enumerate(row):
+        drain = stripes_d[index]
+        pair = (gate_boxes[2 * index], gate_boxes[2 * index + 1])
+        units.append(db.DBox(stripes_s[index].left, activ.bottom, stripes_s[index + 1].right, activ.top))
+        if member == DUMMY:
+            draw.rect("Metal1", drain.left, bus_top, drain.right, drain.bottom)
+            for gate in pair:
+                pad = route.gate_contact(draw.cell, tech, gate, side="bottom")
+                if pad.bottom > bus_top + 1e-9:
+                    draw.rect("Metal1", pad.left, bus_top, pad.right, pad.bottom)
+            continue
+
+        # drain stripe up to its track
+        net = drains[member]
+        top = track_y[net]
+        draw.rect("Metal1", drain.left, drain.top, drain.right, top)
+        draw.via1(drain.center().x, top)
+        landings[net].append(drain.center().x)
+
+        # gate pads up to their track
+        net = gates[member]
+        for gate in pair:
+            pad = route.gate_contact(draw.cell, tech, gate, side="top")
+            centre = pad.center().x
+            half = pad.width() / 2
+            draw.rect("Metal1", centre - half, pad.top, centre + half, track_y[net])
+            draw.via1(centre, track_y[net])
+            landings[net].append(centre)
+
+    bars = {}
+    for net, xs in landings.items():
+        if xs:
+            bars[net] = draw.hbar("Metal2", min(xs), max(xs), track_y[net])
+    return device, units, bars, bus
+
+
+def _row_tracks(row, gates, drains):
+    nets = []
+    for member in row:
+        if member != DUMMY and gates[member] not in nets:
+            nets.append(gates[member])
+    for member in row:
+        if member != DUMMY and drains[member] not in nets:
+            nets.append(drains[member])
+    return nets
+
+
+def _finger_rows(cell, tech, grid, w, l, gates, drains, source, x=0.0, y=0.0, label=True):
+    """Rows of finger units from a grid (row 0 at the bottom), joined by Metal3 straps at the
+    right when there is more than one row."""
+    w, l = _check_finger(tech, w, l)
+    grid = patterns.as_grid(grid)
+    members = {name for row in grid for name in row if name != DUMMY}
+    for name in members:
+        if name not in gates or name not in drains:
+            raise PrimitiveError(f"member {name} has no gate or drain net")
+    draw = _Drawing(cell, tech)
+    nets = []
+    for row in grid:
+        for net in _row_tracks(row, gates, drains):
+            if net not in nets:
+                nets.append(net)
+
+    placed = Placed(cell, grid)
+    rows = []
+    base = y
+    for row_index, row in enumerate(grid):
+        tracks = nets if len(grid) > 1 else _row_tracks(row, gates, drains)
+        device, units, bars, bus = _finger_row(draw, row, w, l, x, base, gates, drains, source, tracks)
+        for column, (member, box) in enumerate(zip(row, units)):
+            placed.positions.append(Position(member, row_index, column, box))
+        rows.append((bars, bus))
+        # next row: its bus hangs below its device by the same depth
+        top = max([bar.top for bar in bars.values()] + [device.bbox.top])
+        base = _snap(tech, top + ROW_GAP + (device.box("B").bottom - bus.bottom))
+
+    if len(grid) == 1:
+        bars, bus = rows[0]
+        placed.terminals = {net: ("Metal2", bar) for net, bar in bars.items()}
+        placed.terminals[source] = ("Metal1", bus)
+    else:
+        placed.terminals = _straps(draw, rows, nets, source)
+    if label:
+        _label(cell, tech, placed.terminals)
+    return placed
+
+
+def _straps(draw, rows, nets, source):
+    """Metal3 straps right of the rows, one per net, on every track and bus of that net."""
+    tech = draw.tech
+    right = max(max(bar.right for bar in bars.values()) for bars, _ in rows)
+    right = max(right, max(bus.right for _, bus in rows))
+    order = list(nets) + [source]
+    strap_x = {net: right + STRAP_GAP + index * TRACK_PITCH for index, net in enumerate(order)}
+    ys = {net: [] for net in order}
+    for bars, bus in rows:
+        for net, bar in bars.items():
+            y = bar.center().y
+            draw.hbar("Metal2", bar.right, strap_x[net], y)
+            draw.via2(strap_x[net], y)
+            ys[net].append(y)
+        y = bus.center().y
+        draw.hbar("Metal1", bus.right, strap_x[source], y, width=BUS_H, end=draw.m1_pad / 2)
+        draw.via1(strap_x[source], y)
+        side = draw.m2_pad / 2
+        draw.rect("Metal2", strap_x[source] - side, y - side, strap_x[source] + side, y + side)
+        draw.via2(strap_x[source], y)
+        ys[source].append(y)
+    terminals = {}
+    for net in order:
+        terminals[net] = ("Metal3", draw.vbar("Metal3", strap_x[net], min(ys[net]), max(ys[net])))
+    return terminals
+
+
+def _label(cell, tech, terminals):
+    for net, (metal, box) in terminals.items():
+        route.pin(cell, tech, metal, box, net)
+
+
+def matched_mirror(cell, tech, ratio=(1, 4), w=2.0, l=1.0, pattern="centroid", dummies=1,
+                   x=0.0, y=0.0, label=True):
+    """An nmos mirror of one reference and one or more outputs at integer ratios, in units of two
+    fingers of w x l. Terminals: REF (gate and reference drain), OUT or OUT1, OUT2..., and VSS."""
+    if not isinstance(ratio, (list, tuple)) or len(ratio) < 2:
+        raise PrimitiveError(f"ratio needs the reference and at least one output, not {ratio!r}")
+    counts = {}
+    outputs = ["OUT"] if len(ratio) == 2 else [f"OUT{index}" for index in range(1, len(ratio))]
+    for name, value in zip(["REF"] + outputs, ratio):
+        counts[name] = _count(f"ratio entry for {name}", value)
+    try:
+        if pattern == "centroid":
+            row = patterns.common_centroid_row(counts, dummies)
+        elif pattern == "interdigitated":
+            row = patterns.interdigitated(counts, dummies)
+        else:
+            raise PrimitiveError(f"pattern must be 'centroid' or 'interdigitated', not {pattern!r}")
+    except patterns.PatternError as error:
+        raise PrimitiveError(f"mirror {':'.join(map(str, ratio))}: {error}") from None
+    gates = {name: "REF" for name in counts}
+    drains = {name: name for name in counts}
+    return _finger_rows(cell, tech, row, w, l, gates, drains, "VSS", x, y, label)
+
+
+def _pair_nets():
+    return {"A": "GA", "B": "GB"}, {"A": "DA", "B": "DB"}
+
+
+def interdigitated_pair(cell, tech, units=2, w=2.0, l=1.0, dummies=1, x=0.0, y=0.0, label=True):
+    """Two matched nmos, A and B, of the given units each, as ABAB in one row with end dummies.
+    Terminals: GA, GB, DA, DB and the common source S."""
+    units = _count("units", units)
+    row = patterns.interdigitated({"A": units, "B": units}, _count("dummies", dummies, 0))
+    gates, drains = _pair_nets()
+    return _finger_rows(cell, tech, row, w, l, gates, drains, "S", x, y, label)
+
+
+def common_centroid_pair(cell, tech, rows=2, columns=2, w=2.0, l=1.0, dummies=1, x=0.0, y=0.0, label=True):
+    """Two matched nmos, A and B, on a point-symmetric grid (2 x 2 is the cross-coupled quad),
+    with end dummies on every row. Terminals as interdigitated_pair."""
+    rows, columns = _count("rows", rows), _count("columns", columns)
+    if rows * columns % 2:
+        raise PrimitiveError(f"a {rows} x {columns} grid has an odd number of positions, "
+                             f"so A and B cannot have equal counts")
+    try:
+        grid = patterns.common_centroid_grid({"A": rows * columns // 2, "B": rows * columns // 2}, rows, columns)
+        grid = [patterns.with_end_dummies(row, _count("dummies", dummies, 0)) for row in grid]
+    except patterns.PatternError as error:
+        raise PrimitiveError(str(error)) from None
+    gates, drains = _pair_nets()
+    return _finger_rows(cell, tech, grid, w, l, gates, drains, "S", x, y, label)
+
+
+def guard_ring(cell, tech, box, clearance=0.6, width=0.3, kind="ptap", net="VSS", label=True):
+    """A closed tap ring around box, with contacts at the least pitch along every side and Metal1
+    over its whole length. ptap sits in the substrate; ntap gets an NWell ring of its own."""
+    if kind not in ("ptap", "ntap"):
+        raise PrimitiveError(f"guard ring kind must be 'ptap' or 'ntap', not {kind!r}")
+    if not isinstance(box, db.DBox) or box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise PrimitiveError(f"guard ring needs a non-empty box, not {box!r}")
+    clearance = _length("clearance", clearance)
+    cut, space = tech.rule("Cnt_a"), tech.rule("Cnt_b")
+    enclosure = max(tech.rule("Cnt_c"), tech.rule("M1_c1"))
+    width = _length("ring width", width)
+    if width < cut + 2 * enclosure - 1e-9:
+        raise PrimitiveError(f"ring width {width} um is under {cut + 2 * enclosure:.2f} um, a contact "
+                             f"with its enclosure")
+    draw = _Drawing(cell, tech)
+
+    inner = db.DBox(_snap(tech, box.left - clearance), _snap(tech, box.bottom - clearance),
+                    _snap(tech, box.right + clearance), _snap(tech, box.top + clearance))
+    outer = _grown(inner, width)
+    sides = [
+        (outer.left, inner.top, outer.right, outer.top),        # top, full length
+        (outer.left, outer.bottom, outer.right, inner.bottom),  # bottom
+        (outer.left, inner.bottom, inner.left, inner.top),      # left
+        (inner.right, inner.bottom, outer.right, inner.top),    # right
+    ]
+    for layer in ("Activ", "Metal1"):
+        for side in sides:
+            draw.rect(layer, *side)
+
+    # implant or well over the ring, past it on both edges
+    if kind == "ptap":
+        layer, grow = "pSD", tech.rule("pSD_c1")
+    else:
+        layer, grow = "NWell", tech.rule("NW_e")
+    _frame(draw, layer, _grown(outer, grow), _grown(inner, -grow))
+
+    # contacts along the centre line of each side
+    pitch = cut + space
+    middle = width / 2
+    lines = [
+        ((outer.left + middle, outer.top - middle), (outer.right - middle, outer.top - middle)),
+        ((outer.left + middle, outer.bottom + middle), (outer.right - middle, outer.bottom + middle)),
+        ((outer.left + middle, outer.bottom + middle), (outer.left + middle, outer.top - middle)),
+        ((outer.right - middle, outer.bottom + middle), (outer.right - middle, outer.top - middle)),
+    ]
+    contacts = 0
+    for index, ((x1, y1), (x2, y2)) in enumerate(lines):
+        length = math.hypot(x2 - x1, y2 - y1)
+        count = int(math.floor(length / pitch + 1e-9)) + 1
+        # The vertical sides leave out their end contacts, which the horizontal sides hold.
+        steps = range(count) if index < 2 else range(1, count - 1)
+        span = (count - 1) * pitch
+        for step in steps:
+            t = (length - span) / 2 + step * pitch
+            cx = x1 + (x2 - x1) * t / length
+            cy = y1 + (y2 - y1) * t / length
+            cx = _snap(tech, cx - cut / 2) + cut / 2
+            cy = _snap(tech, cy - cut / 2) + cut / 2
+            draw.rect("Cont", cx - cut / 2, cy - cut / 2, cx + cut / 2, cy + cut / 2)
+            contacts += 1
+
+    placed = Placed(cell, [])
+    placed.ring = outer
+    placed.terminals = {net: ("Metal1", db.DBox(outer.left, inner.top, outer.right, outer.top))}
+    placed.contacts = contacts
+    if label:
+        _label(cell, tech, placed.terminals)
+    return placed
+
+
+def _grown(box, amount):
+    return db.DBox(box.left - amount, box.bottom - amount, box.right + amount, box.top + amount)
+
+
+def _frame(draw, layer, outer, inner):
+    draw.rect(layer, outer.left, inner.top, outer.right, outer.top)
+    draw.rect(layer, outer.left, outer.bottom, outer.right, inner.bottom)
+    draw.rect(layer, outer.left, inner.bottom, inner.left, inner.top)
+    draw.rect(layer, inner.right, inner.bottom, outer.right, inner.top)
