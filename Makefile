@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
 DAC8_CELLS := dac8_unit dac8_switch
-SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard
+SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array
 CELLS := $(DAC8_CELLS) $(SADL_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -50,8 +50,8 @@ build/netlist-lvs/sadl_%.spice: designs/sadl/xschem/sadl_%.sch $(NETLIST_SH) | $
 	bash $(NETLIST_SH) --lvs sadl_$* build/netlist-lvs designs/sadl/xschem
 
 # Rewrites the committed demo schematics from the tables in schematics.py.
-schematics:
-	python3 designs/sadl/xschem/schematics.py
+schematics: | $(STAMP)
+	$(PY) designs/sadl/xschem/schematics.py
 
 # The demo cells are signed off after dac8, under the same rules.
 signoff: $(GDS) $(LVS_NETLISTS) | $(STAMP)
@@ -68,13 +68,15 @@ lvs-klayout: $(GDS) $(LVS_NETLISTS) | $(STAMP)
 test: $(NETLISTS) lvs-klayout | $(STAMP)
 	$(PY) -m pytest -q tests
 
-# Both rewrite committed files: fit.json, then sizing.json and the sizes in the schematics.
+# Both rewrite committed files: fit.json, then sizing.json and the sizes in the schematics
+# (the demo array's schematic carries the unit's sizes too).
 fit: | $(STAMP)
 	$(PY) -m sadl.sizing.fit -o designs/dac8/fit.json
 
 sizing: | $(STAMP)
 	$(PY) -m sadl.sizing.cell designs/dac8/targets.toml -o $(SIZING)
 	$(PY) -m sadl.xschem $(SIZING) designs/dac8/xschem
+	$(PY) designs/sadl/xschem/schematics.py
 
 stack: $(NETLISTS) | $(STAMP)
 	for corner in $(CORNERS); do \

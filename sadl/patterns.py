@@ -178,6 +178,8 @@ def centroids(pattern):
 
 def ring_positions(pattern, width=1):
     """(column, row) of every position in the outer ring of the given width."""
+    if isinstance(width, bool) or not isinstance(width, int) or width < 1:
+        raise PatternError(f"a ring needs a width of 1 or more, not {width!r}")
     grid = as_grid(pattern)
     rows, columns = len(grid), len(grid[0])
     return [(column, row) for row in range(rows) for column in range(columns)

@@ -122,21 +122,28 @@ def _check_finger(tech, w, l):
     return w, l
 
 
+def _check_stub_room(draw, w, l):
+    """Stub routing needs a Metal1 via pad beside each gate pad over the finger. The finger's
+    spacing is read from a two-finger PCell at the origin, which is not placed."""
+    tech = draw.tech
+    probe = devices.place(draw.cell, tech, "nmos", 0.0, 0.0, w=round(2 * w, 3), l=l, ng=2)
+    stripe, gate = probe.box("S"), probe.box("G")
+    probe.instance.delete()
+    clearance = gate.center().x - stripe.center().x - draw.m1_pad
+    if clearance < tech.rule("M1_b") - 1e-9:
+        raise PrimitiveError(f"fingers of L = {l} um leave {clearance:.3f} um between the drain and gate "
+                             f"via pads, under the {tech.rule('M1_b')} um Metal1 space; use a longer L")
+
+
 def _finger_row(draw, row, w, l, x, y, gates, drains, source, tracks):
     """One multi-finger nmos with a unit per pattern entry. Returns the device, its unit boxes,
     its Metal2 tracks by net and its Metal1 source bus."""
     tech = draw.tech
     fingers = 2 * len(row)
+    _check_stub_room(draw, w, l)
     device = devices.place(draw.cell, tech, "nmos", x, y, w=round(w * fingers, 3), l=l, ng=fingers)
     stripes_s, stripes_d, gate_boxes = device.terminals["S"], device.terminals["D"], device.terminals["G"]
     activ = device.box("B")
-
-    # Stub routing needs a Metal1 via pad beside each gate pad over the finger.
-    stripe_to_gate = gate_boxes[0].center().x - stripes_s[0].center().x
-    clearance = stripe_to_gate - draw.m1_pad
-    if clearance < tech.rule("M1_b") - 1e-9:
-        raise PrimitiveError(f"fingers of L = {l} um leave {clearance:.3f} um between the drain and gate "
-                             f"via pads, under the {tech.rule('M1_b')} um Metal1 space; use a longer L")
 
     pad_side = draw.m1_pad
     bus_top = activ.bottom - tech.rule("M1_b") - pad_side
@@ -403,3 +410,176 @@ def _frame(draw, layer, outer, inner):
     draw.rect(layer, outer.left, outer.bottom, outer.right, inner.bottom)
     draw.rect(layer, outer.left, inner.bottom, inner.left, inner.top)
     draw.rect(layer, inner.right, inner.bottom, outer.right, inner.top)
+
+
+def unit_pins(unit, tech, metal="Metal1"):
+    """{name: box} of a unit cell's labelled pins on one metal, in the unit's frame."""
+    layout = unit.layout()
+    pin_layer = layout.find_layer(*tech.layer(f"{metal}.pin"))
+    text_layer = layout.find_layer(*tech.layer(f"{metal}.text"))
+    if pin_layer is None or text_layer is None:
+        raise PrimitiveError(f"unit cell {unit.name} has no {metal} pins")
+    boxes = [shape.dbox for shape in unit.shapes(pin_layer).each() if shape.is_box()]
+    pins = {}
+    for shape in unit.shapes(text_layer).each():
+        if not shape.is_text():
+            continue
+        point = db.DPoint(shape.dtext.x, shape.dtext.y)
+        inside = [box for box in boxes if box.contains(point)]
+        if len(inside) != 1:
+            raise PrimitiveError(f"label {shape.dtext.string} of {unit.name} is on {len(inside)} pin shapes")
+        pins[shape.dtext.string] = inside[0]
+    return pins
+
+
+def _landings(pins, tech):
+    """A via point for each pin, at a height of its own so that each pin gets its own Metal2
+    track or stub. Short pins land at their centre; tall ones in the widest free gap."""
+    clear = TRACK_W + tech.rule("Mn_b")
+    points = {name: (box.center().x, box.center().y) for name, box in pins.items() if box.height() < 1.0}
+    for name, box in sorted(pins.items()):
+        if name in points:
+            continue
+        low, high = box.bottom + 0.2, box.top - 0.2
+        taken = sorted(y for _, y in points.values())
+        candidates = [low, high] + [(a + b) / 2 for a, b in zip(taken, taken[1:])]
+        candidates = [y for y in candidates if low <= y <= high]
+        best = max(candidates, key=lambda y: min([abs(y - t) for t in taken] or [1e9]))
+        points[name] = (box.center().x, _snap(tech, best))
+    heights = sorted((y, name) for name, (_, y) in points.items())
+    for (y1, first), (y2, second) in zip(heights, heights[1:]):
+        if y2 - y1 < clear - 1e-9:
+            raise PrimitiveError(f"pins {first} and {second} of the unit land {y2 - y1:.3f} um apart, "
+                                 f"under the {clear:.2f} um that two Metal2 tracks need")
+    return points
+
+
+def unit_array(cell, tech, unit, grid, shared=("VBIAS", "VCAS"), supply="VSS", output="D",
+               outputs=None, spacing=0.3, x=0.0, y=0.0, label=True):
+    """Instances of a unit cell on a grid (row 0 at the bottom), one per position.
+
+    Members' units have their output pin routed to a net of the member's name (or outputs[member])
+    and their shared pins to shared Metal2 tracks. Dummy units have every pin tied to the supply,
+    so their drains reach no output and their gates are off. Each net leaves on a Metal2 track
+    above the array: Metal3 lanes run up every column and join the rows' tracks and stubs.
+    """
+    grid = patterns.as_grid(grid)
+    if not isinstance(unit, db.Cell):
+        raise PrimitiveError(f"unit must be a cell of the layout, not {unit!r}")
+    pins = unit_pins(unit, tech)
+    for name in list(shared) + [supply, output]:
+        if name not in pins:
+            raise PrimitiveError(f"unit cell {unit.name} has no pin {name}")
+    outputs = dict(outputs or {})
+    members = [name for name in patterns.counts_of(grid) if name != DUMMY]
+    if not members:
+        raise PrimitiveError("the grid holds no member, only dummies")
+    net_of = {member: outputs.get(member, member) for member in members}
+    clash = set(net_of.values()) & (set(shared) | {supply})
+    if clash:
+        raise PrimitiveError(f"output nets {sorted(clash)} clash with the unit's shared or supply pins")
+    spacing = _length("spacing", spacing)
+    draw = _Drawing(cell, tech)
+    land = _landings({name: pins[name] for name in list(shared) + [supply, output]}, tech)
+
+    frame = unit.dbbox()
+    pitch_x = math.ceil((frame.width() + spacing) / tech.size_grid - 1e-6) * tech.size_grid
+    pitch_y = math.ceil((frame.height() + spacing) / tech.size_grid - 1e-6) * tech.size_grid
+    rows, columns = len(grid), len(grid[0])
+    placed = Placed(cell, grid)
+
+    def origin(row, column):
+        return (_snap(tech, x + column * pitch_x - frame.left), _snap(tech, y + row * pitch_y - frame.bottom))
+
+    # units
+    for row in range(rows):
+        for column in range(columns):
+            ox, oy = origin(row, column)
+            cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ox, oy)))
+            placed.positions.append(Position(grid[row][column], row, column, frame.moved(ox, oy)))
+
+    # lanes: supply and shared nets in every column that holds a member, then the members there
+    lane_pitch = TRACK_W + tech.rule("Mn_b") + 0.04
+    lanes = {}
+    for column in range(columns):
+        here = [grid[row][column] for row in range(rows) if grid[row][column] != DUMMY]
+        if not here:
+            continue
+        nets = [supply] + list(shared) + [net_of[m] for m in dict.fromkeys(here)]
+        left = origin(0, column)[0] + frame.left + 0.3
+        for index, net in enumerate(nets):
+            lane_x = _snap(tech, left + index * lane_pitch)
+            if lane_x > origin(0, column)[0] + frame.right - 0.3:
+                raise PrimitiveError(f"column {column} needs {len(nets)} Metal3 lanes, more than the "
+                                     f"unit's width holds at {lane_pitch:.2f} um")
+            lanes[(column, net)] = lane_x
+    lane_points = {key: [] for key in lanes}
+
+    for row in range(rows):
+        active = [column for column in range(columns) if grid[row][column] != DUMMY]
+        base_y = origin(row, 0)[1]
+
+        # supply track over the whole row
+        ys = {name: base_y + land[name][1] for name in land}
+        xs = [origin(row, column)[0] + land[supply][0] for column in range(columns)]
+        for column in range(columns):
+            draw.via1(xs[column], ys[supply])
+        reach = [origin(row, column)[0] + point[0] for column in range(columns) for point in land.values()]
+        supply_lanes = [lanes[(c, supply)] for c in active if (c, supply) in lanes]
+        draw.hbar("Metal2", min(reach + supply_lanes), max(reach + supply_lanes), ys[supply])
+        for column in range(columns):
+            if (column, supply) in lanes:
+                lane_points[(column, supply)].append(ys[supply])
+
+        # shared tracks over the members of the row
+        if active:
+            for name in shared:
+                points = [origin(row, column)[0] + land[name][0] for column in active]
+                for point in points:
+                    draw.via1(point, ys[name])
+                row_lanes = [lanes[(c, name)] for c in active]
+                draw.hbar("Metal2", min(points + row_lanes), max(points + row_lanes), ys[name])
+                for column in active:
+                    lane_points[(column, name)].append(ys[name])
+
+        for column in range(columns):
+            member = grid[row][column]
+            ox = origin(row, column)[0]
+            out_x, out_y = ox + land[output][0], ys[output]
+            draw.via1(out_x, out_y)
+            if member != DUMMY:
+                lane_x = lanes[(column, net_of[member])]
+                draw.hbar("Metal2", out_x, lane_x, out_y)
+                lane_points[(column, net_of[member])].append(out_y)
+                continue
+
+            # dummy: every pin to the supply track through a Metal2 bar
+            bar_x = ox + land[shared[0]][0] if shared else out_x
+            tied = [output] + list(shared)
+            for name in tied:
+                px, py = ox + land[name][0], ys[name]
+                if name != output:
+                    draw.via1(px, py)
+                draw.hbar("Metal2", px, bar_x, py)
+            draw.vbar("Metal2", bar_x, ys[supply], max(ys[name] for name in tied))
+
+    # collectors above the array
+    top = max(box.top for box in (p.box for p in placed.positions)) + 0.6
+    order = [supply] + list(shared) + list(dict.fromkeys(net_of.values()))
+    terminals = {}
+    for index, net in enumerate(order):
+        track_y = _snap(tech, top + index * TRACK_PITCH)
+        net_lanes = [lane_x for (column, lane_net), lane_x in lanes.items() if lane_net == net]
+        for (column, lane_net), lane_x in lanes.items():
+            if lane_net != net:
+                continue
+            bottom = min(lane_points[(column, lane_net)])
+            draw.vbar("Metal3", lane_x, bottom, track_y)
+            for point in lane_points[(column, lane_net)]:
+                draw.via2(lane_x, point)
+            draw.via2(lane_x, track_y)
+        terminals[net] = ("Metal2", draw.hbar("Metal2", min(net_lanes), max(net_lanes), track_y))
+    placed.terminals = terminals
+    if label:
+        _label(cell, tech, terminals)
+    return placed

@@ -13,6 +13,7 @@ from sadl.tech import kit_root
 
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 _TROUBLE = re.compile(r"error|failed|out of interval|singular|timestep too small", re.I)
+_PRINTED = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -52,6 +53,36 @@ def load_corners(limits):
     return corners
 
 
+@dataclass(frozen=True)
+class BenchSetup:
+    corner: Corner
+    header: str
+    netlists: list
+    folder: Path
+
+
+def bench_setup(limits, netlists, corner=None, folder=None):
+    """Corner, model lines, cell netlists and run folder of a command bench.
+
+    Under `signoff run` they come from the SIGNOFF_* variables and the extracted netlist;
+    otherwise from the arguments, with the netlists given (the schematic ones).
+    """
+    corners = load_corners(limits)
+    if "SIGNOFF_CORNER" in os.environ:
+        try:
+            return BenchSetup(corners[os.environ["SIGNOFF_CORNER"]], f".include {os.environ['SIGNOFF_HEADER']}",
+                              [Path(os.environ["SIGNOFF_NETLIST"])], Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as error:
+            raise SpiceError(f"signoff run without {error}") from None
+    if not corner or not folder:
+        raise SpiceError("a corner and a run folder are needed outside signoff")
+    if corner not in corners:
+        raise SpiceError(f"no corner {corner} in {limits}")
+    chosen = corners[corner]
+    return BenchSetup(chosen, chosen.model_lines() + f".param vdd={chosen.vdd:g}",
+                      [Path(path) for path in netlists], Path(folder))
+
+
 def run(deck, folder, name="run", timeout=600):
     """Runs one ngspice batch job on one thread in its own folder and returns what it printed.
 
@@ -84,7 +115,8 @@ def read_figures(text, names):
 
     Any error line of ngspice, a figure that is not a number or one that is missing fails.
     """
-    trouble = [line for line in text.splitlines() if _TROUBLE.search(line)]
+    # A printed number such as error_pct = 0.1 is a figure, not a complaint of ngspice
+    trouble = [line for line in text.splitlines() if _TROUBLE.search(line) and not _PRINTED.match(line)]
     if trouble:
         raise SpiceError("ngspice reported: " + "; ".join(trouble[:3]))
     found = {}

@@ -12,12 +12,18 @@ def test_figures_read():
     assert read_figures(text, ["unit_current", "rout_ac"]) == {"unit_current": 9.6e-06, "rout_ac": 6.2e6}
 
 
+def test_figure_named_error_read():
+    text = "ratio = 4.01\nerror_pct = 2.5e-01\n"
+    assert read_figures(text, ["ratio", "error_pct"]) == {"ratio": 4.01, "error_pct": 0.25}
+
+
 @pytest.mark.parametrize("text, message", [
     ("unit_current = 9.6e-06\n", "missing"),
     ("unit_current = 9.6e-06\nrout_ac = nan(x)\n", "not a number"),
     ("unit_current = 9.6e-06\nrout_ac = nan\n", "not a number"),
     ("unit_current = 9.6e-06\nrout_ac = 1\nError: measure  d_99  when(WHEN) : out of interval\n", "reported"),
     ("", "missing"),
+    ("unit_current = 9.6e-06\nrout_ac = 1\nerror_count = failed\n", "reported"),
 ])
 def test_bad_output_fails(text, message):
     with pytest.raises(SpiceError, match=message):

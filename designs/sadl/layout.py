@@ -1,13 +1,13 @@
 """Layout generator for the demo cells of the SADL primitives."""
 
 import argparse
+import importlib.util
 import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "designs" / "dac8"))
 
 import klayout.db as db  # noqa: E402
 
@@ -76,11 +76,29 @@ def guard(layout, tech):
     return cell, placed
 
 
+def _dac8_layout():
+    """designs/dac8/layout.py, which has this file's name and so is loaded by path."""
+    spec = importlib.util.spec_from_file_location("dac8_layout", ROOT / "designs" / "dac8" / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def array(layout, tech):
+    unit = _dac8_layout().unit(layout, tech)
+    cell = layout.create_cell("sadl_array")
+    members = {"OA": 4, "OB": 4, "OC": 4, "OD": 4}
+    grid = patterns.unit_array(members, 4, 4, ring=1)
+    placed = primitives.unit_array(cell, tech, unit, grid)
+    return cell, placed
+
+
 CELLS = {
     "sadl_mirror": mirror,
     "sadl_pair_id": pair_interdigitated,
     "sadl_pair_cc": pair_centroid,
     "sadl_guard": guard,
+    "sadl_array": array,
 }
 
 

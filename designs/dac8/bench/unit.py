@@ -6,7 +6,6 @@ variables. Otherwise (`make stack`) they come from the arguments and the schemat
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from sadl.sizing.stack import rppd_sheet  # noqa: E402
-from sadl.spice import SpiceError, load_corners, read_figures, run  # noqa: E402
+from sadl.spice import SpiceError, bench_setup, read_figures, run  # noqa: E402
 
 DECK = Path(__file__).with_name("unit.sp")
 SIZING = ROOT / "designs" / "dac8" / "sizing.json"
@@ -50,19 +49,9 @@ def main(argv=None):
 
     try:
         sizing = json.loads(Path(args.sizing).read_text())
-        corners = load_corners(LIMITS)
-        if "SIGNOFF_CORNER" in os.environ:
-            corner = corners[os.environ["SIGNOFF_CORNER"]]
-            header = f".include {os.environ['SIGNOFF_HEADER']}"
-            netlists = [os.environ["SIGNOFF_NETLIST"]]
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            if not args.corner or not args.folder:
-                parser.error("--corner and --folder are needed outside signoff")
-            corner = corners[args.corner]
-            header = corner.model_lines() + f".param vdd={corner.vdd:g}"
-            netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("dac8_unit", "dac8_switch")]
-            folder = Path(args.folder)
+        cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("dac8_unit", "dac8_switch")]
+        setup = bench_setup(LIMITS, cells, args.corner, args.folder)
+        corner, header, netlists, folder = setup.corner, setup.header, setup.netlists, setup.folder
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "bench.inc").write_text(bench_include(sizing, corner, header, netlists))
         text = run(DECK.read_text(), folder, "unit")

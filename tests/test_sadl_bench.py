@@ -1,0 +1,86 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from sadl.spice import load_corners, read_figures, run
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("sadl_pelgrom", ROOT / "designs" / "sadl" / "pelgrom.py")
+pelgrom = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pelgrom)
+pair = pelgrom.pair
+
+CORNERS = load_corners(pelgrom.CONFIG)
+PAIR = "sadl_pair_cc"
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_mirror_bench_on_the_schematic(corner, tmp_path):
+    deck = pelgrom.bench_deck("sadl_mirror", CORNERS[corner], tmp_path)
+    figures = read_figures(run(deck, tmp_path, "mirror"), ["ratio", "error_pct"])
+    assert figures["ratio"] == pytest.approx(4, rel=1e-3)
+    assert figures["error_pct"] == pytest.approx((figures["ratio"] / 4 - 1) * 100, abs=1e-4)
+
+
+@pytest.mark.parametrize("cell", pair.CELLS)
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_pair_bench_on_the_schematic(cell, corner, tmp_path):
+    assert pair.main([cell, "--corner", corner, "--folder", str(tmp_path)]) == 0
+    figures = read_figures((tmp_path / "pair.out").read_text(), pair.FIGURES)
+    assert abs(figures["imbalance_pct"]) < 0.01
+    # S leaves a tail 0.3 V and each half over 0.6 V
+    assert 0.3 < figures["source_v"] < CORNERS[corner].vdd - 0.6
+
+
+def _signoff_environment(monkeypatch, tmp_path, netlist):
+    corner = CORNERS["tt"]
+    header = tmp_path / "header.spice"
+    header.write_text(corner.model_lines() + f".param vdd={corner.vdd:g}\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner.name)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+
+
+def test_pair_bench_as_signoff_runs_it(monkeypatch, tmp_path, capsys):
+    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / f"{PAIR}.spice")
+    assert pair.main([PAIR]) == 0
+    assert "imbalance_pct = " in capsys.readouterr().out
+    assert (tmp_path / "run" / "pair.out").is_file()
+
+
+def test_pair_bench_without_header_fails(monkeypatch, tmp_path, capsys):
+    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / f"{PAIR}.spice")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert pair.main([PAIR]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_pair_bench_on_another_cell_fails(monkeypatch, tmp_path, capsys):
+    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / "sadl_pair_id.spice")
+    assert pair.main([PAIR]) == 1
+    assert f"defines no .subckt {PAIR}" in capsys.readouterr().err
+
+
+def test_pair_bench_on_a_failing_simulation(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(f".subckt {PAIR} GA GB DA DB S VSS\nXMA DA GA S VSS nokit_nmos w=8u l=1u\n.ends\n")
+    _signoff_environment(monkeypatch, tmp_path, netlist)
+    assert pair.main([PAIR]) == 1
+    assert "pair.py: " in capsys.readouterr().err
+
+
+def test_pair_bench_missing_netlist(monkeypatch, tmp_path, capsys):
+    _signoff_environment(monkeypatch, tmp_path, tmp_path / "none.spice")
+    assert pair.main([PAIR]) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["sadl_mirror", "--corner", "tt"], "not a pair cell"),
+    ([PAIR, "--corner", "nokit"], "no corner nokit"),
+])
+def test_pair_bench_refuses_wrong_arguments(tmp_path, capsys, arguments, message):
+    assert pair.main(arguments + ["--folder", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
