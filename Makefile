@@ -18,7 +18,7 @@ CORNERS := tt ss_hot ff_cold
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists schematics signoff lvs-klayout test fit sizing stack clean
+.PHONY: all gds netlists schematics pictures signoff lvs-klayout test fit sizing stack clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ build/netlist-lvs/sadl_%.spice: designs/sadl/xschem/sadl_%.sch $(NETLIST_SH) | $
 # Rewrites the committed demo schematics from the tables in schematics.py.
 schematics: | $(STAMP)
 	$(PY) designs/sadl/xschem/schematics.py
+
+# Rewrites the committed pictures of doc/primitives.md.
+pictures: $(SADL_CELLS:%=build/gds/%.gds) | $(STAMP)
+	$(PY) doc/pictures.py $(SADL_CELLS)
 
 # The demo cells are signed off after dac8, under the same rules.
 signoff: $(GDS) $(LVS_NETLISTS) | $(STAMP)

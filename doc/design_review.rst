@@ -4,9 +4,10 @@ Design review table
 Each finding of the reviews of the dac8 plan and of its first cells, with its failing case, its
 severity, the fix (or the reason there is none yet) and the test or run that covers it. R1 to R8
 come from the review of the plan, R9 to R12 from the review of the first cells and of the
-changed plan, and C1 and C2 from the second reading of the plan. Severity is high where the
-finding would let a signed-off block miss the specification or make sign-off impossible, medium
-where it would cost a check or a run, and low where it bears on the next release only.
+changed plan, C1 and C2 from the second reading of the plan, and P1 and P2 from the demo cells
+of the matching primitives. Severity is high where the finding would let a signed-off block miss
+the specification or make sign-off impossible, medium where it would cost a check or a run, and
+low where it bears on the next release only.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +117,20 @@ where it would cost a check or a run, and low where it bears on the next release
      - T and B change only while CLK is high, and the bench decoder spreads unequal line delays
        over that window.
      - Open with unbuilt:bench:decoder.
+   * - P1 a placed dac8_unit gets a substrate pin in the kit's deck
+     - The kit's KLayout LVS deck extracts the substrate under each dac8_unit instance as a pin
+       of that cell. dac8_unit's schematic ties its bodies to an inner net through ptap1, so a
+       hierarchical array schematic fails the deck while `signoff`'s LVS passes it.
+     - medium
+     - The array's schematic is flat, with one body net and the unit's sizes read from
+       sizing.json. dac8_array must do the same or give dac8_unit a body port.
+     - sadl_array passes both LVS runs in `make test` and `make` (doc/primitives.md).
+   * - P2 VSS drop of an array routed on thin lanes
+     - In the 4 x 4 demo array the unit sources sit up to 0.92 mV above the VSS port at tt,
+       which takes 1.2 percent of each unit's current. The 16 x 16 array carries 16 times the
+       current.
+     - high
+     - None yet. dac8_array needs a VSS grid of far lower resistance, and its bench reports the
+       drop.
+     - The array rows of signoff/sadl.toml (9.88 uA a unit at tt against 9.99 uA on the
+       schematic). Open with dac8_array.

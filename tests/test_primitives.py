@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,8 @@ from sadl.primitives import PrimitiveError
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "designs" / "sadl" / "layout.py"
-CELLS = ["sadl_mirror", "sadl_pair_id", "sadl_pair_cc", "sadl_guard"]
+SIZING = ROOT / "designs" / "dac8" / "sizing.json"
+CELLS = ["sadl_mirror", "sadl_pair_id", "sadl_pair_cc", "sadl_guard", "sadl_array"]
 
 
 def _generate(*args):
@@ -123,25 +125,34 @@ def test_units_hold_gates(built, tech, sadl_generator, cell):
     placed, path = built[cell]
     layout, top = _read(path)
     gates = _region(layout, top, tech, "GatPoly") & _region(layout, top, tech, "Activ")
-    length = round(sadl_generator.FINGER_L / layout.dbu)
-    width = round(sadl_generator.FINGER_W / layout.dbu)
+    if cell == "sadl_array":
+        # a dac8_unit in every position: its source and its cascode
+        sizes = json.loads(SIZING.read_text())["cells"]["dac8_unit"]
+        expected = sorted((round(sizes[name]["l"] / layout.dbu), round(sizes[name]["w"] / layout.dbu))
+                          for name in ("M1", "M2"))
+    else:
+        length = round(sadl_generator.FINGER_L / layout.dbu)
+        width = round(sadl_generator.FINGER_W / layout.dbu)
+        expected = [(length, width)] * 2
 
     assert len(placed.positions) == sum(len(row) for row in placed.pattern)
     for position in placed.positions:
         assert position.member == placed.pattern[position.row][position.column]
         fingers = (gates & db.Region(position.box.to_itype(layout.dbu))).merged()
         sizes = sorted((finger.bbox().width(), finger.bbox().height()) for finger in fingers.each())
-        assert sizes == [(length, width)] * 2, f"unit {position.member} at {position.box}: gates {sizes}"
+        assert sizes == expected, f"unit {position.member} at {position.box}: gates {sizes}"
 
 
 @pytest.mark.parametrize("cell, members", [
     ("sadl_mirror", ("REF", "OUT")),
     ("sadl_pair_cc", ("A", "B")),
+    ("sadl_array", ("OA", "OB", "OC", "OD")),
 ])
 def test_drawn_centroids_coincide(built, cell, members):
     placed, _ = built[cell]
-    first, second = (placed.centroid(member) for member in members)
-    assert first == pytest.approx(second, abs=1e-6)
+    first, *others = (placed.centroid(member) for member in members)
+    for other in others:
+        assert other == pytest.approx(first, abs=1e-6)
 
 
 # refusals

@@ -11,13 +11,19 @@ So far dac8 has its unit current source (dac8_unit) and the switch pair of one L
 describes them, doc/design_review.rst holds the review table, and signoff/pending lists what is
 still open.
 
+The library's matching primitives (sadl.patterns and sadl.primitives: matched mirror,
+interdigitated and common-centroid pairs, guard ring and unit-cell array) each have a demo cell
+in designs/sadl, signed off on its own in signoff/sadl.toml. doc/primitives.md describes them.
+
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every layout and netlist and runs `signoff run signoff/dac8.toml` |
+| `make` | builds every layout and netlist and runs `signoff run signoff/dac8.toml`, then `signoff run signoff/sadl.toml` |
 | `make test` | `make lvs-klayout`, then the unit tests (pytest) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout and LVS netlist of each cell |
+| `make schematics` | rewrites the demo cells' schematics from designs/sadl/xschem/schematics.py |
+| `make pictures` | redraws doc/images from the demo cells' GDS |
 | `make stack` | the unit cell bench on the schematic netlists at tt, ss_hot and ff_cold |
 | `make fit` | rewrites designs/dac8/fit.json, the first-order MOS parameters (about 10 s) |
 | `make sizing` | rewrites designs/dac8/sizing.json and the sizes in the schematics (about 3 minutes on 4 workers) |
@@ -73,16 +79,18 @@ unit_compression, unit_zhalf) are the project's own, with the limits that sizing
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | PCells, rules, models, xschem symbols |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
-that everything that failed is on signoff/pending. Every package named in the plan was served
+that everything that failed is on signoff/pending. Each configuration has its own verdict: the
+demo cells of signoff/sadl.toml can pass while dac8 stays open until its top is built. Every package named in the plan was served
 by PyPI, so none had to be replaced.
 
 ## Layout of the repository
 
 | path | contents |
 | --- | --- |
-| sadl/ | the library: tech, devices, route, netlist, spice, xschem, klayout_lvs |
+| sadl/ | the library: tech, devices, route, patterns, primitives, netlist, spice, xschem, klayout_lvs |
 | sadl/sizing/ | the thesis method: fit, mismatch, thesis equations, INL scoring, stack, cell, Monte Carlo |
 | designs/dac8/ | targets.toml, fit.json and sizing.json (generated), layout generator, xschem schematics, unit bench |
-| signoff/ | dac8.toml, the locked limits and the open items |
+| designs/sadl/ | the demo cells of the primitives: layout generator, generated schematics, benches, Pelgrom hand figures |
+| signoff/ | dac8.toml, sadl.toml, the locked limits and the open items |
 | tests/ | pytest tests, own inputs in cases/, planted faults in faults/ |
-| doc/ | design notes and the review table |
+| doc/ | design notes, the primitives page with its pictures (doc/images, drawn by doc/pictures.py) and the review table |

@@ -1,0 +1,148 @@
+# Matching primitives
+
+sadl.primitives draws matched devices from an index pattern of sadl.patterns. A pattern is plain
+data: a row or a grid of member names, with `dummy` where a position holds a device that takes no
+part in the circuit. The primitive places the devices in that order, routes each member to its
+own nets and labels the terminals. Each call draws into a cell that you pass in and returns a
+`Placed` record: the pattern, one position per unit (member, row, column and box) and the
+terminals as `{net: (metal, box)}`. The demo cells of designs/sadl/layout.py use every primitive
+and are signed off in signoff/sadl.toml, so they are the examples to copy.
+
+## Patterns
+
+| function | gives | example |
+| --- | --- | --- |
+| `interdigitated(counts, dummies=1)` | one row, each member spread evenly, dummies at both ends | A:2, B:2 gives `dummy A B A B dummy` |
+| `common_centroid_row(counts, dummies=1)` | one row, mirror-symmetric about its middle | A:1, B:4 gives `dummy B B A B B dummy` |
+| `common_centroid_grid(counts, rows, columns)` | a grid, point-symmetric about its centre | A:2, B:2 on 2 x 2 gives the cross-coupled quad |
+| `unit_array(counts, rows, columns, ring=1)` | a common-centroid grid inside a ring of dummies | four members of 4 on 4 x 4 gives a 6 x 6 map |
+| `centroids(pattern)` | each member's centroid in positions, dummies left out | |
+
+A common-centroid row or grid needs an even count for every member, because each unit is paired
+with its mirror image. The one exception is a member that sits on the middle position, so a row
+may hold one odd member and a grid with a centre position (odd rows and odd columns) may too.
+Any other request is refused with a PatternError that names the odd members, as is a grid that
+the counts do not fill exactly.
+
+## Primitives
+
+| function | draws | terminals |
+| --- | --- | --- |
+| `matched_mirror(cell, tech, ratio=(1, 4), w, l, pattern="centroid")` | nmos mirror, reference and outputs at integer ratios | REF (gate and reference drain), OUT or OUT1, OUT2..., VSS |
+| `interdigitated_pair(cell, tech, units=2, w, l)` | two matched nmos in one ABAB row | GA, GB, DA, DB, S |
+| `common_centroid_pair(cell, tech, rows=2, columns=2, w, l)` | two matched nmos on a point-symmetric grid | GA, GB, DA, DB, S |
+| `guard_ring(cell, tech, box, kind="ptap", net="VSS")` | a closed tap ring around a box | the net on the ring's top side |
+| `unit_array(cell, tech, unit, grid)` | instances of a unit cell on a grid, dummies tied off | each member's net, the shared pins, the supply |
+
+The mirror and the pairs are drawn as one multi-finger nmos per row. A unit is two fingers of
+`w` x `l` around one drain stripe, so neighbouring units share their source stripes and the
+common source is a single Metal1 bus below the row. Active gates are contacted at the top, and
+each gate and drain climbs on Metal1 to a Metal2 track of its own net above the row. Dummy units
+have gate and drain tied to the source bus, so they are fully off. With more than one row, the
+tracks of each net are joined by a Metal3 strap right of the rows and the terminals are on
+Metal3. The gate and drain via pads need room beside each other over a finger, so L must be at
+least 0.58 um. A shorter L is refused before anything is drawn.
+
+The guard ring is an Activ ring 0.3 um wide, 0.6 um clear of the box, with contacts at the least
+pitch (0.34 um) along every side and Metal1 over its whole length. A ptap ring is covered by pSD.
+An ntap ring gets its own NWell. The kit's LVS deck reads a drawn tap as a wire to the
+substrate, not as a ptap1 device, so a schematic around a guard ring puts the bodies on the
+ring's net directly. Only the ptap ring is signed off in a demo cell. The ntap ring was checked
+once with the kit's DRC deck, which flagged only LU.b for that test cell's missing substrate tie.
+
+unit_array takes a unit cell with labelled Metal1 pins (dac8_unit here). Each pin gets a via at a
+height of its own in the unit, so every pin has its own Metal2 track across the row. The supply
+track runs the whole row, the shared tracks (VBIAS, VCAS) run over the members of the row, and
+each member's output pin reaches a short Metal2 stub. Metal3 lanes run up every column, one for
+the supply, one for each shared pin and one for each member in that column, and they end on one
+Metal2 collector per net above the array, where the terminals are. A dummy unit has every pin
+tied to the supply by a Metal2 bar inside its own frame, so its drain reaches no output and its
+gates are off. A column holds about 11 lanes at a 0.45 um pitch in a unit 5 um wide. A request
+for more is refused. That limits this routing to arrays with a few members, and the 16 x 16
+source array needs a routing of its own.
+
+## Demo cells
+
+| cell | primitive | devices | area (um2) |
+| --- | --- | --- | --- |
+| sadl_mirror | matched_mirror, 1:4 in a common-centroid row | REF 2 fingers, OUT 8, dummies 4, of 2 / 1 um, one ptap1 | 99.6 |
+| sadl_pair_id | interdigitated_pair | A and B 4 fingers each, dummies 4, of 2 / 1 um, one ptap1 | 105.3 |
+| sadl_pair_cc | common_centroid_pair, 2 x 2 | A and B 4 fingers each, dummies 8, of 2 / 1 um, one ptap1 | 188.1 |
+| sadl_guard | interdigitated_pair inside guard_ring | as sadl_pair_id, ptap ring in place of the ptap1 | 141.9 |
+| sadl_array | unit_array, 4 x 4 inside a ring of 20 dummies | 36 dac8_unit, members OA to OD of 4 units each | 1443 |
+
+![sadl_mirror](images/sadl_mirror.png)
+
+![sadl_pair_id](images/sadl_pair_id.png)
+
+![sadl_pair_cc](images/sadl_pair_cc.png)
+
+![sadl_guard](images/sadl_guard.png)
+
+![sadl_array](images/sadl_array.png)
+
+The pictures are drawn by doc/pictures.py from the built GDS (`make pictures`).
+
+The schematics are generated by designs/sadl/xschem/schematics.py (`make schematics`). The array's
+schematic is flat, with the unit's sizes read from designs/dac8/sizing.json. The reason is that
+the kit's KLayout LVS deck extracts the substrate under each placed dac8_unit as a pin of that
+cell, which dac8_unit's own schematic does not have, so a hierarchical schematic fails that deck
+while `signoff`'s LVS passes it. The flat schematic passes both. The 36 warnings of the kit's deck
+on sadl_array are the inner nets between source and cascode, which it matched from groups of
+nets that look alike.
+
+## Benches and figures
+
+Each demo cell has a bench that `signoff` runs on the extracted netlist.
+
+| bench | setup | prints |
+| --- | --- | --- |
+| mirror (designs/sadl/bench/mirror.sp) | 10 uA into REF, OUT held at the voltage of REF | ratio, error_pct |
+| pair_id, pair_cc, guard (pair.py and pair.sp) | 20 uA tail from S, both gates at 0.8 V, drains at VDD | imbalance_pct (I_A - I_B over their mean) |
+| array (array.py and array.sp) | VBIAS and VCAS of the unit from sizing.json, every output at the unit's full-scale S level | unit_min_ua, unit_max_ua, spread_pct, oa_error_pct |
+
+The hand figure for each Monte Carlo row is the Pelgrom sigma at ff_cold, where gm/I is highest.
+designs/sadl/pelgrom.py computes it for the mirror and the pairs from the kit's mismatch library
+(sg13g2_lv_nmos delvto, factuo, dW and dL) and gm/I from an ngspice operating point of each bench
+on the schematic netlist. Each finger counts as a device of its own, as the extracted layout has
+it. For the array it is the unit's source and cascode shares of sizing.json over the square
+root of 4 units. Each sigma row's limit is 1.25 times the hand figure, which
+tests/test_pelgrom.py and tests/test_array_bench.py hold.
+
+| member of the figure | fingers or units | gm/I at ff_cold (1/V) | hand sigma (%) |
+| --- | --- | --- | --- |
+| mirror error (REF against OUT) | 2 and 8 fingers | 16.35 | 3.58 |
+| pair imbalance (A against B) | 4 and 4 fingers | 20.87 | 4.08 |
+| array member OA | 4 units | 14.0 (source) | 0.80 |
+
+Figures of `signoff run signoff/sadl.toml` on 2026-12-19 (SIGNOFF PASS), on the extracted cells:
+
+| row | tt | ss_hot | ff_cold | limit |
+| --- | --- | --- | --- | --- |
+| mirror_ratio (A/A) | 3.9998 | 3.9998 | 3.9997 | 3.98 to 4.02 |
+| pair_id_imbalance (%) | -0.0005 | -0.0003 | -0.0006 | -0.5 to 0.5 |
+| pair_cc_imbalance (%) | 0.0002 | 0.0002 | 0.0002 | -0.5 to 0.5 |
+| guard_imbalance (%) | -0.0005 | -0.0003 | -0.0006 | -0.5 to 0.5 |
+| array_unit_min (uA) | 9.881 | 9.890 | 9.871 | at least 9.8 |
+| array_unit_max (uA) | 9.881 | 9.890 | 9.871 | at most 10.2 |
+| array_spread (%) | 0.0021 | 0.0017 | 0.0025 | at most 0.1 |
+
+| Monte Carlo row, 30 fixed seeds at ff_cold | sigma (%) | hand figure (%) | limit (%) |
+| --- | --- | --- | --- |
+| mirror_sigma | 3.27 | 3.58 | 4.48 |
+| pair_id_sigma | 3.80 | 4.08 | 5.1 |
+| pair_cc_sigma | 3.51 | 4.08 | 5.1 |
+| guard_sigma | 3.80 | 4.08 | 5.1 |
+| array_sigma | 0.76 | 0.80 | 1.0 |
+
+The mirror's ratio was also run in a 100-sample Monte Carlo on the schematic netlist
+(tests/test_pelgrom.py, seed 5). It read 3.41 percent against the hand figure of 3.58 percent.
+pair_id and guard extract to the same device list and draw the same fixed seeds, so their
+samples are equal and they are not two independent checks of the pair.
+
+The array's units carry 9.88 uA at tt on the extracted cell, against 9.99 uA on the schematic. The supply
+current of all 16 units (158 uA) returns through the VSS lanes to the collector above the array,
+and at tt the sources of the units sit up to 0.92 mV above the VSS port (an operating point of
+the array bench on the extracted netlist). At a gm/I near 13 /V that takes 1.2 percent of the
+current. The 16 x 16 array carries 16 times the current, so its VSS must be a grid with far
+less resistance than these lanes.
