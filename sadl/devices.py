@@ -1,5 +1,6 @@
 """Kit PCells placed by name, with their terminals found on the drawn layers."""
 
+import argparse
 import contextlib
 import os
 import shutil
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sadl.tech import Tech, parse_um
+from sadl.tech import KitError, Tech, parse_um
 
 LIBRARY = "SG13_dev"
 BUILD = Path(os.environ.get("SADL_BUILD", Path(__file__).resolve().parents[1] / "build"))
@@ -164,3 +165,32 @@ def place(cell, tech, kind, x=0.0, y=0.0, **params):
     else:
         raise ValueError(f"no terminal finder for {kind}")
     return device
+
+
+def write_gds(layout, top, path):
+    """Writes top and its subcells, without time stamps so that two builds are equal."""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    options.select_cell(top.cell_index())
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
+    return path
+
+
+def generator_main(cells, description, argv=None):
+    """Command line of a layout generator: CELL -o FILE [--kit KIT]. cells maps each name to a
+    function of (layout, tech) that draws the cell and returns it. Nothing is written on an error."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cell", choices=sorted(cells))
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--kit", default="ihp-sg13g2")
+    args = parser.parse_args(argv)
+    try:
+        tech = Tech(args.kit)
+        layout = new_layout(tech)
+        write_gds(layout, cells[args.cell](layout, tech), args.output)
+    except (KitError, ValueError) as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 1
+    return 0

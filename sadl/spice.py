@@ -1,5 +1,6 @@
 """ngspice runs on the kit's models, and the figures they print."""
 
+import argparse
 import math
 import os
 import re
@@ -61,6 +62,14 @@ class BenchSetup:
     folder: Path
 
 
+def bench_parser(description):
+    """Arguments of a command bench run by hand; `signoff run` gives neither."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="corner name, when not run by signoff")
+    parser.add_argument("--folder", help="run folder, when not run by signoff")
+    return parser
+
+
 def bench_setup(limits, netlists, corner=None, folder=None):
     """Corner, model lines, cell netlists and run folder of a command bench.
 
@@ -81,6 +90,20 @@ def bench_setup(limits, netlists, corner=None, folder=None):
     chosen = corners[corner]
     return BenchSetup(chosen, chosen.model_lines() + f".param vdd={chosen.vdd:g}",
                       [Path(path) for path in netlists], Path(folder))
+
+
+def run_bench(setup, deck, name, include, names):
+    """Writes bench.inc into the bench's run folder, runs the deck there and reads its figures."""
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    (setup.folder / "bench.inc").write_text(include)
+    return read_figures(run(deck, setup.folder, name), names)
+
+
+def print_figures(figures, names):
+    """Prints figures as `signoff` reads them, and gives the exit status of a bench."""
+    for name in names:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
 
 
 def run(deck, folder, name="run", timeout=600):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from sadl.spice import SpiceError, load_corners, read_figures
+from sadl.spice import SpiceError, bench_setup, load_corners, print_figures, read_figures
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dac8.limits.toml"
 
@@ -48,3 +48,48 @@ def test_corners_missing_or_garbled(tmp_path):
     empty.write_text('kind = "analog"\n')
     with pytest.raises(SpiceError, match="no \\[\\[corner\\]\\]"):
         load_corners(empty)
+
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dac8.limits.toml"
+
+
+def test_bench_setup_outside_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    setup = bench_setup(LIMITS, ["cell.spice"], "ss_hot", tmp_path)
+    assert setup.corner.name == "ss_hot"
+    assert ".lib cornerMOSlv.lib mos_ss" in setup.header and ".param vdd=1.08" in setup.header
+    assert setup.netlists == [Path("cell.spice")] and setup.folder == tmp_path
+
+
+def test_bench_setup_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.inc")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/extracted.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    setup = bench_setup(LIMITS, ["cell.spice"])
+    assert setup.corner.name == "ff_cold"
+    assert setup.header == ".include /run/header.inc"
+    assert setup.netlists == [Path("/run/extracted.spice")]
+
+
+@pytest.mark.parametrize("corner, folder, message", [
+    (None, "run", "needed outside signoff"),
+    ("tt", None, "needed outside signoff"),
+    ("nocorner", "run", "no corner nocorner"),
+])
+def test_bench_setup_refusals(monkeypatch, corner, folder, message):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(SpiceError, match=message):
+        bench_setup(LIMITS, [], corner, folder)
+
+
+def test_bench_setup_under_signoff_without_header(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SpiceError, match="SIGNOFF_HEADER"):
+        bench_setup(LIMITS, [])
+
+
+def test_print_figures(capsys):
+    assert print_figures({"b": 2.0, "a": 1.23456789}, ["a", "b"]) == 0
+    assert capsys.readouterr().out == "a = 1.23457\nb = 2\n"

@@ -1,6 +1,5 @@
 """Layout generator for the dac8 cells."""
 
-import argparse
 import json
 import math
 import sys
@@ -8,10 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-import klayout.db as db  # noqa: E402
-
 from sadl import devices, route  # noqa: E402
-from sadl.tech import KitError, Tech  # noqa: E402
 
 SIZING = Path(__file__).with_name("sizing.json")
 
@@ -89,31 +85,8 @@ def switch(layout, tech):
 CELLS = {"dac8_unit": unit, "dac8_switch": switch}
 
 
-def build(name, path, kit="ihp-sg13g2"):
-    tech = Tech(kit)
-    layout = devices.new_layout(tech)
-    top = CELLS[name](layout, tech)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    options.select_cell(top.cell_index())
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path), options)
-    return path
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Writes the GDS of one dac8 cell.")
-    parser.add_argument("cell", choices=sorted(CELLS))
-    parser.add_argument("-o", "--output", required=True)
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    args = parser.parse_args(argv)
-    try:
-        build(args.cell, args.output, args.kit)
-    except (KitError, ValueError) as error:
-        print(f"layout.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return devices.generator_main(CELLS, "Writes the GDS of one dac8 cell.", argv)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Layout generator for the demo cells of the SADL primitives."""
 
-import argparse
 import importlib.util
 import math
 import sys
@@ -9,10 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-import klayout.db as db  # noqa: E402
-
 from sadl import devices, patterns, primitives, route  # noqa: E402
-from sadl.tech import KitError, Tech  # noqa: E402
 
 # finger of every matched demo device, um
 FINGER_W = 2.0
@@ -102,31 +98,9 @@ CELLS = {
 }
 
 
-def build(name, path, kit="ihp-sg13g2"):
-    tech = Tech(kit)
-    layout = devices.new_layout(tech)
-    top, _ = CELLS[name](layout, tech)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    options.select_cell(top.cell_index())
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path), options)
-    return path
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Writes the GDS of one SADL demo cell.")
-    parser.add_argument("cell", choices=sorted(CELLS))
-    parser.add_argument("-o", "--output", required=True)
-    parser.add_argument("--kit", default="ihp-sg13g2")
-    args = parser.parse_args(argv)
-    try:
-        build(args.cell, args.output, args.kit)
-    except (KitError, ValueError) as error:
-        print(f"layout.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    drawers = {name: (lambda layout, tech, draw=draw: draw(layout, tech)[0]) for name, draw in CELLS.items()}
+    return devices.generator_main(drawers, "Writes the GDS of one SADL demo cell.", argv)
 
 
 if __name__ == "__main__":

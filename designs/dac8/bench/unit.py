@@ -4,7 +4,6 @@ Under `signoff run` the corner, header, netlists and run folder come from the SI
 variables. Otherwise (`make stack`) they come from the arguments and the schematic netlists.
 """
 
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from sadl.sizing.stack import rppd_sheet  # noqa: E402
-from sadl.spice import SpiceError, bench_setup, read_figures, run  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures, run_bench  # noqa: E402
 
 DECK = Path(__file__).with_name("unit.sp")
 SIZING = ROOT / "designs" / "dac8" / "sizing.json"
@@ -41,9 +40,7 @@ def bench_include(sizing, corner, header, netlists):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="dac8 unit cell bench at one corner.")
-    parser.add_argument("--corner", help="corner name, when not run by signoff")
-    parser.add_argument("--folder", help="run folder, when not run by signoff")
+    parser = bench_parser("dac8 unit cell bench at one corner.")
     parser.add_argument("--sizing", default=str(SIZING))
     args = parser.parse_args(argv)
 
@@ -51,17 +48,12 @@ def main(argv=None):
         sizing = json.loads(Path(args.sizing).read_text())
         cells = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("dac8_unit", "dac8_switch")]
         setup = bench_setup(LIMITS, cells, args.corner, args.folder)
-        corner, header, netlists, folder = setup.corner, setup.header, setup.netlists, setup.folder
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "bench.inc").write_text(bench_include(sizing, corner, header, netlists))
-        text = run(DECK.read_text(), folder, "unit")
-        figures = read_figures(text, FIGURES)
+        include = bench_include(sizing, setup.corner, setup.header, setup.netlists)
+        figures = run_bench(setup, DECK.read_text(), "unit", include, FIGURES)
     except (OSError, KeyError, ValueError, SpiceError) as error:
         print(f"unit.py: {error!r}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+    return print_figures(figures, FIGURES)
 
 
 if __name__ == "__main__":

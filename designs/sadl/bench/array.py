@@ -1,7 +1,6 @@
 """Runs the demo array bench (array.sp) at one corner, with the unit's bias and S level from
 designs/dac8/sizing.json, and prints the array's figures."""
 
-import argparse
 import json
 import math
 import statistics
@@ -11,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from sadl.spice import SpiceError, bench_setup, read_figures, run  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures, run_bench  # noqa: E402
 
 DECK = Path(__file__).with_name("array.sp")
 SIZING = ROOT / "designs" / "dac8" / "sizing.json"
@@ -53,25 +52,19 @@ def figures(currents, unit_ua):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sadl_array bench at one corner.")
-    parser.add_argument("--corner", help="corner name, when not run by signoff")
-    parser.add_argument("--folder", help="run folder, when not run by signoff")
+    parser = bench_parser("sadl_array bench at one corner.")
     parser.add_argument("--sizing", default=str(SIZING))
     args = parser.parse_args(argv)
     try:
         sizing = json.loads(Path(args.sizing).read_text())
         setup = bench_setup(CONFIG, [ROOT / "build" / "netlist" / "sadl_array.spice"], args.corner, args.folder)
-        setup.folder.mkdir(parents=True, exist_ok=True)
-        (setup.folder / "bench.inc").write_text(bench_include(sizing, setup.corner, setup.header, setup.netlists))
-        text = run(DECK.read_text(), setup.folder, "array")
-        currents = read_figures(text, [f"{name}_ua" for name in MEMBERS])
+        include = bench_include(sizing, setup.corner, setup.header, setup.netlists)
+        currents = run_bench(setup, DECK.read_text(), "array", include, [f"{name}_ua" for name in MEMBERS])
         result = figures({name: currents[f"{name}_ua"] for name in MEMBERS}, sizing["cell"]["unit_a"] * 1e6)
     except (OSError, KeyError, ValueError, SpiceError) as error:
         print(f"array.py: {error!r}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        print(f"{name} = {result[name]:.6g}")
-    return 0
+    return print_figures(result, FIGURES)
 
 
 if __name__ == "__main__":

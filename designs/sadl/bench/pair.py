@@ -4,7 +4,6 @@ Under `signoff run` the header, netlist and run folder come from the SIGNOFF_* v
 Otherwise they come from the arguments, on the schematic netlist in build/netlist.
 """
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from sadl.spice import SpiceError, bench_setup, read_figures, run  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures, run_bench  # noqa: E402
 
 DECK = Path(__file__).with_name("pair.sp")
 CONFIG = ROOT / "signoff" / "sadl.toml"
@@ -35,23 +34,18 @@ def bench_include(cell, header, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pair bench on one pair cell at one corner.")
+    parser = bench_parser("Pair bench on one pair cell at one corner.")
     parser.add_argument("cell", help=f"one of {', '.join(CELLS)}")
-    parser.add_argument("--corner", help="corner name, when not run by signoff")
-    parser.add_argument("--folder", help="run folder, when not run by signoff")
     args = parser.parse_args(argv)
 
     try:
         setup = bench_setup(CONFIG, [ROOT / "build" / "netlist" / f"{args.cell}.spice"], args.corner, args.folder)
-        setup.folder.mkdir(parents=True, exist_ok=True)
-        (setup.folder / "bench.inc").write_text(bench_include(args.cell, setup.header, setup.netlists[0]))
-        figures = read_figures(run(DECK.read_text(), setup.folder, "pair"), FIGURES)
+        include = bench_include(args.cell, setup.header, setup.netlists[0])
+        figures = run_bench(setup, DECK.read_text(), "pair", include, FIGURES)
     except (OSError, SpiceError) as error:
         print(f"pair.py: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+    return print_figures(figures, FIGURES)
 
 
 if __name__ == "__main__":
