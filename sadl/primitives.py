@@ -43,6 +43,7 @@ class Placed:
     positions: list = field(default_factory=list)
     terminals: dict = field(default_factory=dict)
     ring: db.DBox = None
+    contacts: int = 0
 
     def centroid(self, member):
         boxes = [p.box for p in self.positions if p.member == member]
@@ -124,7 +125,7 @@ def _check_finger(tech, w, l):
 
 def _check_stub_room(draw, w, l):
     """Stub routing needs a Metal1 via pad beside each gate pad over the finger. The finger's
-    spacing is read from a two-finger PCell at the origin, which is not placed."""
+    spacing is read from a two-finger PCell that is placed at the origin and removed again."""
     tech = draw.tech
     probe = devices.place(draw.cell, tech, "nmos", 0.0, 0.0, w=round(2 * w, 3), l=l, ng=2)
     stripe, gate = probe.box("S"), probe.box("G")
@@ -350,15 +351,8 @@ def guard_ring(cell, tech, box, clearance=0.6, width=0.3, kind="ptap", net="VSS"
     inner = db.DBox(_snap(tech, box.left - clearance), _snap(tech, box.bottom - clearance),
                     _snap(tech, box.right + clearance), _snap(tech, box.top + clearance))
     outer = _grown(inner, width)
-    sides = [
-        (outer.left, inner.top, outer.right, outer.top),        # top, full length
-        (outer.left, outer.bottom, outer.right, inner.bottom),  # bottom
-        (outer.left, inner.bottom, inner.left, inner.top),      # left
-        (inner.right, inner.bottom, outer.right, inner.top),    # right
-    ]
     for layer in ("Activ", "Metal1"):
-        for side in sides:
-            draw.rect(layer, *side)
+        _frame(draw, layer, outer, inner)
 
     # implant or well over the ring, past it on both edges
     if kind == "ptap":
@@ -406,6 +400,7 @@ def _grown(box, amount):
 
 
 def _frame(draw, layer, outer, inner):
+    """Four bars between two boxes: top and bottom at full length, the sides between them."""
     draw.rect(layer, outer.left, inner.top, outer.right, outer.top)
     draw.rect(layer, outer.left, outer.bottom, outer.right, inner.bottom)
     draw.rect(layer, outer.left, inner.bottom, inner.left, inner.top)

@@ -63,7 +63,7 @@ class BenchSetup:
 
 
 def bench_parser(description):
-    """Arguments of a command bench run by hand; `signoff run` gives neither."""
+    """Arguments of a command bench run outside `signoff run`, which sets neither."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", help="corner name, when not run by signoff")
     parser.add_argument("--folder", help="run folder, when not run by signoff")

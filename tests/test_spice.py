@@ -63,13 +63,13 @@ def test_bench_setup_outside_signoff(tmp_path, monkeypatch):
 
 def test_bench_setup_under_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.inc")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/extracted.spice")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.inc"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "extracted.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     setup = bench_setup(LIMITS, ["cell.spice"])
     assert setup.corner.name == "ff_cold"
-    assert setup.header == ".include /run/header.inc"
-    assert setup.netlists == [Path("/run/extracted.spice")]
+    assert setup.header == f".include {tmp_path / 'header.inc'}"
+    assert setup.netlists == [tmp_path / "extracted.spice"]
 
 
 @pytest.mark.parametrize("corner, folder, message", [
