@@ -24,8 +24,9 @@ low where it bears on the next release only.
      - high
      - The budget is in core-minutes for the whole `signoff run`, and every check is timed on
        the extracted dac8 when the top first runs.
-     - Not yet. The top does not exist. `make test` and `make` took 77 s together in .ci/run on
-       2 cores (taskset) on 2026-12-19.
+     - Not yet. The top does not exist. `make test` and `make`, with both configurations
+       (dac8.toml and sadl.toml), took 134 s together in .ci/run on 2 cores (taskset) on a clean
+       clone of 957f802, on 2026-12-19.
    * - R2 a clocked latch makes a fast static bench impossible
      - 256 settled codes through an edge-triggered latch need a 256-period transient per sample.
      - high

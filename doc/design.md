@@ -214,3 +214,10 @@ not hold, or data launched on the falling edge, shows up in the SFDR and glitch 
 
 Bias. dac8_bias must deliver the VCAS of each corner above, from a replica fed by a PMOS that
 keeps 50 mV of margin at ss_hot, and its bench prints V_X at each corner.
+
+Source array. The kit's LVS deck gives each placed dac8_unit a substrate pin that the unit's own
+schematic lacks, so dac8_array's schematic is written flat with one body net, as the demo array
+of doc/primitives.md is. That demo array, with 16 units on thin Metal3 lanes, lifts the unit
+sources 0.92 mV above VSS at tt and loses 1.2 percent of each unit's current. dac8_array carries
+16 times that current, so its VSS is a grid sized for a drop that costs well under the unit
+rows, and its bench reports the drop.
