@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-DAC8_CELLS := dac8_unit dac8_switch
+DAC8_CELLS := dac8_unit dac8_switch dac8_array
 SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array
 CELLS := $(DAC8_CELLS) $(SADL_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -37,10 +37,12 @@ build/gds/sadl_%.gds: $(SOURCES) designs/sadl/layout.py | $(STAMP)
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 
-build/netlist/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym $(NETLIST_SH) | $(STAMP)
+# A cell's symbol, where it has one, sets the port order of its netlist.
+.SECONDEXPANSION:
+build/netlist/%.spice: designs/dac8/xschem/%.sch $$(wildcard designs/dac8/xschem/$$*.sym) $(NETLIST_SH) | $(STAMP)
 	bash $(NETLIST_SH) $* build/netlist
 
-build/netlist-lvs/%.spice: designs/dac8/xschem/%.sch designs/dac8/xschem/%.sym $(NETLIST_SH) | $(STAMP)
+build/netlist-lvs/%.spice: designs/dac8/xschem/%.sch $$(wildcard designs/dac8/xschem/$$*.sym) $(NETLIST_SH) | $(STAMP)
 	bash $(NETLIST_SH) --lvs $* build/netlist-lvs
 
 build/netlist/sadl_%.spice: designs/sadl/xschem/sadl_%.sch $(NETLIST_SH) | $(STAMP)
@@ -52,6 +54,7 @@ build/netlist-lvs/sadl_%.spice: designs/sadl/xschem/sadl_%.sch $(NETLIST_SH) | $
 # Rewrites the committed demo schematics from the tables in schematics.py.
 schematics: | $(STAMP)
 	$(PY) designs/sadl/xschem/schematics.py
+	$(PY) designs/dac8/xschem/array.py
 
 # Rewrites the committed pictures of doc/primitives.md.
 pictures: $(SADL_CELLS:%=build/gds/%.gds) | $(STAMP)

@@ -4,6 +4,8 @@ A row is a list of member names and a grid is a list of rows, row 0 at the botto
 position that holds a device that takes no part in the circuit.
 """
 
+import itertools
+import math
 from fractions import Fraction
 
 DUMMY = "dummy"
@@ -189,3 +191,156 @@ def ring_positions(pattern, width=1):
 def dummy_ring_complete(pattern, width=1):
     grid = as_grid(pattern)
     return all(grid[row][column] == DUMMY for column, row in ring_positions(grid, width))
+
+
+def _balanced_sets(rows, size, weight):
+    """rows split into sets of size, with the sums of weight(row) as equal as the rows allow.
+
+    A split with equal sums is looked for first; failing that, every split of up to 12 rows is
+    tried, and a longer list is dealt out in a snake order. Each search takes the set holding
+    the first remaining row first, so it gives the same split on every run.
+    """
+    rows = sorted(rows)
+    groups = len(rows) // size
+    target = sum(weight(row) for row in rows) / groups
+
+    def splits(remaining, exact):
+        if not remaining:
+            yield []
+            return
+        first, rest = remaining[0], remaining[1:]
+        for others in itertools.combinations(rest, size - 1):
+            group = (first,) + others
+            if exact and abs(sum(weight(row) for row in group) - target) > 1e-9:
+                continue
+            left = [row for row in rest if row not in others]
+            for tail in splits(left, exact):
+                yield [group] + tail
+
+    for split in splits(rows, True):
+        return split
+    if len(rows) <= 12:
+        def spread_of(split):
+            sums = [sum(weight(row) for row in group) for group in split]
+            return max(sums) - min(sums)
+        return min(splits(rows, False), key=spread_of)
+    ranked = sorted(rows, key=lambda row: (-weight(row), row))
+    dealt = [[] for _ in range(groups)]
+    for index, row in enumerate(ranked):
+        lap, step = divmod(index, groups)
+        dealt[step if lap % 2 == 0 else groups - 1 - step].append(row)
+    return [tuple(sorted(group)) for group in dealt]
+
+
+def segmented_array(size=16, unary=31, weight=8, binary=(4, 2, 1)):
+    """Cell groups of a segmented current-source array on a size x size grid, row 0 at the
+    bottom, before the switching sequence names them.
+
+    Each unary group takes weight // 2 rows in one column and the point reflections of those
+    rows in the mirror column, so its centroid is the centre and linear gradients cancel in
+    it. The rows of the groups sharing a column are chosen so that their sums of squared
+    distance from the centre are as equal as possible. The binary cells and one spare take the
+    eight positions nearest the centre in the two middle columns. Unary groups are named G0,
+    G1, ... by column pair from the outside in; binary cells are B2, B1 and B0 (weights 4, 2
+    and 1, as the bits of B[2:0]), and the spare is SPARE.
+    """
+    for name, value in (("size", size), ("unary", unary), ("weight", weight)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise PatternError(f"{name} must be a whole number of 1 or more, not {value!r}")
+    if tuple(binary) != (4, 2, 1) or weight != 8:
+        raise PatternError(f"only unary cells of 8 and binary cells of 4, 2 and 1 are laid out, "
+                           f"not {weight} and {tuple(binary)}")
+    if size % 2 or size < 4:
+        raise PatternError(f"the array needs an even size of 4 or more, not {size}")
+    if unary * weight + sum(binary) + 1 != size * size:
+        raise PatternError(f"{unary} unary cells of {weight}, binary cells of {sum(binary)} units "
+                           f"and a spare make {unary * weight + sum(binary) + 1} units, not the "
+                           f"{size * size} positions of a {size} x {size} array")
+    half = weight // 2
+    middle = size // 2
+    centre = (size - 1) / 2
+
+    grid = [[None] * size for _ in range(size)]
+
+    def put(name, column, row):
+        grid[row][column] = name
+        grid[size - 1 - row][size - 1 - column] = name
+
+    # binary cells and the spare, nearest the centre in the two middle columns
+    left, right = middle - 1, middle
+    grid[middle - 1][left] = grid[middle][left] = grid[middle - 1][right] = grid[middle][right] = "B2"
+    grid[middle - 2][left] = grid[middle + 1][right] = "B1"
+    grid[middle + 1][left] = "B0"
+    grid[middle - 2][right] = "SPARE"
+
+    # unary groups by column pair, from the outside in
+    squared = lambda row: (row - centre) ** 2  # noqa: E731
+    index = 0
+    for column in range(middle):
+        free = [row for row in range(size) if grid[row][column] is None]
+        if len(free) % half:
+            raise PatternError(f"column {column} has {len(free)} free rows, no multiple of {half}")
+        for group in _balanced_sets(free, half, squared):
+            if index == unary:
+                raise PatternError("more room than unary cells")
+            for row in group:
+                put(f"G{index}", column, row)
+            index += 1
+    if index != unary:
+        raise PatternError(f"room for {index} unary cells, not {unary}")
+    return grid
+
+
+def cell_errors(grid, gradient, names):
+    """Each named cell's summed gradient over its positions: gradient(column, row)."""
+    errors = {name: 0.0 for name in names}
+    for row_index, row in enumerate(as_grid(grid)):
+        for column, name in enumerate(row):
+            if name in errors:
+                errors[name] += gradient(column, row_index)
+    return errors
+
+
+def switching_sequence(errors):
+    """Unary cells in the order that keeps the running sum of their errors (less the mean)
+    closest to zero: each step takes the cell that brings the sum nearest zero, ties to the
+    name first in the mapping."""
+    if not errors:
+        raise PatternError("no cells to order")
+    mean = sum(errors.values()) / len(errors)
+    remaining = list(errors)
+    order, running = [], 0.0
+    while remaining:
+        name = min(remaining, key=lambda key: (abs(running + errors[key] - mean), remaining.index(key)))
+        running += errors[name] - mean
+        order.append(name)
+        remaining.remove(name)
+    return order
+
+
+def quadratic_gradient(size, amount=0.01):
+    """Relative error rising from 0 at the centre to amount at the corner positions."""
+    centre = (size - 1) / 2
+    corner = 2 * centre ** 2
+    return lambda column, row: amount * ((column - centre) ** 2 + (row - centre) ** 2) / corner
+
+
+def dac8_array(size=16):
+    """The source array of dac8: segmented_array with its unary groups renamed U0 to U30 in the
+    switching sequence chosen against a quadratic gradient."""
+    grid = segmented_array(size)
+    groups = sorted({name for row in grid for name in row if name.startswith("G")}, key=lambda n: int(n[1:]))
+    order = switching_sequence(cell_errors(grid, quadratic_gradient(size), groups))
+    rename = {group: f"U{index}" for index, group in enumerate(order)}
+    return [[rename.get(name, name) for name in row] for row in grid]
+
+
+def row_by_row(size=16, unary=31, weight=8, binary=(4, 2, 1)):
+    """The plain placement to compare against: cells fill the rows in order, U0 first, then the
+    binary cells from B2 down and the spare last."""
+    names = [f"U{index}" for index in range(unary) for _ in range(weight)]
+    names += [f"B{len(binary) - 1 - bit}" for bit, count in enumerate(binary) for _ in range(count)]
+    names.append("SPARE")
+    if len(names) != size * size:
+        raise PatternError(f"{len(names)} units do not fill a {size} x {size} array")
+    return [names[row * size:(row + 1) * size] for row in range(size)]

@@ -110,6 +110,10 @@ class _Drawing:
         half = self.v2 / 2
         return self.rect("Via2", x - half, y - half, x + half, y + half)
 
+    def via3(self, x, y):
+        half = self.v2 / 2
+        return self.rect("Via3", x - half, y - half, x + half, y + half)
+
 
 def _check_finger(tech, w, l):
     w = _length("finger width", w)
@@ -449,14 +453,30 @@ def _landings(pins, tech):
     return points
 
 
+def _check_rows(grid):
+    """Dummies may only sit at the ends of a row: between two members a dummy's ties would
+    cross the row's shared tracks."""
+    for index, row in enumerate(grid):
+        members = [column for column, name in enumerate(row) if name != DUMMY]
+        if members and any(row[column] == DUMMY for column in range(members[0], members[-1] + 1)):
+            raise PrimitiveError(f"row {index} has a dummy between members; dummies go at the row ends")
+
+
 def unit_array(cell, tech, unit, grid, shared=("VBIAS", "VCAS"), supply="VSS", output="D",
-               outputs=None, spacing=0.3, x=0.0, y=0.0, label=True):
+               outputs=None, spacing=0.3, supply_width=TRACK_W, strap_width=None, bus_width=4.0,
+               x=0.0, y=0.0, label=True):
     """Instances of a unit cell on a grid (row 0 at the bottom), one per position.
 
     Members' units have their output pin routed to a net of the member's name (or outputs[member])
     and their shared pins to shared Metal2 tracks. Dummy units have every pin tied to the supply,
-    so their drains reach no output and their gates are off. Each net leaves on a Metal2 track
-    above the array: Metal3 lanes run up every column and join the rows' tracks and stubs.
+    so their drains reach no output and their gates are off. Metal3 lanes run up every column
+    and join the rows' tracks and stubs, and each output and shared net leaves on a Metal2
+    collector above the array.
+
+    The supply track of each row is supply_width wide. With strap_width, a Metal4 strap of that
+    width lies over each supply lane, joined to every row, and the straps meet a Metal4 bus
+    below the array, which is then the supply's terminal; otherwise the supply leaves on a
+    collector above the array like the other nets.
     """
     grid = patterns.as_grid(grid)
     if not isinstance(unit, db.Cell):
@@ -469,13 +489,23 @@ def unit_array(cell, tech, unit, grid, shared=("VBIAS", "VCAS"), supply="VSS", o
     members = [name for name in patterns.counts_of(grid) if name != DUMMY]
     if not members:
         raise PrimitiveError("the grid holds no member, only dummies")
+    _check_rows(grid)
     net_of = {member: outputs.get(member, member) for member in members}
     clash = set(net_of.values()) & (set(shared) | {supply})
     if clash:
         raise PrimitiveError(f"output nets {sorted(clash)} clash with the unit's shared or supply pins")
     spacing = _length("spacing", spacing)
+    supply_width = _length("supply width", supply_width, TRACK_W - 1e-9)
+    if strap_width is not None:
+        strap_width = _length("strap width", strap_width, TRACK_W - 1e-9)
+        bus_width = _length("bus width", bus_width, TRACK_W - 1e-9)
     draw = _Drawing(cell, tech)
     land = _landings({name: pins[name] for name in list(shared) + [supply, output]}, tech)
+    for name, (_, height) in land.items():
+        gap = abs(height - land[supply][1]) - (supply_width + TRACK_W) / 2
+        if name != supply and gap < tech.rule("Mn_b") - 1e-9:
+            raise PrimitiveError(f"a supply track {supply_width} um wide comes {gap:.3f} um from the "
+                                 f"track of {name}, under the Metal2 space")
 
     frame = unit.dbbox()
     pitch_x = math.ceil((frame.width() + spacing) / tech.size_grid - 1e-6) * tech.size_grid
@@ -520,8 +550,8 @@ def unit_array(cell, tech, unit, grid, shared=("VBIAS", "VCAS"), supply="VSS", o
         for column in range(columns):
             draw.via1(xs[column], ys[supply])
         reach = [origin(row, column)[0] + point[0] for column in range(columns) for point in land.values()]
-        supply_lanes = [lanes[(c, supply)] for c in active if (c, supply) in lanes]
-        draw.hbar("Metal2", min(reach + supply_lanes), max(reach + supply_lanes), ys[supply])
+        supply_lanes = [lanes[(c, supply)] for c in range(columns) if (c, supply) in lanes]
+        draw.hbar("Metal2", min(reach + supply_lanes), max(reach + supply_lanes), ys[supply], width=supply_width)
         for column in range(columns):
             if (column, supply) in lanes:
                 lane_points[(column, supply)].append(ys[supply])
@@ -558,10 +588,16 @@ def unit_array(cell, tech, unit, grid, shared=("VBIAS", "VCAS"), supply="VSS", o
                 draw.hbar("Metal2", px, bar_x, py)
             draw.vbar("Metal2", bar_x, ys[supply], max(ys[name] for name in tied))
 
-    # collectors above the array
-    top = max(box.top for box in (p.box for p in placed.positions)) + 0.6
-    order = [supply] + list(shared) + list(dict.fromkeys(net_of.values()))
     terminals = {}
+    top = max(box.top for box in (p.box for p in placed.positions)) + 0.6
+    order = list(shared) + list(dict.fromkeys(net_of.values()))
+    if strap_width is None:
+        order = [supply] + order
+    else:
+        terminals[supply] = ("Metal4", _supply_straps(draw, lanes, lane_points, supply, strap_width, bus_width,
+                                                      min(box.bottom for box in (p.box for p in placed.positions))))
+
+    # collectors above the array
     for index, net in enumerate(order):
         track_y = _snap(tech, top + index * TRACK_PITCH)
         net_lanes = [lane_x for (column, lane_net), lane_x in lanes.items() if lane_net == net]
@@ -573,8 +609,31 @@ def unit_array(cell, tech, unit, grid, shared=("VBIAS", "VCAS"), supply="VSS", o
             for point in lane_points[(column, lane_net)]:
                 draw.via2(lane_x, point)
             draw.via2(lane_x, track_y)
-        terminals[net] = ("Metal2", draw.hbar("Metal2", min(net_lanes), max(net_lanes), track_y))
+        # a collector over one lane is lengthened to the Metal2 area
+        least = tech.rule("Mn_d") / TRACK_W / 2
+        middle = (min(net_lanes) + max(net_lanes)) / 2
+        left, right = min(min(net_lanes), middle - least), max(max(net_lanes), middle + least)
+        terminals[net] = ("Metal2", draw.hbar("Metal2", left, right, track_y))
     placed.terminals = terminals
     if label:
         _label(cell, tech, terminals)
     return placed
+
+
+def _supply_straps(draw, lanes, lane_points, supply, width, bus_width, bottom):
+    """Supply lanes with a Metal4 strap over each, joined at every row by a Via3, down to a
+    Metal4 bus below the array. Returns the bus."""
+    tech = draw.tech
+    bus_y = _snap(tech, bottom - 0.6 - bus_width / 2)
+    xs = []
+    for (column, net), lane_x in lanes.items():
+        if net != supply:
+            continue
+        points = lane_points[(column, net)]
+        draw.vbar("Metal3", lane_x, min(points), max(points))
+        for point in points:
+            draw.via2(lane_x, point)
+            draw.via3(lane_x, point)
+        draw.vbar("Metal4", lane_x, bus_y, max(points), width=width, end=width / 2)
+        xs.append(lane_x)
+    return draw.hbar("Metal4", min(xs), max(xs), bus_y, width=bus_width, end=width / 2)

@@ -87,6 +87,23 @@ def via1(cell, tech, x, y):
             rect(cell, tech, "Metal2", x - upper / 2, y - upper / 2, x + upper / 2, y + upper / 2))
 
 
+STACK = [("Metal1", "Via1", "V1_a"), ("Metal2", "Via2", "Vn_a"), ("Metal3", "Via3", "Vn_a"), ("Metal4", None, None)]
+
+
+def via_stack(cell, tech, x, y, top="Metal4"):
+    """Vias from Metal1 up to top at (x, y), with square pads of the least area on the metals in
+    between. Metal1 and the top metal are the caller's."""
+    names = [metal for metal, _, _ in STACK]
+    if top not in names[1:]:
+        raise ValueError(f"a via stack reaches Metal2 to Metal4, not {top}")
+    pad = _snap_up(tech, tech.rule("Mn_d") ** 0.5)
+    for metal, via, rule in STACK[:names.index(top)]:
+        if metal != "Metal1":
+            rect(cell, tech, metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        cut = tech.rule(rule)
+        rect(cell, tech, via, x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+
+
 def pin(cell, tech, metal, box, name):
     """Pin shape and text label over drawn metal, in the cell given (the top cell)."""
     rect(cell, tech, f"{metal}.pin", box.left, box.bottom, box.right, box.top)

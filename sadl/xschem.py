@@ -1,10 +1,12 @@
-"""Device sizes written into xschem schematics by instance name."""
+"""xschem schematics: device sizes written by instance name, and schematics written from tables."""
 
 import argparse
 import json
 import re
 import sys
 from pathlib import Path
+
+from sadl import patterns
 
 _INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} [^{]*\{(?P<body>[^}]*)\}", re.M)
 
@@ -60,6 +62,67 @@ def apply(sizing, folder):
             path.write_text(new)
             written.append(path)
     return written
+
+
+# Schematics written from tables, with a net label on every device terminal and no wires
+
+NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
+PTAP = "sg13g2_pr/ptap1.sym"
+PIN = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
+
+
+def _label(x, y, net, index):
+    return f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={net}}}"
+
+
+def schematic(ports, mos, ties):
+    """Schematic text from ports as (net, direction), MOS devices as (name, D, G, S, B, w, l, ng)
+    and ptap1 ties as (name, VSS net, body net)."""
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    labels = 0
+    for index, (net, direction) in enumerate(ports):
+        lines.append(f"C {{{PIN[direction]}}} 0 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}")
+    for index, (name, drain, gate, source, body, w, l, ng) in enumerate(mos):
+        x, y = 300 + index % 12 * 200, index // 12 * 200
+        lines.append(f"C {{{NMOS}}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
+                     f"model=sg13_lv_nmos\nspiceprefix=X\n}}")
+        for dx, dy, net in ((20, -30, drain), (-20, 0, gate), (20, 30, source), (20, 0, body)):
+            labels += 1
+            lines.append(_label(x + dx, y + dy, net, labels))
+    below = (len(mos) + 11) // 12 * 200
+    for index, (name, vss, body) in enumerate(ties):
+        x, y = 300 + index % 12 * 200, below + index // 12 * 200
+        lines.append(f"C {{{PTAP}}} {x} {y} 0 0 {{name={name}\nmodel=ptap1\nspiceprefix=X\n"
+                     f"w=0.78e-6\nl=0.78e-6\n}}")
+        for dy, net in ((-30, vss), (30, body)):
+            labels += 1
+            lines.append(_label(x, y + dy, net, labels))
+    return "\n".join(lines) + "\n"
+
+
+def _unit_devices(sizing_path):
+    sizes = json.loads(Path(sizing_path).read_text())["cells"]["dac8_unit"]
+    return {name: (f"{sizes[name]['w']:g}u", f"{sizes[name]['l']:g}u") for name in ("M1", "M2")}
+
+
+def array_schematic(grid, outputs, sizing_path, body="sub"):
+    """A flat schematic of dac8_unit on a grid: each position's source and cascode and its ptap1
+    from VSS to body. Dummies have every terminal on VSS."""
+    size = _unit_devices(sizing_path)
+    ports = [(name, "inout") for name in outputs] + [("VBIAS", "in"), ("VCAS", "in"), ("VSS", "inout")]
+    mos, ties = [], []
+    for row_index, row in enumerate(grid):
+        for column, member in enumerate(row):
+            tag = f"{row_index}_{column}"
+            mid = f"mid_{tag}"
+            if member == patterns.DUMMY:
+                drain, vbias, vcas = "VSS", "VSS", "VSS"
+            else:
+                drain, vbias, vcas = member, "VBIAS", "VCAS"
+            mos.append((f"M2_{tag}", drain, vcas, mid, body, *size["M2"], 1))
+            mos.append((f"M1_{tag}", mid, vbias, "VSS", body, *size["M1"], 1))
+            ties.append((f"R_{tag}", "VSS", body))
+    return schematic(ports, mos, ties)
 
 
 def main(argv=None):

@@ -22,7 +22,7 @@ def test_committed_schematic_is_the_generated_one(cell):
 
 
 def test_committed_array_schematic_is_the_generated_one():
-    text = schematics.array_schematic(schematics.ARRAY_GRID, schematics.ARRAY_MEMBERS)
+    text = schematics.array_schematic(schematics.ARRAY_GRID, schematics.ARRAY_MEMBERS, schematics.SIZING)
     assert (FOLDER / "sadl_array.sch").read_text() == text
 
 

@@ -5,9 +5,11 @@ import math
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from sadl import devices, route  # noqa: E402
+from sadl import devices, patterns, primitives, route  # noqa: E402
 
 SIZING = Path(__file__).with_name("sizing.json")
 
@@ -82,7 +84,37 @@ def switch(layout, tech):
     return cell
 
 
-CELLS = {"dac8_unit": unit, "dac8_switch": switch}
+# array: supply tracks, Metal4 straps and bus sized for 2.55 mA (doc/design.md)
+SUPPLY_WIDTH = 0.8
+STRAP_WIDTH = 2.0
+BUS_WIDTH = 6.0
+RING_VIAS_PITCH = 5.0
+
+
+def array(layout, tech):
+    """The 255 units and the spare of dac8 on 16 x 16 positions, a ring of dummy units and a
+    closed ptap guard ring, which joins the supply bus through via stacks on its lower side."""
+    unit_cell = unit(layout, tech)
+    cell = layout.create_cell("dac8_array")
+    grid = patterns.with_dummy_ring(patterns.dac8_array())
+    placed = primitives.unit_array(cell, tech, unit_cell, grid, supply_width=SUPPLY_WIDTH,
+                                   strap_width=STRAP_WIDTH, bus_width=BUS_WIDTH)
+    units = db.DBox()
+    for position in placed.positions:
+        units += position.box
+    ring = primitives.guard_ring(cell, tech, units, net="VSS", label=False)
+    _metal, bus = placed.terminals["VSS"]
+    stack_y = round((ring.ring.bottom + 0.15) / tech.grid) * tech.grid
+    if not bus.bottom < stack_y < bus.top:
+        raise ValueError("the supply bus does not lie over the guard ring's lower side")
+    x = bus.left + RING_VIAS_PITCH / 2
+    while x < bus.right - 1.0:
+        route.via_stack(cell, tech, round(x / tech.grid) * tech.grid, stack_y, top="Metal4")
+        x += RING_VIAS_PITCH
+    return cell
+
+
+CELLS = {"dac8_unit": unit, "dac8_switch": switch, "dac8_array": array}
 
 
 def main(argv=None):
