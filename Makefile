@@ -18,7 +18,7 @@ CORNERS := tt ss_hot ff_cold
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists schematics pictures signoff lvs-klayout test fit sizing stack clean
+.PHONY: all gds netlists schematics pictures signoff lvs-klayout check-geometry gradient test fit sizing stack clean
 
 all: signoff
 
@@ -72,7 +72,18 @@ lvs-klayout: $(GDS) $(LVS_NETLISTS) | $(STAMP)
 	        --netlist build/netlist-lvs/$$cell.spice --run-dir build/lvs-klayout/$$cell || status=1; \
 	done; exit $$status
 
-test: $(NETLISTS) lvs-klayout | $(STAMP)
+# sadl.check on every layout with an array, each against its description
+ARRAYS := dac8/dac8_array sadl/sadl_array
+check-geometry: $(foreach array,$(ARRAYS),build/gds/$(notdir $(array)).gds) | $(STAMP)
+	status=0; for array in $(ARRAYS); do \
+	    $(PY) -m sadl.check build/gds/$${array#*/}.gds designs/$${array%%/*}/array.toml || status=1; \
+	done; exit $$status
+
+# The gradient study of the placement read back from the source array's GDS.
+gradient: build/gds/dac8_array.gds | $(STAMP)
+	$(PY) -m sadl.gradient --gds build/gds/dac8_array.gds --description designs/dac8/array.toml --compare-row-by-row
+
+test: $(NETLISTS) lvs-klayout check-geometry | $(STAMP)
 	$(PY) -m pytest -q tests
 
 # Both rewrite committed files: fit.json, then sizing.json and the sizes in the schematics

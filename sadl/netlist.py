@@ -12,7 +12,7 @@ class NetlistError(RuntimeError):
     pass
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -34,7 +34,7 @@ def read_devices(path, cell):
     if not path.is_file():
         raise NetlistError(f"no netlist {path}")
     devices, inside, found = {}, False, False
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

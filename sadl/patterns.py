@@ -5,7 +5,6 @@ position that holds a device that takes no part in the circuit.
 """
 
 import itertools
-import math
 from fractions import Fraction
 
 DUMMY = "dummy"

@@ -63,6 +63,20 @@ def transfer(units):
     return 2 * outp - units.sum(axis=1, keepdims=True)
 
 
+def units_from_cells(unary, binary):
+    """Unit currents (samples, 255) from cell currents: unary (samples, 31) in switching order
+    and binary (samples, 3) of weights 4, 2 and 1, each cell's current spread evenly over its
+    units. linearity() of the result is the linearity of the cell sums."""
+    unary = np.atleast_2d(np.asarray(unary, dtype=float))
+    binary = np.atleast_2d(np.asarray(binary, dtype=float))
+    if unary.shape[1:] != (UNARY_CELLS,) or binary.shape != (len(unary), len(BINARY_WEIGHTS)):
+        raise ValueError(f"need unary cells of shape (samples, {UNARY_CELLS}) and binary cells of "
+                         f"shape (samples, {len(BINARY_WEIGHTS)}), not {unary.shape} and {binary.shape}")
+    parts = [np.repeat(unary / UNARY_WEIGHT, UNARY_WEIGHT, axis=1)]
+    parts += [np.repeat(binary[:, [index]] / weight, weight, axis=1) for index, weight in enumerate(BINARY_WEIGHTS)]
+    return _check_units(np.concatenate(parts, axis=1))
+
+
 @dataclass(frozen=True)
 class Linearity:
     inl: np.ndarray

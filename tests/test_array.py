@@ -1,0 +1,131 @@
+import importlib.util
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sadl import patterns
+from sadl.spice import SpiceError, load_corners, read_figures, run
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = json.loads((ROOT / "designs" / "dac8" / "sizing.json").read_text())
+NETLIST = ROOT / "build" / "netlist" / "dac8_array.spice"
+
+spec = importlib.util.spec_from_file_location("array_bench", ROOT / "designs" / "dac8" / "bench" / "array.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def _hand_sigma_pct():
+    """Pelgrom sigma of one unary cell: the unit's source and cascode shares at the matching
+    corner (sizing.json) over the root of its 8 units."""
+    shares = SIZING["matching"]["shares"]
+    return 100 * math.hypot(shares["source"], shares["cascode"]) / math.sqrt(8)
+
+
+def _currents(**changes):
+    currents = dict.fromkeys(bench.UNARY, 80.0)
+    currents.update(B2=40.0, B1=20.0, B0=10.0, SPARE=10.0)
+    currents.update(changes)
+    return currents
+
+
+def test_ideal_cells_are_linear():
+    result = bench.linearity(_currents())
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-12)
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-12)
+    assert result["full_scale_ma"] == pytest.approx(2.55)
+    assert result["unary_spread_pct"] == pytest.approx(0)
+
+
+def test_one_high_cell_by_hand():
+    # U0 one LSB high: the full scale has 256 LSB of the 255 ideal, so the step from code 7 to 8
+    # is 2 ideal LSB in a scale whose LSB is 256 / 255 of the ideal one
+    result = bench.linearity(_currents(U0=90.0))
+    lsb = 2560 / 255
+    assert result["dnl_lsb"] == pytest.approx(20 / lsb - 1)
+    assert result["full_scale_ma"] == pytest.approx(2.56)
+
+
+@pytest.mark.parametrize("high, low", [("U3", "U20"), ("U20", "U3")])
+def test_spread_in_both_orders(high, low):
+    result = bench.linearity(_currents(**{high: 81.0, low: 79.0}))
+    assert result["unary_spread_pct"] == pytest.approx(2 / 80 * 100)
+
+
+def test_wiring_of_a_small_net(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text("* two resistors in series and one branch\n"
+                       "R1 U0 U0__1 10\nR2 U0__1 U0__2 20\nR3 U0__1 U0__3 5\n"
+                       "C1 U0__2 0 2f\nC2 U0 VSS 1.5f\nC3 U1__1 0 9f\n")
+    largest_r, largest_c = bench.wiring(netlist, ["U0", "U1"])
+    assert largest_r == pytest.approx(30)
+    assert largest_c == pytest.approx(9)
+
+
+def test_wiring_refuses_a_garbled_capacitor(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text("C1 U0 0 lots\n")
+    with pytest.raises(SpiceError, match="capacitor value not read"):
+        bench.wiring(netlist, ["U0"])
+
+
+def test_ports_missing(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt dac8_array U0 VBIAS VCAS VSS\n.ends\n")
+    with pytest.raises(SpiceError, match="lacks ports U1"):
+        bench.ports(netlist)
+
+
+def test_no_array_in_netlist(tmp_path, capsys):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt other A\n.ends\n")
+    with pytest.raises(SpiceError, match="no .subckt dac8_array"):
+        bench.ports(netlist)
+
+
+def test_schematic_bench_carries_the_unit_current(tmp_path):
+    assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
+    figures = read_figures((tmp_path / "array.out").read_text(), ["u0_ua", "b0_ua", "vss_rise_mv"])
+    unit = SIZING["stack"]["tt"]["unit_current_a"] * 1e6
+    assert figures["u0_ua"] == pytest.approx(8 * unit, rel=1e-3)
+    assert figures["b0_ua"] == pytest.approx(unit, rel=1e-3)
+    assert figures["vss_rise_mv"] == 0
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    assert bench.main(["--corner", "nocorner", "--folder", str(tmp_path)]) == 1
+    assert "no corner nocorner" in capsys.readouterr().err
+
+
+def test_sigma_row_held_to_the_hand_figure():
+    rows = tomllib.loads((ROOT / "signoff" / "dac8.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "array_cell_sigma")
+    assert row["max"] == round(1.25 * _hand_sigma_pct(), 2)
+
+
+def test_monte_carlo_of_the_unary_cells_against_pelgrom(tmp_path):
+    # 20 samples of the schematic array at ff_cold, the cells pooled: 620 cell errors
+    corner = load_corners(bench.LIMITS)["ff_cold"]
+    bias, stack = SIZING["bias"]["ff_cold"], SIZING["stack"]["ff_cold"]
+    text = bench.deck(bench.ports(NETLIST), [], bias["vbias_v"], bias["vcas_v"], stack["s_v"])
+    text = text.replace("option klu\nop\n", "option klu\nsetseed 7\nrepeat 20\nreset\nop\n")
+    text = text.replace("print vss_rise_mv\n", "print vss_rise_mv\nend\n")
+    (tmp_path / "bench.inc").write_text(corner.model_lines(mismatch=True) + f".param vdd={corner.vdd:g}\n"
+                                        f".include {NETLIST}\n")
+    output = run(text, tmp_path, "monte_carlo")
+    names = [f"{name.lower()}_ua" for name in bench.UNARY]
+    samples = []
+    for block in output.split("vss_rise_mv =")[:-1]:
+        values = dict(line.replace(" ", "").split("=") for line in block.splitlines()
+                      if "=" in line and line.split("=")[0].strip() in names)
+        samples.append([float(values[name]) for name in names])
+    cells = np.array(samples)
+    assert cells.shape == (20, 31)
+    errors = cells / cells.mean(axis=1, keepdims=True) - 1
+    sigma = 100 * errors.std(ddof=1) / math.sqrt(1 - 1 / 31)
+    print(f"unary cell sigma {sigma:.3f} percent, hand figure {_hand_sigma_pct():.3f} percent")
+    assert 0.8 * _hand_sigma_pct() < sigma < 1.25 * _hand_sigma_pct(), f"{sigma:.3f} against {_hand_sigma_pct():.3f}"
