@@ -56,9 +56,10 @@ schematics: | $(STAMP)
 	$(PY) designs/sadl/xschem/schematics.py
 	$(PY) designs/dac8/xschem/array.py
 
-# Rewrites the committed pictures of doc/primitives.md.
-pictures: $(SADL_CELLS:%=build/gds/%.gds) | $(STAMP)
-	$(PY) doc/pictures.py $(SADL_CELLS)
+# Rewrites the committed pictures of doc/primitives.md and doc/design.md.
+PICTURES := $(SADL_CELLS) dac8_array
+pictures: $(PICTURES:%=build/gds/%.gds) | $(STAMP)
+	$(PY) doc/pictures.py $(PICTURES)
 
 # The demo cells are signed off after dac8, under the same rules.
 signoff: $(GDS) $(LVS_NETLISTS) | $(STAMP)

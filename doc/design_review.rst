@@ -4,10 +4,10 @@ Design review table
 Each finding of the reviews of the dac8 plan and of its first cells, with its failing case, its
 severity, the fix (or the reason there is none yet) and the test or run that covers it. R1 to R8
 come from the review of the plan, R9 to R12 from the review of the first cells and of the
-changed plan, C1 and C2 from the second reading of the plan, and P1 and P2 from the demo cells
-of the matching primitives. Severity is high where the finding would let a signed-off block miss
-the specification or make sign-off impossible, medium where it would cost a check or a run, and
-low where it bears on the next release only.
+changed plan, C1 and C2 from the second reading of the plan, and P1 to P3 from the demo cells of
+the matching primitives and the source array. Severity is high where the finding would let a
+signed-off block miss the specification or make sign-off impossible, medium where it would cost
+a check or a run, and low where it bears on the next release only.
 
 .. list-table::
    :header-rows: 1
@@ -123,15 +123,24 @@ low where it bears on the next release only.
        of that cell. dac8_unit's schematic ties its bodies to an inner net through ptap1, so a
        hierarchical array schematic fails the deck while `signoff`'s LVS passes it.
      - medium
-     - The array's schematic is flat, with one body net and the unit's sizes read from
-       sizing.json. dac8_array must do the same or give dac8_unit a body port.
-     - sadl_array passes both LVS runs in `make test` and `make` (doc/primitives.md).
+     - The arrays' schematics are flat, with the unit's sizes read from sizing.json. In
+       dac8_array the guard ring ties the substrate to VSS, so the bodies are on VSS and each
+       ptap1 lies between VSS and VSS.
+     - sadl_array and dac8_array pass both LVS runs in `make test` and `make`.
    * - P2 VSS drop of an array routed on thin lanes
      - In the 4 x 4 demo array the unit sources sit up to 0.92 mV above the VSS port at tt,
        which takes 1.2 percent of each unit's current. The 16 x 16 array carries 16 times the
        current.
      - high
-     - None yet. dac8_array needs a VSS grid of far lower resistance, and its bench reports the
-       drop.
-     - The array rows of signoff/sadl.toml (9.88 uA a unit at tt against 9.99 uA on the
-       schematic). Open with dac8_array.
+     - dac8_array has 0.8 um supply tracks, a 2 um Metal4 strap on every column and a 6 um
+       Metal4 bus. Its unit sources rise 0.71 mV at most, and the full scale loses 0.8 percent.
+     - The array rows of signoff/dac8.toml (array_full_scale 2.525 mA at tt, array_inl 0.004
+       LSB) and the vss_rise_mv figure of the array bench (doc/design.md).
+   * - P3 output wiring at the switch's source
+     - The lanes of a unary cell run the height of the array to the switch cells, so an output
+       net holds up to 92 fF at S, against the 5.7 fF of C_EQ per unit that sizing used in
+       equation 2.14.
+     - medium
+     - None yet. Equation 2.14 and the unit_zhalf row must be evaluated with the extracted
+       output capacitance when the switch cells are placed.
+     - Open with dac8_switch's four weights and the top. The array bench reports wire_c_max_ff.

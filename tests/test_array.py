@@ -9,6 +9,7 @@ import pytest
 
 from sadl import patterns
 from sadl.spice import SpiceError, load_corners, read_figures, run
+from sadl.xschem import array_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = json.loads((ROOT / "designs" / "dac8" / "sizing.json").read_text())
@@ -17,6 +18,15 @@ NETLIST = ROOT / "build" / "netlist" / "dac8_array.spice"
 spec = importlib.util.spec_from_file_location("array_bench", ROOT / "designs" / "dac8" / "bench" / "array.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
+
+
+def test_committed_schematic_is_the_generated_one(tmp_path):
+    generator = importlib.util.spec_from_file_location("array_schematic", ROOT / "designs" / "dac8" / "xschem" / "array.py")
+    module = importlib.util.module_from_spec(generator)
+    generator.loader.exec_module(module)
+    text = array_schematic(module.GRID, module.OUTPUTS, module.SIZING, body="VSS")
+    assert (ROOT / "designs" / "dac8" / "xschem" / "dac8_array.sch").read_text() == text
+    assert module.GRID == patterns.with_dummy_ring(patterns.dac8_array())
 
 
 def _hand_sigma_pct():

@@ -24,7 +24,7 @@ def test_wrong_kit_writes_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("cell", ["dac8_unit", "dac8_switch"])
+@pytest.mark.parametrize("cell", ["dac8_unit", "dac8_switch", "dac8_array"])
 def test_builds_are_identical(tmp_path, cell):
     first, second = tmp_path / "first.gds", tmp_path / "second.gds"
     for target in (first, second):
@@ -55,6 +55,16 @@ def test_ports_labelled_on_metal1_in_top(tmp_path, cell, ports):
     name, labels = _labels(target)
     assert name == cell
     assert labels == {(8, 25, port) for port in ports}
+
+
+def test_array_ports_labelled_in_top(tmp_path):
+    # the cell outputs and bias on their Metal2 collectors, VSS on the Metal4 bus
+    target = tmp_path / "dac8_array.gds"
+    assert _generate("dac8_array", "-o", str(target)).returncode == 0
+    name, labels = _labels(target)
+    outputs = [f"U{index}" for index in range(31)] + ["B2", "B1", "B0", "SPARE", "VBIAS", "VCAS"]
+    assert name == "dac8_array"
+    assert labels == {(10, 25, port) for port in outputs} | {(50, 25, "VSS")}
 
 
 @pytest.fixture

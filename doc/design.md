@@ -5,8 +5,8 @@ current source (dac8_unit) under one half of a differential NMOS switch pair (da
 switch gate is driven to VDD, so the switch's source S sits one V_GS below VDD, and the source
 and the cascode must both stay saturated below S while the output sits at its full-scale low
 level. At 1.08 V that is the binding constraint, so the three devices are sized together, with
-the load R_L and the cascode bias VCAS that follow from them. The array, the bias, the loads,
-the latch and the top come later.
+the load R_L and the cascode bias VCAS that follow from them. The 255 units sit in dac8_array
+(below). The bias, the loads, the latch and the top come later.
 
 ## Cells
 
@@ -199,6 +199,129 @@ device whose middle diffusion is S.
 From the `signoff run` of `make` on 2026-12-19, DRC, LVS and extraction pass for both cells.
 dac8_unit is 33.3 um2 and dac8_switch 5.12 um2.
 
+## Source array
+
+dac8_array places 256 dac8_unit instances on a 16 x 16 lattice inside a ring of 68 dummy units
+and a closed ptap guard ring (96.96 x 153.93 um with the output collectors, 14,925 um2). Each
+unary cell takes 4 units in one column and the point reflections of those units in the mirror
+column, so its centroid is the array centre and any linear gradient cancels inside the cell.
+The rows of the four cells that share a column pair are chosen so that their sums of squared
+distance from the centre are equal, and the 31 unary cells are numbered U0 to U30 in a
+switching sequence that keeps the running sum of their quadratic-gradient errors near zero.
+B2 (4 units) takes the four innermost positions, B1 (2 units) a point-symmetric pair beside
+them, and B0 and the spare the two positions left in the middle columns. sadl.patterns
+(segmented_array, switching_sequence, dac8_array) computes the placement, and
+sadl.primitives.unit_array draws it.
+
+![dac8_array](images/dac8_array.png)
+
+| port | direction | description |
+| --- | --- | --- |
+| U0 to U30 | output | unary cells of 8 units, in switching order, to the switch cells above the array |
+| B2, B1, B0 | output | binary cells of 4, 2 and 1 units |
+| SPARE | output | the 256th unit, for the trim source of the next release or tied off at the top |
+| VBIAS, VCAS | input | unit bias, on Metal2 collectors above the array |
+| VSS | supply | Metal4 bus below the array, joined to the guard ring |
+
+Every output and bias net leaves on a Metal2 collector above the array, where the switch cells
+will sit. The supply track of each row is 0.8 um of Metal2, and a 2 um Metal4 strap over each
+column's supply lane carries the column's current to a 6 um Metal4 bus below the array. The
+guard ring joins that bus through via stacks every 5 um along its lower side. The schematic
+(designs/dac8/xschem/dac8_array.sch) is flat and written by designs/dac8/xschem/array.py from
+the same placement and sizing.json. Because the drawn guard ring ties the substrate to VSS, the
+bodies are on VSS and every unit's ptap1 lies between VSS and VSS, which is what both LVS runs
+read.
+
+### Geometry check
+
+sadl.check (`make check-geometry`, part of `make test`) reads the GDS and
+designs/dac8/array.toml. It extracts the devices and nets of the layout with KLayout, finds which
+cascodes reach which output label, and takes the lattice from their gate centres. It checks each
+cell's unit count against its weight, the centroid of every unary cell and of B2 and B1 against
+the lattice centre (tolerance 0.05 um), that every position of the outer ring holds a device
+that reaches no output, and that the ptap forms one closed loop around every gate, under Metal1
+and with no stretch longer than 0.68 um without a contact. On the built array all 71 items pass.
+The ring has 1312 contacts and its longest stretch without one is 0.20 um.
+
+Two planted faults are caught by it in `signoff run`:
+
+| fault | patch | caught as |
+| --- | --- | --- |
+| dummy_row_removed | the bottom dummy row left out of the layout | dummy ring FAIL (16 positions reach outputs), every centroid off by 3.48 um; LVS of both runs fails too |
+| guard_ring_segment_removed | 2 um of the ring's right side cut away on every layer | guard ring FAIL (no closed loop) |
+
+The LVS failure of dummy_row_removed was confirmed once with `signoff run --only lvs` and the
+kit's deck on a patched copy. It is not a fault entry of its own.
+
+### Gradient study
+
+sadl.gradient reads the placement back from the GDS (`make gradient`) and computes the largest
+|INL| and |DNL| under a 1 percent linear gradient across the array (in x, in y and along the
+diagonal) and a quadratic one rising from the centre to 1 percent at the corners, for dac8_array
+and for a plain row-by-row placement switched in order. From `make gradient` on 2026-12-19:
+
+| gradient, 1 percent | dac8_array INL (LSB) | dac8_array DNL (LSB) | row by row INL (LSB) | row by row DNL (LSB) |
+| --- | --- | --- | --- | --- |
+| linear x | 0.0003 | 0.0003 | 0.0212 | 0.0377 |
+| linear y | 0.0010 | 0.0010 | 0.3388 | 0.0750 |
+| linear diagonal | 0.0005 | 0.0005 | 0.1777 | 0.0563 |
+| quadratic | 0.0355 | 0.0436 | 0.1120 | 0.0335 |
+
+Under a linear gradient every unary cell keeps its sum, and only B0, alone off the centre, moves
+the INL. tests/test_gradient.py holds that against a hand sum. The switching sequence was chosen
+for INL. Its DNL under the quadratic gradient is larger than row by row's, because neighbouring
+cells in the sequence sit in different column pairs.
+
+### Array bench
+
+designs/dac8/bench/array.py holds every cell output at the full-scale S level of sizing.json,
+biases the units as the unit bench does, and reads the 35 cell currents at one operating point
+(KLU, 2 s on the extracted netlist against 30 s with ngspice's default solver). INL and DNL come
+from the cell sums with an endpoint fit. From `signoff run signoff/dac8.toml` on 2026-12-19, on
+the extracted array:
+
+| row | tt | ss_hot | ff_cold | limit |
+| --- | --- | --- | --- | --- |
+| array_inl (LSB) | 0.0038 | 0.0029 | 0.0046 | at most 0.1 |
+| array_dnl (LSB) | 0.0015 | 0.0013 | 0.0018 | at most 0.1 |
+| array_full_scale (mA) | 2.5258 | 2.5264 | 2.5248 | 2.499 to 2.601 |
+
+| Monte Carlo row, 40 fixed seeds at ff_cold | figure | limit |
+| --- | --- | --- |
+| array_inl_mc, worst sample (LSB) | 0.376 | 0.5 |
+| array_inl_mc_3sigma (LSB) | 0.412 (mean 0.211, sigma 0.067) | 0.5 |
+| array_dnl_mc, worst sample (LSB) | 0.211 | 0.5 |
+| array_cell_sigma, U15 against the unary mean (%) | 0.510 | 0.71 |
+
+The hand figure for a unary cell is the unit's source and cascode shares of sizing.json over
+the root of 8 units, 0.567 percent. A 20-sample Monte Carlo of the schematic array at ff_cold,
+all 31 cells pooled (tests/test_array.py, seed 7), reads 0.558 percent.
+
+The same runs report the wiring. The unit sources sit up to 0.71 mV above the VSS port at every
+corner, which costs 0.8 percent of the full scale (2.526 mA against 2.546 mA on the schematic at
+tt). The largest resistance from an output pin to a unit of its cell is 103 ohm and the largest
+capacitance of an output net is 92 fF (U lanes that run the full height of the array). Signoff
+extracts one netlist for all corners, so these two figures do not change with the corner. The
+92 fF sits at the switch's source S, against 5.7 fF of C_EQ per unit that sizing assumed, so
+equation 2.14 must be evaluated with it when the switch cells are placed.
+
+### Sign-off time on the array
+
+`signoff run signoff/dac8.toml` with the array took 48 s of wall time on this machine (3 min 20 s
+of CPU), on 2026-12-19. Per check, as report.json gives them:
+
+| check | time (s) |
+| --- | --- |
+| DRC | 6.1 |
+| LVS | 3.0 |
+| RC extraction | 10.9 |
+| spec (unit bench, array bench at three corners and 40 Monte Carlo samples) | 36.7 |
+| faults (4, each with a rebuild) | 10.5 |
+
+The budget table of the architecture plans 8 core-minutes for DRC, LVS and extraction of the
+whole block and 20 for the faults. The array takes well under a minute of each. Its Monte Carlo
+costs 40 runs of about 2.5 s.
+
 ## Rules for parts not built yet
 
 Static bench. The cell-sum method adds single-cell currents, so it cannot see a current loss that
@@ -215,9 +338,3 @@ not hold, or data launched on the falling edge, shows up in the SFDR and glitch 
 Bias. dac8_bias must deliver the VCAS of each corner above, from a replica fed by a PMOS that
 keeps 50 mV of margin at ss_hot, and its bench prints V_X at each corner.
 
-Source array. The kit's LVS deck gives each placed dac8_unit a substrate pin that the unit's own
-schematic lacks, so dac8_array's schematic is written flat with one body net, as the demo array
-of doc/primitives.md is. That demo array, with 16 units on thin Metal3 lanes, lifts the unit
-sources 0.92 mV above VSS at tt and loses 1.2 percent of each unit's current. dac8_array carries
-16 times that current, so its VSS is a grid sized for a drop that costs well under the unit
-rows, and its bench reports the drop.
