@@ -24,9 +24,9 @@ a check or a run, and low where it bears on the next release only.
      - high
      - The budget is in core-minutes for the whole `signoff run`, and every check is timed on
        the extracted dac8 when the top first runs.
-     - Not yet. The top does not exist. `make test` and `make`, with both configurations
-       (dac8.toml and sadl.toml), took 134 s together in .ci/run on 2 cores (taskset) on a clean
-       clone of 957f802, on 2026-12-19.
+     - Not yet. The top does not exist. `make test` and `make`, with both configurations and
+       the source array with its Monte Carlo rows, took 269 s together in .ci/run on 2 cores
+       (taskset) on a clean clone of 7d615fa, on 2026-12-19 (doc/design.md).
    * - R2 a clocked latch makes a fast static bench impossible
      - 256 settled codes through an edge-triggered latch need a 256-period transient per sample.
      - high

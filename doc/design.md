@@ -307,20 +307,21 @@ equation 2.14 must be evaluated with it when the switch cells are placed.
 
 ### Sign-off time on the array
 
-`signoff run signoff/dac8.toml` with the array took 48 s of wall time on this machine (3 min 20 s
-of CPU), on 2026-12-19. Per check, as report.json gives them:
+The times of each check, as report.json gives them, from two runs on 2026-12-19: `signoff run
+signoff/dac8.toml` on this machine (48 s of wall time, 3 min 20 s of CPU), and the same run
+inside .ci/run on a clean clone of 7d615fa limited to 2 cores (taskset).
 
-| check | time (s) |
-| --- | --- |
-| DRC | 6.1 |
-| LVS | 3.0 |
-| RC extraction | 10.9 |
-| spec (unit bench, array bench at three corners and 40 Monte Carlo samples) | 36.7 |
-| faults (4, each with a rebuild) | 10.5 |
+| check | this machine (s) | 2 cores (s) |
+| --- | --- | --- |
+| DRC | 6.1 | 9 |
+| LVS | 3.0 | 10 |
+| RC extraction | 10.9 | 18 |
+| spec (unit bench, array bench at three corners and 40 Monte Carlo samples) | 36.7 | 100 |
+| faults (4, each with a rebuild) | 10.5 | 11 |
 
-The budget table of the architecture plans 8 core-minutes for DRC, LVS and extraction of the
-whole block and 20 for the faults. The array takes well under a minute of each. Its Monte Carlo
-costs 40 runs of about 2.5 s.
+On 2 cores `make test` and `make` together took 269 s. The budget table of the architecture
+plans 8 core-minutes for DRC, LVS and extraction of the whole block and 20 for the faults, and
+the array takes well under a minute of each. Its Monte Carlo costs 40 runs of about 2.5 s.
 
 ## Rules for parts not built yet
 
