@@ -88,6 +88,7 @@ def switch(layout, tech):
 SUPPLY_WIDTH = 0.8
 STRAP_WIDTH = 2.0
 BUS_WIDTH = 6.0
+RING_WIDTH = 0.3
 RING_VIAS_PITCH = 5.0
 
 
@@ -102,9 +103,9 @@ def array(layout, tech):
     units = db.DBox()
     for position in placed.positions:
         units += position.box
-    ring = primitives.guard_ring(cell, tech, units, net="VSS", label=False)
+    ring = primitives.guard_ring(cell, tech, units, width=RING_WIDTH, net="VSS", label=False)
     _metal, bus = placed.terminals["VSS"]
-    stack_y = round((ring.ring.bottom + 0.15) / tech.grid) * tech.grid
+    stack_y = round((ring.ring.bottom + RING_WIDTH / 2) / tech.grid) * tech.grid
     if not bus.bottom < stack_y < bus.top:
         raise ValueError("the supply bus does not lie over the guard ring's lower side")
     x = bus.left + RING_VIAS_PITCH / 2
