@@ -128,9 +128,9 @@ a check or a run, and low where it bears on the next release only.
        ptap1 lies between VSS and VSS.
      - sadl_array and dac8_array pass both LVS runs in `make test` and `make`.
    * - P2 VSS drop of an array routed on thin lanes
-     - In the 4 x 4 demo array the unit sources sit up to 0.92 mV above the VSS port at tt,
-       which takes 1.2 percent of each unit's current. The 16 x 16 array carries 16 times the
-       current.
+     - In the 4 x 4 demo array the unit sources sit up to 0.92 mV above the VSS port (the demo
+       array bench's vss_rise_mv), which takes 1.2 percent of each unit's current. The 16 x 16
+       array carries 16 times the current.
      - high
      - dac8_array has 0.8 um supply tracks, a 2 um Metal4 strap on every column and a 6 um
        Metal4 bus. Its unit sources rise 0.71 mV at most, and the full scale loses 0.8 percent.

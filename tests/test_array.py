@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sadl import patterns
+from sadl import array_bench, patterns
 from sadl.spice import SpiceError, load_corners, read_figures, run
 from sadl.xschem import array_schematic
 
@@ -30,10 +30,7 @@ def test_committed_schematic_is_the_generated_one(tmp_path):
 
 
 def _hand_sigma_pct():
-    """Pelgrom sigma of one unary cell: the unit's source and cascode shares at the matching
-    corner (sizing.json) over the root of its 8 units."""
-    shares = SIZING["matching"]["shares"]
-    return 100 * math.hypot(shares["source"], shares["cascode"]) / math.sqrt(8)
+    return array_bench.hand_sigma_pct(SIZING, 8)
 
 
 def _currents(**changes):
@@ -87,14 +84,30 @@ def test_ports_missing(tmp_path):
     netlist = tmp_path / "array.spice"
     netlist.write_text(".subckt dac8_array U0 VBIAS VCAS VSS\n.ends\n")
     with pytest.raises(SpiceError, match="lacks ports U1"):
-        bench.ports(netlist)
+        array_bench.ports(netlist, "dac8_array", bench.HELD)
 
 
 def test_no_array_in_netlist(tmp_path, capsys):
     netlist = tmp_path / "array.spice"
     netlist.write_text(".subckt other A\n.ends\n")
     with pytest.raises(SpiceError, match="no .subckt dac8_array"):
-        bench.ports(netlist)
+        array_bench.ports(netlist, "dac8_array", bench.HELD)
+
+
+def test_source_nodes_of_an_extracted_netlist(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt dac8_array U0 VBIAS VCAS VSS\n"
+                       "X0 mid VBIAS VSS__3 VSS sg13_lv_nmos w=5.45u l=2.18u\n"
+                       "X1 mid2 VBIAS VSS VSS sg13_lv_nmos w=5.45u l=2.18u\n"
+                       "X2 U0__1 VCAS mid VSS sg13_lv_nmos w=6u\n+ l=0.2u\n.ends\n")
+    assert array_bench.source_nodes(netlist, 2.18) == ["VSS__3"]
+
+
+def test_hand_sigma_by_hand():
+    sizing = {"matching": {"shares": {"source": 0.03, "cascode": 0.04}}}
+    assert array_bench.hand_sigma_pct(sizing, 4) == pytest.approx(2.5)
+    with pytest.raises(ValueError, match="at least one unit"):
+        array_bench.hand_sigma_pct(sizing, 0)
 
 
 def test_schematic_bench_carries_the_unit_current(tmp_path):
@@ -121,7 +134,8 @@ def test_monte_carlo_of_the_unary_cells_against_pelgrom(tmp_path):
     # 20 samples of the schematic array at ff_cold, the cells pooled: 620 cell errors
     corner = load_corners(bench.LIMITS)["ff_cold"]
     bias, stack = SIZING["bias"]["ff_cold"], SIZING["stack"]["ff_cold"]
-    text = bench.deck(bench.ports(NETLIST), [], bias["vbias_v"], bias["vcas_v"], stack["s_v"])
+    order = array_bench.ports(NETLIST, "dac8_array", bench.HELD)
+    text = array_bench.deck("dac8_array", order, bench.HELD, bias["vbias_v"], bias["vcas_v"], stack["s_v"], [])
     text = text.replace("option klu\nop\n", "option klu\nsetseed 7\nrepeat 20\nreset\nop\n")
     text = text.replace("print vss_rise_mv\n", "print vss_rise_mv\nend\n")
     (tmp_path / "bench.inc").write_text(corner.model_lines(mismatch=True) + f".param vdd={corner.vdd:g}\n"

@@ -18,16 +18,16 @@ spec.loader.exec_module(array_bench)
 
 
 def test_figures_by_hand():
-    result = array_bench.figures({"oa": 40.0, "ob": 40.4, "oc": 39.6, "od": 40.0}, 10.0)
+    result = array_bench.figures({"OA": 40.0, "OB": 40.4, "OC": 39.6, "OD": 40.0}, 10.0)
     assert result["unit_min_ua"] == pytest.approx(9.9)
     assert result["unit_max_ua"] == pytest.approx(10.1)
     assert result["spread_pct"] == pytest.approx(2.0)
     assert result["oa_error_pct"] == pytest.approx(0.0)
 
 
-@pytest.mark.parametrize("low, high", [("ob", "oc"), ("oc", "ob")])
+@pytest.mark.parametrize("low, high", [("OB", "OC"), ("OC", "OB")])
 def test_extremes_in_both_orders(low, high):
-    currents = {"oa": 40.0, "ob": 40.0, "oc": 40.0, "od": 40.0}
+    currents = {"OA": 40.0, "OB": 40.0, "OC": 40.0, "OD": 40.0}
     currents[low], currents[high] = 39.0, 41.0
     result = array_bench.figures(currents, 10.0)
     assert result["unit_min_ua"] == pytest.approx(9.75)
@@ -36,16 +36,16 @@ def test_extremes_in_both_orders(low, high):
 
 def test_missing_member_fails():
     with pytest.raises(KeyError):
-        array_bench.figures({"oa": 40.0, "ob": 40.0, "oc": 40.0}, 10.0)
+        array_bench.figures({"OA": 40.0, "OB": 40.0, "OC": 40.0}, 10.0)
 
 
 def test_bench_on_the_schematic_matches_the_unit(tmp_path):
     # Without wiring every unit of the schematic carries the sized unit's current.
     assert array_bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
-    figures = read_figures((tmp_path / "array.out").read_text(), [f"{name}_ua" for name in array_bench.MEMBERS])
+    figures = read_figures((tmp_path / "array.out").read_text(), [f"{name.lower()}_ua" for name in array_bench.MEMBERS])
     unit = SIZING["stack"]["tt"]["unit_current_a"] * 1e6
     for name, count in array_bench.MEMBERS.items():
-        assert figures[f"{name}_ua"] == pytest.approx(count * unit, rel=1e-3)
+        assert figures[f"{name.lower()}_ua"] == pytest.approx(count * unit, rel=1e-3)
 
 
 def test_unknown_corner_fails(tmp_path, capsys):

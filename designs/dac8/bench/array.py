@@ -14,9 +14,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
+from sadl import array_bench  # noqa: E402
 from sadl.netlist import NetlistError, logical_lines  # noqa: E402
 from sadl.sizing import inl  # noqa: E402
-from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures, run_bench  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures  # noqa: E402
 
 CELL = "dac8_array"
 SIZING = ROOT / "designs" / "dac8" / "sizing.json"
@@ -24,53 +25,8 @@ LIMITS = ROOT / "signoff" / "dac8.limits.toml"
 UNARY = [f"U{index}" for index in range(inl.UNARY_CELLS)]
 BINARY = ["B2", "B1", "B0"]
 HELD = UNARY + BINARY + ["SPARE"]
-BIAS = ["VBIAS", "VCAS", "VSS"]
 FIGURES = ["inl_lsb", "dnl_lsb", "full_scale_ma", "unary_spread_pct", "u15_error_pct", "vss_rise_mv",
            "wire_r_max_ohm", "wire_c_max_ff"]
-SOURCE_L = "l=2.18u"
-
-
-def ports(netlist):
-    """Port order of .subckt dac8_array; every held output and bias net must be there."""
-    heads = [line.split() for line in logical_lines(Path(netlist).read_text(errors="replace"))
-             if line.lower().startswith(".subckt")]
-    found = next((words[2:] for words in heads if len(words) > 1 and words[1] == CELL), None)
-    if found is None:
-        raise SpiceError(f"{netlist} defines no .subckt {CELL}")
-    missing = [name for name in HELD + BIAS if name not in found]
-    if missing:
-        raise SpiceError(f".subckt {CELL} lacks ports {', '.join(missing)}")
-    return found
-
-
-def source_nodes(netlist):
-    """Source nodes of the unit sources (the devices of the source's L) in an extracted netlist;
-    none in a schematic netlist, whose sources sit on VSS itself."""
-    nodes = set()
-    for line in logical_lines(Path(netlist).read_text(errors="replace")):
-        words = line.split()
-        if words and words[0].upper().startswith("X") and SOURCE_L in line and "sg13_lv_nmos" in line:
-            nodes.add(words[3])
-    return sorted(node for node in nodes if node != "VSS")
-
-
-def deck(order, sources, vbias, vcas, level):
-    lines = [f"* {CELL}: every cell output held at the full-scale S level", ".include bench.inc", "",
-             f"Xarray {' '.join(name.lower() for name in order)} {CELL}",
-             f"Vbias vbias 0 {vbias:.6g}", f"Vcas vcas 0 {vcas:.6g}", "Vvss vss 0 0"]
-    lines += [f"V{name.lower()} {name.lower()} 0 {level:.6g}" for name in HELD]
-    # KLU solves the extracted array's 35,000 resistors in 2 s, against 30 s with the default
-    lines += ["", ".control", "set num_threads=1", "option klu", "op"]
-    lines += [f"let {name.lower()}_ua = -i(V{name.lower()}) * 1e6" for name in HELD]
-    lines += [f"print {' '.join(name.lower() + '_ua' for name in HELD[index:index + 8])}"
-              for index in range(0, len(HELD), 8)]
-    if sources:
-        lines.append("let rise = 0")
-        lines += [f"let rise = max(rise, v(xarray.{node}))" for node in sources]
-    else:
-        lines.append("let rise = 0")
-    lines += ["let vss_rise_mv = rise * 1000", "print vss_rise_mv", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def linearity(currents):
@@ -138,16 +94,10 @@ def main(argv=None):
     try:
         sizing = json.loads(Path(args.sizing).read_text())
         setup = bench_setup(LIMITS, [ROOT / "build" / "netlist" / f"{CELL}.spice"], args.corner, args.folder)
-        netlist = setup.netlists[0]
-        bias, stack = sizing["bias"][setup.corner.name], sizing["stack"][setup.corner.name]
-        sources = source_nodes(netlist)
-        text = deck(ports(netlist), sources, bias["vbias_v"], bias["vcas_v"], stack["s_v"])
-        include = f"{setup.header}\n.include {netlist}\n"
-        names = [f"{name.lower()}_ua" for name in HELD] + ["vss_rise_mv"]
-        found = run_bench(setup, text, "array", include, names)
-        result = linearity({name: found[f"{name.lower()}_ua"] for name in HELD})
-        result["vss_rise_mv"] = found["vss_rise_mv"]
-        result["wire_r_max_ohm"], result["wire_c_max_ff"] = wiring(netlist, HELD)
+        currents, rise = array_bench.read_held(setup, sizing, CELL, HELD)
+        result = linearity(currents)
+        result["vss_rise_mv"] = rise
+        result["wire_r_max_ohm"], result["wire_c_max_ff"] = wiring(setup.netlists[0], HELD)
     except (OSError, KeyError, ValueError, NetlistError, SpiceError, np.linalg.LinAlgError) as error:
         print(f"array.py: {error!r}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
-"""Runs the demo array bench (array.sp) at one corner, with the unit's bias and S level from
-designs/dac8/sizing.json, and prints the array's figures."""
+"""Runs the demo array bench at one corner: every member's output held at the full-scale S level
+of designs/dac8/sizing.json with the unit's bias of that corner. Prints the members' per-unit
+extremes, their spread, member OA's error and the rise of the unit sources above VSS."""
 
 import json
-import math
 import statistics
 import sys
 from pathlib import Path
@@ -10,32 +10,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures, run_bench  # noqa: E402
+from sadl import array_bench  # noqa: E402
+from sadl.netlist import NetlistError  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures  # noqa: E402
 
-DECK = Path(__file__).with_name("array.sp")
+CELL = "sadl_array"
 SIZING = ROOT / "designs" / "dac8" / "sizing.json"
 CONFIG = ROOT / "signoff" / "sadl.toml"
-MEMBERS = {"oa": 4, "ob": 4, "oc": 4, "od": 4}
-FIGURES = ["unit_min_ua", "unit_max_ua", "spread_pct", "oa_error_pct"]
+MEMBERS = {"OA": 4, "OB": 4, "OC": 4, "OD": 4}
+FIGURES = ["unit_min_ua", "unit_max_ua", "spread_pct", "oa_error_pct", "vss_rise_mv"]
 
 
-def bench_include(sizing, corner, header, netlists):
-    bias = sizing["bias"].get(corner.name)
-    stack = sizing["stack"].get(corner.name)
-    if bias is None or stack is None:
-        raise SpiceError(f"sizing.json has no bias or stack for corner {corner.name}")
-    lines = [header,
-             f".param vbias={bias['vbias_v']:.6g} vcas={bias['vcas_v']:.6g} vs={stack['s_v']:.6g}"]
-    lines += [f".include {path}" for path in netlists]
-    return "\n".join(lines) + "\n"
-
-
-def hand_sigma_pct(sizing, units=MEMBERS["oa"]):
-    """Pelgrom sigma in percent of one member's current: the unit's source and cascode shares
-    at the matching corner (sizing.json), averaged over the member's units. The array has no
-    switch, so the switch's share is left out."""
-    shares = sizing["matching"]["shares"]
-    return 100 * math.hypot(shares["source"], shares["cascode"]) / math.sqrt(units)
+def hand_sigma_pct(sizing):
+    return array_bench.hand_sigma_pct(sizing, MEMBERS["OA"])
 
 
 def figures(currents, unit_ua):
@@ -47,7 +34,7 @@ def figures(currents, unit_ua):
         "unit_min_ua": min(per_unit.values()),
         "unit_max_ua": max(per_unit.values()),
         "spread_pct": (max(per_unit.values()) - min(per_unit.values())) / mean * 100,
-        "oa_error_pct": (per_unit["oa"] / unit_ua - 1) * 100,
+        "oa_error_pct": (per_unit["OA"] / unit_ua - 1) * 100,
     }
 
 
@@ -57,11 +44,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         sizing = json.loads(Path(args.sizing).read_text())
-        setup = bench_setup(CONFIG, [ROOT / "build" / "netlist" / "sadl_array.spice"], args.corner, args.folder)
-        include = bench_include(sizing, setup.corner, setup.header, setup.netlists)
-        currents = run_bench(setup, DECK.read_text(), "array", include, [f"{name}_ua" for name in MEMBERS])
-        result = figures({name: currents[f"{name}_ua"] for name in MEMBERS}, sizing["cell"]["unit_a"] * 1e6)
-    except (OSError, KeyError, ValueError, SpiceError) as error:
+        setup = bench_setup(CONFIG, [ROOT / "build" / "netlist" / f"{CELL}.spice"], args.corner, args.folder)
+        currents, rise = array_bench.read_held(setup, sizing, CELL, list(MEMBERS))
+        result = figures(currents, sizing["cell"]["unit_a"] * 1e6)
+        result["vss_rise_mv"] = rise
+    except (OSError, KeyError, ValueError, NetlistError, SpiceError) as error:
         print(f"array.py: {error!r}", file=sys.stderr)
         return 1
     return print_figures(result, FIGURES)

@@ -99,7 +99,7 @@ Each demo cell has a bench that `signoff` runs on the extracted netlist.
 | --- | --- | --- |
 | mirror (designs/sadl/bench/mirror.sp) | 10 uA into REF, OUT held at the voltage of REF | ratio, error_pct |
 | pair_id, pair_cc, guard (pair.py and pair.sp) | 20 uA tail from S, both gates at 0.8 V, drains at VDD | imbalance_pct (I_A - I_B over their mean) |
-| array (array.py and array.sp) | VBIAS and VCAS of the unit from sizing.json, every output at the unit's full-scale S level | unit_min_ua, unit_max_ua, spread_pct, oa_error_pct |
+| array (array.py, on sadl.array_bench as dac8_array's bench is) | VBIAS and VCAS of the unit from sizing.json, every output at the unit's full-scale S level | unit_min_ua, unit_max_ua, spread_pct, oa_error_pct, vss_rise_mv |
 
 The hand figure for each Monte Carlo row is the Pelgrom sigma at ff_cold, where gm/I is highest.
 designs/sadl/pelgrom.py computes it for the mirror and the pairs from the kit's mismatch library
@@ -140,9 +140,8 @@ The mirror's ratio was also run in a 100-sample Monte Carlo on the schematic net
 pair_id and guard extract to the same device list and draw the same fixed seeds, so their
 samples are equal and they are not two independent checks of the pair.
 
-The array's units carry 9.88 uA at tt on the extracted cell, against 9.99 uA on the schematic. The supply
-current of all 16 units (158 uA) returns through the VSS lanes to the collector above the array,
-and at tt the sources of the units sit up to 0.92 mV above the VSS port (an operating point of
-the array bench on the extracted netlist). At a gm/I near 13 /V that takes 1.2 percent of the
-current. The 16 x 16 array carries 16 times the current, so its VSS must be a grid with far
-less resistance than these lanes.
+The array's units carry 9.88 uA at tt on the extracted cell, against 9.99 uA on the schematic.
+The supply current of all 16 units (158 uA) returns through the VSS lanes to the collector above
+the array, and the sources of the units sit up to 0.92 mV above the VSS port at every corner
+(vss_rise_mv of the same `signoff run`). At a gm/I near 13 /V that takes 1.2 percent of the
+current. dac8_array carries 16 times the current on a Metal4 supply grid instead (doc/design.md).
