@@ -11,11 +11,12 @@ CORNERS = load_corners(ROOT / "signoff" / "dac8.limits.toml")
 CASES = Path(__file__).parent / "cases"
 
 
-def _point(corner, source=0.1, cascode=0.1, switch=0.1, feed=0.1, v_ol=0.7):
+def _point(corner, source=0.1, cascode=0.1, switch=0.1, feed=0.1, v_ol=0.7, below=0.02, above=0.02):
     figures = {"vds_source": 0.3, "vdsat_source": 0.3 - source,
                "vds_cascode": 0.3, "vdsat_cascode": 0.3 - cascode,
                "vds_switch": 0.3, "vdsat_switch": 0.3 - switch,
-               "feed_vds": 0.4, "feed_vdsat": 0.4 - feed, "v_ol": v_ol}
+               "feed_vds": 0.4, "feed_vdsat": 0.4 - feed, "v_ol": v_ol,
+               "vcas": 0.65, "vcas_low": 0.65 - below, "vcas_high": 0.65 + above}
     return stack.Point(corner, figures)
 
 
@@ -51,21 +52,44 @@ def test_hand_sizing_refused_at_ss_hot(hand):
 def test_sized_stack_fits_every_corner(sized):
     _, points = sized
     assert stack.check(points) == []
+    for point in points:
+        assert point.margins()["source"] == pytest.approx(0.06, abs=stack.MARGIN_RESOLUTION_V)
 
 
 def test_sizing_file_agrees_with_a_fresh_run(sized):
     sizing, points = sized
     for point in points:
         assert point["v_ol"] == pytest.approx(sizing["stack"][point.corner]["v_ol_v"], abs=1e-3)
-        assert point["vcas"] == pytest.approx(sizing["bias"][point.corner]["vcas_v"], abs=1e-3)
-    assert stack.load_resistance(points, CORNERS)[0] == pytest.approx(sizing["load"]["r_l_ohm"], abs=0.2)
+        bias = sizing["bias"][point.corner]
+        assert point["vcas"] == pytest.approx(bias["vcas_v"], abs=1e-3)
+        assert [point["vcas_low"], point["vcas_high"]] == pytest.approx(bias["vcas_window_v"], abs=1e-3)
+    allowed, corner = stack.allowed_load(points, CORNERS)
+    assert corner == "ss_hot"
+    for name, ohms in allowed.items():
+        assert ohms == pytest.approx(sizing["load"]["corners"][name]["allowed_ohm"], rel=2e-3)
 
 
 @pytest.mark.parametrize("margin, passes", [(0.0498, False), (0.0500, True), (0.0520, True)])
-@pytest.mark.parametrize("device", ["source", "cascode", "switch", "feed"])
+@pytest.mark.parametrize("device", ["switch", "feed"])
 def test_margin_just_past_the_limit(device, margin, passes):
     point = _point("ss_hot", **{device: margin})
     assert (stack.check([point]) == []) == passes
+
+
+@pytest.mark.parametrize("margin, passes", [(0.0598, False), (0.0600, True), (0.0620, True)])
+@pytest.mark.parametrize("device", ["source", "cascode"])
+def test_rest_margin_just_past_the_limit(device, margin, passes):
+    # 50 mV and the 10 mV VCAS allowance
+    point = _point("ss_hot", **{device: margin})
+    assert (stack.check([point]) == []) == passes
+
+
+@pytest.mark.parametrize("room, passes", [(0.0098, False), (0.0100, True), (0.0150, True)])
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_vcas_window_just_past_the_allowance(side, room, passes):
+    found = stack.check([_point("tt", **{side: room})])
+    assert (found == []) == passes
+    assert all(side in failure for failure in found)
 
 
 def test_feed_judged_at_its_corner_only():
@@ -83,18 +107,31 @@ def test_worst_margin_picked_in_either_order(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_load_resistance_limited_by_the_worst_corner(order):
-    # ss_hot: 0.35 V over 2.55 mA at 286 ohm/sq; tt: 0.36 V at 260 ohm/sq
-    points = [_point("tt", v_ol=0.72), _point("ss_hot", v_ol=0.73), _point("ff_cold", v_ol=0.70)][::order]
-    ohms, corner = stack.load_resistance(points, CORNERS)
+def test_allowed_load_by_hand_and_its_least(order):
+    # ss_hot: 1.08 V less 5 mV of bus less V_OL 0.73 V, over 2.55 mA and 3 percent
+    points = [_point("tt", v_ol=0.70), _point("ss_hot", v_ol=0.73), _point("ff_cold", v_ol=0.71)][::order]
+    allowed, corner = stack.allowed_load(points, CORNERS)
     assert corner == "ss_hot"
-    assert ohms == pytest.approx(0.35 / 2.55e-3 * 260 / 286)
+    assert allowed["ss_hot"] == pytest.approx(0.345 / (2.55e-3 * 1.03))
+    assert allowed["tt"] == pytest.approx(0.375 / (2.55e-3 * 1.03))
 
 
-def test_rppd_sheet_from_the_kit():
-    assert (stack.rppd_sheet("typ"), stack.rppd_sheet("wcs"), stack.rppd_sheet("bcs")) == (260.0, 286.0, 234.0)
-    with pytest.raises(SpiceError, match="res_nokit"):
-        stack.rppd_sheet("nokit")
+@pytest.mark.parametrize("ohms, keeps", [(131.34, True), (131.36, False)])
+def test_load_just_past_the_allowed(ohms, keeps):
+    # 0.345 V over 2.6265 mA is 131.35 ohm, so with 3 percent more current and 5 mV of bus the
+    # switch keeps its margin only up to there
+    (allowed, _) = stack.allowed_load([_point("ss_hot", v_ol=0.73)], CORNERS)
+    bench = stack.Bench()
+    assert allowed["ss_hot"] == pytest.approx(131.35, abs=0.01)
+    level = 1.08 - bench.bus_drop_v - ohms * bench.full_scale_a * (1 + bench.full_scale_allowance)
+    assert (level >= 0.73) == keeps
+
+
+def test_allowed_load_without_swing_refused():
+    with pytest.raises(ValueError, match="no swing"):
+        stack.allowed_load([_point("ss_hot", v_ol=1.08)], CORNERS)
+    with pytest.raises(ValueError):
+        stack.allowed_load([], CORNERS)
 
 
 def test_no_points_refused():

@@ -33,17 +33,16 @@ def test_sizing_predictions_against_the_bench(bench, corner):
     assert measured["rout_mohm"] == pytest.approx(predicted["z_dc_ohm"] / 1e6, rel=0.25)
 
 
-def test_levels_at_the_limiting_corner(bench):
-    # sizing reads V_OL and S where the switch keeps its margin, which is where R_L puts the
-    # output at the corner that limits R_L, and above that level at the others
-    corner = SIZING["load"]["limiting_corner"]
+@pytest.mark.parametrize("corner", CORNERS)
+def test_levels_against_sizing(bench, corner):
+    # the bench loads one unit with 255 R_L of the corner, so OUTP sits at the nominal full-scale
+    # level, above the V_OL where sizing leaves the switch its bare margin
     predicted, measured = SIZING["stack"][corner], bench[corner]
-    assert measured["v_ol"] == pytest.approx(predicted["v_ol_v"], abs=0.005)
-    assert measured["s_level"] == pytest.approx(predicted["s_v"], abs=0.005)
+    level = SIZING["load"]["corners"][corner]["v_fs_v"]
+    assert measured["v_ol"] == pytest.approx(level, abs=0.003)
+    assert measured["v_ol"] >= predicted["v_ol_v"]
     for device in ("source", "cascode", "switch"):
-        assert measured[f"margin_{device}_mv"] == pytest.approx(predicted["margins_v"][device] * 1000, abs=3)
-    for other in CORNERS:
-        assert bench[other]["v_ol"] >= measured["v_ol"] - 0.02
+        assert measured[f"margin_{device}_mv"] >= predicted["margins_v"][device] * 1000 - 1.0, device
 
 
 @pytest.mark.parametrize("corner", CORNERS)

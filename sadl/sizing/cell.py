@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from sadl.sizing import inl, stack, thesis
+from sadl.sizing import inl, load, stack, thesis
 from sadl.sizing.mismatch import read_mismatch
 from sadl.spice import SpiceError, load_corners
 
@@ -18,6 +18,9 @@ GENERATED = ("by sadl.sizing.cell (`make sizing`) from designs/dac8/targets.toml
 KIT_MIN_W_UM = 0.15
 KIT_MIN_L_UM = 0.13
 PASSES = 3
+# allowances of the error budget and the range each may take
+BUDGET = {"vcas_allowance_v": (0.0, 0.1), "full_scale_allowance": (0.0, 0.2), "bus_drop_v": (0.0, 0.1),
+          "s_dip_v": (0.0, 0.2), "gate_allowance_v": (0.0, 0.1)}
 
 
 class SizingError(RuntimeError):
@@ -48,8 +51,15 @@ def load_targets(path):
     _section(table, "cell", ["unit_a", "units", "sample_rate_hz"], path)
     _section(table, "linearity", ["inl_limit_lsb", "samples", "sets", "seed", "set_yield",
                                   "compression_inl_lsb"], path)
-    _section(table, "headroom", ["margin_v", "replica_margin_v", "feed_w_um", "feed_l_um",
+    _section(table, "headroom", ["margin_v", "feed_w_um", "feed_l_um",
                                  "feed_corner", "matching_corner", "source_gm_over_i_max"], path)
+    budget = _section(table, "budget", list(BUDGET), path)
+    for key, (least, most) in BUDGET.items():
+        value = budget[key]
+        if not isinstance(value, (int, float)) or not least <= value < most:
+            raise SizingError(f"{path}: [budget] {key} = {value!r} is outside {least:g} to {most:g}")
+    _section(table, "load", ["segment_w_um", "segments", "wiring_ohm", "pair_limit_pct", "pair_samples",
+                             "pair_set_yield"], path)
     _section(table, "output", ["sfdr_dbc", "unit_current_tolerance"], path)
     _section(table, "search", ["switch_w_um", "source_aspect", "source_l_um", "cascode_l_um",
                                "cascode_w_um", "cascode_v_gt", "workers"], path)
@@ -80,9 +90,13 @@ def c_ds0_at(fit, l_um):
 
 
 def _bench(targets):
-    headroom = targets["headroom"]
+    budget = targets["budget"]
     return stack.Bench(unit_a=targets["cell"]["unit_a"], units=targets["cell"]["units"],
-                       margin_v=headroom["margin_v"], replica_margin_v=headroom["replica_margin_v"],
+                       margin_v=targets["headroom"]["margin_v"],
+                       vcas_allowance_v=budget["vcas_allowance_v"],
+                       gate_allowance_v=budget["gate_allowance_v"],
+                       full_scale_allowance=budget["full_scale_allowance"],
+                       bus_drop_v=budget["bus_drop_v"],
                        frequency_hz=targets["cell"]["sample_rate_hz"] / 2)
 
 
@@ -109,14 +123,15 @@ def _gm_over_i(points, targets, bench):
 
 
 def _impedance_short(points, corners, targets, bench):
-    """The unit's impedance at fs/2 from the AC run against what equation 2.3 needs at this R_L.
+    """The unit's impedance at fs/2 from the AC run against what equation 2.3 needs at the
+    largest R_L that the corner allows.
 
     The capacitance at S grows with the switch width, so a narrow switch is checked here too.
     """
-    r_l, _ = stack.load_resistance(points, {corner.name: corner for corner in corners}, bench)
-    needed = thesis.r_t_for_sfdr(targets["output"]["sfdr_dbc"], r_l)
+    allowed, _ = stack.allowed_load(points, {corner.name: corner for corner in corners}, bench)
     found = []
     for point in points:
+        needed = thesis.r_t_for_sfdr(targets["output"]["sfdr_dbc"], allowed[point.corner])
         r_t = point["z_half_cell"] / bench.units
         if r_t < needed:
             found.append(f"{point.corner}: R_T at fs/2 is {r_t:.0f} ohm, under {needed:.0f} ohm")
@@ -144,7 +159,7 @@ def _cascode_line(job):
                                 feed_w=targets["headroom"]["feed_w_um"],
                                 feed_l=targets["headroom"]["feed_l_um"])
         points, problems = stack.assess(candidate, corners, Path(folder) / _folder_name(candidate), bench,
-                                        targets["headroom"]["feed_corner"])
+                                        targets["headroom"]["feed_corner"], first_failure=True)
         problems += _gm_over_i(points, targets, bench)
         if not problems:
             problems += _impedance_short(points, corners, targets, bench)
@@ -173,18 +188,24 @@ def search(targets, fit, corners, folder):
     record = []
     with ProcessPoolExecutor(max_workers=plan["workers"]) as pool:
         for switch_w in sorted(plan["switch_w_um"]):
-            for aspect in sorted(plan["source_aspect"]):
-                source = (thesis.snap_um(aspect * plan["source_l_um"]), plan["source_l_um"])
-                jobs = [(source, switch_w, length, fit, targets, order, folder, bench)
-                        for length in sorted(plan["cascode_l_um"])]
-                lines = list(pool.map(_cascode_line, jobs))
-                for line in lines:
+            # every aspect of one switch width at once; the first aspect in order that fits wins
+            aspects = sorted(plan["source_aspect"])
+            jobs = [((thesis.snap_um(aspect * plan["source_l_um"]), plan["source_l_um"]), switch_w, length, fit,
+                     targets, order, folder, bench)
+                    for aspect in aspects for length in sorted(plan["cascode_l_um"])]
+            lines = list(pool.map(_cascode_line, jobs))
+            per_aspect = len(plan["cascode_l_um"])
+            for index, aspect in enumerate(aspects):
+                group = lines[index * per_aspect:(index + 1) * per_aspect]
+                for line in group:
                     record.extend({"switch_w_um": switch_w, "source_aspect": aspect, **entry}
                                   for entry in line["tried"])
-                best = least_c_eq(lines)
+                best = least_c_eq(group)
                 if best is not None:
                     return best, aspect, record
-    raise SizingError("no candidate of the search fits every margin at every corner")
+    first = next((entry["failures"][0] for entry in record if entry["failures"]), "none recorded")
+    raise SizingError(f"the budget does not fit: no candidate of the search keeps every margin at every "
+                      f"corner (first failure: {first})")
 
 
 def _shares(point, candidate, mismatch, unit):
@@ -233,10 +254,11 @@ def _source_sigma(mismatch, width, length, gm_over_i):
 
 
 def impedance(points, r_l, targets, bench):
-    """Eq. 2.14 on each corner's operating point at DC and fs/2, against eq. 2.3's need."""
-    needed = thesis.r_t_for_sfdr(targets["output"]["sfdr_dbc"], r_l)
+    """Eq. 2.14 on each corner's operating point at DC and fs/2, against eq. 2.3's need at the
+    corner's R_L ({corner: ohm})."""
     result = {}
     for point in points:
+        needed = thesis.r_t_for_sfdr(targets["output"]["sfdr_dbc"], r_l[point.corner])
         figures = {}
         for label, frequency in (("dc", 1e3), ("half", bench.frequency_hz)):
             z_unit = thesis.unit_impedance(frequency, 1 / point["gds_source"], point["c_x"],
@@ -246,14 +268,15 @@ def impedance(points, r_l, targets, bench):
             r_t = float(thesis.full_scale_resistance(z_unit, bench.units))
             figures[f"z_{label}_ohm"] = float(abs(z_unit))
             figures[f"r_t_{label}_ohm"] = r_t
-            figures[f"sfdr_{label}_dbc"] = thesis.sfdr_db(r_t, r_l)
+            figures[f"sfdr_{label}_dbc"] = thesis.sfdr_db(r_t, r_l[point.corner])
         figures["needed_r_t_ohm"] = needed
         result[point.corner] = figures
     return result
 
 
 def rows(r_l, targets, bench):
-    """Limits of the unit bench's rows, from the tolerance and the compression share of INL."""
+    """Limits of the unit bench's rows, from the tolerance and the compression share of INL, at
+    the largest R_L of any corner."""
     tolerance = targets["output"]["unit_current_tolerance"]
     unit = bench.unit_a
     compression = targets["linearity"]["compression_inl_lsb"] * 4 / bench.units
@@ -265,6 +288,48 @@ def rows(r_l, targets, bench):
         "unit_rout_mohm": {"min": round(swing / (compression * unit) / 1e6, 3)},
         "unit_zhalf_kohm": {"min": round(bench.units * thesis.r_t_for_sfdr(
             targets["output"]["sfdr_dbc"], r_l) / 1e3, 2)},
+    }
+
+
+def size_load(points, corners, targets, folder, bench):
+    """The rppd shape for the R_L that each corner allows, and the load's part of sizing.json.
+
+    Returns ({corner: sized R_L}, figures), where the sized R_L is the shape's resistance from
+    the kit's model plus the wiring allowance.
+    """
+    plan = targets["load"]
+    allowed, _ = stack.allowed_load(points, corners, bench)
+    current = bench.full_scale_a * (1 + bench.full_scale_allowance)
+    kit = load.read_kit()
+    order = [corners[name] for name in corners]
+    try:
+        shape, values, record, sigma_limit = load.size(allowed, order, plan, Path(folder) / "load", current, kit)
+    except load.LoadError as error:
+        raise SizingError(f"load: {error}") from None
+    r_l = {name: value + plan["wiring_ohm"] for name, value in values.items()}
+    limiting = min(r_l, key=lambda name: allowed[name] - r_l[name])
+    per_corner = {}
+    for name, ohms in r_l.items():
+        vdd = corners[name].vdd
+        per_corner[name] = {
+            "r_l_ohm": ohms, "shape_ohm": values[name], "allowed_ohm": allowed[name],
+            "v_fs_v": vdd - ohms * bench.full_scale_a,
+            "v_ol_budget_v": vdd - bench.bus_drop_v - ohms * current,
+        }
+    return r_l, {
+        "model": load.MODEL,
+        "segment": {"w_um": shape.w_um, "l_um": shape.l_um, "count": shape.count},
+        "wiring_ohm": plan["wiring_ohm"],
+        "full_scale_a": bench.full_scale_a,
+        "budget_current_a": current,
+        "limiting_corner": limiting,
+        "corners": per_corner,
+        "area_um2": shape.area_um2,
+        "current_density_ma_per_um": current / (shape.count * shape.w_um) * 1e3,
+        "kit_current_limit_ma_per_um": kit.current_a_per_um * 1e3,
+        "pair_sigma_pct": 100 * math.sqrt(2) * load.resistor_sigma(shape, kit),
+        "pair_sigma_limit_pct": 100 * sigma_limit,
+        "shapes": record,
     }
 
 
@@ -287,8 +352,7 @@ def size(targets_path, folder):
 
     best, aspect, record = search(targets, fit, corners, folder)
     candidate, points, parts = size_source(best, aspect, targets, corners, folder, sigma_target, mismatch)
-    r_l, limiting = stack.load_resistance(points, corners, bench)
-    r_l = math.floor(r_l * 10) / 10
+    r_l, load_figures = size_load(points, corners, targets, folder, bench)
     unit_sigma = thesis.unit_sigma(parts.values())
     return {
         "generated": GENERATED,
@@ -300,9 +364,11 @@ def size(targets_path, folder):
         },
         "cell": {"unit_a": bench.unit_a, "units": bench.units,
                  "sample_rate_hz": targets["cell"]["sample_rate_hz"]},
-        "load": {"r_l_ohm": r_l, "limiting_corner": limiting,
-                 "full_scale_a": bench.units * bench.unit_a},
-        "bias": {p.corner: {"vbias_v": p["vbias"], "vcas_v": p["vcas"], "vx_v": p["vx"]} for p in points},
+        "budget": {"margin_v": bench.margin_v, "rest_margin_v": bench.rest_margin_v,
+                   **{key: targets["budget"][key] for key in BUDGET}},
+        "load": load_figures,
+        "bias": {p.corner: {"vbias_v": p["vbias"], "vcas_v": p["vcas"], "vx_v": p["vx"],
+                            "vcas_window_v": [p["vcas_low"], p["vcas_high"]]} for p in points},
         "stack": {p.corner: {"v_ol_v": p["v_ol"], "s_v": p["s_ol"], "s_top_v": p["s_top"],
                              "unit_current_a": p["i_ol"], "top_current_a": p["i_top"],
                              "z_dc_ohm": p["z_dc"], "z_half_ohm": p["z_half"],
@@ -326,7 +392,7 @@ def size(targets_path, folder):
                     "eq_2_17_c_eq_f": best["optimum"].c_eq_f},
         "source_aspect": aspect,
         "output_impedance": impedance(points, r_l, targets, bench),
-        "rows": rows(r_l, targets, bench),
+        "rows": rows(max(r_l.values()), targets, bench),
         "search": record,
     }
 

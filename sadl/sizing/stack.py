@@ -1,18 +1,18 @@
 """Operating points of the dac8 current cell at a corner: unit source, cascode and one switch half.
 
 The bias follows what dac8_bias must deliver. VBIAS gives one LSB in a lone source whose drain
-sits at V_X, and V_X is the source's own V_DSAT plus the margin. VCAS is V_X plus the V_GS of a
-lone cascode at one LSB. A PMOS feed device carries one LSB from VDD into VCAS, as the bias
-replica's feed does. The switch gate is at VDD and the output is swept down from VDD.
+sits at V_X, the source's own V_DSAT plus its margin at rest. The switch gate is at VDD, and V_OL
+is the output level where the switch keeps its margin. VCAS is set in the stack itself, with the
+output at V_OL and the gate at its lowest level, so that the source keeps its margin at rest, and
+the VCAS window is where the source and the cascode both keep the bare margin. A PMOS feed device
+carries one LSB from VDD into VCAS, as the bias replica's feed does.
 """
 
 import math
-import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from sadl.spice import SpiceError, read_figures, run
-from sadl.tech import kit_root
 
 NMOS = "sg13_lv_nmos"
 # V_OL is read off a 1 mV sweep, so margins are judged to 0.1 mV
@@ -21,7 +21,7 @@ PMOS = "sg13_lv_pmos"
 
 # figures that every corner's run prints
 FIGURES = [
-    "vx", "vbias", "vcas", "feed_vds", "feed_vdsat",
+    "vx", "vbias", "vcas", "vcas_low", "vcas_high", "feed_vds", "feed_vdsat",
     "v_ol", "s_ol", "s_top", "i_ol", "i_top",
     "vds_source", "vdsat_source", "vds_cascode", "vdsat_cascode", "vds_switch", "vdsat_switch",
     "gm_source", "gds_source", "gm_cascode", "gmb_cascode", "gds_cascode",
@@ -49,14 +49,27 @@ class Stack:
 
 @dataclass(frozen=True)
 class Bench:
-    """Electrical conditions of the stack runs."""
+    """Electrical conditions of the stack runs, with the error budget's allowances."""
 
     unit_a: float = 10e-6
     units: int = 255
     margin_v: float = 0.05
-    replica_margin_v: float = 0.06
+    vcas_allowance_v: float = 0.01
+    gate_allowance_v: float = 0.005
+    full_scale_allowance: float = 0.03
+    bus_drop_v: float = 0.005
     frequency_hz: float = 100e6
     passes: int = 3
+    vcas_step_v: float = 1e-3
+
+    @property
+    def rest_margin_v(self):
+        """What the source and the cascode keep at rest, so that a VCAS error leaves the margin."""
+        return self.margin_v + self.vcas_allowance_v
+
+    @property
+    def full_scale_a(self):
+        return self.units * self.unit_a
 
 
 @dataclass
@@ -77,17 +90,22 @@ class Point:
             "feed": f["feed_vds"] - f["feed_vdsat"],
         }
 
+    def window(self):
+        """Room in the VCAS window below and above the VCAS that sizing sets."""
+        return {"below": self["vcas"] - self["vcas_low"], "above": self["vcas_high"] - self["vcas"]}
+
 
 def device_line(name, drain, gate, source, body, model, w, l):
     return f"X{name} {drain} {gate} {source} {body} {model} w={w:g}u l={l:g}u ng=1 m=1"
 
 
 def deck(stack, corner, bench=Bench()):
-    """ngspice deck for one corner. The switch margin sets the full-scale low level V_OL."""
+    """ngspice deck for one corner. The switch margin sets V_OL, the source's rest margin VCAS."""
     unit = bench.unit_a
     margin = bench.margin_v
-    replica_margin = bench.replica_margin_v
+    rest = bench.rest_margin_v
     vdd = corner.vdd
+    gate_low = vdd - bench.gate_allowance_v
     op = {name: f"@n.x{name}.n{NMOS}" for name in ("m1", "m2", "m3", "r1", "r2")}
     feed = f"@n.xrf.n{PMOS}"
     refine = "\n".join(f"""alter Vrd1 dc = $vxs
@@ -96,8 +114,23 @@ meas dc vg1 when i(Vrd1)=-{unit}
 set vg1s = "$&vg1"
 alter Vrg1 dc = $vg1s
 op
-let vx = {op['r1']}[vdss] + {replica_margin}
+let vx = {op['r1']}[vdss] + {rest}
 set vxs = "$&vx"
+""" for _ in range(bench.passes))
+
+    # V_OL moves VCAS through the cascode's V_DS and VCAS moves V_OL through the current
+    settle = "\n".join(f"""alter Vc dc = $vcs
+alter Vg dc = {vdd:g}
+dc Vo {vdd:g} 0.2 -1m
+let m3 = {op['m3']}[vsat]
+meas dc v_ol when m3={margin} fall=1
+set vols = "$&v_ol"
+alter Vo dc = $vols
+alter Vg dc = {gate_low:g}
+dc Vc 0.1 {vdd:g} {bench.vcas_step_v:g}
+let m1 = {op['m1']}[vsat]
+meas dc vcas when m1={rest} rise=1
+set vcs = "$&vcas"
 """ for _ in range(bench.passes))
     sensitivities = "".join(f"""let shifted = {base} + 1m
 set shifteds = "$&shifted"
@@ -137,6 +170,7 @@ Vo o 0 {vdd}
 
 .control
 set num_threads=1
+save i(Vrd1) i(Vrd2) i(Vrdf) v(s) v(x) i(Vo) {op['m1']}[vsat] {op['m2']}[vsat] {op['m3']}[vsat]
 
 * V_X and VBIAS
 set vxs = 0.3
@@ -144,14 +178,24 @@ set vxs = 0.3
 let vbias = $vg1s
 print vx vbias
 
-* VCAS
+* first VCAS from a lone cascode at V_X
 alter Vrs2 dc = $vxs
 let vd2 = vx + 0.3
 set vd2s = "$&vd2"
 alter Vrd2 dc = $vd2s
 dc Vrg2 0.1 {vdd} 0.5m
-meas dc vcas when i(Vrd2)=-{unit}
-set vcs = "$&vcas"
+meas dc vcas_first when i(Vrd2)=-{unit}
+set vcs = "$&vcas_first"
+
+* V_OL with the gate at VDD, VCAS with the gate at its lowest level
+alter Vb dc = $vg1s
+{settle}
+
+* VCAS window at V_OL, where the source or the cascode keeps the bare margin
+let m2 = {op['m2']}[vsat]
+meas dc vcas_low when m1={margin} rise=1
+meas dc vcas_high when m2={margin} fall=1
+print vcas_low vcas_high
 
 * feed device into VCAS
 alter Vrdf dc = $vcs
@@ -164,27 +208,33 @@ let feed_vds = {feed}[vds]
 let feed_vdsat = {feed}[vdss]
 print feed_vds feed_vdsat
 
-* output swept down from VDD
-alter Vb dc = $vg1s
+* levels with the output swept down from VDD
 alter Vc dc = $vcs
-save v(s) v(x) i(Vo) {op['m1']}[vsat] {op['m2']}[vsat] {op['m3']}[vsat]
+alter Vg dc = {vdd:g}
+alter Vo dc = {vdd:g}
 dc Vo {vdd} 0.2 -1m
-let m3 = {op['m3']}[vsat]
 let io = -i(Vo)
+let m3 = {op['m3']}[vsat]
 meas dc v_ol when m3={margin} fall=1
-meas dc s_ol find v(s) when m3={margin} fall=1
-meas dc i_ol find io when m3={margin} fall=1
+set vols = "$&v_ol"
+meas dc s_ol find v(s) at=$vols
+meas dc i_ol find io at=$vols
 meas dc s_top find v(s) at={vdd}
 meas dc i_top find io at={vdd}
-set vols = "$&v_ol"
 
-* devices at full scale
+* source and cascode at rest, gate at its lowest level
 alter Vo dc = $vols
+alter Vg dc = {gate_low:g}
 op
 let vds_source = {op['m1']}[vds]
 let vdsat_source = {op['m1']}[vdss]
 let vds_cascode = {op['m2']}[vds]
 let vdsat_cascode = {op['m2']}[vdss]
+print vds_source vdsat_source vds_cascode vdsat_cascode
+
+* devices at full scale, gate at VDD
+alter Vg dc = {vdd:g}
+op
 let vds_switch = {op['m3']}[vds]
 let vdsat_switch = {op['m3']}[vdss]
 let gm_source = {op['m1']}[gm]
@@ -197,7 +247,7 @@ let gmb_switch = {op['m3']}[gmb]
 let gds_switch = {op['m3']}[gds]
 let c_x = {op['m1']}[cjd] + {op['m1']}[cgdol] + {op['m2']}[cjs] + {op['m2']}[cgsol] + {op['m2']}[cgs]
 let c_s = {op['m2']}[cjd] + {op['m2']}[cgdol] + {op['m3']}[cjs] + {op['m3']}[cgsol] + {op['m3']}[cgs]
-print vds_source vdsat_source vds_cascode vdsat_cascode vds_switch vdsat_switch
+print vds_switch vdsat_switch
 print gm_source gds_source gm_cascode gmb_cascode gds_cascode gm_switch gmb_switch gds_switch
 let c_o1 = {op['m1']}[cjd] + {op['m1']}[cgdol]
 let c_out = {op['m3']}[cjd] + {op['m3']}[cgdol]
@@ -238,36 +288,22 @@ def evaluate(stack, corner, folder, bench=Bench()):
     return Point(corner.name, figures)
 
 
-def rppd_sheet(res):
-    """Sheet resistance of rppd in ohm per square at a resistor corner, from the kit."""
-    path = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
-    if not path.is_file():
-        raise SpiceError(f"no resistor corner library {path}")
-    text = path.read_text()
-    match = re.search(rf"^\.LIB res_{re.escape(res)}\s*$(.*?)^\.ENDL", text, re.M | re.S)
-    if not match:
-        raise SpiceError(f"{path.name} has no corner res_{res}")
-    value = re.search(r"\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)", match.group(1))
-    if not value:
-        raise SpiceError(f"{path.name}: no rsh_rppd in res_{res}")
-    return float(value.group(1))
+def allowed_load(points, corners, bench=Bench()):
+    """Largest R_L at each corner that keeps the switch's margin at full scale.
 
-
-def load_resistance(points, corners, bench=Bench()):
-    """Largest typical R_L that keeps the switch saturated at full scale at every corner.
-
-    At each corner the drop is VDD - V_OL for the full-scale current, and the rppd load is
-    then scaled back to the typical sheet resistance. Returns (ohm, limiting corner).
+    The budget's full-scale current (nominal plus its allowance) and the bus drop both come off
+    the swing from VDD down to V_OL. Returns ({corner: ohm}, the corner of the least).
     """
-    typical = rppd_sheet("typ")
-    full_scale = bench.units * bench.unit_a
+    if not points:
+        raise ValueError("no operating points for the load")
+    current = bench.full_scale_a * (1 + bench.full_scale_allowance)
     allowed = {}
     for point in points:
-        corner = corners[point.corner]
-        drop = corner.vdd - point["v_ol"]
-        allowed[point.corner] = drop / full_scale * typical / rppd_sheet(corner.res)
-    worst = min(allowed, key=allowed.get)
-    return allowed[worst], worst
+        swing = corners[point.corner].vdd - bench.bus_drop_v - point["v_ol"]
+        if not swing > 0:
+            raise ValueError(f"{point.corner}: V_OL {point['v_ol']:.3f} V leaves no swing for the load")
+        allowed[point.corner] = swing / current
+    return allowed, min(allowed, key=allowed.get)
 
 
 def worst_margins(points):
@@ -280,8 +316,13 @@ def worst_margins(points):
     return worst
 
 
+def required(device, bench=Bench()):
+    """Margin that a device must keep at full scale: the rest margin for source and cascode."""
+    return bench.rest_margin_v if device in ("source", "cascode") else bench.margin_v
+
+
 def check(points, bench=Bench(), feed_corner="ss_hot"):
-    """Every margin at every corner against the bench's margin; the feed at its corner only.
+    """Every margin and the VCAS window at every corner; the feed at its corner only.
 
     Returns a list of failures, empty when the stack fits.
     """
@@ -292,15 +333,23 @@ def check(points, bench=Bench(), feed_corner="ss_hot"):
         for device, margin in point.margins().items():
             if device == "feed" and point.corner != feed_corner:
                 continue
-            if margin < bench.margin_v - MARGIN_RESOLUTION_V:
+            need = required(device, bench)
+            if margin < need - MARGIN_RESOLUTION_V:
                 failures.append(f"{point.corner}: {device} V_DS - V_DSAT is {margin * 1000:.0f} mV, "
-                                f"under {bench.margin_v * 1000:.0f} mV")
+                                f"under {need * 1000:.0f} mV")
+        for side, room in point.window().items():
+            if room < bench.vcas_allowance_v - MARGIN_RESOLUTION_V:
+                failures.append(f"{point.corner}: VCAS window {room * 1000:.0f} mV {side} the set VCAS, "
+                                f"under {bench.vcas_allowance_v * 1000:.0f} mV")
     return failures
 
 
 _MEASURES = {
     "vg1": "no VBIAS up to 1 V gives one LSB in the source",
-    "vcas": "no VCAS up to VDD gives one LSB in the cascode",
+    "vcas_first": "no VCAS up to VDD gives one LSB in the cascode",
+    "vcas": "no VCAS up to VDD gives the source its rest margin",
+    "vcas_low": "no VCAS gives the source its margin",
+    "vcas_high": "no VCAS leaves the cascode its margin",
     "vgf": "the feed device cannot carry one LSB into VCAS",
     "v_ol": "the switch never reaches its margin in the output sweep",
 }
@@ -313,18 +362,25 @@ def _no_bias(message):
     return f"no bias point ({message.split(';')[0][:120]})"
 
 
-def assess(candidate, corners, folder, bench=Bench(), feed_corner="ss_hot"):
+def assess(candidate, corners, folder, bench=Bench(), feed_corner="ss_hot", first_failure=False):
     """Runs every corner and returns (points, failures).
 
     A corner where the replica finds no bias point (no VBIAS, VCAS or V_OL in the sweep) is a
-    failure of the candidate, named with its corner, and has no point.
+    failure of the candidate, named with its corner, and has no point. With first_failure the
+    runs stop at the first corner that fails, the feed corner first.
     """
+    names = [corner.name for corner in corners]
+    if first_failure:
+        corners = sorted(corners, key=lambda corner: corner.name != feed_corner)
     points, failures = [], []
     for corner in corners:
         try:
-            points.append(evaluate(candidate, corner, folder, bench))
+            point = evaluate(candidate, corner, folder, bench)
         except SpiceError as error:
             failures.append(f"{corner.name}: {_no_bias(str(error))}")
-    if points:
-        failures += check(points, bench, feed_corner)
-    return points, failures
+        else:
+            points.append(point)
+            failures += check([point], bench, feed_corner)
+        if failures and first_failure:
+            break
+    return sorted(points, key=lambda point: names.index(point.corner)), failures

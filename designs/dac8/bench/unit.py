@@ -11,7 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from sadl.sizing.stack import rppd_sheet  # noqa: E402
 from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures, run_bench  # noqa: E402
 
 DECK = Path(__file__).with_name("unit.sp")
@@ -22,13 +21,17 @@ FIGURES = ["current_ua", "v_ol", "s_level", "x_level", "margin_source_mv", "marg
 
 
 def bench_include(sizing, corner, header, netlists):
-    """bench.inc: models or the sign-off header, the corner's bias and load, sizes and cells."""
+    """bench.inc: models or the sign-off header, the corner's bias and load, sizes and cells.
+
+    The load is 255 times the corner's R_L, so one unit puts OUTP at the nominal full-scale level.
+    """
     bias = sizing["bias"].get(corner.name)
     if bias is None:
         raise SpiceError(f"sizing.json has no bias for corner {corner.name}")
-    load = sizing["load"]
-    scale = rppd_sheet(corner.res) / rppd_sheet("typ")
-    rfull = load["r_l_ohm"] * scale * sizing["cell"]["units"]
+    load = sizing["load"]["corners"].get(corner.name)
+    if load is None:
+        raise SpiceError(f"sizing.json has no load for corner {corner.name}")
+    rfull = load["r_l_ohm"] * sizing["cell"]["units"]
     unit, switch = sizing["cells"]["dac8_unit"], sizing["cells"]["dac8_switch"]
     lines = [header,
              f".param vbias={bias['vbias_v']:.6g} vcas={bias['vcas_v']:.6g}",

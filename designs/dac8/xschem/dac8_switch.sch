@@ -19,7 +19,7 @@ N 380 30 380 60 {lab=S}
 N 300 60 300 100 {lab=S}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1
 l=0.13u
-w=1.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -27,7 +27,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 1 {name=M2
 l=0.13u
-w=1.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
