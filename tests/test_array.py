@@ -68,7 +68,7 @@ def test_wiring_of_a_small_net(tmp_path):
     netlist.write_text("* two resistors in series and one branch\n"
                        "R1 U0 U0__1 10\nR2 U0__1 U0__2 20\nR3 U0__1 U0__3 5\n"
                        "C1 U0__2 0 2f\nC2 U0 VSS 1.5f\nC3 U1__1 0 9f\n")
-    largest_r, largest_c = bench.wiring(netlist, ["U0", "U1"])
+    largest_r, largest_c = bench.worst(bench.lanes(netlist, ["U0", "U1"]), ["U0", "U1"])
     assert largest_r == pytest.approx(30)
     assert largest_c == pytest.approx(9)
 
@@ -77,7 +77,7 @@ def test_wiring_refuses_a_garbled_capacitor(tmp_path):
     netlist = tmp_path / "array.spice"
     netlist.write_text("C1 U0 0 lots\n")
     with pytest.raises(SpiceError, match="capacitor value not read"):
-        bench.wiring(netlist, ["U0"])
+        bench.lanes(netlist, ["U0"])
 
 
 def test_ports_missing(tmp_path):

@@ -1,0 +1,4 @@
+.subckt dac8_array U0 VBIAS VCAS VSS
+R1 U0 U0__1
+C1 U0__1 0 2f
+.ends
