@@ -4,8 +4,9 @@ Design review table
 Each finding of the reviews of the dac8 plan and of its first cells, with its failing case, its
 severity, the fix (or the reason there is none yet) and the test or run that covers it. R1 to R8
 come from the review of the plan, R9 to R12 from the review of the first cells and of the
-changed plan, C1 and C2 from the second reading of the plan, and P1 to P3 from the demo cells of
-the matching primitives and the source array. Severity is high where the finding would let a
+changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the demo cells of
+the matching primitives and the source array, and R13 and R14 from the review of the plan for
+the switch, bias and load cells. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
 a check or a run, and low where it bears on the next release only.
 
@@ -100,7 +101,7 @@ a check or a run, and low where it bears on the next release only.
      - Sizing includes a 4 um / 1 um PMOS feed into VCAS and holds it to 50 mV of margin at
        ss_hot, and takes the cascode width under that constraint.
      - In part. tests/test_stack.py (feed margin just past the limit, judged at ss_hot). The feed
-       keeps 137 mV at ss_hot in sizing.json. The bias cell and its bench of V_X per corner come
+       keeps 128 mV at ss_hot in sizing.json. The bias cell and its bench of V_X per corner come
        with dac8_bias.
    * - C1 static bench blind to output compression
      - A cell-sum INL is linear by construction, so a loss of current that depends on how many
@@ -110,7 +111,8 @@ a check or a run, and low where it bears on the next release only.
      - The static bench also runs 1/4, 1/2 and 3/4 of the cells on OUTP, and its comparison
        with a full code sweep runs at ss_hot as well as at tt.
      - Open with the rows inl, dnl, inl_mc and inl_mc_3sigma. The unit rows bound the
-       compression of one unit at full scale (0.104 percent at ss_hot on the extracted cells).
+       compression of one unit at full scale (0.093 percent at ss_hot on the extracted cells,
+       2026-12-20).
    * - C2 latch timing of T and B
      - Data launched on the falling edge reaches latches that are transparent while CLK is low,
        so decoder skew reaches the output, and equal bench line delays would hide it.
@@ -143,4 +145,36 @@ a check or a run, and low where it bears on the next release only.
      - medium
      - None yet. Equation 2.14 and the unit_zhalf row must be evaluated with the extracted
        output capacitance when the switch cells are placed.
-     - Open with dac8_switch's four weights and the top. The array bench reports wire_c_max_ff.
+     - Open with dac8_switch's four weights and the top. The array bench reports the lane of
+       every cell and the worst of each weight (103.1 ohm and 91.9 fF for the unary weight),
+       for the switch bench to hang on S.
+   * - R13 the load and the output buses take the switch's margin at ss_hot
+     - R_L scaled by the sheet ratio alone (131 ohm at tt, 144 ohm at ss_hot) leaves out the
+       kit's tc1 and tc2, 2 percent at 125 C, so the drawn load is about 147 ohm at ss_hot. With
+       a load row of +2 percent, a bias row of +2 percent on the current and a one-ended bus,
+       about 33 mV of the switch's 50 mV goes, and no row reads it.
+     - high
+     - The error budget of sizing (doc/design.md). V_OL is taken with the full-scale current
+       3 percent high and 5 mV of bus drop. R_L is the drawn rppd shape from the kit's model
+       at each corner's resistor corner and temperature (heads and both temperature
+       coefficients in it) plus 1 ohm of wiring, at or under what each corner allows. sizing.json
+       gives R_L per corner (131.52 ohm at ss_hot, against 131.60 allowed), and the load row
+       will be one-sided.
+     - In part. tests/test_stack.py (allowed R_L by hand, a load just past it), tests/test_load.py
+       (the 125 C rise against tc1, tc2 and the heads' tc1, the heads against rzspec, every
+       corner against sheet times squares, the shape choice), tests/test_sizing.py (sizing.json
+       keeps the budget at every corner). The load rows come with dac8_load, the bus row with
+       the top.
+   * - R14 the bias and switch rows each spend the cascode's whole margin
+     - At ss_hot the cascode kept 49.9 mV and the source 51.2 mV. Rows that accept VCAS within
+       20 mV, a gate 10 mV low and a 50 mV dip of S pass cells that leave the cascode 20 mV at
+       rest and in triode on every transition.
+     - high
+     - One error budget in designs/dac8/targets.toml. The source and the cascode keep 60 mV at
+       rest with the gate 5 mV low, VCAS is set where the source keeps 60 mV, and sizing.json
+       gives the VCAS window per corner. The search moved to a 2.0 um switch, whose higher S
+       pays for the margins with R_L. At ss_hot the window is 0.664 to 0.691 V around 0.677 V.
+     - tests/test_stack.py (rest margins and window sides just past 60 mV and 10 mV),
+       tests/test_vcas_window.py (each edge on the cells' netlists reads 50 mV within 1 mV),
+       tests/test_sizing.py (budget out of range, a 200 mV margin refused). The bias and switch
+       rows that take their limits from the budget come with those cells.

@@ -32,7 +32,7 @@ dac8_switch (one LSB):
 | --- | --- | --- | --- | --- |
 | dac8_unit | M1 | 5.45 | 2.18 | source |
 | dac8_unit | M2 | 6.0 | 0.2 | cascode |
-| dac8_switch | M1, M2 | 1.5 | 0.13 | switch halves, per LSB |
+| dac8_switch | M1, M2 | 2.0 | 0.13 | switch halves, per LSB |
 
 Each schematic also holds the kit's ptap1 (R1) between VSS and the body net sub, because the
 layout draws one and the kit's KLayout LVS deck extracts it as a device. The sizes come from
@@ -45,8 +45,8 @@ netlists to it.
 Sizing follows Design of a High Speed Digital to Analog Converter (chapter 2 and appendix A) and
 runs in sadl.sizing. The targets (unit current, margins, the feed device of the bias replica,
 the search candidates) are in designs/dac8/targets.toml. All figures below are from the
-committed designs/dac8/fit.json (`make fit`) and designs/dac8/sizing.json (`make sizing`), both
-run on 2026-12-19.
+committed designs/dac8/fit.json (`make fit`, run on 2026-12-19) and designs/dac8/sizing.json
+(`make sizing`, run on 2026-12-20).
 
 ### First-order parameters
 
@@ -86,45 +86,112 @@ the sets.
 ### The stack
 
 For each candidate, sizing runs one ngspice deck per corner (sadl/sizing/stack.py). VBIAS gives
-10 uA in a lone source whose drain is held at V_X, and V_X is the source's own V_DSAT plus
-60 mV. VCAS is V_X plus the V_GS of a lone cascode at 10 uA. A 4 um / 1 um PMOS, the feed device
-of the future bias replica, carries 10 uA from VDD into VCAS. With the switch gate at VDD, the
-output is swept down from VDD, and V_OL is the level at which the switch keeps 50 mV of
-V_DS - V_DSAT. At that level the source and the cascode must also keep 50 mV, and the feed must
-keep 50 mV at ss_hot. R_L is the drop VDD - V_OL over 2.55 mA, scaled from the corner's rppd
-sheet resistance back to the typical one, and taken at the worst corner.
+10 uA in a lone source whose drain is held at V_X, the source's own V_DSAT plus 60 mV. The
+output is then swept down from VDD with the switch gate at VDD, and V_OL is the level at which
+the switch keeps 50 mV of V_DS - V_DSAT. With the output at V_OL and the gate 5 mV under VDD,
+VCAS is swept, and the VCAS that sizing sets is the one at which the source keeps 60 mV. The two
+sweeps are repeated until V_OL and VCAS settle. The same VCAS sweep gives the window, from the
+VCAS where the source keeps 50 mV to the one where the cascode does. A 4 um / 1 um PMOS, the
+feed device of the future bias replica, carries 10 uA from VDD into VCAS and must keep 50 mV at
+ss_hot.
 
 The search takes the narrowest switch per LSB first (it gives the largest R_L), then the
 highest source overdrive (the smallest W/L, so the smallest area), then the cascode length
 whose smallest fitting width has the least C_EQ. A source whose gm/I at tt is over 12 /V is
-refused, to keep it out of weak inversion. The first fit is a 1.5 um switch per LSB, a source
-of W/L = 2.5 and a 6 um / 0.2 um cascode, which gives R_L = 131.0 ohm, limited at ss_hot.
+refused, to keep it out of weak inversion. Each candidate is run at ss_hot first and dropped at
+its first failing corner. The first fit is a 2.0 um switch per LSB, a source of W/L = 2.5 and a
+6 um / 0.2 um cascode. The 1.5 um switch of the first sizing leaves its cascode 37 mV at ss_hot
+once the source keeps 60 mV and the gate sits 5 mV low.
 
-| corner | VBIAS (V) | VCAS (V) | V_X (V) | V_OL (V) | S at V_OL (V) | S with output at VDD (V) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.363 | 0.624 | 0.235 | 0.695 | 0.487 | 0.516 |
-| ss_hot | 0.374 | 0.668 | 0.289 | 0.712 | 0.485 | 0.516 |
-| ff_cold | 0.342 | 0.579 | 0.201 | 0.701 | 0.506 | 0.531 |
+### Error budget
 
-V_DS - V_DSAT at V_OL, in mV:
+The stack had no slack at ss_hot, and every cell that follows takes a share of its margins. The
+allowances are in designs/dac8/targets.toml ([budget]) and are copied into sizing.json, so the
+rows of later cells can read them.
+
+| error | allowance | taken in sizing as | judged by |
+| --- | --- | --- | --- |
+| VCAS from dac8_bias | 10 mV either way at ss_hot | 60 mV of rest margin on the source and the cascode, and a window of at least 10 mV either side of the set VCAS | the bias row, against the window of sizing.json |
+| full-scale current above nominal | 3 percent | V_OL taken with 2.627 mA through R_L | the bias rows |
+| bus drop to the farthest switch | 5 mV | V_OL taken 5 mV lower | the top row |
+| switch gate high level | VDD less 5 mV | the source and the cascode judged with the gate 5 mV low | the switch row |
+| dip of S during a transition | 25 mV | not in sizing; the cascode keeps 60 - 10 - 25 = 25 mV through it | the switch row |
+| R_L at each corner, with the kit's temperature coefficients and heads | none | R_L of the drawn segment shape from the kit's model, at or under what each corner allows | the load rows |
+
+The gate allowance is not in the plan's table. With the gate 5 mV low S falls by about as much,
+and that comes off the cascode's rest margin, so sizing takes it there. The switch gets its own
+margin with the gate at VDD, which is its worse case.
+
+The 3 percent enters V_OL only as a larger drop across R_L. The switch's V_GS at 3 percent more
+current, about 2 mV higher at its gm/I, is not in the stack run.
+
+Levels and bias from `make sizing` on 2026-12-20:
+
+| corner | VBIAS (V) | VCAS (V) | VCAS window (V) | V_X (V) | V_OL (V) | S at V_OL (V) | S with output at VDD (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.363 | 0.626 | 0.614 to 0.737 | 0.235 | 0.709 | 0.509 | 0.538 |
+| ss_hot | 0.374 | 0.677 | 0.664 to 0.691 | 0.289 | 0.729 | 0.509 | 0.541 |
+| ff_cold | 0.342 | 0.578 | 0.566 to 0.768 | 0.201 | 0.712 | 0.526 | 0.552 |
+
+V_DS - V_DSAT at V_OL in mV, the source and the cascode with the gate 5 mV under VDD:
 
 | corner | source | cascode | switch | feed |
 | --- | --- | --- | --- | --- |
-| tt | 57 | 129 | 50 | 229 |
-| ss_hot | 51 | 50 | 50 | 137 |
-| ff_cold | 60 | 199 | 50 | 307 |
+| tt | 60 | 144 | 50 | 226 |
+| ss_hot | 60 | 62 | 50 | 128 |
+| ff_cold | 60 | 216 | 50 | 309 |
 
-At ss_hot every device of the stack is at its margin, so the design has no slack there. VCAS
-must be delivered per corner by dac8_bias (0.579 to 0.668 V). It is not a fixed voltage.
+At ss_hot the window is 12.5 mV below the set VCAS and 14.0 mV above it. It is wider than the
+margins suggest because V_X moves by about 0.8 V per volt of VCAS, the cascode's body effect.
+VCAS must be delivered per corner by dac8_bias (0.578 to 0.677 V) inside these windows.
+tests/test_vcas_window.py checks each edge on the schematic netlists of the cells, where the
+source or the cascode reads 50 mV within 1 mV.
+
+### Load
+
+R_L is the shape of rppd that dac8_load will draw, not a sheet ratio. At each corner the budget
+allows R_L up to (VDD - 5 mV - V_OL) / (1.03 x 2.55 mA). sadl/sizing/load.py runs the kit's
+rppd model at the corner's resistor corner and temperature for every candidate width and segment
+count, at two lengths, and takes the longest segment whose resistance plus 1 ohm of wiring
+stays at or under the allowed R_L at all three corners. Of the shapes that pass the kit's
+current limit and the P against N row (0.5 percent for all of 40 samples, in 99 percent of the
+sets of 40, so a pair sigma of at most 0.137 percent), the one of least area is drawn. The
+chosen shape is run once more on its own.
+
+| segment | value |
+| --- | --- |
+| W x L | 5.0 um x 13.23 um |
+| segments in parallel, per resistor | 6 |
+| area per resistor | 397 um2 |
+| current density at 2.627 mA | 0.088 mA/um, against the kit's 1.2 mA/um (rppdG2_ipspec) |
+| P against N sigma, from the kit's smm_rsh, smm_w and smm_l | 0.113 percent |
+
+| corner | resistor corner, temperature | shape (ohm) | R_L with wiring (ohm) | allowed (ohm) | full-scale level (V) | lowest level in the budget (V) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | typ, 27 C | 116.72 | 117.72 | 139.36 | 0.780 | 0.766 |
+| ss_hot | wcs, 125 C | 130.52 | 131.52 | 131.60 | 0.745 | 0.730 |
+| ff_cold | bcs, -40 C | 104.44 | 105.44 | 138.10 | 0.811 | 0.798 |
+
+The heads (rzspec of 35 ohm um per end) have a temperature coefficient of their own, -950
+ppm/K, so the drawn resistor rises 1.84 percent from 27 to 125 C where the body alone rises
+2.05 percent. tests/test_load.py holds the simulated rise to that hand figure, the heads to
+rzspec, and every corner's value to sheet resistance times squares.
+
+The budget costs R_L. The first sizing set 131.0 ohm at tt by the sheet ratio, which is 144.1
+ohm at ss_hot by sheet resistance and 146.8 ohm with the temperature coefficients, 2.6 ohm over
+what its own V_OL allowed. At ss_hot the allowed R_L fell from 144.2 to 131.6 ohm: 6.6 ohm for
+the wider switch that the rest margins and the gate allowance need, 2.0 ohm for the bus and
+3.9 ohm for the full-scale allowance. At tt R_L fell from 131.0 to 117.7 ohm, 10 percent, and
+the full-scale swing from 0.334 V to 0.300 V.
 
 ### Source and cascode
 
 The unit sigma is taken at ff_cold, where the source's gm/I is highest (14.0 /V). The
 sensitivities of the unit current to each gate come from the operating point, so the cascode's
 threshold error enters through the source's drain. Of the 1.61 percent, the cascode takes
-0.16 percent and the switch 0.03 percent, which leaves 1.60 percent for the source. Pelgrom
+0.16 percent and the 2 um switch 0.02 percent, which leaves 1.60 percent for the source. Pelgrom
 with A_VT, A_beta and the W and L sigmas then gives W x L = 11.9 um2 at W/L = 2.5, drawn as
-5.45 um / 2.18 um. The unit sigma of the three devices is 1.603 percent.
+5.45 um / 2.18 um. The unit sigma of the three devices is 1.604 percent.
 
 Equation 2.17 puts the cascode at 0.24 um / 0.2 um (C_EQ = 0.69 fF), far under anything that
 fits. Feed headroom and the cascode's own margin at ss_hot raise it to 6.0 um at 0.2 um
@@ -134,28 +201,30 @@ fits. Feed headroom and the cascode's own margin at ss_hot raise it to 6.0 um at
 
 Equation 2.14 is applied twice (the cascode over the source, then the switch over node S with
 its capacitance) with gm, gds and capacitances of each corner's operating point. R_T is the
-impedance of one unit over 255, and equation 2.3 needs R_T of at least 3.95 R_L, 517 ohm, for
-50 dBc. The same deck's AC run gives a second figure, with the switch's own drain capacitance
+impedance of one unit over 255, and equation 2.3 needs R_T of at least 3.95 R_L for 50 dBc, with
+the R_L that the corner allows (519 ohm at ss_hot). The same deck's AC run gives a second figure, with the switch's own drain capacitance
 taken out because it loads the output whether the unit is on or off.
 
 | corner | equation 2.14, DC (Mohm) | AC run, DC (Mohm) | equation 2.14, 100 MHz (Mohm) | AC run, 100 MHz (Mohm) | R_T at 100 MHz (kohm) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 34.8 | 34.8 | 2.02 | 1.96 | 7.9 |
-| ss_hot | 28.1 | 28.1 | 1.72 | 1.67 | 6.7 |
-| ff_cold | 42.5 | 42.5 | 2.33 | 2.25 | 9.1 |
+| tt | 35.0 | 35.0 | 1.86 | 1.81 | 7.3 |
+| ss_hot | 29.1 | 29.1 | 1.59 | 1.55 | 6.2 |
+| ff_cold | 43.0 | 43.0 | 2.16 | 2.09 | 8.5 |
 
 ### Unit Monte Carlo
 
 tests/test_montecarlo.py runs two units that share VBIAS and VCAS at ff_cold with the kit's
-mismatch models (300 samples, seed 11), each with its switch half and its output at V_OL. On
-2026-12-19 the unit sigma read 1.55 percent against the 1.61 percent budget, and the run with
-mismatch on the sources alone read 1.47 percent against 1.59 percent from Pelgrom.
+mismatch models (300 samples, seed 11), each with its switch half and its output at V_OL. Run
+on 2026-12-20 with the sizing above (montecarlo.unit_sigma, the function that the test calls),
+the unit sigma read 1.55 percent against the 1.61 percent budget, and the run with mismatch on
+the sources alone read 1.47 percent against 1.59 percent from Pelgrom.
 
 ## Unit bench
 
 designs/dac8/bench/unit.sp holds one unit and its switch half with the bias of sizing.json for
-the corner. The load is 255 R_L (scaled by the corner's rppd sheet resistance), so one unit puts
-OUTP at its full-scale level. Shadow devices of the same sizes sit at the cell's terminal
+the corner. The load is 255 times the corner's R_L from sizing.json, so one unit puts OUTP at
+its nominal full-scale level (0.780, 0.745 and 0.811 V at tt, ss_hot and ff_cold), above the
+V_OL where sizing leaves the switch its bare margin. Shadow devices of the same sizes sit at the cell's terminal
 voltages and give each device's V_DS - V_DSAT, which the extracted netlist cannot give by name.
 It prints the current at the full-scale level and with OUTP at VDD, the output resistance at
 1 kHz, the compression between the two, and the impedance that the unit adds at fs/2 (on minus
@@ -165,18 +234,22 @@ and `signoff run` runs it on the extracted cells, where the rows below are the p
 that bows the transfer by at most 0.1 LSB (0.4/255 of the current), the output resistance that
 keeps it there, and the fs/2 impedance that equation 2.3 needs for 50 dBc.
 
-From the `signoff run` of `make` on 2026-12-19, on the extracted cells:
+From `signoff run signoff/dac8.toml` on 2026-12-20, on the extracted cells:
 
 | row | limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| unit_current (uA) | 9.8 to 10.2 | 9.984 | 9.966 | 10.000 |
-| unit_rout (Mohm) | at least 21.3 | 38.2 | 28.1 | 49.4 |
-| unit_compression (%) | at most 0.157 | 0.075 | 0.104 | 0.053 |
-| unit_zhalf (kohm) | at least 131.8 | 2432 | 1851 | 2990 |
+| unit_current (uA) | 9.8 to 10.2 | 10.001 | 10.000 | 10.000 |
+| unit_rout (Mohm) | at least 21.38 | 38.7 | 29.9 | 49.7 |
+| unit_compression (%) | at most 0.157 | 0.068 | 0.093 | 0.048 |
+| unit_zhalf (kohm) | at least 132.33 | 2264 | 1763 | 2773 |
+
+The rout and zhalf limits are taken at the largest R_L of any corner, 131.52 ohm at ss_hot. At
+that run's full-scale level the extracted cell kept 60.5 mV on the source, 66.9 mV on the
+cascode (gate at VDD) and 64.2 mV on the switch at ss_hot.
 
 The planted fault cascode_narrow (tests/faults/cascode_narrow.patch) draws the cascode 1 um wide
 in sizing.json and the schematic alike, so LVS still matches, while VCAS stays as sized for
-6 um. In that `signoff run` the row unit_current caught it with 8.72 uA at ss_hot.
+6 um. In the `signoff run` of 2026-12-20 the row unit_current caught it with 8.88 uA at ss_hot.
 
 Equation 2.14 is checked on the extracted cells by this AC run, which carries the extracted
 capacitances. The hand form of equation 2.14 is not evaluated with extracted capacitances.
@@ -196,8 +269,8 @@ above the device. A ptap1 left of the devices ties the substrate to VSS (LU.b). 
 Metal1 pin shape with a Metal1 text label in the top cell. The switch pair is one two-finger
 device whose middle diffusion is S.
 
-From the `signoff run` of `make` on 2026-12-19, DRC, LVS and extraction pass for both cells.
-dac8_unit is 33.3 um2 and dac8_switch 5.12 um2.
+From `signoff run signoff/dac8.toml` on 2026-12-20, DRC, LVS and extraction pass for both
+cells. dac8_unit is 33.3 um2 and dac8_switch, with its 2 um halves, 6.30 um2.
 
 ## Source array
 
@@ -277,14 +350,15 @@ cells in the sequence sit in different column pairs.
 designs/dac8/bench/array.py holds every cell output at the full-scale S level of sizing.json,
 biases the units as the unit bench does, and reads the 35 cell currents at one operating point
 (KLU, 2 s on the extracted netlist against 30 s with ngspice's default solver). INL and DNL come
-from the cell sums with an endpoint fit. From `signoff run signoff/dac8.toml` on 2026-12-19, on
-the extracted array:
+from the cell sums with an endpoint fit. The outputs are held at S of sizing.json at V_OL (0.509,
+0.509 and 0.526 V at tt, ss_hot and ff_cold). From `signoff run signoff/dac8.toml` on
+2026-12-20, on the extracted array:
 
 | row | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
 | array_inl (LSB) | 0.0038 | 0.0029 | 0.0046 | at most 0.1 |
 | array_dnl (LSB) | 0.0015 | 0.0013 | 0.0018 | at most 0.1 |
-| array_full_scale (mA) | 2.5258 | 2.5264 | 2.5248 | 2.499 to 2.601 |
+| array_full_scale (mA) | 2.5298 | 2.5350 | 2.5247 | 2.499 to 2.601 |
 
 | Monte Carlo row, 40 fixed seeds at ff_cold | figure | limit |
 | --- | --- | --- |
@@ -298,12 +372,27 @@ the root of 8 units, 0.567 percent. A 20-sample Monte Carlo of the schematic arr
 all 31 cells pooled (tests/test_array.py, seed 7), reads 0.558 percent.
 
 The same runs report the wiring. The unit sources sit up to 0.71 mV above the VSS port at every
-corner, which costs 0.8 percent of the full scale (2.526 mA against 2.546 mA on the schematic at
+corner, which costs 0.8 percent of the full scale (2.530 mA against 2.550 mA on the schematic at
 tt). The largest resistance from an output pin to a unit of its cell is 103 ohm and the largest
 capacitance of an output net is 92 fF (U lanes that run the full height of the array). Signoff
 extracts one netlist for all corners, so these two figures do not change with the corner. The
 92 fF sits at the switch's source S, against 5.7 fF of C_EQ per unit that sizing assumed, so
 equation 2.14 must be evaluated with it when the switch cells are placed.
+
+The bench also prints every cell's lane, from lane_r_u0_ohm and lane_c_u0_ff to lane_r_spare_ohm
+and lane_c_spare_ff, and the worst lane of each weight for the switch cells' bench to hang on S.
+These are lane_r_w8_ohm and lane_c_w8_ff over the 31 unary cells, and w4, w2 and w1 for B2, B1
+and B0. A weight's worst resistance and worst capacitance are picked apart, so they may come from
+two cells. In the run of 2026-12-20 they do: U27 has the largest resistance and U13 the largest
+capacitance.
+
+| weight | worst lane R (ohm) | worst lane C (fF) | cells |
+| --- | --- | --- | --- |
+| 8 | 103.1 (U27) | 91.9 (U13) | U0 to U30, 84.0 to 103.1 ohm and 70.9 to 91.9 fF |
+| 4 | 68.6 | 67.6 | B2 |
+| 2 | 71.6 | 54.1 | B1 |
+| 1 | 61.4 | 19.4 | B0 |
+| spare | 70.5 | 34.3 | SPARE |
 
 ### Sign-off time on the array
 
@@ -336,6 +425,7 @@ only while CLK is high. They are set up before the falling edge and held after t
 The bench decoder gives its lines unequal delays spread over that window, so a latch that does
 not hold, or data launched on the falling edge, shows up in the SFDR and glitch figures.
 
-Bias. dac8_bias must deliver the VCAS of each corner above, from a replica fed by a PMOS that
-keeps 50 mV of margin at ss_hot, and its bench prints V_X at each corner.
+Bias. dac8_bias must deliver a VCAS inside the window of each corner above (0.664 to 0.691 V at
+ss_hot), from a replica fed by a PMOS that keeps 50 mV of margin at ss_hot, and its bench prints
+V_X and the distance to the nearer window edge at each corner.
 
