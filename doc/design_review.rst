@@ -27,7 +27,8 @@ a check or a run, and low where it bears on the next release only.
        the extracted dac8 when the top first runs.
      - Not yet. The top does not exist. `make test` and `make`, with both configurations and
        the source array with its Monte Carlo rows, took 269 s together in .ci/run on 2 cores
-       (taskset) on a clean clone of 7d615fa, on 2026-12-19 (doc/design.md).
+       (taskset) on a clean clone of 7d615fa, on 2026-12-19, and 790 s on a clean clone of
+       453aea6 on 2026-12-20, on a slower day of the machine (doc/design.md).
    * - R2 a clocked latch makes a fast static bench impossible
      - 256 settled codes through an edge-triggered latch need a 256-period transient per sample.
      - high

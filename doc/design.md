@@ -408,7 +408,12 @@ inside .ci/run on a clean clone of 7d615fa limited to 2 cores (taskset).
 | spec (unit bench, array bench at three corners and 40 Monte Carlo samples) | 36.7 | 100 |
 | faults (4, each with a rebuild) | 10.5 | 11 |
 
-On 2 cores `make test` and `make` together took 269 s. The budget table of the architecture
+On 2 cores `make test` and `make` together took 269 s. The same .ci/run on a clean clone of
+453aea6 (the error-budget sizing, 2026-12-20, 2 cores by taskset) took 790 s, with DRC at 35 s,
+LVS at 21 s, extraction at 46 s and the spec rows at 273 s. The layout checks slowed as much as
+the benches, and one operating point of the extracted array took 6.6 s on this machine that day
+against 2 s before, so most of the rise is the machine's. The per-cell lanes add 0.46 s to each
+array run. The budget table of the architecture
 plans 8 core-minutes for DRC, LVS and extraction of the whole block and 20 for the faults, and
 the array takes well under a minute of each. Its Monte Carlo costs 40 runs of about 2.5 s.
 
