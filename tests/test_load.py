@@ -17,6 +17,7 @@ SHAPE = Shape(SEGMENT["w_um"], SEGMENT["l_um"], SEGMENT["count"])
 CURRENT = SIZING["load"]["budget_current_a"]
 PLAN = {"segment_w_um": [2.0, 5.0], "segments": [2, 6], "wiring_ohm": 1.0, "pair_limit_pct": 0.5,
         "pair_samples": 40, "pair_set_yield": 0.99}
+LIMIT = load.plan_sigma_limit(PLAN)
 
 
 @pytest.fixture(scope="module")
@@ -101,7 +102,7 @@ def test_candidate_length_just_under_the_allowed(kit):
     # head 14 / (W n) and body 10 / (W n) per um: W = 5 um, n = 6 allows 131 ohm at
     # (131 - 1 - 0.467) / 0.333 = 388.6 um, snapped down
     allowed = dict.fromkeys(CORNERS, 131.0)
-    record, _ = load.candidates(_fits(), allowed, PLAN, kit, CURRENT)
+    record, _ = load.candidates(_fits(), allowed, PLAN, kit, CURRENT, LIMIT)
     entry = next(item for item in record if (item["w_um"], item["count"]) == (5.0, 6))
     assert entry["l_um"] == pytest.approx(388.6)
     assert 14 / 30 + 10 / 30 * entry["l_um"] + 1.0 <= 131.0 < 14 / 30 + 10 / 30 * (entry["l_um"] + 0.01) + 1.0
@@ -111,7 +112,7 @@ def test_candidate_length_just_under_the_allowed(kit):
 def test_candidate_length_set_by_the_least_allowed(kit, low):
     allowed = dict.fromkeys(CORNERS, 200.0)
     allowed[low] = 131.0
-    record, _ = load.candidates(_fits(), allowed, PLAN, kit, CURRENT)
+    record, _ = load.candidates(_fits(), allowed, PLAN, kit, CURRENT, LIMIT)
     entry = next(item for item in record if (item["w_um"], item["count"]) == (5.0, 6))
     assert entry["l_um"] == pytest.approx(388.6)
 
@@ -121,15 +122,15 @@ def test_current_density_just_past_the_kit_limit(kit):
     plan = dict(PLAN, segment_w_um=[2.0], segments=[2], pair_limit_pct=100)
     fits = {(2.0, 2): _fits()[(2.0, 2)]}
     allowed = dict.fromkeys(CORNERS, 131.0)
-    assert load.candidates(fits, allowed, plan, kit, 4.79e-3)[1]
-    record, fitting = load.candidates(fits, allowed, plan, kit, 4.81e-3)
+    assert load.candidates(fits, allowed, plan, kit, 4.79e-3, load.plan_sigma_limit(plan))[1]
+    record, fitting = load.candidates(fits, allowed, plan, kit, 4.81e-3, load.plan_sigma_limit(plan))
     assert not fitting and "mA/um" in record[0]["failures"][0]
 
 
 def test_no_room_for_a_segment_refused(kit):
     # 1.2 ohm less the 1 ohm of wiring leaves less than the heads of any shape
     allowed = dict.fromkeys(CORNERS, 1.2)
-    record, fitting = load.candidates(_fits(), allowed, PLAN, kit, CURRENT)
+    record, fitting = load.candidates(_fits(), allowed, PLAN, kit, CURRENT, LIMIT)
     assert not fitting
     assert all(any("length" in failure for failure in item["failures"]) for item in record)
     with pytest.raises(LoadError, match="no segment shape"):
@@ -139,7 +140,7 @@ def test_no_room_for_a_segment_refused(kit):
 def test_loose_pair_refused(kit):
     # 2 um x 2 segments of 50.6 um: P against N 0.165 percent, over the 0.137 of 40 samples in 99
     # percent of the sets; 5 um x 6 segments of 388.6 um pass
-    record, fitting = load.candidates(_fits(), dict.fromkeys(CORNERS, 131.0), PLAN, kit, CURRENT)
+    record, fitting = load.candidates(_fits(), dict.fromkeys(CORNERS, 131.0), PLAN, kit, CURRENT, LIMIT)
     loose = next(item for item in record if (item["w_um"], item["count"]) == (2.0, 2))
     assert loose["pair_sigma_pct"] == pytest.approx(0.165, abs=0.002)
     assert any("P against N" in failure for failure in loose["failures"])
@@ -150,7 +151,7 @@ def test_missing_corner_in_the_lines_fails(kit):
     fits = _fits()
     del fits[(5.0, 6)]["ss_hot"]
     with pytest.raises(LoadError, match="ss_hot"):
-        load.candidates(fits, dict.fromkeys(CORNERS, 131.0), PLAN, kit, CURRENT)
+        load.candidates(fits, dict.fromkeys(CORNERS, 131.0), PLAN, kit, CURRENT, LIMIT)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -7,7 +7,7 @@ from pathlib import Path
 from statistics import NormalDist
 
 from sadl.sizing.thesis import snap_um
-from sadl.spice import SpiceError, read_figures, run
+from sadl.spice import read_figures, run
 from sadl.tech import Tech, kit_root
 
 MODEL = "rppd"
@@ -168,14 +168,18 @@ def _lines(widths, counts, corners, folder, current_a):
     return fits
 
 
-def candidates(fits, allowed, plan, kit, current_a):
+def plan_sigma_limit(plan):
+    """The pair's sigma limit for the P against N row of the plan."""
+    return pair_sigma_limit(plan["pair_limit_pct"] / 100, plan["pair_samples"], plan["pair_set_yield"])
+
+
+def candidates(fits, allowed, plan, kit, current_a, sigma_limit):
     """Each shape's longest segment under the allowed R_L at every corner, with what it fails.
 
     fits is {(w_um, count): {corner: (head ohm, body ohm per um)}}. Returns the record of every
     candidate and the shapes that fail nothing.
     """
     wiring = plan["wiring_ohm"]
-    sigma_limit = pair_sigma_limit(plan["pair_limit_pct"] / 100, plan["pair_samples"], plan["pair_set_yield"])
     record, fitting = [], []
     for (width, count), lines in fits.items():
         missing = [name for name in allowed if name not in lines]
@@ -220,8 +224,9 @@ def size(allowed, corners, plan, folder, current_a, kit):
     Returns the shape, {corner: ohm of the shape}, the record of every candidate and the pair's
     sigma limit.
     """
+    sigma_limit = plan_sigma_limit(plan)
     fits = _lines(plan["segment_w_um"], plan["segments"], corners, folder, current_a)
-    record, fitting = candidates(fits, allowed, plan, kit, current_a)
+    record, fitting = candidates(fits, allowed, plan, kit, current_a, sigma_limit)
     shape = least_area(fitting)
 
     # the two-length line leaves out the model's field dependence, so the shape is run on its own
@@ -229,8 +234,6 @@ def size(allowed, corners, plan, folder, current_a, kit):
         values = {corner.name: resistances([shape], corner, Path(folder) / "confirm", current_a)[0]
                   for corner in corners}
         if all(values[name] + plan["wiring_ohm"] <= allowed[name] for name in values):
-            sigma_limit = pair_sigma_limit(plan["pair_limit_pct"] / 100, plan["pair_samples"],
-                                           plan["pair_set_yield"])
             return shape, values, record, sigma_limit
         shape = Shape(shape.w_um, snap_um(shape.l_um - 0.01, "down"), shape.count)
     raise LoadError(f"the shape {shape} does not confirm under the allowed R_L")
