@@ -73,16 +73,26 @@ def bench_parser(description):
 def bench_setup(limits, netlists, corner=None, folder=None):
     """Corner, model lines, cell netlists and run folder of a command bench.
 
-    Under `signoff run` they come from the SIGNOFF_* variables and the extracted netlist;
-    otherwise from the arguments, with the netlists given (the schematic ones).
+    Under `signoff run` they come from the SIGNOFF_* variables and the extracted netlist, whose
+    wiring is first brought to the run's temperature in the run folder. Otherwise they come from
+    the arguments, with the netlists given (the schematic ones).
     """
+    from sadl.wiring import write_at_temperature
+
     corners = load_corners(limits)
     if "SIGNOFF_CORNER" in os.environ:
         try:
-            return BenchSetup(corners[os.environ["SIGNOFF_CORNER"]], f".include {os.environ['SIGNOFF_HEADER']}",
-                              [Path(os.environ["SIGNOFF_NETLIST"])], Path(os.environ["SIGNOFF_DIR"]))
+            header = f".include {os.environ['SIGNOFF_HEADER']}"
+            corner = corners[os.environ["SIGNOFF_CORNER"]]
+            extracted, folder = os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
         except KeyError as error:
             raise SpiceError(f"signoff run without {error}") from None
+        temp = os.environ.get("SIGNOFF_TEMP", str(corner.temp))
+        try:
+            temp = float(temp)
+        except ValueError:
+            raise SpiceError(f"SIGNOFF_TEMP is not a number: {temp!r}") from None
+        return BenchSetup(corner, header, [write_at_temperature(extracted, temp, folder, corner.res)], folder)
     if not corner or not folder:
         raise SpiceError("a corner and a run folder are needed outside signoff")
     if corner not in corners:
@@ -90,6 +100,16 @@ def bench_setup(limits, netlists, corner=None, folder=None):
     chosen = corners[corner]
     return BenchSetup(chosen, chosen.model_lines() + f".param vdd={chosen.vdd:g}",
                       [Path(path) for path in netlists], Path(folder))
+
+
+def cell_include(header, netlist, cell, ports):
+    """bench.inc lines: the header and a netlist that must define .subckt cell with exactly ports."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SpiceError(f"no netlist {netlist}")
+    if not re.search(rf"(?im)^\.subckt\s+{cell}\s+{ports}\s*$", netlist.read_text(errors="replace")):
+        raise SpiceError(f"{netlist} defines no .subckt {cell} {ports}")
+    return [header, f".include {netlist}"]
 
 
 def run_bench(setup, deck, name, include, names):
@@ -133,9 +153,10 @@ def run(deck, folder, name="run", timeout=600):
     return text
 
 
-def read_figures(text, names):
+def read_figures(text, names, pattern=_FIGURE):
     """'name = value' lines of ngspice output -> {name: float} for every name asked for.
 
+    pattern takes the name and the value from a line, for printouts such as 'v(node) = value'.
     Any error line of ngspice, a figure that is not a number or one that is missing fails.
     """
     # A printed number such as error_pct = 0.1 is a figure, not a complaint of ngspice
@@ -144,7 +165,7 @@ def read_figures(text, names):
         raise SpiceError("ngspice reported: " + "; ".join(trouble[:3]))
     found = {}
     for line in text.splitlines():
-        match = _FIGURE.match(line.strip())
+        match = pattern.match(line.strip())
         if match and match.group(1) in names:
             try:
                 value = float(match.group(2))

@@ -84,3 +84,32 @@ def test_pair_bench_missing_netlist(monkeypatch, tmp_path, capsys):
 def test_pair_bench_refuses_wrong_arguments(tmp_path, capsys, arguments, message):
     assert pair.main(arguments + ["--folder", str(tmp_path)]) == 1
     assert message in capsys.readouterr().err
+
+
+mirror = pelgrom.mirror
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_mirror_command_bench_on_the_schematic(corner, tmp_path):
+    assert mirror.main(["--corner", corner, "--folder", str(tmp_path)]) == 0
+    figures = read_figures((tmp_path / "mirror.out").read_text(), mirror.FIGURES)
+    assert figures["ratio"] == pytest.approx(4, rel=1e-3)
+
+
+def test_mirror_bench_as_signoff_runs_it(monkeypatch, tmp_path, capsys):
+    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / "sadl_mirror.spice")
+    assert mirror.main([]) == 0
+    assert "ratio = " in capsys.readouterr().out
+    assert (tmp_path / "run" / "sadl_mirror_27C.spice").is_file()
+
+
+def test_mirror_bench_refusals(tmp_path):
+    from sadl.spice import SpiceError
+    with pytest.raises(SpiceError, match="not the mirror cell"):
+        mirror.bench_include("sadl_pair_id", "", tmp_path / "none.spice")
+    with pytest.raises(SpiceError, match="no netlist"):
+        mirror.bench_include("sadl_mirror", "", tmp_path / "none.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt sadl_mirror OUT REF VSS\n.ends\n")
+    with pytest.raises(SpiceError, match="defines no .subckt"):
+        mirror.bench_include("sadl_mirror", "", garbled)

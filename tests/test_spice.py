@@ -65,11 +65,14 @@ def test_bench_setup_under_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.inc"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "extracted.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    (tmp_path / "extracted.spice").write_text(".subckt cell A\nRw0 A A__1 10\n.ends\n")
     setup = bench_setup(LIMITS, ["cell.spice"])
     assert setup.corner.name == "ff_cold"
     assert setup.header == f".include {tmp_path / 'header.inc'}"
-    assert setup.netlists == [tmp_path / "extracted.spice"]
+    assert setup.netlists == [tmp_path / "run" / "extracted_-40C.spice"]
+    assert setup.folder == tmp_path / "run"
 
 
 @pytest.mark.parametrize("corner, folder, message", [

@@ -40,6 +40,7 @@ def _module(name, path):
 
 schematics = _module("sadl_schematics", HERE / "xschem" / "schematics.py")
 pair = _module("sadl_pair_bench", BENCHES / "pair.py")
+mirror = _module("sadl_mirror_bench", BENCHES / "mirror.py")
 
 # cell: signoff bench, its figure, the instance path of the cell in the bench, compared members
 CELLS = {
@@ -63,7 +64,7 @@ def split(deck):
 def bench_deck(cell, corner, folder, control=None, mismatch=False, netlists=NETLISTS):
     """The cell's sign-off bench on its schematic netlist, optionally with another control section.
 
-    A pair bench's bench.inc is written into folder, where the deck must run.
+    The bench's bench.inc is written into folder, where the deck must run.
     """
     if cell not in CELLS:
         raise PelgromError(f"no bench for {cell}; the cells are {', '.join(CELLS)}")
@@ -73,15 +74,12 @@ def bench_deck(cell, corner, folder, control=None, mismatch=False, netlists=NETL
     header = corner.model_lines(mismatch) + f".param vdd={corner.vdd:g}"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if cell == "sadl_mirror":
-        circuit, own = split((BENCHES / "mirror.sp").read_text())
-        circuit = f"{header}\n.include {netlist}\n{circuit}"
-    else:
-        circuit, own = split(pair.DECK.read_text())
-        try:
-            (folder / "bench.inc").write_text(pair.bench_include(cell, header, netlist))
-        except SpiceError as error:
-            raise PelgromError(str(error)) from None
+    bench = mirror if cell == "sadl_mirror" else pair
+    circuit, own = split(bench.DECK.read_text())
+    try:
+        (folder / "bench.inc").write_text(bench.bench_include(cell, header, netlist))
+    except SpiceError as error:
+        raise PelgromError(str(error)) from None
     return (f"* {cell} at {corner.name}\n{circuit}\n.control\nset num_threads=1\n"
             f"{own if control is None else control}\n.endc\n.end\n")
 

@@ -1,4 +1,5 @@
 * sadl_mirror: 10 uA into REF, OUT held at the reference's drain voltage
+.include bench.inc
 
 Xdut ref out 0 sadl_mirror
 Iref 0 feed 10u

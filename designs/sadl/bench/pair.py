@@ -4,14 +4,13 @@ Under `signoff run` the header, netlist and run folder come from the SIGNOFF_* v
 Otherwise they come from the arguments, on the schematic netlist in build/netlist.
 """
 
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures, run_bench  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, cell_include, print_figures, run_bench  # noqa: E402
 
 DECK = Path(__file__).with_name("pair.sp")
 CONFIG = ROOT / "signoff" / "sadl.toml"
@@ -24,12 +23,8 @@ def bench_include(cell, header, netlist):
     """bench.inc: models or the sign-off header, the cell's netlist, and pair_dut around the cell."""
     if cell not in CELLS:
         raise SpiceError(f"{cell} is not a pair cell; the pair cells are {', '.join(CELLS)}")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SpiceError(f"no netlist {netlist}")
-    if not re.search(rf"(?im)^\.subckt\s+{cell}\s+{PORTS}\s*$", netlist.read_text(errors="replace")):
-        raise SpiceError(f"{netlist} defines no .subckt {cell} {PORTS}")
-    lines = [header, f".include {netlist}", f".subckt pair_dut {PORTS}", f"Xcell {PORTS} {cell}", ".ends"]
+    lines = cell_include(header, netlist, cell, PORTS)
+    lines += [f".subckt pair_dut {PORTS}", f"Xcell {PORTS} {cell}", ".ends"]
     return "\n".join(lines) + "\n"
 
 
