@@ -1,15 +1,27 @@
 """The array benches' common part: every cell output of a unit array held at one level, the
-unit bias of a corner, and the output currents and the rise of the unit sources above VSS read
-at one operating point."""
+unit bias of a corner, and the output currents, the rise of the unit sources above VSS and the
+voltages of chosen nodes read at one operating point."""
 
 import math
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from sadl.netlist import logical_lines
-from sadl.spice import SpiceError, run_bench
+from sadl.spice import SpiceError, read_figures, run
+from sadl.wiring import number
 
 BIAS = ["VBIAS", "VCAS", "VSS"]
 SOURCE_DEVICE = "sg13_lv_nmos"
+VOLTAGE = re.compile(r"^v\(([^()\s]+)\)\s*=\s*(\S+)$")
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    currents: dict
+    rise_mv: float
+    level_v: float
+    voltages: dict
 
 
 def ports(netlist, cell, held):
@@ -34,12 +46,57 @@ def source_nodes(netlist, source_l_um):
         words = line.split()
         if words and words[0].upper().startswith("X") and length in line and SOURCE_DEVICE in line:
             nodes.add(words[3])
+
+    # Without this the rise reads 0 on a netlist of other sizes than sizing.json
+    if not nodes:
+        raise SpiceError(f"no {SOURCE_DEVICE} of {length} for the unit sources in {netlist}")
     return sorted(node for node in nodes if node != "VSS")
 
 
-def deck(cell, order, held, vbias, vcas, level, sources):
-    """Outputs held at level through 0 V-referenced sources, printed as NAME_ua, and the
-    largest source node voltage as vss_rise_mv."""
+def cascode_drains(netlist, cell, cascode_l_um, units):
+    """Drain nodes of the cascodes (the devices of the cascode's L in .subckt cell) that sit on
+    each net of units or on its NET__* pieces, one entry a device. A net with other than its
+    number of units of them fails."""
+    if not Path(netlist).is_file():
+        raise SpiceError(f"no netlist {netlist}")
+    drains = {net: [] for net in units}
+    inside = False
+    for line in logical_lines(Path(netlist).read_text(errors="replace")):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x") or SOURCE_DEVICE not in words:
+            continue
+        if len(words) < 5:
+            raise SpiceError(f"device line with too few nodes: {line!r}")
+        lengths = [word[2:] for word in words if word.lower().startswith("l=")]
+        if len(lengths) != 1:
+            raise SpiceError(f"device line without one l=: {line!r}")
+        if not math.isclose(_length_um(lengths[0], line), cascode_l_um, rel_tol=1e-6):
+            continue
+        owner = words[1].partition("__")[0]
+        if owner in drains:
+            drains[owner].append(words[1])
+
+    wrong = [f"{net} has {len(nodes)}, not {units[net]}" for net, nodes in drains.items() if len(nodes) != units[net]]
+    if wrong:
+        raise SpiceError(f"cascode drains of .subckt {cell} in {netlist}: {'; '.join(wrong[:4])}")
+    return drains
+
+
+def probe(node, order):
+    """ngspice name of a node of the array: a port is the bench's own node."""
+    return node.lower() if node in order else f"xarray.{node.lower()}"
+
+
+def deck(cell, order, held, vbias, vcas, level, sources, probes=()):
+    """Outputs held at level through 0 V-referenced sources, printed as NAME_ua, the largest
+    source node voltage as vss_rise_mv and the voltage of every probe as v(probe)."""
     lines = [f"* {cell}: every cell output held at the full-scale S level", ".include bench.inc", "",
              f"Xarray {' '.join(name.lower() for name in order)} {cell}",
              f"Vbias vbias 0 {vbias:.6g}", f"Vcas vcas 0 {vcas:.6g}", "Vvss vss 0 0"]
@@ -49,6 +106,9 @@ def deck(cell, order, held, vbias, vcas, level, sources):
     lines += [f"let {name.lower()}_ua = -i(V{name.lower()}) * 1e6" for name in held]
     lines += [f"print {' '.join(name.lower() + '_ua' for name in held[index:index + 8])}"
               for index in range(0, len(held), 8)]
+    probes = list(probes)
+    lines += [f"print {' '.join(f'v({name})' for name in probes[index:index + 8])}"
+              for index in range(0, len(probes), 8)]
     lines.append("let rise = 0")
     lines += [f"let rise = max(rise, v(xarray.{node}))" for node in sources]
     lines += ["let vss_rise_mv = rise * 1000", "print vss_rise_mv", ".endc", ".end"]
@@ -58,15 +118,39 @@ def deck(cell, order, held, vbias, vcas, level, sources):
 def read_held(setup, sizing, cell, held):
     """Output currents in uA by port name and vss_rise_mv, at the setup's corner with the bias
     and S level of sizing.json."""
+    point = read_operating_point(setup, sizing, cell, held)
+    return point.currents, point.rise_mv
+
+
+def read_operating_point(setup, sizing, cell, held, nodes=()):
+    """Output currents in uA, vss_rise_mv, the held level in V as the deck applies it and the
+    voltage in V of each node of the array in nodes, at the setup's corner with the bias and S
+    level of sizing.json."""
     netlist = setup.netlists[0]
     bias, stack = sizing["bias"][setup.corner.name], sizing["stack"][setup.corner.name]
     sources = source_nodes(netlist, sizing["cells"]["dac8_unit"]["M1"]["l"])
-    text = deck(cell, ports(netlist, cell, held), held, bias["vbias_v"], bias["vcas_v"], stack["s_v"], sources)
-    include = f"{setup.header}\n.include {netlist}\n"
+    order = ports(netlist, cell, held)
+    probes = {node: probe(node, order) for node in nodes}
+
+    # The level is rounded as the deck writes it, so that a drain on the port reads no drop
+    level = float(f"{stack['s_v']:.6g}")
+    text = deck(cell, order, held, bias["vbias_v"], bias["vcas_v"], level, sources, probes.values())
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    (setup.folder / "bench.inc").write_text(f"{setup.header}\n.include {netlist}\n")
+    output = run(text, setup.folder, "array")
+
     names = [f"{name.lower()}_ua" for name in held] + ["vss_rise_mv"]
-    found = run_bench(setup, text, "array", include, names)
-    currents = {name: found[f"{name.lower()}_ua"] for name in held}
-    return currents, found["vss_rise_mv"]
+    found = read_figures(output, names)
+    printed = read_voltages(output, probes.values())
+    return OperatingPoint(currents={name: found[f"{name.lower()}_ua"] for name in held},
+                          rise_mv=found["vss_rise_mv"], level_v=level,
+                          voltages={node: printed[name] for node, name in probes.items()})
+
+
+def read_voltages(text, probes):
+    """'v(probe) = value' lines of ngspice output -> {probe: volts} for every probe asked for;
+    a probe missing or not a number fails."""
+    return read_figures(text, list(probes), VOLTAGE)
 
 
 def hand_sigma_pct(sizing, units):
@@ -77,3 +161,13 @@ def hand_sigma_pct(sizing, units):
         raise ValueError(f"a cell needs at least one unit, not {units}")
     shares = sizing["matching"]["shares"]
     return 100 * math.hypot(shares["source"], shares["cascode"]) / math.sqrt(units)
+
+
+def _length_um(text, line):
+    try:
+        metres = number(text, "m", "device length")
+    except SpiceError:
+        metres = 0.0
+    if not metres > 0:
+        raise SpiceError(f"device length not read: {line!r}")
+    return metres * 1e6

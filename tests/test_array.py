@@ -8,12 +8,13 @@ import numpy as np
 import pytest
 
 from sadl import array_bench, patterns
-from sadl.spice import SpiceError, load_corners, read_figures, run
+from sadl.spice import BenchSetup, SpiceError, load_corners, read_figures, run
 from sadl.xschem import array_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = json.loads((ROOT / "designs" / "dac8" / "sizing.json").read_text())
 NETLIST = ROOT / "build" / "netlist" / "dac8_array.spice"
+CASES = ROOT / "tests" / "cases"
 
 spec = importlib.util.spec_from_file_location("array_bench", ROOT / "designs" / "dac8" / "bench" / "array.py")
 bench = importlib.util.module_from_spec(spec)
@@ -103,6 +104,14 @@ def test_source_nodes_of_an_extracted_netlist(tmp_path):
     assert array_bench.source_nodes(netlist, 2.18) == ["VSS__3"]
 
 
+def test_netlist_without_the_source_length_fails(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt dac8_array U0 VBIAS VCAS VSS\n"
+                       "X0 mid VBIAS VSS VSS sg13_lv_nmos w=5.45u l=2.13u\n.ends\n")
+    with pytest.raises(SpiceError, match="no sg13_lv_nmos of l=2.18u"):
+        array_bench.source_nodes(netlist, 2.18)
+
+
 def test_hand_sigma_by_hand():
     sizing = {"matching": {"shares": {"source": 0.03, "cascode": 0.04}}}
     assert array_bench.hand_sigma_pct(sizing, 4) == pytest.approx(2.5)
@@ -117,6 +126,38 @@ def test_schematic_bench_carries_the_unit_current(tmp_path):
     assert figures["u0_ua"] == pytest.approx(8 * unit, rel=1e-3)
     assert figures["b0_ua"] == pytest.approx(unit, rel=1e-3)
     assert figures["vss_rise_mv"] == 0
+
+
+def test_schematic_bench_reads_no_lane_drop(tmp_path, capsys):
+    assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 0
+    names = ["lane_drop_max_mv", "lane_drop_hand_mv", "lane_drop_u27_mv", "lane_drop_spare_mv"]
+    assert read_figures(capsys.readouterr().out, names) == dict.fromkeys(names, 0)
+
+
+def test_bench_fails_when_the_hand_drop_disagrees(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "hand_drop_mv", lambda *args: 0.5)
+    assert bench.main(["--corner", "tt", "--folder", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert read_figures(output.out, ["lane_drop_max_mv", "lane_drop_hand_mv"]) == {"lane_drop_max_mv": 0,
+                                                                                    "lane_drop_hand_mv": 0.5}
+    assert "wrong nodes" in output.err
+
+
+def test_simulated_drop_of_the_case_against_the_hand_solve(tmp_path):
+    # The hand solve draws each cell's simulated current per unit, so the case's sizes need not
+    # match sizing.json. The unit sizes are set to the case's only for the bench to find its devices.
+    case = CASES / "array_lane_drop.spice"
+    sizing = SIZING | {"cells": {"dac8_unit": {"M1": {"w": 5.45, "l": 2.18}, "M2": {"w": 6.0, "l": 0.2}}}}
+    corner = load_corners(bench.LIMITS)["tt"]
+    setup = BenchSetup(corner, corner.model_lines() + f".param vdd={corner.vdd:g}", [case], tmp_path)
+    drains = array_bench.cascode_drains(case, "dac8_array", 0.2, {"B1": 2, "B0": 1})
+    point = array_bench.read_operating_point(setup, sizing, "dac8_array", ["B1", "B0"], ["B1__2", "B1__3", "B0__1"])
+    drops = bench.drops_mv(point.voltages, drains, point.level_v)
+    resistors, _ = bench.by_net(*bench.parasitics(case))
+    for cell, units in (("B1", 2), ("B0", 1)):
+        unit_a = point.currents[cell] / units * 1e-6
+        assert drops[cell] == pytest.approx(bench.hand_drop_mv(resistors[cell], cell, drains[cell], unit_a), rel=0.01)
+    assert drops["B1"] == pytest.approx(4.0 * point.currents["B1"] / 20, rel=0.01)
 
 
 def test_unknown_corner_fails(tmp_path, capsys):
