@@ -88,7 +88,7 @@ test: $(NETLISTS) lvs-klayout check-geometry | $(STAMP)
 	$(PY) -m pytest -q tests
 
 # Both rewrite committed files: fit.json, then sizing.json and the sizes in the schematics
-# (the demo array's schematic carries the unit's sizes too).
+# (both arrays' flat schematics carry the unit's sizes too).
 fit: | $(STAMP)
 	$(PY) -m sadl.sizing.fit -o designs/dac8/fit.json
 
@@ -96,6 +96,7 @@ sizing: | $(STAMP)
 	$(PY) -m sadl.sizing.cell designs/dac8/targets.toml -o $(SIZING)
 	$(PY) -m sadl.xschem $(SIZING) designs/dac8/xschem
 	$(PY) designs/sadl/xschem/schematics.py
+	$(PY) designs/dac8/xschem/array.py
 
 stack: $(NETLISTS) | $(STAMP)
 	for corner in $(CORNERS); do \

@@ -117,6 +117,16 @@ def test_candidate_length_set_by_the_least_allowed(kit, low):
     assert entry["l_um"] == pytest.approx(388.6)
 
 
+@pytest.mark.parametrize("hot", ["ss_hot", "tt"])
+def test_candidate_length_set_by_the_largest_wiring(kit, hot):
+    # the same allowed R_L everywhere and 1.35 ohm of wiring at one corner: (131 - 1.35 - 0.467) / 0.333
+    wiring = dict.fromkeys(CORNERS, 1.0)
+    wiring[hot] = 1.35
+    record, _ = load.candidates(_fits(), dict.fromkeys(CORNERS, 131.0), PLAN, kit, CURRENT, LIMIT, wiring)
+    entry = next(item for item in record if (item["w_um"], item["count"]) == (5.0, 6))
+    assert entry["l_um"] == pytest.approx(387.55)
+
+
 def test_current_density_just_past_the_kit_limit(kit):
     # 2 um x 2 segments carry at most 4.8 mA
     plan = dict(PLAN, segment_w_um=[2.0], segments=[2], pair_limit_pct=100)

@@ -57,11 +57,15 @@ def test_vcas_window_in_the_file():
 def test_load_in_the_file_keeps_the_budget():
     load = SIZING["load"]
     current = load["full_scale_a"] * (1 + SIZING["budget"]["full_scale_allowance"])
+    # the 1 ohm of wiring at 27 C by TC1 = 3.53e-3 /K at 125 C and -40 C
+    wiring = {"tt": 1.0, "ss_hot": 1 + 98 * 3.53e-3, "ff_cold": 1 - 67 * 3.53e-3}
     for corner, figures in load["corners"].items():
-        assert figures["r_l_ohm"] == pytest.approx(figures["shape_ohm"] + load["wiring_ohm"])
+        assert figures["wiring_ohm"] == pytest.approx(load["wiring_ohm_27c"] * wiring[corner], rel=1e-5)
+        assert figures["r_l_ohm"] == pytest.approx(figures["shape_ohm"] + figures["wiring_ohm"], abs=1e-3)
         assert figures["r_l_ohm"] <= figures["allowed_ohm"]
         # the budget's lowest output stays at or above the level where the switch keeps 50 mV
-        assert figures["v_ol_budget_v"] == pytest.approx(1.08 - 0.005 - figures["r_l_ohm"] * current)
+        # the file keeps six digits, so R_L carries up to 0.0005 ohm, or 1.3 uV at full scale
+        assert figures["v_ol_budget_v"] == pytest.approx(1.08 - 0.005 - figures["r_l_ohm"] * current, abs=5e-6)
         assert figures["v_ol_budget_v"] >= SIZING["stack"][corner]["v_ol_v"] - stack.MARGIN_RESOLUTION_V
     assert load["corners"][load["limiting_corner"]]["allowed_ohm"] - load["corners"][load["limiting_corner"]]["r_l_ohm"] < 1.0
     assert load["current_density_ma_per_um"] <= load["kit_current_limit_ma_per_um"]

@@ -143,3 +143,25 @@ def test_cascode_too_narrow_has_no_operating_point(tmp_path):
     candidate = stack.Stack(5.0, 2.0, 0.15, 0.13, 1.5)
     with pytest.raises(SpiceError):
         stack.evaluate(candidate, CORNERS["ss_hot"], tmp_path)
+
+
+def test_cascode_refused_at_the_far_end_of_its_lane(tmp_path):
+    # the sizing before the lane line: its cascode keeps 62 mV at S and 56 mV 6 mV under it
+    candidate = stack.Stack(5.45, 2.18, 6.0, 0.2, 2.0)
+    without = stack.Bench(lane_drop_v=0.0)
+    at_s = stack.evaluate(candidate, CORNERS["ss_hot"], tmp_path / "at_s", without)
+    at_lane_end = stack.evaluate(candidate, CORNERS["ss_hot"], tmp_path / "lane", stack.Bench())
+    assert stack.Bench().lane_drop_v == 0.006
+    assert at_s.margins()["cascode"] >= 0.06
+    assert not any("cascode" in failure for failure in stack.check([at_s], without))
+    assert at_lane_end.margins()["cascode"] == pytest.approx(at_s.margins()["cascode"] - 0.006, abs=1e-3)
+    assert any("cascode V_DS - V_DSAT" in failure for failure in stack.check([at_lane_end]))
+    # S and V_OL belong to the switch and do not move with the lane
+    assert at_lane_end["s_ol"] == pytest.approx(at_s["s_ol"], abs=1e-3)
+    assert at_lane_end["v_ol"] == pytest.approx(at_s["v_ol"], abs=1e-3)
+
+
+def test_lane_drop_in_the_deck():
+    deck = stack.deck(stack.Stack(5.45, 2.18, 6.0, 0.2, 2.0), CORNERS["tt"], stack.Bench(lane_drop_v=0.0045))
+    assert "Vlane s d 0.0045" in deck
+    assert "Xm2 d vc x 0" in deck

@@ -12,15 +12,17 @@ NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("dac8_unit
 
 
 def _margins(corner, vcas, folder):
-    """Source and cascode margins of the drawn cells' schematic netlists, output held at V_OL and
-    the switch gate at its lowest level, read from shadow devices as the unit bench does."""
+    """Source and cascode margins of the drawn cells' schematic netlists, output held at V_OL,
+    the switch gate at its lowest level and the cascode's drain the budget's lane drop under S,
+    read from shadow devices as the unit bench does."""
     unit = SIZING["cells"]["dac8_unit"]
     gate = corner.vdd - SIZING["budget"]["gate_allowance_v"]
     includes = "\n".join(f".include {path}" for path in NETLISTS)
     deck = f"""* dac8 unit and switch at a VCAS window edge, {corner.name}
 {corner.model_lines()}
 {includes}
-Xunit s vbias vcas 0 dac8_unit
+Xunit d vbias vcas 0 dac8_unit
+Vlane s d {SIZING['budget']['lane_drop_v']}
 Xsw s swp swn outp outn 0 dac8_switch
 Vbias vbias 0 {SIZING['bias'][corner.name]['vbias_v']}
 Vcas vcas 0 {vcas}
@@ -30,7 +32,7 @@ Voutp outp 0 {SIZING['stack'][corner.name]['v_ol_v']}
 Voutn outn 0 {corner.vdd}
 Bsource_d sd1 0 V = v(xunit.mid)
 XS1 sd1 vbias 0 0 sg13_lv_nmos w={unit['M1']['w']}u l={unit['M1']['l']}u ng=1 m=1
-Bcascode_d sd2 0 V = v(s)
+Bcascode_d sd2 0 V = v(d)
 Bcascode_s ss2 0 V = v(xunit.mid)
 XS2 sd2 vcas ss2 0 sg13_lv_nmos w={unit['M2']['w']}u l={unit['M2']['l']}u ng=1 m=1
 .control

@@ -12,6 +12,7 @@ from pathlib import Path
 from sadl.sizing import inl, load, stack, thesis
 from sadl.sizing.mismatch import read_mismatch
 from sadl.spice import SpiceError, load_corners
+from sadl.wiring import read_metal
 
 GENERATED = ("by sadl.sizing.cell (`make sizing`) from designs/dac8/targets.toml and "
              "designs/dac8/fit.json; rerun the command rather than edit this file")
@@ -20,7 +21,7 @@ KIT_MIN_L_UM = 0.13
 PASSES = 3
 # allowances of the error budget and the range each may take
 BUDGET = {"vcas_allowance_v": (0.0, 0.1), "full_scale_allowance": (0.0, 0.2), "bus_drop_v": (0.0, 0.1),
-          "s_dip_v": (0.0, 0.2), "gate_allowance_v": (0.0, 0.1)}
+          "s_dip_v": (0.0, 0.2), "gate_allowance_v": (0.0, 0.1), "lane_drop_v": (0.0, 0.1)}
 
 
 class SizingError(RuntimeError):
@@ -97,6 +98,7 @@ def _bench(targets):
                        gate_allowance_v=budget["gate_allowance_v"],
                        full_scale_allowance=budget["full_scale_allowance"],
                        bus_drop_v=budget["bus_drop_v"],
+                       lane_drop_v=budget["lane_drop_v"],
                        frequency_hz=targets["cell"]["sample_rate_hz"] / 2)
 
 
@@ -295,31 +297,34 @@ def size_load(points, corners, targets, folder, bench):
     """The rppd shape for the R_L that each corner allows, and the load's part of sizing.json.
 
     Returns ({corner: sized R_L}, figures), where the sized R_L is the shape's resistance from
-    the kit's model plus the wiring allowance.
+    the kit's model plus the wiring allowance. The allowance is metal at 27 C, so it is taken at
+    each corner's temperature by the kit's model of wiring.
     """
     plan = targets["load"]
     allowed, _ = stack.allowed_load(points, corners, bench)
     current = bench.full_scale_a * (1 + bench.full_scale_allowance)
     kit = load.read_kit()
     order = [corners[name] for name in corners]
+    wiring = {corner.name: plan["wiring_ohm"] * read_metal(corner.res).factor(corner.temp) for corner in order}
     try:
-        shape, values, record, sigma_limit = load.size(allowed, order, plan, Path(folder) / "load", current, kit)
+        shape, values, record, sigma_limit = load.size(allowed, order, plan, Path(folder) / "load", current, kit,
+                                                       wiring)
     except load.LoadError as error:
         raise SizingError(f"load: {error}") from None
-    r_l = {name: value + plan["wiring_ohm"] for name, value in values.items()}
+    r_l = {name: value + wiring[name] for name, value in values.items()}
     limiting = min(r_l, key=lambda name: allowed[name] - r_l[name])
     per_corner = {}
     for name, ohms in r_l.items():
         vdd = corners[name].vdd
         per_corner[name] = {
-            "r_l_ohm": ohms, "shape_ohm": values[name], "allowed_ohm": allowed[name],
+            "r_l_ohm": ohms, "shape_ohm": values[name], "wiring_ohm": wiring[name], "allowed_ohm": allowed[name],
             "v_fs_v": vdd - ohms * bench.full_scale_a,
             "v_ol_budget_v": vdd - bench.bus_drop_v - ohms * current,
         }
     return r_l, {
         "model": load.MODEL,
         "segment": {"w_um": shape.w_um, "l_um": shape.l_um, "count": shape.count},
-        "wiring_ohm": plan["wiring_ohm"],
+        "wiring_ohm_27c": plan["wiring_ohm"],
         "full_scale_a": bench.full_scale_a,
         "budget_current_a": current,
         "limiting_corner": limiting,

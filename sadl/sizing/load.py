@@ -173,19 +173,20 @@ def plan_sigma_limit(plan):
     return pair_sigma_limit(plan["pair_limit_pct"] / 100, plan["pair_samples"], plan["pair_set_yield"])
 
 
-def candidates(fits, allowed, plan, kit, current_a, sigma_limit):
+def candidates(fits, allowed, plan, kit, current_a, sigma_limit, wiring=None):
     """Each shape's longest segment under the allowed R_L at every corner, with what it fails.
 
-    fits is {(w_um, count): {corner: (head ohm, body ohm per um)}}. Returns the record of every
-    candidate and the shapes that fail nothing.
+    fits is {(w_um, count): {corner: (head ohm, body ohm per um)}}, and wiring the allowance at
+    each corner ({corner: ohm}, the plan's wiring_ohm at every corner when None). Returns the
+    record of every candidate and the shapes that fail nothing.
     """
-    wiring = plan["wiring_ohm"]
+    wiring = wiring or dict.fromkeys(allowed, plan["wiring_ohm"])
     record, fitting = [], []
     for (width, count), lines in fits.items():
         missing = [name for name in allowed if name not in lines]
         if missing:
             raise LoadError(f"shape {width:g} um x {count}: no resistance at {', '.join(missing)}")
-        length = min((allowed[name] - wiring - head) / body for name, (head, body) in lines.items())
+        length = min((allowed[name] - wiring[name] - head) / body for name, (head, body) in lines.items())
         length = snap_um(length, "down") if length > 0 else 0.0
         shape = Shape(width, length, count)
         failures = []
@@ -216,24 +217,25 @@ def least_area(shapes):
     return min(shapes, key=lambda shape: (shape.area_um2, shape.count))
 
 
-def size(allowed, corners, plan, folder, current_a, kit):
+def size(allowed, corners, plan, folder, current_a, kit, wiring=None):
     """The segment shape of least area whose resistance plus the wiring allowance stays at or
     under the allowed R_L at every corner, within the kit's current limit and the pair's sigma.
 
-    allowed is {corner: ohm}; plan holds segment_w_um, segments, wiring_ohm and the pair row.
-    Returns the shape, {corner: ohm of the shape}, the record of every candidate and the pair's
-    sigma limit.
+    allowed and wiring are {corner: ohm}, wiring by default the plan's wiring_ohm at every
+    corner; plan holds segment_w_um, segments, wiring_ohm and the pair row. Returns the shape,
+    {corner: ohm of the shape}, the record of every candidate and the pair's sigma limit.
     """
+    wiring = wiring or dict.fromkeys(allowed, plan["wiring_ohm"])
     sigma_limit = plan_sigma_limit(plan)
     fits = _lines(plan["segment_w_um"], plan["segments"], corners, folder, current_a)
-    record, fitting = candidates(fits, allowed, plan, kit, current_a, sigma_limit)
+    record, fitting = candidates(fits, allowed, plan, kit, current_a, sigma_limit, wiring)
     shape = least_area(fitting)
 
     # the two-length line leaves out the model's field dependence, so the shape is run on its own
     for _ in range(CONFIRM_STEPS):
         values = {corner.name: resistances([shape], corner, Path(folder) / "confirm", current_a)[0]
                   for corner in corners}
-        if all(values[name] + plan["wiring_ohm"] <= allowed[name] for name in values):
+        if all(values[name] + wiring[name] <= allowed[name] for name in values):
             return shape, values, record, sigma_limit
         shape = Shape(shape.w_um, snap_um(shape.l_um - 0.01, "down"), shape.count)
     raise LoadError(f"the shape {shape} does not confirm under the allowed R_L")

@@ -5,7 +5,8 @@ sits at V_X, the source's own V_DSAT plus its margin at rest. The switch gate is
 is the output level where the switch keeps its margin. VCAS is set in the stack itself, with the
 output at V_OL and the gate at its lowest level, so that the source keeps its margin at rest, and
 the VCAS window is where the source and the cascode both keep the bare margin. A PMOS feed device
-carries one LSB from VDD into VCAS, as the bias replica's feed does.
+carries one LSB from VDD into VCAS, as the bias replica's feed does. The cascode's drain sits the
+budget's lane drop under S, as it does at the far end of its lane in the array.
 """
 
 import math
@@ -58,6 +59,7 @@ class Bench:
     gate_allowance_v: float = 0.005
     full_scale_allowance: float = 0.03
     bus_drop_v: float = 0.005
+    lane_drop_v: float = 0.006
     frequency_hz: float = 100e6
     passes: int = 3
     vcas_step_v: float = 1e-3
@@ -158,10 +160,11 @@ Vrs2 rs2 0 0.3
 Vrdf rdf 0 0.7
 Vrgf rgf 0 0.5
 
-* one LSB of the cell
+* one LSB of the cell, the cascode's drain at the far end of its lane
 {device_line('m1', 'x', 'vb', '0', '0', NMOS, stack.source_w, stack.source_l)}
-{device_line('m2', 's', 'vc', 'x', '0', NMOS, stack.cascode_w, stack.cascode_l)}
+{device_line('m2', 'd', 'vc', 'x', '0', NMOS, stack.cascode_w, stack.cascode_l)}
 {device_line('m3', 'o', 'g', 's', '0', NMOS, stack.switch_w, stack.switch_l)}
+Vlane s d {bench.lane_drop_v:g}
 Vdd vdd 0 {vdd}
 Vb vb 0 0.4
 Vc vc 0 0.7

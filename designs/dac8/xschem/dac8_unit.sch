@@ -19,15 +19,15 @@ N 360 0 360 10 {lab=sub}
 N 360 70 360 80 {lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos

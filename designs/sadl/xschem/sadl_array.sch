@@ -13,7 +13,7 @@ C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=VCAS}
 C {devices/iopin.sym} 0 240 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2_0_0
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l3 sig_type=std_logic lab=mid_0_0}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l4 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M1_0_0
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 520 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2_0_1
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l11 sig_type=std_logic lab=mid_0_1}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l12 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M1_0_1
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M2_0_2
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -72,8 +72,8 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l19 sig_type=std_logic lab=mid_0_2}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l20 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M1_0_2
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1320 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M2_0_3
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l27 sig_type=std_logic lab=mid_0_3}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l28 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=M1_0_3
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1720 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 0 0 0 {name=l32 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=M2_0_4
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -120,8 +120,8 @@ C {devices/lab_pin.sym} 1880 0 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l35 sig_type=std_logic lab=mid_0_4}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l36 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M1_0_4
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 2120 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l40 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=M2_0_5
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -144,8 +144,8 @@ C {devices/lab_pin.sym} 2280 0 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 30 0 0 {name=l43 sig_type=std_logic lab=mid_0_5}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l44 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=M1_0_5
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 2520 30 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 0 0 0 {name=l48 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M2_1_0
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l51 sig_type=std_logic lab=mid_1_0}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l52 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M1_1_0
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 520 230 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l56 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M2_1_1
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -192,8 +192,8 @@ C {devices/lab_pin.sym} 680 200 0 0 {name=l58 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l59 sig_type=std_logic lab=mid_1_1}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l60 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M1_1_1
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 920 230 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l64 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M2_1_2
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -216,8 +216,8 @@ C {devices/lab_pin.sym} 1080 200 0 0 {name=l66 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l67 sig_type=std_logic lab=mid_1_2}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l68 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 200 0 0 {name=M1_1_2
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1320 230 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l72 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M2_1_3
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -240,8 +240,8 @@ C {devices/lab_pin.sym} 1480 200 0 0 {name=l74 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l75 sig_type=std_logic lab=mid_1_3}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l76 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M1_1_3
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 1720 230 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l80 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 200 0 0 {name=M2_1_4
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -264,8 +264,8 @@ C {devices/lab_pin.sym} 1880 200 0 0 {name=l82 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1920 230 0 0 {name=l83 sig_type=std_logic lab=mid_1_4}
 C {devices/lab_pin.sym} 1920 200 0 0 {name=l84 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M1_1_4
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 2120 230 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l88 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M2_1_5
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -288,8 +288,8 @@ C {devices/lab_pin.sym} 2280 200 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 230 0 0 {name=l91 sig_type=std_logic lab=mid_1_5}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=M1_1_5
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 2520 230 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 200 0 0 {name=l96 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M2_2_0
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -312,8 +312,8 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l99 sig_type=std_logic lab=mid_2_0}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l100 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=M1_2_0
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -325,7 +325,7 @@ C {devices/lab_pin.sym} 520 430 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 400 0 0 {name=l104 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M2_2_1
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -336,8 +336,8 @@ C {devices/lab_pin.sym} 680 400 0 0 {name=l106 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l107 sig_type=std_logic lab=mid_2_1}
 C {devices/lab_pin.sym} 720 400 0 0 {name=l108 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M1_2_1
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 920 430 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l112 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M2_2_2
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -360,8 +360,8 @@ C {devices/lab_pin.sym} 1080 400 0 0 {name=l114 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1120 430 0 0 {name=l115 sig_type=std_logic lab=mid_2_2}
 C {devices/lab_pin.sym} 1120 400 0 0 {name=l116 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M1_2_2
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 1320 430 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l120 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M2_2_3
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -384,8 +384,8 @@ C {devices/lab_pin.sym} 1480 400 0 0 {name=l122 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l123 sig_type=std_logic lab=mid_2_3}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l124 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=M1_2_3
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 1720 430 0 0 {name=l127 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 400 0 0 {name=l128 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=M2_2_4
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -408,8 +408,8 @@ C {devices/lab_pin.sym} 1880 400 0 0 {name=l130 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1920 430 0 0 {name=l131 sig_type=std_logic lab=mid_2_4}
 C {devices/lab_pin.sym} 1920 400 0 0 {name=l132 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=M1_2_4
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} 2120 430 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 400 0 0 {name=l136 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=M2_2_5
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -432,8 +432,8 @@ C {devices/lab_pin.sym} 2280 400 0 0 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 430 0 0 {name=l139 sig_type=std_logic lab=mid_2_5}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l140 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=M1_2_5
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -445,7 +445,7 @@ C {devices/lab_pin.sym} 2520 430 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 400 0 0 {name=l144 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M2_3_0
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -456,8 +456,8 @@ C {devices/lab_pin.sym} 280 600 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l147 sig_type=std_logic lab=mid_3_0}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l148 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=M1_3_0
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -469,7 +469,7 @@ C {devices/lab_pin.sym} 520 630 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l152 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=M2_3_1
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -480,8 +480,8 @@ C {devices/lab_pin.sym} 680 600 0 0 {name=l154 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 720 630 0 0 {name=l155 sig_type=std_logic lab=mid_3_1}
 C {devices/lab_pin.sym} 720 600 0 0 {name=l156 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M1_3_1
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -493,7 +493,7 @@ C {devices/lab_pin.sym} 920 630 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l160 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 600 0 0 {name=M2_3_2
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -504,8 +504,8 @@ C {devices/lab_pin.sym} 1080 600 0 0 {name=l162 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1120 630 0 0 {name=l163 sig_type=std_logic lab=mid_3_2}
 C {devices/lab_pin.sym} 1120 600 0 0 {name=l164 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=M1_3_2
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -517,7 +517,7 @@ C {devices/lab_pin.sym} 1320 630 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l168 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M2_3_3
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -528,8 +528,8 @@ C {devices/lab_pin.sym} 1480 600 0 0 {name=l170 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l171 sig_type=std_logic lab=mid_3_3}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l172 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 600 0 0 {name=M1_3_3
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -541,7 +541,7 @@ C {devices/lab_pin.sym} 1720 630 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l176 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 600 0 0 {name=M2_3_4
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -552,8 +552,8 @@ C {devices/lab_pin.sym} 1880 600 0 0 {name=l178 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1920 630 0 0 {name=l179 sig_type=std_logic lab=mid_3_4}
 C {devices/lab_pin.sym} 1920 600 0 0 {name=l180 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M1_3_4
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 2120 630 0 0 {name=l183 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l184 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=M2_3_5
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -576,8 +576,8 @@ C {devices/lab_pin.sym} 2280 600 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 630 0 0 {name=l187 sig_type=std_logic lab=mid_3_5}
 C {devices/lab_pin.sym} 2320 600 0 0 {name=l188 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=M1_3_5
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -589,7 +589,7 @@ C {devices/lab_pin.sym} 2520 630 0 0 {name=l191 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 600 0 0 {name=l192 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M2_4_0
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -600,8 +600,8 @@ C {devices/lab_pin.sym} 280 800 0 0 {name=l194 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l195 sig_type=std_logic lab=mid_4_0}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l196 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=M1_4_0
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -613,7 +613,7 @@ C {devices/lab_pin.sym} 520 830 0 0 {name=l199 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 800 0 0 {name=l200 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=M2_4_1
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -624,8 +624,8 @@ C {devices/lab_pin.sym} 680 800 0 0 {name=l202 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 720 830 0 0 {name=l203 sig_type=std_logic lab=mid_4_1}
 C {devices/lab_pin.sym} 720 800 0 0 {name=l204 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M1_4_1
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -637,7 +637,7 @@ C {devices/lab_pin.sym} 920 830 0 0 {name=l207 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 800 0 0 {name=l208 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=M2_4_2
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -648,8 +648,8 @@ C {devices/lab_pin.sym} 1080 800 0 0 {name=l210 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1120 830 0 0 {name=l211 sig_type=std_logic lab=mid_4_2}
 C {devices/lab_pin.sym} 1120 800 0 0 {name=l212 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M1_4_2
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -661,7 +661,7 @@ C {devices/lab_pin.sym} 1320 830 0 0 {name=l215 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 800 0 0 {name=l216 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M2_4_3
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -672,8 +672,8 @@ C {devices/lab_pin.sym} 1480 800 0 0 {name=l218 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1520 830 0 0 {name=l219 sig_type=std_logic lab=mid_4_3}
 C {devices/lab_pin.sym} 1520 800 0 0 {name=l220 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=M1_4_3
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -685,7 +685,7 @@ C {devices/lab_pin.sym} 1720 830 0 0 {name=l223 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l224 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 0 {name=M2_4_4
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -696,8 +696,8 @@ C {devices/lab_pin.sym} 1880 800 0 0 {name=l226 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1920 830 0 0 {name=l227 sig_type=std_logic lab=mid_4_4}
 C {devices/lab_pin.sym} 1920 800 0 0 {name=l228 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=M1_4_4
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -709,7 +709,7 @@ C {devices/lab_pin.sym} 2120 830 0 0 {name=l231 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 800 0 0 {name=l232 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=M2_4_5
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -720,8 +720,8 @@ C {devices/lab_pin.sym} 2280 800 0 0 {name=l234 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 830 0 0 {name=l235 sig_type=std_logic lab=mid_4_5}
 C {devices/lab_pin.sym} 2320 800 0 0 {name=l236 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 800 0 0 {name=M1_4_5
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -733,7 +733,7 @@ C {devices/lab_pin.sym} 2520 830 0 0 {name=l239 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2520 800 0 0 {name=l240 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=M2_5_0
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -744,8 +744,8 @@ C {devices/lab_pin.sym} 280 1000 0 0 {name=l242 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l243 sig_type=std_logic lab=mid_5_0}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l244 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=M1_5_0
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -757,7 +757,7 @@ C {devices/lab_pin.sym} 520 1030 0 0 {name=l247 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l248 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=M2_5_1
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -768,8 +768,8 @@ C {devices/lab_pin.sym} 680 1000 0 0 {name=l250 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 1030 0 0 {name=l251 sig_type=std_logic lab=mid_5_1}
 C {devices/lab_pin.sym} 720 1000 0 0 {name=l252 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=M1_5_1
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -781,7 +781,7 @@ C {devices/lab_pin.sym} 920 1030 0 0 {name=l255 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l256 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1000 0 0 {name=M2_5_2
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -792,8 +792,8 @@ C {devices/lab_pin.sym} 1080 1000 0 0 {name=l258 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 1030 0 0 {name=l259 sig_type=std_logic lab=mid_5_2}
 C {devices/lab_pin.sym} 1120 1000 0 0 {name=l260 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=M1_5_2
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -805,7 +805,7 @@ C {devices/lab_pin.sym} 1320 1030 0 0 {name=l263 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 1000 0 0 {name=l264 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=M2_5_3
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -816,8 +816,8 @@ C {devices/lab_pin.sym} 1480 1000 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 1030 0 0 {name=l267 sig_type=std_logic lab=mid_5_3}
 C {devices/lab_pin.sym} 1520 1000 0 0 {name=l268 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1000 0 0 {name=M1_5_3
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -829,7 +829,7 @@ C {devices/lab_pin.sym} 1720 1030 0 0 {name=l271 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 1000 0 0 {name=l272 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1000 0 0 {name=M2_5_4
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -840,8 +840,8 @@ C {devices/lab_pin.sym} 1880 1000 0 0 {name=l274 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 1030 0 0 {name=l275 sig_type=std_logic lab=mid_5_4}
 C {devices/lab_pin.sym} 1920 1000 0 0 {name=l276 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=M1_5_4
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -853,7 +853,7 @@ C {devices/lab_pin.sym} 2120 1030 0 0 {name=l279 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 1000 0 0 {name=l280 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1000 0 0 {name=M2_5_5
 l=0.2u
-w=6u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -864,8 +864,8 @@ C {devices/lab_pin.sym} 2280 1000 0 0 {name=l282 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2320 1030 0 0 {name=l283 sig_type=std_logic lab=mid_5_5}
 C {devices/lab_pin.sym} 2320 1000 0 0 {name=l284 sig_type=std_logic lab=sub}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=M1_5_5
-l=2.18u
-w=5.45u
+l=2.13u
+w=6.39u
 ng=1
 m=1
 model=sg13_lv_nmos
