@@ -5,8 +5,8 @@ Each finding of the reviews of the dac8 plan and of its first cells, with its fa
 severity, the fix (or the reason there is none yet) and the test or run that covers it. R1 to R8
 come from the review of the plan, R9 to R12 from the review of the first cells and of the
 changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the demo cells of
-the matching primitives and the source array, and R13 and R14 from the review of the plan for
-the switch, bias and load cells. Severity is high where the finding would let a
+the matching primitives and the source array, R13 and R14 from the review of the plan for
+the switch, bias and load cells, and R20 and R23 from the review of the plan for the top. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
 a check or a run, and low where it bears on the next release only.
 
@@ -147,8 +147,8 @@ a check or a run, and low where it bears on the next release only.
      - None yet. Equation 2.14 and the unit_zhalf row must be evaluated with the extracted
        output capacitance when the switch cells are placed.
      - Open with dac8_switch's four weights and the top. The array bench reports the lane of
-       every cell and the worst of each weight (103.1 ohm and 91.9 fF for the unary weight),
-       for the switch bench to hang on S.
+       every cell and the worst of each weight (106.4 ohm at 27 C, 143.2 ohm at 125 C, and
+       94.6 fF for the unary weight), for the switch bench to hang on S.
    * - R13 the load and the output buses take the switch's margin at ss_hot
      - R_L scaled by the sheet ratio alone (131 ohm at tt, 144 ohm at ss_hot) leaves out the
        kit's tc1 and tc2, 2 percent at 125 C, so the drawn load is about 147 ohm at ss_hot. With
@@ -158,9 +158,9 @@ a check or a run, and low where it bears on the next release only.
      - The error budget of sizing (doc/design.md). V_OL is taken with the full-scale current
        3 percent high and 5 mV of bus drop. R_L is the drawn rppd shape from the kit's model
        at each corner's resistor corner and temperature (heads and both temperature
-       coefficients in it) plus 1 ohm of wiring, at or under what each corner allows. sizing.json
-       gives R_L per corner (131.52 ohm at ss_hot, against 131.60 allowed), and the load row
-       will be one-sided.
+       coefficients in it) plus 1 ohm of wiring at 27 C taken at the corner's temperature (R20),
+       at or under what each corner allows. sizing.json gives R_L per corner (131.58 ohm at
+       ss_hot, against 131.60 allowed), and the load row will be one-sided.
      - In part. tests/test_stack.py (allowed R_L by hand, a load just past it), tests/test_load.py
        (the 125 C rise against tc1, tc2 and the heads' tc1, the heads against rzspec, every
        corner against sheet times squares, the shape choice), tests/test_sizing.py (sizing.json
@@ -174,8 +174,42 @@ a check or a run, and low where it bears on the next release only.
      - One error budget in designs/dac8/targets.toml. The source and the cascode keep 60 mV at
        rest with the gate 5 mV low, VCAS is set where the source keeps 60 mV, and sizing.json
        gives the VCAS window per corner. The search moved to a 2.0 um switch, whose higher S
-       pays for the margins with R_L. At ss_hot the window is 0.664 to 0.691 V around 0.677 V.
+       pays for the margins with R_L. With the lane line (R23) the window at ss_hot is 0.686 to
+       0.712 V around 0.699 V.
      - tests/test_stack.py (rest margins and window sides just past 60 mV and 10 mV),
        tests/test_vcas_window.py (each edge on the cells' netlists reads 50 mV within 1 mV),
        tests/test_sizing.py (budget out of range, a 200 mV margin refused). The bias and switch
        rows that take their limits from the budget come with those cells.
+   * - R20 RC netlists carry 27 C metal at every corner
+     - Magic writes extracted wiring as plain resistors and `signoff` extracts one netlist for
+       all corners, while the kit's Rparasitic has TC1 = 3.53e-3 /K. At 125 C the worst lane's
+       3.2 mV is 4.3 mV, and the load's 1 ohm of wiring is 1.35 ohm against 0.08 ohm of R_L slack.
+       The error-budget sizing's load came to 131.87 ohm at ss_hot, 0.27 ohm over what it allows.
+     - high
+     - sadl/wiring.py reads TC1, TC2 and res_rpara from the kit's model files and rewrites every
+       wiring resistor of an extracted netlist to a temperature. sadl.spice.bench_setup gives
+       every command bench its extracted netlist at the run's temperature, and the mirror's deck
+       became a command bench for it. Sizing takes the load's wiring allowance at each corner's
+       temperature (1.35 ohm at ss_hot), which shortened the segments to 13.2 um.
+     - tests/test_wiring.py (1 ohm at 125 C reads 1 + 98 TC1, the kit's Rparasitic against the
+       rewritten wire in ngspice at -40 and 125 C, garbled resistor lines, missing and garbled
+       model files, bench_setup at each corner), tests/test_sizing.py and tests/test_load.py
+       (wiring per corner in sizing.json and in the load search). The array, unit and demo
+       benches ran at temperature in `signoff run` of both configurations on 2026-12-20. The
+       switch, bias and load benches take it when they land.
+   * - R23 the static lane drop is in no budget line
+     - The array's lanes drop 3.2 mV at 27 C and 4.3 mV at 125 C from U27's pin to its farthest
+       cascode drain, and sizing put the drain at S, so at ss_hot the cascode's 62 mV of rest
+       margin fell to about 56 mV, under its 60 mV.
+     - high
+     - lane_drop_v = 6 mV in the budget (4.5 mV for the array, 1.5 mV for the top's fan-in).
+       Sizing judges the cascode and the VCAS window with the drain 6 mV under S. The source
+       moved to 6.39 um / 2.13 um (W/L = 3.0) and the cascode to 4 um / 0.2 um, with R_L and the
+       switch unchanged. The array bench reads each cell's drop to its cascode drains from the
+       extracted netlist, and the row array_lane_drop holds it to 4.5 mV.
+     - tests/test_stack.py (the former sizing keeps 62 mV at S and is refused at S - 6 mV),
+       tests/test_vcas_window.py (edges with the drain 6 mV under S), tests/test_array_lanes.py
+       and tests/test_array.py (drops by hand, worst cell in both orders, drain counts, the
+       10 percent agreement with the hand solve). In `signoff run` of 2026-12-20 the row read
+       3.28, 4.41 and 2.50 mV at tt, ss_hot and ff_cold, against hand solves of 3.30, 4.45 and
+       2.52 mV. The top's fan-in row comes with dac8_rc.toml.

@@ -29,7 +29,7 @@ in designs/sadl, signed off on its own in signoff/sadl.toml. doc/primitives.md d
 | `make pictures` | redraws doc/images from the demo cells' GDS |
 | `make stack` | the unit cell bench on the schematic netlists at tt, ss_hot and ff_cold |
 | `make fit` | rewrites designs/dac8/fit.json, the first-order MOS parameters (about 10 s) |
-| `make sizing` | rewrites designs/dac8/sizing.json and the sizes in the schematics (6 min 19 s on 6 workers on 2026-12-20) |
+| `make sizing` | rewrites designs/dac8/sizing.json and the sizes in the schematics (5 min 41 s on 6 workers on 2026-12-20) |
 | `make clean` | removes build/ |
 
 Both `make` and `make test` set up everything themselves on a fresh machine. The first target
@@ -66,9 +66,19 @@ fresh stack runs, to the schematics and to the rows of signoff/dac8.toml, so a s
 After a change to targets.toml or to the sizing code, run `make sizing` and commit what it wrote.
 
 targets.toml holds the error budget of the stack ([budget]: VCAS, full-scale current, bus drop,
-gate level and S dip) and the candidates of the rppd load ([load]). sizing.json gives per corner
-the bias, the VCAS window, the margins, and R_L of the load's segment shape from the kit's rppd
-model (sadl/sizing/load.py), so later cells take their row limits from it.
+gate level, S dip and the lane drop from S to the farthest cascode drain) and the candidates of
+the rppd load ([load]). sizing.json gives per corner the bias, the VCAS window, the margins, and
+R_L of the load's segment shape from the kit's rppd model (sadl/sizing/load.py) plus the wiring
+allowance at the corner's temperature, so later cells take their row limits from it.
+
+## Wiring at temperature
+
+Magic writes extracted wiring as plain resistors at 27 C, and `signoff` extracts one netlist for
+all corners. Every command bench therefore gets its extracted netlist through
+sadl.spice.bench_setup, which writes a copy into the run folder with each wiring resistor scaled
+by the kit's model of metal (Rparasitic in resistors_mod.lib, its TC1 and TC2, and res_rpara of
+the corner's resistor library) to the run's temperature (sadl/wiring.py). The benches of both
+configurations are command benches for this reason, the mirror's included.
 
 The unit bench (designs/dac8/bench/unit.py and unit.sp) is a command bench of `signoff`, which
 runs it on the extracted cells at the three corners. Its rows (unit_current, unit_rout,

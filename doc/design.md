@@ -30,8 +30,8 @@ dac8_switch (one LSB):
 
 | cell | device | W (um) | L (um) | role |
 | --- | --- | --- | --- | --- |
-| dac8_unit | M1 | 5.45 | 2.18 | source |
-| dac8_unit | M2 | 6.0 | 0.2 | cascode |
+| dac8_unit | M1 | 6.39 | 2.13 | source |
+| dac8_unit | M2 | 4.0 | 0.2 | cascode |
 | dac8_switch | M1, M2 | 2.0 | 0.13 | switch halves, per LSB |
 
 Each schematic also holds the kit's ptap1 (R1) between VSS and the body net sub, because the
@@ -90,7 +90,9 @@ For each candidate, sizing runs one ngspice deck per corner (sadl/sizing/stack.p
 output is then swept down from VDD with the switch gate at VDD, and V_OL is the level at which
 the switch keeps 50 mV of V_DS - V_DSAT. With the output at V_OL and the gate 5 mV under VDD,
 VCAS is swept, and the VCAS that sizing sets is the one at which the source keeps 60 mV. The two
-sweeps are repeated until V_OL and VCAS settle. The same VCAS sweep gives the window, from the
+sweeps are repeated until V_OL and VCAS settle. The cascode's drain sits 6 mV under S throughout,
+behind a 6 mV source in the deck, because in the block it sits at the far end of its lane in the
+array and of the top's fan-in (the lane line of the budget below). The same VCAS sweep gives the window, from the
 VCAS where the source keeps 50 mV to the one where the cascode does. A 4 um / 1 um PMOS, the
 feed device of the future bias replica, carries 10 uA from VDD into VCAS and must keep 50 mV at
 ss_hot.
@@ -99,9 +101,13 @@ The search takes the narrowest switch per LSB first (it gives the largest R_L), 
 highest source overdrive (the smallest W/L, so the smallest area), then the cascode length
 whose smallest fitting width has the least C_EQ. A source whose gm/I at tt is over 12 /V is
 refused, to keep it out of weak inversion. Each candidate is run at ss_hot first and dropped at
-its first failing corner. The first fit is a 2.0 um switch per LSB, a source of W/L = 2.5 and a
-6 um / 0.2 um cascode. The 1.5 um switch of the first sizing leaves its cascode 37 mV at ss_hot
-once the source keeps 60 mV and the gate sits 5 mV low.
+its first failing corner. The first fit is a 2.0 um switch per LSB, a source of W/L = 3.0 and a
+4 um / 0.2 um cascode. The 1.5 um switch of the first sizing leaves its cascode 37 mV at ss_hot
+once the source keeps 60 mV and the gate sits 5 mV low. With the lane line, the source of
+W/L = 2.5 that the error-budget sizing drew no longer fits at 2.0 um. Its widest cascode of the
+search (8 um / 0.2 um) keeps 58 mV at ss_hot, and its 6 um cascode 56 mV, so the search moves on
+to W/L = 3.0. The lower overdrive there lowers V_X by 11 mV at ss_hot, which the cascode gets
+back.
 
 ### Error budget
 
@@ -116,7 +122,8 @@ rows of later cells can read them.
 | bus drop to the farthest switch | 5 mV | V_OL taken 5 mV lower | the top row |
 | switch gate high level | VDD less 5 mV | the source and the cascode judged with the gate 5 mV low | the switch row |
 | dip of S during a transition | 25 mV | not in sizing; the cascode keeps 60 - 10 - 25 = 25 mV through it | the switch row |
-| R_L at each corner, with the kit's temperature coefficients and heads | none | R_L of the drawn segment shape from the kit's model, at or under what each corner allows | the load rows |
+| drop from S to the farthest cascode drain, metal at the corner's temperature | 6 mV: 4.5 mV in the array's lane, 1.5 mV in the top's fan-in | the cascode and the VCAS window judged with the drain 6 mV under S | the array row array_lane_drop (4.5 mV), and the top's fan-in in dac8_rc.toml |
+| R_L at each corner, with the kit's temperature coefficients and heads | none | R_L of the drawn segment shape from the kit's model plus the wiring allowance at the corner's temperature, at or under what each corner allows | the load rows |
 
 The gate allowance is not in the plan's table. With the gate 5 mV low S falls by about as much,
 and that comes off the cascode's rest margin, so sizing takes it there. The switch gets its own
@@ -125,52 +132,67 @@ margin with the gate at VDD, which is its worse case.
 The 3 percent enters V_OL only as a larger drop across R_L. The switch's V_GS at 3 percent more
 current, about 2 mV higher at its gm/I, is not in the stack run.
 
-Levels and bias from `make sizing` on 2026-12-20:
+Levels and bias from `make sizing` on 2026-12-20, with the lane line:
 
 | corner | VBIAS (V) | VCAS (V) | VCAS window (V) | V_X (V) | V_OL (V) | S at V_OL (V) | S with output at VDD (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.363 | 0.626 | 0.614 to 0.737 | 0.235 | 0.709 | 0.509 | 0.538 |
-| ss_hot | 0.374 | 0.677 | 0.664 to 0.691 | 0.289 | 0.729 | 0.509 | 0.541 |
-| ff_cold | 0.342 | 0.578 | 0.566 to 0.768 | 0.201 | 0.712 | 0.526 | 0.552 |
+| tt | 0.345 | 0.647 | 0.634 to 0.754 | 0.227 | 0.709 | 0.509 | 0.538 |
+| ss_hot | 0.350 | 0.699 | 0.686 to 0.712 | 0.278 | 0.729 | 0.509 | 0.541 |
+| ff_cold | 0.327 | 0.596 | 0.584 to 0.782 | 0.195 | 0.712 | 0.526 | 0.552 |
 
-V_DS - V_DSAT at V_OL in mV, the source and the cascode with the gate 5 mV under VDD:
+V_DS - V_DSAT at V_OL in mV, the source and the cascode with the gate 5 mV under VDD and the
+cascode's drain 6 mV under S:
 
 | corner | source | cascode | switch | feed |
 | --- | --- | --- | --- | --- |
-| tt | 60 | 144 | 50 | 226 |
-| ss_hot | 60 | 62 | 50 | 128 |
-| ff_cold | 60 | 216 | 50 | 309 |
+| tt | 60 | 142 | 50 | 206 |
+| ss_hot | 60 | 61 | 50 | 105 |
+| ff_cold | 60 | 212 | 50 | 290 |
 
-At ss_hot the window is 12.5 mV below the set VCAS and 14.0 mV above it. It is wider than the
+At ss_hot the window is 12.6 mV below the set VCAS and 13.7 mV above it. It is wider than the
 margins suggest because V_X moves by about 0.8 V per volt of VCAS, the cascode's body effect.
-VCAS must be delivered per corner by dac8_bias (0.578 to 0.677 V) inside these windows.
-tests/test_vcas_window.py checks each edge on the schematic netlists of the cells, where the
-source or the cascode reads 50 mV within 1 mV.
+VCAS must be delivered per corner by dac8_bias (0.596 to 0.699 V) inside these windows.
+tests/test_vcas_window.py checks each edge on the schematic netlists of the cells, with the
+cascode's drain 6 mV under S, where the source or the cascode reads 50 mV within 1 mV.
+
+The lane line cost the source's overdrive, not R_L. The switch stays at 2.0 um, so V_OL and the
+R_L that each corner allows are unchanged (131.60 ohm at ss_hot). The source moved from
+5.45 um / 2.18 um (11.9 um2) to 6.39 um / 2.13 um (13.6 um2), the cascode from 6 um to 4 um at
+0.2 um, and the unit tile from 33.3 to 34.9 um2, 3.6 percent more array. VCAS at ss_hot rose
+22 mV to 0.699 V, which takes 23 mV of the feed device's margin (105 mV left against its 50).
+The cascode keeps 61.4 mV at ss_hot with its drain 6 mV under S, and about 67 mV at S itself.
 
 ### Load
 
 R_L is the shape of rppd that dac8_load will draw, not a sheet ratio. At each corner the budget
 allows R_L up to (VDD - 5 mV - V_OL) / (1.03 x 2.55 mA). sadl/sizing/load.py runs the kit's
 rppd model at the corner's resistor corner and temperature for every candidate width and segment
-count, at two lengths, and takes the longest segment whose resistance plus 1 ohm of wiring
-stays at or under the allowed R_L at all three corners. Of the shapes that pass the kit's
+count, at two lengths, and takes the longest segment whose resistance plus the wiring allowance
+stays at or under the allowed R_L at all three corners. The allowance is 1 ohm of metal at 27 C,
+taken at each corner's temperature by the kit's Rparasitic model (TC1 = 3.53e-3 /K): 1.35 ohm at
+125 C and 0.76 ohm at -40 C. Of the shapes that pass the kit's
 current limit and the P against N row (0.5 percent for all of 40 samples, in 99 percent of the
 sets of 40, so a pair sigma of at most 0.137 percent), the one of least area is drawn. The
 chosen shape is run once more on its own.
 
 | segment | value |
 | --- | --- |
-| W x L | 5.0 um x 13.23 um |
+| W x L | 5.0 um x 13.2 um |
 | segments in parallel, per resistor | 6 |
-| area per resistor | 397 um2 |
+| area per resistor | 396 um2 |
 | current density at 2.627 mA | 0.088 mA/um, against the kit's 1.2 mA/um (rppdG2_ipspec) |
 | P against N sigma, from the kit's smm_rsh, smm_w and smm_l | 0.113 percent |
 
-| corner | resistor corner, temperature | shape (ohm) | R_L with wiring (ohm) | allowed (ohm) | full-scale level (V) | lowest level in the budget (V) |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | typ, 27 C | 116.72 | 117.72 | 139.36 | 0.780 | 0.766 |
-| ss_hot | wcs, 125 C | 130.52 | 131.52 | 131.60 | 0.745 | 0.730 |
-| ff_cold | bcs, -40 C | 104.44 | 105.44 | 138.10 | 0.811 | 0.798 |
+| corner | resistor corner, temperature | shape (ohm) | wiring (ohm) | R_L with wiring (ohm) | allowed (ohm) | full-scale level (V) | lowest level in the budget (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | typ, 27 C | 116.46 | 1.00 | 117.46 | 139.36 | 0.780 | 0.766 |
+| ss_hot | wcs, 125 C | 130.23 | 1.35 | 131.58 | 131.60 | 0.744 | 0.729 |
+| ff_cold | bcs, -40 C | 104.21 | 0.76 | 104.97 | 138.10 | 0.812 | 0.799 |
+
+The error-budget sizing had taken the 1 ohm at 27 C at every corner, so its load (13.23 um
+segments) came to 131.87 ohm at ss_hot with the metal at 125 C, 0.27 ohm over what ss_hot
+allows. The segments are now 0.03 um shorter, and R_L fell 0.26 ohm at tt and 0.47 ohm at
+ff_cold.
 
 The heads (rzspec of 35 ohm um per end) have a temperature coefficient of their own, -950
 ppm/K, so the drawn resistor rises 1.84 percent from 27 to 125 C where the body alone rises
@@ -186,16 +208,17 @@ the full-scale swing from 0.334 V to 0.300 V.
 
 ### Source and cascode
 
-The unit sigma is taken at ff_cold, where the source's gm/I is highest (14.0 /V). The
+The unit sigma is taken at ff_cold, where the source's gm/I is highest (15.0 /V). The
 sensitivities of the unit current to each gate come from the operating point, so the cascode's
 threshold error enters through the source's drain. Of the 1.61 percent, the cascode takes
-0.16 percent and the 2 um switch 0.02 percent, which leaves 1.60 percent for the source. Pelgrom
-with A_VT, A_beta and the W and L sigmas then gives W x L = 11.9 um2 at W/L = 2.5, drawn as
-5.45 um / 2.18 um. The unit sigma of the three devices is 1.604 percent.
+0.20 percent and the 2 um switch 0.02 percent, which leaves 1.60 percent for the source. Pelgrom
+with A_VT, A_beta and the W and L sigmas then gives W x L = 13.6 um2 at W/L = 3.0, drawn as
+6.39 um / 2.13 um. The unit sigma of the three devices is 1.607 percent.
 
-Equation 2.17 puts the cascode at 0.24 um / 0.2 um (C_EQ = 0.69 fF), far under anything that
-fits. Feed headroom and the cascode's own margin at ss_hot raise it to 6.0 um at 0.2 um
-(C_EQ = 5.7 fF). At 0.13 um the halo threshold needs the same 6 um for a slightly larger C_EQ.
+Equation 2.17 puts the cascode at 0.28 um / 0.2 um (C_EQ = 0.77 fF), far under anything that
+fits. Feed headroom and the cascode's own margin at ss_hot raise it to 4.0 um at 0.2 um
+(C_EQ = 3.9 fF). At 0.13 um the halo threshold needs 6 um, and at 0.3 um also 6 um, each for a
+larger C_EQ.
 
 ### Output impedance
 
@@ -207,9 +230,9 @@ taken out because it loads the output whether the unit is on or off.
 
 | corner | equation 2.14, DC (Mohm) | AC run, DC (Mohm) | equation 2.14, 100 MHz (Mohm) | AC run, 100 MHz (Mohm) | R_T at 100 MHz (kohm) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 35.0 | 35.0 | 1.86 | 1.81 | 7.3 |
-| ss_hot | 29.1 | 29.1 | 1.59 | 1.55 | 6.2 |
-| ff_cold | 43.0 | 43.0 | 2.16 | 2.09 | 8.5 |
+| tt | 32.75 | 32.75 | 2.38 | 2.30 | 9.3 |
+| ss_hot | 27.19 | 27.19 | 2.03 | 1.96 | 7.9 |
+| ff_cold | 40.06 | 40.06 | 2.76 | 2.64 | 10.8 |
 
 ### Unit Monte Carlo
 
@@ -217,13 +240,14 @@ tests/test_montecarlo.py runs two units that share VBIAS and VCAS at ff_cold wit
 mismatch models (300 samples, seed 11), each with its switch half and its output at V_OL. Run
 on 2026-12-20 with the sizing above (montecarlo.unit_sigma, the function that the test calls),
 the unit sigma read 1.55 percent against the 1.61 percent budget, and the run with mismatch on
-the sources alone read 1.47 percent against 1.59 percent from Pelgrom.
+the sources alone read 1.46 percent against 1.59 percent from Pelgrom. That deck puts the
+cascode's drain at S, not 6 mV under it.
 
 ## Unit bench
 
 designs/dac8/bench/unit.sp holds one unit and its switch half with the bias of sizing.json for
 the corner. The load is 255 times the corner's R_L from sizing.json, so one unit puts OUTP at
-its nominal full-scale level (0.780, 0.745 and 0.811 V at tt, ss_hot and ff_cold), above the
+its nominal full-scale level (0.780, 0.744 and 0.812 V at tt, ss_hot and ff_cold), above the
 V_OL where sizing leaves the switch its bare margin. Shadow devices of the same sizes sit at the cell's terminal
 voltages and give each device's V_DS - V_DSAT, which the extracted netlist cannot give by name.
 It prints the current at the full-scale level and with OUTP at VDD, the output resistance at
@@ -234,22 +258,23 @@ and `signoff run` runs it on the extracted cells, where the rows below are the p
 that bows the transfer by at most 0.1 LSB (0.4/255 of the current), the output resistance that
 keeps it there, and the fs/2 impedance that equation 2.3 needs for 50 dBc.
 
-From `signoff run signoff/dac8.toml` on 2026-12-20, on the extracted cells:
+From `signoff run signoff/dac8.toml` on 2026-12-20 with the lane-line sizing, on the extracted
+cells with their wiring at the corner's temperature:
 
 | row | limit | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| unit_current (uA) | 9.8 to 10.2 | 10.001 | 10.000 | 10.000 |
-| unit_rout (Mohm) | at least 21.38 | 38.7 | 29.9 | 49.7 |
-| unit_compression (%) | at most 0.157 | 0.068 | 0.093 | 0.048 |
-| unit_zhalf (kohm) | at least 132.33 | 2264 | 1763 | 2773 |
+| unit_current (uA) | 9.8 to 10.2 | 10.003 | 10.001 | 10.003 |
+| unit_rout (Mohm) | at least 21.389 | 36.5 | 28.3 | 46.6 |
+| unit_compression (%) | at most 0.157 | 0.072 | 0.098 | 0.052 |
+| unit_zhalf (kohm) | at least 132.38 | 2914 | 2252 | 3572 |
 
-The rout and zhalf limits are taken at the largest R_L of any corner, 131.52 ohm at ss_hot. At
-that run's full-scale level the extracted cell kept 60.5 mV on the source, 66.9 mV on the
-cascode (gate at VDD) and 64.2 mV on the switch at ss_hot.
+The rout and zhalf limits are taken at the largest R_L of any corner, 131.575 ohm at ss_hot. At
+that run's full-scale level the extracted cell kept 61.0 mV on the source, 72.3 mV on the
+cascode (gate at VDD, drain at S) and 64.0 mV on the switch at ss_hot.
 
 The planted fault cascode_narrow (tests/faults/cascode_narrow.patch) draws the cascode 1 um wide
 in sizing.json and the schematic alike, so LVS still matches, while VCAS stays as sized for
-6 um. In the `signoff run` of 2026-12-20 the row unit_current caught it with 8.88 uA at ss_hot.
+4 um. In the `signoff run` of 2026-12-20 the row unit_current caught it with 9.28 uA at ss_hot.
 
 Equation 2.14 is checked on the extracted cells by this AC run, which carries the extracted
 capacitances. The hand form of equation 2.14 is not evaluated with extracted capacitances.
@@ -270,12 +295,12 @@ Metal1 pin shape with a Metal1 text label in the top cell. The switch pair is on
 device whose middle diffusion is S.
 
 From `signoff run signoff/dac8.toml` on 2026-12-20, DRC, LVS and extraction pass for both
-cells. dac8_unit is 33.3 um2 and dac8_switch, with its 2 um halves, 6.30 um2.
+cells. dac8_unit is 34.9 um2 and dac8_switch, with its 2 um halves, 6.30 um2.
 
 ## Source array
 
 dac8_array places 256 dac8_unit instances on a 16 x 16 lattice inside a ring of 68 dummy units
-and a closed ptap guard ring (96.96 x 153.93 um with the output collectors, 14,925 um2). Each
+and a closed ptap guard ring (96.06 x 160.95 um with the output collectors, 15,461 um2). Each
 unary cell takes 4 units in one column and the point reflections of those units in the mirror
 column, so its centroid is the array centre and any linear gradient cancels inside the cell.
 The rows of the four cells that share a column pair are chosen so that their sums of squared
@@ -313,8 +338,9 @@ cascodes reach which output label, and takes the lattice from their gate centres
 cell's unit count against its weight, the centroid of every unary cell and of B2 and B1 against
 the lattice centre (tolerance 0.05 um), that every position of the outer ring holds a device
 that reaches no output, and that the ptap forms one closed loop around every gate, under Metal1
-and with no stretch longer than 0.68 um without a contact. On the built array all 71 items pass.
-The ring has 1312 contacts and its longest stretch without one is 0.20 um.
+and with no stretch longer than 0.68 um without a contact. On the built array all 71 items pass
+(`make test` of 2026-12-20). The ring has 1346 contacts and its longest stretch without one is
+0.37 um.
 
 Two planted faults are caught by it in `signoff run`:
 
@@ -331,14 +357,14 @@ kit's deck on a patched copy. It is not a fault entry of its own.
 sadl.gradient reads the placement back from the GDS (`make gradient`) and computes the largest
 |INL| and |DNL| under a 1 percent linear gradient across the array (in x, in y and along the
 diagonal) and a quadratic one rising from the centre to 1 percent at the corners, for dac8_array
-and for a plain row-by-row placement switched in order. From `make gradient` on 2026-12-19:
+and for a plain row-by-row placement switched in order. From `make gradient` on 2026-12-20:
 
 | gradient, 1 percent | dac8_array INL (LSB) | dac8_array DNL (LSB) | row by row INL (LSB) | row by row DNL (LSB) |
 | --- | --- | --- | --- | --- |
 | linear x | 0.0003 | 0.0003 | 0.0212 | 0.0377 |
 | linear y | 0.0010 | 0.0010 | 0.3388 | 0.0750 |
 | linear diagonal | 0.0005 | 0.0005 | 0.1777 | 0.0563 |
-| quadratic | 0.0355 | 0.0436 | 0.1120 | 0.0335 |
+| quadratic | 0.0346 | 0.0421 | 0.1120 | 0.0335 |
 
 Under a linear gradient every unary cell keeps its sum, and only B0, alone off the centre, moves
 the INL. tests/test_gradient.py holds that against a hand sum. The switching sequence was chosen
@@ -349,50 +375,77 @@ cells in the sequence sit in different column pairs.
 
 designs/dac8/bench/array.py holds every cell output at the full-scale S level of sizing.json,
 biases the units as the unit bench does, and reads the 35 cell currents at one operating point
-(KLU, 2 s on the extracted netlist against 30 s with ngspice's default solver). INL and DNL come
-from the cell sums with an endpoint fit. The outputs are held at S of sizing.json at V_OL (0.509,
-0.509 and 0.526 V at tt, ss_hot and ff_cold). From `signoff run signoff/dac8.toml` on
-2026-12-20, on the extracted array:
+(KLU, 2 s for the solve on the extracted netlist against 30 s with ngspice's default solver).
+INL and DNL come from the cell sums with an endpoint fit. The outputs are held at S of
+sizing.json at V_OL (0.509, 0.509 and 0.526 V at tt, ss_hot and ff_cold). From `signoff run
+signoff/dac8.toml` on 2026-12-20 with the lane-line sizing, on the extracted array with its
+wiring at the corner's temperature:
 
 | row | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
-| array_inl (LSB) | 0.0038 | 0.0029 | 0.0046 | at most 0.1 |
-| array_dnl (LSB) | 0.0015 | 0.0013 | 0.0018 | at most 0.1 |
-| array_full_scale (mA) | 2.5298 | 2.5350 | 2.5247 | 2.499 to 2.601 |
+| array_inl (LSB) | 0.0037 | 0.0039 | 0.0035 | at most 0.1 |
+| array_dnl (LSB) | 0.0015 | 0.0017 | 0.0013 | at most 0.1 |
+| array_full_scale (mA) | 2.5286 | 2.5286 | 2.5296 | 2.499 to 2.601 |
+| array_lane_drop (mV) | 3.28 | 4.41 | 2.50 | at most 4.5 |
 
 | Monte Carlo row, 40 fixed seeds at ff_cold | figure | limit |
 | --- | --- | --- |
-| array_inl_mc, worst sample (LSB) | 0.376 | 0.5 |
-| array_inl_mc_3sigma (LSB) | 0.412 (mean 0.211, sigma 0.067) | 0.5 |
+| array_inl_mc, worst sample (LSB) | 0.345 | 0.5 |
+| array_inl_mc_3sigma (LSB) | 0.415 (mean 0.220, sigma 0.065) | 0.5 |
 | array_dnl_mc, worst sample (LSB) | 0.211 | 0.5 |
-| array_cell_sigma, U15 against the unary mean (%) | 0.510 | 0.71 |
+| array_cell_sigma, U15 against the unary mean (%) | 0.585 | 0.71 |
 
 The hand figure for a unary cell is the unit's source and cascode shares of sizing.json over
-the root of 8 units, 0.567 percent. A 20-sample Monte Carlo of the schematic array at ff_cold,
-all 31 cells pooled (tests/test_array.py, seed 7), reads 0.558 percent.
+the root of 8 units, 0.568 percent. A 20-sample Monte Carlo of the schematic array at ff_cold,
+all 31 cells pooled (tests/test_array.py, seed 7), read 0.558 percent on 2026-12-20.
 
-The same runs report the wiring. The unit sources sit up to 0.71 mV above the VSS port at every
-corner, which costs 0.8 percent of the full scale (2.530 mA against 2.550 mA on the schematic at
-tt). The largest resistance from an output pin to a unit of its cell is 103 ohm and the largest
-capacitance of an output net is 92 fF (U lanes that run the full height of the array). Signoff
-extracts one netlist for all corners, so these two figures do not change with the corner. The
-92 fF sits at the switch's source S, against 5.7 fF of C_EQ per unit that sizing assumed, so
-equation 2.14 must be evaluated with it when the switch cells are placed.
+### Wiring of the array
 
-The bench also prints every cell's lane, from lane_r_u0_ohm and lane_c_u0_ff to lane_r_spare_ohm
-and lane_c_spare_ff, and the worst lane of each weight for the switch cells' bench to hang on S.
-These are lane_r_w8_ohm and lane_c_w8_ff over the 31 unary cells, and w4, w2 and w1 for B2, B1
-and B0. A weight's worst resistance and worst capacitance are picked apart, so they may come from
-two cells. In the run of 2026-12-20 they do: U27 has the largest resistance and U13 the largest
-capacitance.
+Magic writes the array's wiring at 27 C, and the kit's model of metal (Rparasitic) has TC1 =
+3.53e-3 /K, so the bench runs a copy of the extracted netlist with every wiring resistor at the
+corner's temperature (README, Wiring at temperature). Metal is then 35 percent more resistive at
+ss_hot and 24 percent less at ff_cold than extracted. The unit sources sit up to 0.72 mV above
+the VSS port at tt, 0.97 mV at ss_hot and 0.55 mV at ff_cold, which costs 0.8 percent of the
+full scale (2.529 mA against 2.550 mA on the schematic at tt).
 
-| weight | worst lane R (ohm) | worst lane C (fF) | cells |
+The lane of a cell is its output net from the pin to its units. The largest resistance from an
+output pin to a unit of its cell is 106.4 ohm at 27 C (U27, 143.2 ohm at 125 C) and the largest
+capacitance of an output net is 94.6 fF (U13). Both sit at the switch's source S, against 5.7 fF
+of C_EQ per unit that sizing assumed, so equation 2.14 must be evaluated with them when the
+switch cells are placed. The bench prints every cell's lane, from lane_r_u0_ohm and
+lane_c_u0_ff to lane_r_spare_ohm and lane_c_spare_ff, and the worst lane of each weight for the
+switch cells' bench to hang on S (lane_r_w8_ohm and lane_c_w8_ff over the 31 unary cells, and
+w4, w2 and w1 for B2, B1 and B0). A weight's worst resistance and worst capacitance are picked
+apart, so they may come from two cells, as they do for the unary weight.
+
+| weight | worst lane R at tt (ohm) | at ss_hot (ohm) | at ff_cold (ohm) | worst lane C (fF) | cells |
+| --- | --- | --- | --- | --- | --- |
+| 8 | 106.4 (U27) | 143.2 | 81.2 | 94.6 (U13) | U0 to U30, 87.7 to 106.4 ohm and 72.5 to 94.6 fF at tt |
+| 4 | 71.1 | 95.7 | 54.3 | 69.9 | B2 |
+| 2 | 74.2 | 99.9 | 56.7 | 56.3 | B1 |
+| 1 | 63.6 | 85.5 | 48.5 | 20.1 | B0 |
+| spare | 73.1 | 98.4 | 55.8 | 35.8 | SPARE |
+
+The lane's static drop is a line of the error budget. The bench finds each cell's cascode drains
+in the extracted netlist (the drains of the devices of the cascode's L on the cell's net, exactly
+one per unit, or the bench fails), prints their node voltages from the same operating point, and
+takes the drop from the held pin to the lowest drain. It prints every cell's drop
+(lane_drop_u0_mv and on), each weight's worst and the largest, which the row array_lane_drop
+holds to the array's 4.5 mV of the budget's 6 mV. For the worst cell it also solves the lane's
+resistors by hand, with sizing.json's unit current drawn out of each drain and the pin held
+(lane_drop_hand_mv), and the bench fails when the two differ by more than 10 percent, since that
+means the drop was read on the wrong nodes.
+
+| corner, metal temperature | largest drop, simulated (mV) | hand solve of that lane (mV) | next cell (mV) |
 | --- | --- | --- | --- |
-| 8 | 103.1 (U27) | 91.9 (U13) | U0 to U30, 84.0 to 103.1 ohm and 70.9 to 91.9 fF |
-| 4 | 68.6 | 67.6 | B2 |
-| 2 | 71.6 | 54.1 | B1 |
-| 1 | 61.4 | 19.4 | B0 |
-| spare | 70.5 | 34.3 | SPARE |
+| tt, 27 C | 3.276 (U27) | 3.304 | 3.174 (U14) |
+| ss_hot, 125 C | 4.409 (U27) | 4.447 | 4.272 (U14) |
+| ff_cold, -40 C | 2.502 (U27) | 2.522 | 2.424 (U14) |
+
+The hand solve reads 0.9 percent high because the units carry 9.92 uA in the extracted array
+against the 10.00 uA of sizing.json. At ss_hot the row has 0.09 mV to spare, so any layout change
+that lengthens the unary lanes must be taken with the row in view. The binary cells drop 1.6 mV
+at most (B2 at ss_hot).
 
 ### Sign-off time on the array
 
@@ -430,7 +483,13 @@ only while CLK is high. They are set up before the falling edge and held after t
 The bench decoder gives its lines unequal delays spread over that window, so a latch that does
 not hold, or data launched on the falling edge, shows up in the SFDR and glitch figures.
 
-Bias. dac8_bias must deliver a VCAS inside the window of each corner above (0.664 to 0.691 V at
+Bias. dac8_bias must deliver a VCAS inside the window of each corner above (0.686 to 0.712 V at
 ss_hot), from a replica fed by a PMOS that keeps 50 mV of margin at ss_hot, and its bench prints
 V_X and the distance to the nearer window edge at each corner.
+
+Wiring at temperature. Every later bench that reads an RC extraction or hangs extracted wiring
+on a node (the switch bench's lanes, the bias bench's lines, the load's wiring, dac8_rc.toml)
+takes the wiring at the corner's temperature. A command bench gets that from
+sadl.spice.bench_setup. Lane figures copied from the array bench must be taken at the same
+corner's temperature.
 

@@ -69,7 +69,7 @@ source array needs a routing of its own.
 | sadl_pair_id | interdigitated_pair | A and B 4 fingers each, dummies 4, of 2 / 1 um, one ptap1 | 105.3 |
 | sadl_pair_cc | common_centroid_pair, 2 x 2 | A and B 4 fingers each, dummies 8, of 2 / 1 um, one ptap1 | 188.1 |
 | sadl_guard | interdigitated_pair inside guard_ring | as sadl_pair_id, ptap ring in place of the ptap1 | 141.9 |
-| sadl_array | unit_array, 4 x 4 inside a ring of 20 dummies | 36 dac8_unit, members OA to OD of 4 units each | 1443 |
+| sadl_array | unit_array, 4 x 4 inside a ring of 20 dummies | 36 dac8_unit, members OA to OD of 4 units each | 1502 |
 
 ![sadl_mirror](images/sadl_mirror.png)
 
@@ -93,11 +93,12 @@ nets that look alike.
 
 ## Benches and figures
 
-Each demo cell has a bench that `signoff` runs on the extracted netlist.
+Each demo cell has a command bench that `signoff` runs on the extracted netlist, with the wiring
+brought to the corner's temperature first (README, Wiring at temperature).
 
 | bench | setup | prints |
 | --- | --- | --- |
-| mirror (designs/sadl/bench/mirror.sp) | 10 uA into REF, OUT held at the voltage of REF | ratio, error_pct |
+| mirror (mirror.py and mirror.sp) | 10 uA into REF, OUT held at the voltage of REF | ratio, error_pct |
 | pair_id, pair_cc, guard (pair.py and pair.sp) | 20 uA tail from S, both gates at 0.8 V, drains at VDD | imbalance_pct (I_A - I_B over their mean) |
 | array (array.py, on sadl.array_bench as dac8_array's bench is) | VBIAS and VCAS of the unit from sizing.json, every output at the unit's full-scale S level | unit_min_ua, unit_max_ua, spread_pct, oa_error_pct, vss_rise_mv |
 
@@ -113,19 +114,20 @@ tests/test_pelgrom.py and tests/test_array_bench.py hold.
 | --- | --- | --- | --- |
 | mirror error (REF against OUT) | 2 and 8 fingers | 16.35 | 3.58 |
 | pair imbalance (A against B) | 4 and 4 fingers | 20.87 | 4.08 |
-| array member OA | 4 units | 14.0 (source) | 0.80 |
+| array member OA | 4 units | 15.0 (source) | 0.80 |
 
-Figures of `signoff run signoff/sadl.toml` on 2026-12-19 (SIGNOFF PASS), on the extracted cells:
+Figures of `signoff run signoff/sadl.toml` on 2026-12-20 (SIGNOFF PASS), on the extracted cells
+with the unit of the lane-line sizing (6.39 um / 2.13 um source, 4 um / 0.2 um cascode):
 
 | row | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
-| mirror_ratio (A/A) | 3.9998 | 3.9998 | 3.9997 | 3.98 to 4.02 |
-| pair_id_imbalance (%) | -0.0005 | -0.0003 | -0.0006 | -0.5 to 0.5 |
+| mirror_ratio (A/A) | 3.9998 | 3.9998 | 3.9998 | 3.98 to 4.02 |
+| pair_id_imbalance (%) | -0.0005 | -0.0005 | -0.0005 | -0.5 to 0.5 |
 | pair_cc_imbalance (%) | 0.0002 | 0.0002 | 0.0002 | -0.5 to 0.5 |
-| guard_imbalance (%) | -0.0005 | -0.0003 | -0.0006 | -0.5 to 0.5 |
-| array_unit_min (uA) | 9.881 | 9.890 | 9.871 | at least 9.8 |
-| array_unit_max (uA) | 9.881 | 9.890 | 9.871 | at most 10.2 |
-| array_spread (%) | 0.0021 | 0.0017 | 0.0025 | at most 0.1 |
+| guard_imbalance (%) | -0.0005 | -0.0005 | -0.0005 | -0.5 to 0.5 |
+| array_unit_min (uA) | 9.890 | 9.890 | 9.895 | at least 9.8 |
+| array_unit_max (uA) | 9.890 | 9.890 | 9.895 | at most 10.2 |
+| array_spread (%) | 0.0021 | 0.0024 | 0.0019 | at most 0.1 |
 
 | Monte Carlo row, 30 fixed seeds at ff_cold | sigma (%) | hand figure (%) | limit (%) |
 | --- | --- | --- | --- |
@@ -133,15 +135,15 @@ Figures of `signoff run signoff/sadl.toml` on 2026-12-19 (SIGNOFF PASS), on the 
 | pair_id_sigma | 3.80 | 4.08 | 5.1 |
 | pair_cc_sigma | 3.51 | 4.08 | 5.1 |
 | guard_sigma | 3.80 | 4.08 | 5.1 |
-| array_sigma | 0.76 | 0.80 | 1.0 |
+| array_sigma | 0.65 | 0.80 | 1.0 |
 
 The mirror's ratio was also run in a 100-sample Monte Carlo on the schematic netlist
 (tests/test_pelgrom.py, seed 5). It read 3.41 percent against the hand figure of 3.58 percent.
 pair_id and guard extract to the same device list and draw the same fixed seeds, so their
 samples are equal and they are not two independent checks of the pair.
 
-The array's units carry 9.88 uA at tt on the extracted cell, against 9.99 uA on the schematic.
+The array's units carry 9.89 uA at tt on the extracted cell, against 9.99 uA on the schematic.
 The supply current of all 16 units (158 uA) returns through the VSS lanes to the collector above
-the array, and the sources of the units sit up to 0.92 mV above the VSS port at every corner
-(vss_rise_mv of the same `signoff run`). At a gm/I near 13 /V that takes 1.2 percent of the
-current. dac8_array carries 16 times the current on a Metal4 supply grid instead (doc/design.md).
+the array, and the sources of the units sit up to 0.93 mV above the VSS port at tt, 1.25 mV at
+ss_hot and 0.71 mV at -40 C, with the metal at each corner's temperature (vss_rise_mv of the same
+`signoff run`). At a gm/I near 13 /V that takes 1.1 percent of the current. dac8_array carries 16 times the current on a Metal4 supply grid instead (doc/design.md).
