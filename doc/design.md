@@ -470,6 +470,12 @@ array run. The budget table of the architecture
 plans 8 core-minutes for DRC, LVS and extraction of the whole block and 20 for the faults, and
 the array takes well under a minute of each. Its Monte Carlo costs 40 runs of about 2.5 s.
 
+With the lane line and the wiring at temperature, .ci/run on a clean clone of ffced86
+(2026-12-20, 2 cores by taskset, empty HOME) took 930 s: 660 tests in 248 s, and for dac8 DRC
+46 s, LVS 23 s, extraction 52 s, the spec rows 358 s and the faults 36 s. Each array run now
+writes its netlist at temperature (about 4 MB) into its run folder and prints 255 drain
+voltages, about 1.4 s of ngspice time on this machine.
+
 ## Rules for parts not built yet
 
 Static bench. The cell-sum method adds single-cell currents, so it cannot see a current loss that
