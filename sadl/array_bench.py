@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sadl.netlist import logical_lines
-from sadl.spice import SpiceError, read_figures, run
+from sadl.spice import SpiceError, read_figures, run_in_folder
 from sadl.wiring import number
 
 BIAS = ["VBIAS", "VCAS", "VSS"]
@@ -37,30 +37,12 @@ def ports(netlist, cell, held):
     return found
 
 
-def source_nodes(netlist, source_l_um):
-    """Source nodes of the unit sources (the devices of the source's L) in an extracted netlist;
-    none in a schematic netlist, whose sources sit on VSS itself."""
-    length = f"l={source_l_um:g}u"
-    nodes = set()
-    for line in logical_lines(Path(netlist).read_text(errors="replace")):
-        words = line.split()
-        if words and words[0].upper().startswith("X") and length in line and SOURCE_DEVICE in line:
-            nodes.add(words[3])
-
-    # Without this the rise reads 0 on a netlist of other sizes than sizing.json
-    if not nodes:
-        raise SpiceError(f"no {SOURCE_DEVICE} of {length} for the unit sources in {netlist}")
-    return sorted(node for node in nodes if node != "VSS")
-
-
-def cascode_drains(netlist, cell, cascode_l_um, units):
-    """Drain nodes of the cascodes (the devices of the cascode's L in .subckt cell) that sit on
-    each net of units or on its NET__* pieces, one entry a device. A net with other than its
-    number of units of them fails."""
+def devices(netlist, cell, l_um):
+    """Terminal lists (drain, gate, source, body) of the unit devices of length l_um in
+    .subckt cell; a device line without its nodes or one l= fails."""
     if not Path(netlist).is_file():
         raise SpiceError(f"no netlist {netlist}")
-    drains = {net: [] for net in units}
-    inside = False
+    found, inside = [], False
     for line in logical_lines(Path(netlist).read_text(errors="replace")):
         words = line.split()
         keyword = words[0].lower()
@@ -77,11 +59,31 @@ def cascode_drains(netlist, cell, cascode_l_um, units):
         lengths = [word[2:] for word in words if word.lower().startswith("l=")]
         if len(lengths) != 1:
             raise SpiceError(f"device line without one l=: {line!r}")
-        if not math.isclose(_length_um(lengths[0], line), cascode_l_um, rel_tol=1e-6):
-            continue
-        owner = words[1].partition("__")[0]
+        if math.isclose(_length_um(lengths[0], line), l_um, rel_tol=1e-6):
+            found.append(words[1:5])
+    return found
+
+
+def source_nodes(netlist, cell, source_l_um):
+    """Source nodes of the unit sources (the devices of the source's L) in an extracted netlist;
+    none in a schematic netlist, whose sources sit on VSS itself."""
+    found = devices(netlist, cell, source_l_um)
+
+    # Without this the rise reads 0 on a netlist of other sizes than sizing.json
+    if not found:
+        raise SpiceError(f"no {SOURCE_DEVICE} of l={source_l_um:g}u for the unit sources in {netlist}")
+    return sorted({terminals[2] for terminals in found} - {"VSS"})
+
+
+def cascode_drains(netlist, cell, cascode_l_um, units):
+    """Drain nodes of the cascodes (the devices of the cascode's L in .subckt cell) that sit on
+    each net of units or on its NET__* pieces, one entry a device. A net with other than its
+    number of units of them fails."""
+    drains = {net: [] for net in units}
+    for drain, *_ in devices(netlist, cell, cascode_l_um):
+        owner = drain.partition("__")[0]
         if owner in drains:
-            drains[owner].append(words[1])
+            drains[owner].append(drain)
 
     wrong = [f"{net} has {len(nodes)}, not {units[net]}" for net, nodes in drains.items() if len(nodes) != units[net]]
     if wrong:
@@ -128,16 +130,14 @@ def read_operating_point(setup, sizing, cell, held, nodes=()):
     level of sizing.json."""
     netlist = setup.netlists[0]
     bias, stack = sizing["bias"][setup.corner.name], sizing["stack"][setup.corner.name]
-    sources = source_nodes(netlist, sizing["cells"]["dac8_unit"]["M1"]["l"])
+    sources = source_nodes(netlist, cell, sizing["cells"]["dac8_unit"]["M1"]["l"])
     order = ports(netlist, cell, held)
     probes = {node: probe(node, order) for node in nodes}
 
     # The level is rounded as the deck writes it, so that a drain on the port reads no drop
     level = float(f"{stack['s_v']:.6g}")
     text = deck(cell, order, held, bias["vbias_v"], bias["vcas_v"], level, sources, probes.values())
-    setup.folder.mkdir(parents=True, exist_ok=True)
-    (setup.folder / "bench.inc").write_text(f"{setup.header}\n.include {netlist}\n")
-    output = run(text, setup.folder, "array")
+    output = run_in_folder(setup, text, "array", f"{setup.header}\n.include {netlist}\n")
 
     names = [f"{name.lower()}_ua" for name in held] + ["vss_rise_mv"]
     found = read_figures(output, names)

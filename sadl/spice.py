@@ -77,6 +77,7 @@ def bench_setup(limits, netlists, corner=None, folder=None):
     wiring is first brought to the run's temperature in the run folder. Otherwise they come from
     the arguments, with the netlists given (the schematic ones).
     """
+    # imported here because sadl.wiring imports this module
     from sadl.wiring import write_at_temperature
 
     corners = load_corners(limits)
@@ -112,11 +113,16 @@ def cell_include(header, netlist, cell, ports):
     return [header, f".include {netlist}"]
 
 
-def run_bench(setup, deck, name, include, names):
-    """Writes bench.inc into the bench's run folder, runs the deck there and reads its figures."""
+def run_in_folder(setup, deck, name, include):
+    """Writes bench.inc into the bench's run folder, runs the deck there and returns its output."""
     setup.folder.mkdir(parents=True, exist_ok=True)
     (setup.folder / "bench.inc").write_text(include)
-    return read_figures(run(deck, setup.folder, name), names)
+    return run(deck, setup.folder, name)
+
+
+def run_bench(setup, deck, name, include, names):
+    """run_in_folder, and the figures that the deck printed."""
+    return read_figures(run_in_folder(setup, deck, name, include), names)
 
 
 def print_figures(figures, names):

@@ -101,7 +101,17 @@ def test_source_nodes_of_an_extracted_netlist(tmp_path):
                        "X0 mid VBIAS VSS__3 VSS sg13_lv_nmos w=5.45u l=2.18u\n"
                        "X1 mid2 VBIAS VSS VSS sg13_lv_nmos w=5.45u l=2.18u\n"
                        "X2 U0__1 VCAS mid VSS sg13_lv_nmos w=6u\n+ l=0.2u\n.ends\n")
-    assert array_bench.source_nodes(netlist, 2.18) == ["VSS__3"]
+    assert array_bench.source_nodes(netlist, "dac8_array", 2.18) == ["VSS__3"]
+
+
+def test_source_nodes_by_number_and_inside_the_array_only(tmp_path):
+    netlist = tmp_path / "array.spice"
+    netlist.write_text(".subckt other A\nX9 mid VBIAS VSS__9 VSS sg13_lv_nmos w=5.45u l=2.18u\n.ends\n"
+                       ".subckt dac8_array U0 VBIAS VCAS VSS\n"
+                       "X0 mid VBIAS VSS__3 VSS sg13_lv_nmos w=5.45u l=2180n\n.ends\n")
+    assert array_bench.source_nodes(netlist, "dac8_array", 2.18) == ["VSS__3"]
+    with pytest.raises(SpiceError, match="no netlist"):
+        array_bench.source_nodes(tmp_path / "none.spice", "dac8_array", 2.18)
 
 
 def test_netlist_without_the_source_length_fails(tmp_path):
@@ -109,7 +119,7 @@ def test_netlist_without_the_source_length_fails(tmp_path):
     netlist.write_text(".subckt dac8_array U0 VBIAS VCAS VSS\n"
                        "X0 mid VBIAS VSS VSS sg13_lv_nmos w=5.45u l=2.13u\n.ends\n")
     with pytest.raises(SpiceError, match="no sg13_lv_nmos of l=2.18u"):
-        array_bench.source_nodes(netlist, 2.18)
+        array_bench.source_nodes(netlist, "dac8_array", 2.18)
 
 
 def test_hand_sigma_by_hand():
