@@ -150,7 +150,7 @@ def footprint(layout, tech, kind, **params):
 
 
 def place(cell, tech, kind, x=0.0, y=0.0, **params):
-    """Places nmos, pmos, ptap1 or ntap1 at (x, y) um. W and L are in um or strings such as
+    """Places nmos, pmos, ptap1, ntap1 or rppd at (x, y) um. W and L are in um or strings such as
     '1.4u'; ng and the other parameters pass to the PCell as strings."""
     layout = cell.layout()
     pcell = _pcell(layout, tech, kind, params)
@@ -162,6 +162,13 @@ def place(cell, tech, kind, x=0.0, y=0.0, **params):
         device.terminals = _mos_terminals(layout, pcell, tech, trans)
     elif kind in ("ptap1", "ntap1"):
         device.terminals = {"B": _boxes(layout, pcell, tech, "Metal1", trans)[:1]}
+    elif kind == "rppd":
+        heads = sorted(_boxes(layout, pcell, tech, "Metal1", trans), key=lambda box: box.bottom)
+        body = _boxes(layout, pcell, tech, "PolyRes", trans)
+        if len(heads) != 2 or len(body) != 1:
+            raise RuntimeError(f"unexpected PCell drawing for {pcell.name}: {len(heads)} Metal1 heads "
+                               f"and {len(body)} PolyRes bodies")
+        device.terminals = {"1": heads[:1], "2": heads[1:], "R": body}
     else:
         raise ValueError(f"no terminal finder for {kind}")
     return device

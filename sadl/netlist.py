@@ -27,26 +27,43 @@ def logical_lines(text):
     return lines
 
 
-def read_devices(path, cell):
-    """Subcircuit calls of .subckt cell -> {instance: {"model", "w", "l", "ng", "m"}}, sizes in um.
-    The kit's substrate and well ties are left out, as the layout draws them at the PCell's size."""
+def spice_um(text):
+    """A SPICE length in um: '5u' or '150n', or a bare number in metres ('5e-6')."""
+    try:
+        return float(text) * 1e6
+    except ValueError:
+        return parse_um(text)
+
+
+def subckt_lines(path, cell):
+    """Logical lines inside .subckt cell of a netlist file."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist {path}")
-    devices, inside, found = {}, False, False
-    for line in logical_lines(path.read_text()):
+    lines, inside, found = [], False, False
+    for line in logical_lines(path.read_text(errors="replace")):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
             found = found or inside
-            continue
-        if keyword == ".ends":
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside:
-            continue
-        if not keyword.startswith("x"):
+        elif inside:
+            lines.append(line)
+    if not found:
+        raise NetlistError(f"{path.name} has no .subckt {cell}")
+    return lines
+
+
+def read_devices(path, cell):
+    """Subcircuit calls of .subckt cell -> {instance: {"model", "w", "l", "ng", "m"}}, sizes in um.
+    The kit's substrate and well ties are left out, as the layout draws them at the PCell's size."""
+    path = Path(path)
+    devices = {}
+    for line in subckt_lines(path, cell):
+        words = line.split()
+        if not words[0].lower().startswith("x"):
             raise NetlistError(f"{path.name}: line not read: {line!r}")
         params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
         plain = [word for word in re.sub(r"\w+\s*=\s*\S+", "", line).split()]
@@ -55,15 +72,13 @@ def read_devices(path, cell):
         try:
             devices[words[0][1:]] = {
                 "model": plain[-1],
-                "w": parse_um(params["w"]),
-                "l": parse_um(params["l"]),
+                "w": spice_um(params["w"]),
+                "l": spice_um(params["l"]),
                 "ng": int(params.get("ng", 1)),
                 "m": int(params.get("m", 1)),
             }
         except (KeyError, ValueError, IndexError) as error:
             raise NetlistError(f"{path.name}: device line not read ({error}): {line!r}") from None
-    if not found:
-        raise NetlistError(f"{path.name} has no .subckt {cell}")
     return devices
 
 

@@ -637,3 +637,215 @@ def _supply_straps(draw, lanes, lane_points, supply, width, bus_width, bottom):
         draw.vbar("Metal4", lane_x, bus_y, max(points), width=width, end=width / 2)
         xs.append(lane_x)
     return draw.hbar("Metal4", min(xs), max(xs), bus_y, width=bus_width, end=width / 2)
+
+
+# rppd array
+RPPD_GAP = 0.4          # poly to poly, so that the outlines of neighbours abut
+RPPD_BUS_GAP = 0.6      # between the bus tracks at one end
+RPPD_HEAD_PAD = 1.3     # Metal1 at each head, from the poly's end outwards: three rows of Via1
+VIA_SPACE = 0.29        # via array space, the larger of the kit's two
+
+
+def _via_row(draw, via, cut, left, right, y):
+    """Vias along one line, centred between left and right at the array space."""
+    inset = draw.tech.rule("Mn_c1")
+    pitch = cut + VIA_SPACE
+    count = int((right - left - 2 * inset - cut) / pitch + 1e-6) + 1
+    if count < 1:
+        raise PrimitiveError(f"no room for {via} between {left:.3f} and {right:.3f} um")
+    start = (left + right) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        centre = _snap(draw.tech, start + index * pitch)
+        draw.rect(via, centre - cut / 2, y - cut / 2, centre + cut / 2, y + cut / 2)
+    return count
+
+
+def _via_field(draw, via, cut, box):
+    """Vias over a box, in rows at the array pitch."""
+    inset = draw.tech.rule("Mn_c1")
+    pitch = cut + VIA_SPACE
+    rows = int((box.height() - 2 * inset - cut) / pitch + 1e-6) + 1
+    if rows < 1:
+        raise PrimitiveError(f"{box} is too low for one row of {via}")
+    middle = (box.bottom + box.top) / 2
+    count = 0
+    for index in range(rows):
+        y = _snap(draw.tech, middle + (index - (rows - 1) / 2) * pitch)
+        count += _via_row(draw, via, cut, box.left, box.right, y)
+    return count
+
+
+def _rppd_checks(tech, members, w, l, join, pattern, dummies, ends, dummy_net, bus_width, bus_metals):
+    w = _length("segment width", w)
+    l = _length("segment length", l)
+    for name, value in (("width", w), ("length", l)):
+        low = tech.rule(f"rppd_min{name[0].upper()}")
+        if value < low - 1e-9:
+            raise PrimitiveError(f"segment {name} {value} um is under the kit's rppd minimum of {low} um")
+        if abs(value / tech.size_grid - round(value / tech.size_grid)) > 1e-6:
+            raise PrimitiveError(f"segment {name} {value} um is off the {tech.size_grid * 1000:.0f} nm grid")
+    if not isinstance(members, dict) or not members:
+        raise PrimitiveError(f"members must map each resistor to its segment count, not {members!r}")
+    for name, count in members.items():
+        if isinstance(count, int) and not isinstance(count, bool) and count < 1:
+            raise PrimitiveError(f"resistor {name} is empty: it needs one segment or more, not {count}")
+    if join not in ("parallel", "series"):
+        raise PrimitiveError(f"join must be 'parallel' or 'series', not {join!r}")
+    if pattern not in ("interdigitated", "centroid"):
+        raise PrimitiveError(f"pattern must be 'interdigitated' or 'centroid', not {pattern!r}")
+    if len(members) < 2:
+        raise PrimitiveError(f"a {pattern} row needs two resistors or more, and {list(members)} is one")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise PrimitiveError(f"a {pattern} row needs a dummy segment at each end, so that every segment has "
+                             f"a neighbour on both sides; dummies = {dummies!r}")
+    ends = dict(ends or {name: (f"{name}1", f"{name}2") for name in members})
+    strangers = sorted(set(ends) - set(members))
+    if strangers:
+        raise PrimitiveError(f"end nets given for {', '.join(map(str, strangers))}, which are not resistors of "
+                             f"{list(members)}")
+    if not isinstance(dummy_net, str) or not dummy_net:
+        raise PrimitiveError(f"the dummies need a net name, not {dummy_net!r}")
+    nets = []
+    for name in members:
+        pair = ends.get(name)
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2 or not all(isinstance(n, str) and n for n in pair):
+            raise PrimitiveError(f"resistor {name} needs two end nets, not {pair!r}")
+        nets += list(pair)
+    if dummy_net in nets or len(set(nets)) != len(nets):
+        raise PrimitiveError(f"end nets {nets} and dummy net {dummy_net} must all differ")
+    if tuple(bus_metals) not in (("Metal3",), ("Metal3", "Metal4")):
+        raise PrimitiveError(f"the buses are on Metal3, or on Metal3 and Metal4, not {bus_metals!r}")
+    bus_width = _length("bus width", bus_width, tech.rule("Mn_a") - 1e-9)
+    return w, l, ends, bus_width
+
+
+def _rppd_pieces(row, join, ends):
+    """Pieces of bus at each end: (end, net or None for a link, member, columns)."""
+    columns = {}
+    for column, name in enumerate(row):
+        columns.setdefault(name, []).append(column)
+    pieces = []
+    for name, cols in columns.items():
+        if name == DUMMY:
+            continue
+        first, second = ends[name]
+        if join == "parallel":
+            pieces += [("bottom", first, name, cols), ("top", second, name, cols)]
+            continue
+        pieces.append(("bottom", first, name, cols[:1]))
+        for index in range(len(cols) - 1):
+            end = "top" if index % 2 == 0 else "bottom"
+            pieces.append((end, None, name, cols[index:index + 2]))
+        last = "top" if len(cols) % 2 else "bottom"
+        pieces.append((last, second, name, cols[-1:]))
+    return pieces
+
+
+def rppd_array(cell, tech, members, w, l, join="parallel", pattern="interdigitated", dummies=1,
+               ends=None, dummy_net="VSS", gap=RPPD_GAP, bus_width=1.0, bus_metals=("Metal3",),
+               x=0.0, y=0.0, label=True):
+    """Resistors of equal rppd segments (w x l um, no bends) side by side in one row, each
+    resistor's segments joined in series or in parallel.
+
+    members maps each resistor to its segment count, and ends maps it to its two end nets
+    (default NAME1 and NAME2). The first end is at the bottom; the second is at the top, except
+    for an even count in series. Each head reaches its bus through a Metal2 stub; the buses run
+    on bus_metals, one track per resistor at each end and the dummies' track outermost at the
+    bottom. Both heads of a dummy are tied to dummy_net.
+    """
+    w, l, ends, bus_width = _rppd_checks(tech, members, w, l, join, pattern, dummies, ends, dummy_net,
+                                         bus_width, bus_metals)
+    gap = _length("segment gap", gap, tech.rule("Gat_b") - 1e-9)
+    for name, value in (("x", x), ("y", y), ("segment gap", gap)):
+        if abs(value / tech.grid - round(value / tech.grid)) > 1e-6:
+            raise PrimitiveError(f"{name} = {value} um is off the {tech.grid * 1000:.0f} nm drawing grid")
+    try:
+        if pattern == "centroid":
+            row = patterns.common_centroid_row(members, dummies)
+        else:
+            row = patterns.interdigitated(members, dummies)
+    except patterns.PatternError as error:
+        raise PrimitiveError(f"rppd array {members}: {error}") from None
+
+    draw = _Drawing(cell, tech)
+    placed = Placed(cell, [row])
+    pitch = _snap(tech, w + gap)
+    size = {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}
+    segments = []
+    for column, name in enumerate(row):
+        segment = devices.place(cell, tech, "rppd", x + column * pitch, y, **size)
+        segments.append(segment)
+        placed.positions.append(Position(name, 0, column, segment.box("R")))
+
+    # one pSD and EXTBlock over the row, since the gaps between the segments' own are under
+    # the layers' space rules
+    for layer in ("pSD", "EXTBlock"):
+        index = cell.layout().find_layer(*tech.layer(layer))
+        outline = db.DBox()
+        for segment in segments:
+            outline += db.Region(segment.instance.cell.begin_shapes_rec(index)).bbox().to_dtype(
+                cell.layout().dbu).transformed(segment.instance.dcplx_trans)
+        draw.rect(layer, outline.left, outline.bottom, outline.right, outline.top)
+
+    # heads: Metal1 grown outwards for a field of Via1, which would otherwise be one row of
+    # about twenty ohms a cut
+    pads = {}
+    for column, segment in enumerate(segments):
+        head = segment.box("1")
+        pads[("bottom", column)] = draw.rect("Metal1", head.left, head.top - RPPD_HEAD_PAD, head.right, head.top)
+        head = segment.box("2")
+        pads[("top", column)] = draw.rect("Metal1", head.left, head.bottom, head.right, head.bottom + RPPD_HEAD_PAD)
+
+    # tracks: one per resistor at each end, the dummies' outermost at the bottom
+    heads_bottom = min(pad.bottom for (end, _), pad in pads.items() if end == "bottom")
+    heads_top = max(pad.top for (end, _), pad in pads.items() if end == "top")
+    step = bus_width + RPPD_BUS_GAP
+    order = list(members)
+    track = {}
+    for index, name in enumerate(order + [DUMMY]):
+        low = heads_bottom - RPPD_BUS_GAP - index * step
+        track[("bottom", name)] = (_snap(tech, low - bus_width), _snap(tech, low))
+    for index, name in enumerate(order):
+        high = heads_top + RPPD_BUS_GAP + index * step
+        track[("top", name)] = (_snap(tech, high), _snap(tech, high + bus_width))
+
+    # Via1 up to a Metal2 stub that reaches the resistor's track
+    cut1, cut2 = tech.rule("V1_a"), tech.rule("Vn_a")
+    stubs = {}
+    for column, name in enumerate(row):
+        for end in ("bottom", "top"):
+            pad = pads[(end, column)]
+            _via_field(draw, "Via1", cut1, pad)
+            if name == DUMMY:
+                continue
+            low, high = track[(end, name)]
+            bottom, top = (low, pad.top) if end == "bottom" else (pad.bottom, high)
+            stubs[(end, column)] = draw.rect("Metal2", pad.left, bottom, pad.right, top)
+        if name == DUMMY:
+            low, _high = track[("bottom", DUMMY)]
+            stubs[("bottom", column)] = draw.rect("Metal2", pads[("bottom", column)].left, low,
+                                                  pads[("top", column)].right, pads[("top", column)].top)
+
+    # bus pieces with their vias
+    pieces = _rppd_pieces(row, join, ends)
+    dummies_at = [column for column, name in enumerate(row) if name == DUMMY]
+    pieces.append(("bottom", dummy_net, DUMMY, dummies_at))
+    cut3 = tech.rule("Vn_a")
+    terminals = {}
+    for end, net, name, cols in pieces:
+        low, high = track[(end, name)]
+        left = min(stubs[(end, c)].left for c in cols)
+        right = max(stubs[(end, c)].right for c in cols)
+        box = draw.rect(bus_metals[0], left, low, right, high)
+        for column in cols:
+            stub = stubs[(end, column)]
+            _via_field(draw, "Via2", cut2, db.DBox(stub.left, low, stub.right, high))
+        if len(bus_metals) > 1:
+            box = draw.rect(bus_metals[1], left, low, right, high)
+            _via_field(draw, "Via3", cut3, box)
+        if net is not None:
+            terminals[net] = (bus_metals[-1], box)
+    placed.terminals = terminals
+    if label:
+        _label(cell, tech, terminals)
+    return placed

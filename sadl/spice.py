@@ -33,7 +33,7 @@ class Corner:
         """Library and temperature lines for a deck at this corner."""
         suffix = "_mismatch" if mismatch else ""
         return (f".lib cornerMOSlv.lib mos_{self.process}{suffix}\n"
-                f".lib cornerRES.lib res_{self.res}\n"
+                f".lib cornerRES.lib res_{self.res}{suffix}\n"
                 f".temp {self.temp:g}\n")
 
 

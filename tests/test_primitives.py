@@ -89,10 +89,30 @@ def test_builds_are_identical(cli_builds, cell):
     assert first.read_bytes() == second.read_bytes()
 
 
+def _drawn(path):
+    """Every layer's merged shapes and the top cell's labels."""
+    layout, top = _read(path)
+    shapes = {}
+    for index in layout.layer_indexes():
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        if not region.is_empty():
+            info = layout.get_info(index)
+            shapes[(info.layer, info.datatype)] = region
+    labels = sorted((layout.get_info(index).layer, shape.text_string, shape.text.x, shape.text.y)
+                    for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text())
+    return shapes, labels
+
+
+# The kit's PCell library orders a cell's shapes by what it drew before in the same process, so
+# the in-process build is compared by geometry, not by bytes.
 @pytest.mark.parametrize("cell", CELLS)
 def test_record_is_of_the_cli_build(built, cli_builds, cell):
     _, path = built[cell]
-    assert path.read_bytes() == cli_builds[cell][0].read_bytes()
+    ours, theirs = _drawn(path), _drawn(cli_builds[cell][0])
+    assert ours[1] == theirs[1]
+    assert sorted(ours[0]) == sorted(theirs[0])
+    for layer, region in ours[0].items():
+        assert (region ^ theirs[0][layer]).is_empty(), layer
 
 
 # terminals and units in the written GDS

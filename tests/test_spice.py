@@ -35,6 +35,8 @@ def test_corners_from_the_limits_file():
     assert set(corners) == {"tt", "ss_hot", "ff_cold"}
     assert (corners["ss_hot"].process, corners["ss_hot"].temp, corners["ss_hot"].res) == ("ss", 125, "wcs")
     assert ".lib cornerMOSlv.lib mos_ff_mismatch" in corners["ff_cold"].model_lines(mismatch=True)
+    assert ".lib cornerRES.lib res_bcs_mismatch" in corners["ff_cold"].model_lines(mismatch=True)
+    assert ".lib cornerRES.lib res_bcs\n" in corners["ff_cold"].model_lines()
 
 
 def test_corners_missing_or_garbled(tmp_path):
