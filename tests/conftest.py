@@ -20,3 +20,19 @@ def generator():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture
+def signoff_environment(monkeypatch, tmp_path):
+    """Sets the SIGNOFF_* variables of a tt run on a netlist, as `signoff run` does for a command
+    bench, with a header of the tt models."""
+    def setup(netlist):
+        from sadl.spice import load_corners
+        corner = load_corners(ROOT / "signoff" / "sadl.toml")["tt"]
+        header = tmp_path / "header.spice"
+        header.write_text(corner.model_lines() + f".param vdd={corner.vdd:g}\n")
+        monkeypatch.setenv("SIGNOFF_CORNER", corner.name)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    return setup

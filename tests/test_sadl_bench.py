@@ -33,46 +33,36 @@ def test_pair_bench_on_the_schematic(cell, corner, tmp_path):
     assert 0.3 < figures["source_v"] < CORNERS[corner].vdd - 0.6
 
 
-def _signoff_environment(monkeypatch, tmp_path, netlist):
-    corner = CORNERS["tt"]
-    header = tmp_path / "header.spice"
-    header.write_text(corner.model_lines() + f".param vdd={corner.vdd:g}\n")
-    monkeypatch.setenv("SIGNOFF_CORNER", corner.name)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-
-
-def test_pair_bench_as_signoff_runs_it(monkeypatch, tmp_path, capsys):
-    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / f"{PAIR}.spice")
+def test_pair_bench_as_signoff_runs_it(tmp_path, capsys, signoff_environment):
+    signoff_environment(ROOT / "build" / "netlist" / f"{PAIR}.spice")
     assert pair.main([PAIR]) == 0
     assert "imbalance_pct = " in capsys.readouterr().out
     assert (tmp_path / "run" / "pair.out").is_file()
 
 
-def test_pair_bench_without_header_fails(monkeypatch, tmp_path, capsys):
-    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / f"{PAIR}.spice")
+def test_pair_bench_without_header_fails(monkeypatch, tmp_path, capsys, signoff_environment):
+    signoff_environment(ROOT / "build" / "netlist" / f"{PAIR}.spice")
     monkeypatch.delenv("SIGNOFF_HEADER")
     assert pair.main([PAIR]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
-def test_pair_bench_on_another_cell_fails(monkeypatch, tmp_path, capsys):
-    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / "sadl_pair_id.spice")
+def test_pair_bench_on_another_cell_fails(tmp_path, capsys, signoff_environment):
+    signoff_environment(ROOT / "build" / "netlist" / "sadl_pair_id.spice")
     assert pair.main([PAIR]) == 1
     assert f"defines no .subckt {PAIR}" in capsys.readouterr().err
 
 
-def test_pair_bench_on_a_failing_simulation(monkeypatch, tmp_path, capsys):
+def test_pair_bench_on_a_failing_simulation(tmp_path, capsys, signoff_environment):
     netlist = tmp_path / "garbled.spice"
     netlist.write_text(f".subckt {PAIR} GA GB DA DB S VSS\nXMA DA GA S VSS nokit_nmos w=8u l=1u\n.ends\n")
-    _signoff_environment(monkeypatch, tmp_path, netlist)
+    signoff_environment(netlist)
     assert pair.main([PAIR]) == 1
     assert "pair.py: " in capsys.readouterr().err
 
 
-def test_pair_bench_missing_netlist(monkeypatch, tmp_path, capsys):
-    _signoff_environment(monkeypatch, tmp_path, tmp_path / "none.spice")
+def test_pair_bench_missing_netlist(tmp_path, capsys, signoff_environment):
+    signoff_environment(tmp_path / "none.spice")
     assert pair.main([PAIR]) == 1
     assert "no netlist" in capsys.readouterr().err
 
@@ -96,8 +86,8 @@ def test_mirror_command_bench_on_the_schematic(corner, tmp_path):
     assert figures["ratio"] == pytest.approx(4, rel=1e-3)
 
 
-def test_mirror_bench_as_signoff_runs_it(monkeypatch, tmp_path, capsys):
-    _signoff_environment(monkeypatch, tmp_path, ROOT / "build" / "netlist" / "sadl_mirror.spice")
+def test_mirror_bench_as_signoff_runs_it(tmp_path, capsys, signoff_environment):
+    signoff_environment(ROOT / "build" / "netlist" / "sadl_mirror.spice")
     assert mirror.main([]) == 0
     assert "ratio = " in capsys.readouterr().out
     assert (tmp_path / "run" / "sadl_mirror_27C.spice").is_file()

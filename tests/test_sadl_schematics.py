@@ -47,3 +47,26 @@ def test_array_netlist_has_a_unit_per_position():
 def test_array_schematic_refuses_a_missing_sizing(tmp_path):
     with pytest.raises(OSError):
         schematics.array_schematic(schematics.ARRAY_GRID, schematics.ARRAY_MEMBERS, tmp_path / "none.json")
+
+
+def test_committed_rppd_schematic_is_the_generated_one():
+    assert (FOLDER / f"{schematics.RPPD}.sch").read_text() == schematics.rppd_schematic(*schematics.rppd_table())
+
+
+def test_rppd_lvs_netlist_has_a_resistor_per_segment():
+    text = (ROOT / "build" / "netlist-lvs" / f"{schematics.RPPD}.spice").read_text()
+    segments = [line.split() for line in text.splitlines() if "$[rppd]" in line]
+    assert len(segments) == sum(schematics.RPPD_MEMBERS.values()) + schematics.RPPD_DUMMIES
+    for words in segments:
+        assert words[3] == f"{schematics.rppd_value(*schematics.RPPD_SEGMENT):.1f}"
+        assert words[4:6] == ["$SUB=sub", "$[rppd]"]
+    assert [words[1:3] for words in segments if words[0].startswith("RRDUM")] == [["VSS", "VSS"]] * 2
+
+
+def test_rppd_table_chains_each_resistor_in_series():
+    ports, segments, ties = schematics.rppd_table({"A": 3, "B": 1}, 2)
+    assert ports == [("A1", "inout"), ("A2", "inout"), ("B1", "inout"), ("B2", "inout"), ("VSS", "inout")]
+    chain = [(plus, minus) for name, plus, minus, _, _ in segments if name.startswith("RA")]
+    assert chain == [("A_mid1", "A1"), ("A_mid2", "A_mid1"), ("A2", "A_mid2")]
+    assert [(plus, minus) for name, plus, minus, _, _ in segments if name.startswith("RB")] == [("B2", "B1")]
+    assert ties == [("R1", "VSS", "sub")]

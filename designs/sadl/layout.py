@@ -14,6 +14,11 @@ from sadl import devices, patterns, primitives, route  # noqa: E402
 FINGER_W = 2.0
 FINGER_L = 1.0
 
+# rppd demo: two resistors of four segments in series, um
+SEGMENT_W = 1.0
+SEGMENT_L = 10.0
+SEGMENTS = 4
+
 
 def _tie_left(cell, tech, placed, net):
     """ptap1 left of what was placed, joined to the Metal1 box of net at its left end."""
@@ -89,12 +94,29 @@ def array(layout, tech):
     return cell, placed
 
 
+def rppd(layout, tech):
+    cell = layout.create_cell("sadl_rppd")
+    placed = primitives.rppd_array(cell, tech, {"A": SEGMENTS, "B": SEGMENTS}, SEGMENT_W, SEGMENT_L, join="series",
+                                   pattern="interdigitated", dummies=1, dummy_net="VSS")
+
+    # ptap1 under the middle of the dummies' bus, stacked up to it
+    _metal, bus = placed.terminals["VSS"]
+    tie = devices.footprint(layout, tech, "ptap1")
+    x = math.floor((bus.center().x - tie.center().x) / tech.size_grid) * tech.size_grid
+    y = math.floor((bus.center().y - tie.center().y) / tech.size_grid) * tech.size_grid
+    centre = devices.place(cell, tech, "ptap1", x, y).box("B").center()
+    route.via_stack(cell, tech, round(centre.x / tech.grid) * tech.grid, round(centre.y / tech.grid) * tech.grid,
+                    top="Metal3")
+    return cell, placed
+
+
 CELLS = {
     "sadl_mirror": mirror,
     "sadl_pair_id": pair_interdigitated,
     "sadl_pair_cc": pair_centroid,
     "sadl_guard": guard,
     "sadl_array": array,
+    "sadl_rppd": rppd,
 }
 
 

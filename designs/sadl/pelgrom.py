@@ -16,6 +16,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
+from sadl.sizing import load  # noqa: E402
 from sadl.sizing.mismatch import MismatchError, read_mismatch  # noqa: E402
 from sadl.spice import SpiceError, load_corners, read_figures, run  # noqa: E402
 from sadl.tech import KitError, parse_um  # noqa: E402
@@ -148,6 +149,33 @@ def hand_figures(folder, netlists=NETLISTS):
         gains = gm_over_i(cell, Path(folder) / cell, netlists=netlists)
         figures[cell] = (figure, sizes, gains, sigma_pct(mismatch, sizes, gains))
     return figures
+
+
+# The rppd demo's hand figure comes from the kit's resistor mismatch coefficients instead. Its
+# row is held at tt, and from below too, so that a bench which lost the mismatch fails.
+RPPD_CORNER = "tt"
+RPPD_FLOOR_FACTOR = 0.5
+
+
+def rppd_shape():
+    """One resistor of the rppd demo as a load.Shape, from the schematic table."""
+    counts = set(schematics.RPPD_MEMBERS.values())
+    if len(counts) != 1:
+        raise PelgromError(f"the rppd demo's resistors differ in segments: {schematics.RPPD_MEMBERS}")
+    w, l = (float(value) * 1e6 for value in schematics.RPPD_SEGMENT)
+    return load.Shape(w, l, counts.pop())
+
+
+def rppd_sigma_pct(kit=None):
+    """Sigma in percent of R_A over R_B: the square root of 2 times one resistor's, which
+    averages the draws of its segments."""
+    kit = kit or load.read_kit()
+    return 100 * math.sqrt(2) * load.resistor_sigma(rppd_shape(), kit)
+
+
+def rppd_limits(sigma):
+    """The least and greatest sign-off sigma of the rppd row, to three significant digits."""
+    return float(f"{RPPD_FLOOR_FACTOR * sigma:.3g}"), limit(sigma)
 
 
 def main(argv=None):

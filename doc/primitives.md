@@ -33,6 +33,7 @@ the counts do not fill exactly.
 | `common_centroid_pair(cell, tech, rows=2, columns=2, w, l)` | two matched nmos on a point-symmetric grid | GA, GB, DA, DB, S |
 | `guard_ring(cell, tech, box, kind="ptap", net="VSS")` | a closed tap ring around a box | the net on the ring's top side |
 | `unit_array(cell, tech, unit, grid)` | instances of a unit cell on a grid, dummies tied off | each member's net, the shared pins, the supply |
+| `rppd_array(cell, tech, members, w, l, join="parallel")` | resistors of equal rppd segments in one row, in series or in parallel, dummies at both ends | each resistor's two end nets, the dummy net |
 
 The mirror and the pairs are drawn as one multi-finger nmos per row. A unit is two fingers of
 `w` x `l` around one drain stripe, so neighbouring units share their source stripes and the
@@ -70,6 +71,7 @@ source array needs a routing of its own.
 | sadl_pair_cc | common_centroid_pair, 2 x 2 | A and B 4 fingers each, dummies 8, of 2 / 1 um, one ptap1 | 188.1 |
 | sadl_guard | interdigitated_pair inside guard_ring | as sadl_pair_id, ptap ring in place of the ptap1 | 141.9 |
 | sadl_array | unit_array, 4 x 4 inside a ring of 20 dummies | 36 dac8_unit, members OA to OD of 4 units each | 1502 |
+| sadl_rppd | rppd_array, interdigitated, in series | A and B 4 segments each, dummies 2, of 1 / 10 um rppd, one ptap1 | 292.0 |
 
 ![sadl_mirror](images/sadl_mirror.png)
 
@@ -147,3 +149,65 @@ The supply current of all 16 units (158 uA) returns through the VSS lanes to the
 the array, and the sources of the units sit up to 0.93 mV above the VSS port at tt, 1.25 mV at
 ss_hot and 0.71 mV at -40 C, with the metal at each corner's temperature (vss_rise_mv of the same
 `signoff run`). At a gm/I near 13 /V that takes 1.1 percent of the current. dac8_array carries 16 times the current on a Metal4 supply grid instead (doc/design.md).
+
+## rppd array
+
+`rppd_array(cell, tech, members, w, l, join="parallel", pattern="interdigitated", dummies=1, ends=None,
+dummy_net="VSS", bus_width=1.0, bus_metals=("Metal3",))` draws resistors of equal rppd segments,
+each the kit's PCell of `w` x `l` without bends. The segments stand side by side in one row, in the
+order of `interdigitated` or `common_centroid_row`, with `dummies` dummy segments at each end.
+`members` gives each resistor's segment count, and its segments are joined in series or in
+parallel. Each head's Metal1 is grown 1 um outwards for three rows of Via1 (one row under the
+PCell's head alone would be about 20 ohm a cut), and climbs to a Metal2 stub, which reaches a Metal3 bus track of its
+own resistor. Each end of the row has one track per resistor, and the dummies' track, which ties
+both heads of every dummy to `dummy_net`, is the outermost one at the bottom. A resistor's first
+end (NAME1 unless `ends` names it) is at the bottom. Its second end is at the top for parallel
+segments and for an odd count in series, and at the bottom for an even count in series. The
+terminals are the end nets and `dummy_net`, on the last of `bus_metals`.
+
+The primitive refuses, with a PrimitiveError and before anything is drawn, a segment under the
+kit's rppd_minW or rppd_minL (0.5 um) or off the 10 nm grid, an empty resistor, a single resistor,
+no dummies, an unknown join or pattern, end nets that repeat or equal the dummy net, end nets for
+a resistor that is not a member, a dummy net without a name, and a row placed off the drawing
+grid.
+
+The demo cell sadl_rppd holds A and B, each of four 1 um x 10 um segments in series, in the row
+`dummy A B A B A B A B dummy`. Ten microns keep the heads under 3 percent of a segment, and each
+resistor near 10.6 kohm. A ptap1 under the VSS bus is stacked up to it. Note that the
+interdigitated row puts the centroid of A one pitch (1.4 um) left of that of B, so a gradient of
+sheet resistance along the row shows up in the ratio. The centroid pattern avoids that.
+
+![sadl_rppd](images/sadl_rppd.png)
+
+The schematic has one rppd symbol per segment and the two dummies as resistors with both ends on
+VSS. Each instance carries its value in ohm, because xschem's LVS mode would write the symbol's
+expression unevaluated. `signoff`'s LVS merges the series segments. The kit's KLayout deck
+combines them too, into one device of l = 40 um for each of A and B and one of m = 2 for the
+dummies, and reports a match.
+
+The bench (designs/sadl/bench/rppd.py) feeds 50 uA into A2 and B2 with A1 and B1 held at ground,
+checks that each current comes back whole and that each resistor is within 0.8 to 1.2 times its
+nominal value, and prints r_a_ohm, r_b_ohm, ratio (R_A/R_B) and error_pct. The hand figure comes
+from the kit's rppd mismatch coefficients in resistors_mod_mismatch.lib (1.5 percent um of sheet,
+0.01 um of width and of length). One segment has a sigma of 0.579 percent, a resistor of four
+0.289 percent, and the ratio the square root of 2 times that, 0.409 percent
+(designs/sadl/pelgrom.py). The sigma row holds it between 0.5 and 1.25 times that figure. It runs
+at tt alone, because the relative mismatch of rppd is the same at every corner. A 100-sample
+Monte Carlo run on the schematic netlist (tests/test_sadl_rppd.py, seed 5) read 0.383 percent.
+
+Figures of `signoff run signoff/sadl.toml -j 3` on 2026-12-20 (SIGNOFF PASS), on the extracted
+cell with its wiring at each corner's temperature:
+
+| row | tt | ss_hot | ff_cold | limit |
+| --- | --- | --- | --- | --- |
+| R_A (ohm) | 10592.7 | 11854.4 | 9474.8 | |
+| R_B (ohm) | 10593.9 | 11855.9 | 9475.7 | |
+| rppd_ratio (ohm/ohm) | 0.999889 | 0.999867 | 0.999905 | 0.9995 to 1.0005 |
+
+| Monte Carlo row, 30 fixed seeds at tt | sigma (%) | hand figure (%) | limit (%) |
+| --- | --- | --- | --- |
+| rppd_sigma | 0.403 | 0.409 | 0.205 to 0.512 |
+
+Each resistor's path holds about 72 ohm of head contacts, stubs, vias and bus in the extracted
+netlist. The tracks of B lie one track pitch (1.6 um) further out than those of A at both ends, so
+its eight stubs add 1.2 ohm, which is the 0.011 percent by which the ratio falls short of 1.
