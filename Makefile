@@ -5,8 +5,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-DAC8_CELLS := dac8_unit dac8_switch dac8_array
-SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array
+DAC8_CELLS := dac8_unit dac8_switch dac8_array dac8_load
+SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array sadl_rppd
 CELLS := $(DAC8_CELLS) $(SADL_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -57,7 +57,7 @@ schematics: | $(STAMP)
 	$(PY) designs/dac8/xschem/array.py
 
 # Rewrites the committed pictures of doc/primitives.md and doc/design.md.
-PICTURES := $(SADL_CELLS) dac8_array
+PICTURES := $(SADL_CELLS) dac8_array dac8_load
 pictures: $(PICTURES:%=build/gds/%.gds) | $(STAMP)
 	$(PY) doc/pictures.py $(PICTURES)
 

@@ -164,8 +164,11 @@ a check or a run, and low where it bears on the next release only.
      - In part. tests/test_stack.py (allowed R_L by hand, a load just past it), tests/test_load.py
        (the 125 C rise against tc1, tc2 and the heads' tc1, the heads against rzspec, every
        corner against sheet times squares, the shape choice), tests/test_sizing.py (sizing.json
-       keeps the budget at every corner). The load rows come with dac8_load, the bus row with
-       the top.
+       keeps the budget at every corner). dac8_load's rows load_rp and load_rn hold each drawn
+       resistor, contacts and wiring at the corner's temperature included, between 2 percent
+       under and exactly R_L at every corner (0.41 to 0.48 percent under in `signoff run` of
+       2026-12-20), and tests/test_load_bench.py holds the bench's figures just past each
+       limit. The bus row comes with the top.
    * - R14 the bias and switch rows each spend the cascode's whole margin
      - At ss_hot the cascode kept 49.9 mV and the source 51.2 mV. Rows that accept VCAS within
        20 mV, a gate 10 mV low and a 50 mV dip of S pass cells that leave the cascode 20 mV at

@@ -24,7 +24,7 @@ def test_wrong_kit_writes_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("cell", ["dac8_unit", "dac8_switch", "dac8_array"])
+@pytest.mark.parametrize("cell", ["dac8_unit", "dac8_switch", "dac8_array", "dac8_load"])
 def test_builds_are_identical(tmp_path, cell):
     first, second = tmp_path / "first.gds", tmp_path / "second.gds"
     for target in (first, second):
@@ -65,6 +65,39 @@ def test_array_ports_labelled_in_top(tmp_path):
     outputs = [f"U{index}" for index in range(31)] + ["B2", "B1", "B0", "SPARE", "VBIAS", "VCAS"]
     assert name == "dac8_array"
     assert labels == {(10, 25, port) for port in outputs} | {(50, 25, "VSS")}
+
+
+def test_load_ports_segments_and_centroids(tmp_path, generator):
+    target = tmp_path / "dac8_load.gds"
+    assert _generate("dac8_load", "-o", str(target)).returncode == 0
+    name, labels = _labels(target)
+    assert name == "dac8_load"
+    assert labels == {(50, 25, port) for port in ("OUTP", "OUTN", "VLP", "VLN", "VSS")}
+
+    # segments by the x of their bodies, P and N mirrored about the middle
+    w, l, count = generator.load_segment()
+    layout = db.Layout()
+    layout.read(str(target))
+    bodies = sorted(polygon.bbox().to_dtype(layout.dbu).center().x for polygon in
+                    db.Region(layout.top_cell().begin_shapes_rec(layout.layer(128, 0))).each())
+    assert len(bodies) == 2 * count + 2
+    sizes = {(round(p.bbox().width() * layout.dbu, 3), round(p.bbox().height() * layout.dbu, 3)) for p in
+             db.Region(layout.top_cell().begin_shapes_rec(layout.layer(128, 0))).each()}
+    assert sizes == {(w, l)}
+    middle = (bodies[0] + bodies[-1]) / 2
+    row = generator.primitives.patterns.common_centroid_row({"P": count, "N": count}, 1)
+    for member in ("P", "N"):
+        xs = [x for x, name in zip(bodies, row) if name == member]
+        assert sum(xs) / len(xs) == pytest.approx(middle, abs=1e-6)
+
+
+def test_load_segment_garbled_sizing_fails(tmp_path, generator):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"load": {"segment": {"w_um": 5.0, "l_um": "long", "count": 6}}}')
+    with pytest.raises(ValueError, match="load segment not read"):
+        generator.load_segment(path)
+    with pytest.raises(ValueError, match="load segment not read"):
+        generator.load_segment(tmp_path / "none.json")
 
 
 @pytest.fixture

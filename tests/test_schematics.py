@@ -1,8 +1,9 @@
+import json
 from pathlib import Path
 
 import pytest
 
-from sadl.netlist import NetlistError, read_devices, size_mismatches
+from sadl.netlist import NetlistError, read_devices, size_mismatches, spice_um
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -57,3 +58,24 @@ def test_both_netlists_carry_the_tie(cell):
         "RR1 VSS sub ptap1 A=6.084e-13 P=3.12e-06"]
     devices = sorted(line.split()[0] for line in lvs if line.startswith(("M", "R", "X")))
     assert devices == ["MM1", "MM2", "RR1"]
+
+
+def test_load_schematic_follows_sizing():
+    segment = json.loads((ROOT / "designs" / "dac8" / "sizing.json").read_text())["load"]["segment"]
+    devices = read_devices(ROOT / "build" / "netlist" / "dac8_load.spice", "dac8_load")
+    assert sorted(devices) == ["RDUM", "RN", "RP"]
+    for name, count in (("RP", segment["count"]), ("RN", segment["count"]), ("RDUM", 2)):
+        assert devices[name]["model"] == "rppd"
+        assert devices[name]["w"] == pytest.approx(segment["w_um"])
+        assert devices[name]["l"] == pytest.approx(segment["l_um"])
+        assert devices[name]["m"] == count
+
+
+@pytest.mark.parametrize("text, um", [("5e-6", 5.0), ("13.2e-6", 13.2), ("5u", 5.0), ("150n", 0.15)])
+def test_spice_lengths(text, um):
+    assert spice_um(text) == pytest.approx(um)
+
+
+def test_spice_length_garbled_fails():
+    with pytest.raises(ValueError):
+        spice_um("5um")

@@ -115,7 +115,40 @@ def array(layout, tech):
     return cell
 
 
-CELLS = {"dac8_unit": unit, "dac8_switch": switch, "dac8_array": array}
+# load: buses on Metal3 and Metal4 for 2.55 mA with a fraction of an ohm end to end
+LOAD_BUS_WIDTH = 3.0
+
+
+def load_segment(path=SIZING):
+    """The load's rppd segment from sizing.json: width and length in um, and the count."""
+    try:
+        segment = json.loads(Path(path).read_text())["load"]["segment"]
+        return float(segment["w_um"]), float(segment["l_um"]), int(segment["count"])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"load segment not read from {path}: {error!r}") from None
+
+
+def load(layout, tech):
+    """The two load resistors, segments in parallel and mirror-symmetric between OUTP and
+    OUTN, and a ptap1 under the dummies' bus as the substrate tie."""
+    w, l, count = load_segment()
+    cell = layout.create_cell("dac8_load")
+    placed = primitives.rppd_array(cell, tech, {"P": count, "N": count}, w, l, join="parallel",
+                                   pattern="centroid", ends={"P": ("OUTP", "VLP"), "N": ("OUTN", "VLN")},
+                                   dummy_net="VSS", bus_width=LOAD_BUS_WIDTH, bus_metals=("Metal3", "Metal4"))
+    _metal, bus = placed.terminals["VSS"]
+    tie = devices.footprint(layout, tech, "ptap1")
+    x = math.floor((bus.left + 1.0) / tech.size_grid) * tech.size_grid
+    y = math.floor((bus.center().y - tie.center().y) / tech.size_grid) * tech.size_grid
+    pad = devices.place(cell, tech, "ptap1", x, y).box("B")
+    centre = pad.center()
+
+    # onto the left dummy's Metal2, which reaches down to the bus
+    route.via1(cell, tech, round(centre.x / tech.grid) * tech.grid, round(centre.y / tech.grid) * tech.grid)
+    return cell
+
+
+CELLS = {"dac8_unit": unit, "dac8_switch": switch, "dac8_array": array, "dac8_load": load}
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ switch gate is driven to VDD, so the switch's source S sits one V_GS below VDD, 
 and the cascode must both stay saturated below S while the output sits at its full-scale low
 level. At 1.08 V that is the binding constraint, so the three devices are sized together, with
 the load R_L and the cascode bias VCAS that follow from them. The 255 units sit in dac8_array
-(below). The bias, the loads, the latch and the top come later.
+and the two load resistors in dac8_load (below). The bias, the latch and the top come later.
 
 ## Cells
 
@@ -164,7 +164,7 @@ The cascode keeps 61.4 mV at ss_hot with its drain 6 mV under S, and about 67 mV
 
 ### Load
 
-R_L is the shape of rppd that dac8_load will draw, not a sheet ratio. At each corner the budget
+R_L is the shape of rppd that dac8_load draws, not a sheet ratio. At each corner the budget
 allows R_L up to (VDD - 5 mV - V_OL) / (1.03 x 2.55 mA). sadl/sizing/load.py runs the kit's
 rppd model at the corner's resistor corner and temperature for every candidate width and segment
 count, at two lengths, and takes the longest segment whose resistance plus the wiring allowance
@@ -475,6 +475,70 @@ With the lane line and the wiring at temperature, .ci/run on a clean clone of ff
 46 s, LVS 23 s, extraction 52 s, the spec rows 358 s and the faults 36 s. Each array run now
 writes its netlist at temperature (about 4 MB) into its run folder and prints 255 drain
 voltages, about 1.4 s of ngspice time on this machine.
+
+## Load cell
+
+dac8_load holds the two load resistors, each 6 rppd segments of 5.0 x 13.2 um in parallel
+(the shape of sizing.json), in one row between two dummy segments. The row is mirror-symmetric,
+P N P N P N N P N P N P, so a linear gradient along it cancels in P against N and every
+segment has a neighbour on both sides. Each head's Metal1 is grown 1 um outwards to hold three
+rows of Via1, and a Metal2 stub as wide as the segment takes it to its resistor's bus. The buses
+are 3 um of Metal3 under Metal4, one per resistor at each end, with the ports labelled at their
+middles, and the dummies' bus below them joins both heads of each dummy to VSS. A ptap1 under
+the left dummy ties the substrate. sadl.primitives.rppd_array draws the row and
+designs/dac8/layout.py adds the tie. The cell is 75.6 x 34.1 um (2,575 um2), where the
+resistors' own area is 792 um2.
+
+![dac8_load](images/dac8_load.png)
+
+| port | direction | description |
+| --- | --- | --- |
+| OUTP, OUTN | inout | lower ends of the resistors, to the switch cells' drains |
+| VLP, VLN | inout | upper ends, each a port of its own so that a bench can read each output current |
+| VSS | supply | dummies and the substrate tie |
+
+The schematic (designs/dac8/xschem/dac8_load.sch) holds RP and RN with m=6, the two dummies as
+RDUM with m=2 and both ends on VSS, and the ptap1 between VSS and sub. tests/test_schematics.py
+holds w, l and m to sizing.json. The value= of each resistor is the symbol's own formula worked
+out, since the kit's KLayout LVS deck reads the unevaluated expr_eng() text as garbage.
+
+The load bench (designs/dac8/bench/load.py) holds VLP and VLN at VDD and sinks the full-scale
+current of 2.55 mA from each output. From `signoff run signoff/dac8.toml --only spec,faults` on
+2026-12-20, on the extracted cell with its wiring at the corner's temperature:
+
+| row | tt | ss_hot | ff_cold | limit |
+| --- | --- | --- | --- | --- |
+| R_P (ohm) | 116.965 | 131.041 | 104.506 | |
+| R_N (ohm) | 116.920 | 130.980 | 104.471 | |
+| R_L of sizing.json (ohm) | 117.46 | 131.575 | 104.973 | |
+| load_rp (%) | -0.421 | -0.406 | -0.445 | -2 to 0 |
+| load_rn (%) | -0.460 | -0.453 | -0.478 | -2 to 0 |
+| load_pn (%) | 0.039 | 0.047 | 0.033 | -0.2 to 0.2 |
+| hand figure of the segments (ohm) | 116.459 | 130.229 | 104.210 | within 5 percent |
+| load_density (mA/um) | 0.0876 | 0.0876 | 0.0876 | at most 1.2 |
+
+| Monte Carlo row, 40 fixed seeds at tt | figure | limit |
+| --- | --- | --- |
+| load_pn_mc, every sample (%) | -0.163 to 0.300 | -0.5 to 0.5 |
+| load_pn_sigma (%) | 0.094 | 0.0565 to 0.141 |
+
+The hand figure of each resistor is sheet resistance times l / (w + 0.012 um) with tc1 and tc2,
+plus two heads of rzspec / w with their own tc1, over the segments that the netlist holds between
+the resistor's ends. The 12 nm is the model's weff and xw. The extracted netlist carries the
+segments with postsim=1, which takes 0.9 ohm of contact out of each head because the extraction
+holds the contacts. The cell's contacts and wiring therefore come to about 0.8 ohm, 0.5 ohm net
+over the hand figure, and the resistors sit 0.4 to 0.5 percent under R_L. The Monte Carlo sigma
+is 0.83 times the pair figure from the kit's smm_rsh, smm_w and smm_l (0.113 percent), which
+takes the heads as varying when the model does not. Note that the kit's mismatch library draws
+each rppd's nsmm factors around 1, not 0, so every sample of one resistor sits about one sigma
+high. P against N does not see it.
+
+The current density at the budget current of 2.627 mA is 0.0876 mA/um of segment width, against
+the 1.2 mA/um that the kit gives for rppd (rppdG2_ipspec in its technology file, the PCell's
+Imax).
+
+The load's own fault (tests/faults/load_segment_left_out.patch) leaves one segment out of RP in
+schematic and layout alike. LVS still matches, and load_pn reads 18.1 percent at every corner.
 
 ## Rules for parts not built yet
 
