@@ -643,13 +643,17 @@ def _supply_straps(draw, lanes, lane_points, supply, width, bus_width, bottom):
 RPPD_GAP = 0.4          # poly to poly, so that the outlines of neighbours abut
 RPPD_BUS_GAP = 0.6      # between the bus tracks at one end
 RPPD_HEAD_PAD = 1.3     # Metal1 at each head, from the poly's end outwards: three rows of Via1
-VIA_SPACE = 0.29        # via array space, the larger of the kit's two
+
+
+def _via_space(tech):
+    """Via space inside an array, the larger of the kit's Via1 and Via2 to Via4 rules."""
+    return max(tech.rule("V1_b1"), tech.rule("Vn_b1"))
 
 
 def _via_row(draw, via, cut, left, right, y):
     """Vias along one line, centred between left and right at the array space."""
     inset = draw.tech.rule("Mn_c1")
-    pitch = cut + VIA_SPACE
+    pitch = cut + _via_space(draw.tech)
     count = int((right - left - 2 * inset - cut) / pitch + 1e-6) + 1
     if count < 1:
         raise PrimitiveError(f"no room for {via} between {left:.3f} and {right:.3f} um")
@@ -663,7 +667,7 @@ def _via_row(draw, via, cut, left, right, y):
 def _via_field(draw, via, cut, box):
     """Vias over a box, in rows at the array pitch."""
     inset = draw.tech.rule("Mn_c1")
-    pitch = cut + VIA_SPACE
+    pitch = cut + _via_space(draw.tech)
     rows = int((box.height() - 2 * inset - cut) / pitch + 1e-6) + 1
     if rows < 1:
         raise PrimitiveError(f"{box} is too low for one row of {via}")
