@@ -476,6 +476,12 @@ With the lane line and the wiring at temperature, .ci/run on a clean clone of ff
 writes its netlist at temperature (about 4 MB) into its run folder and prints 255 drain
 voltages, about 1.4 s of ngspice time on this machine.
 
+With dac8_load and sadl_rppd, .ci/run on a clean clone of 6d64275 (2026-12-20, 2 cores by
+taskset, empty HOME) took 714 s: 805 tests in 188 s, and for dac8 DRC 25 s, LVS 16 s,
+extraction 31 s, the spec rows 257 s and the five faults 36 s, and for sadl 170 s in all. The
+load bench adds 43 runs of one operating point on a 14-segment netlist, about 1 s each on this
+machine with Python's start-up.
+
 ## Load cell
 
 dac8_load holds the two load resistors, each 6 rppd segments of 5.0 x 13.2 um in parallel
