@@ -68,6 +68,12 @@ def new_layout(tech):
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
+
+    # Every layer of the kit is registered first, in number order. Otherwise a PCell's layers
+    # take indexes in the order that the kit's library first met them in this process, and the
+    # GDS, written layer by layer, depends on what was drawn before.
+    for number, datatype in sorted(set(tech.layers.values())):
+        layout.layer(db.LayerInfo(number, datatype))
     return layout
 
 

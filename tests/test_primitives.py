@@ -89,30 +89,35 @@ def test_builds_are_identical(cli_builds, cell):
     assert first.read_bytes() == second.read_bytes()
 
 
-def _drawn(path):
-    """Every layer's merged shapes and the top cell's labels."""
-    layout, top = _read(path)
-    shapes = {}
-    for index in layout.layer_indexes():
-        region = db.Region(top.begin_shapes_rec(index)).merged()
-        if not region.is_empty():
-            info = layout.get_info(index)
-            shapes[(info.layer, info.datatype)] = region
-    labels = sorted((layout.get_info(index).layer, shape.text_string, shape.text.x, shape.text.y)
-                    for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text())
-    return shapes, labels
-
-
-# The kit's PCell library orders a cell's shapes by what it drew before in the same process, so
-# the in-process build is compared by geometry, not by bytes.
 @pytest.mark.parametrize("cell", CELLS)
 def test_record_is_of_the_cli_build(built, cli_builds, cell):
     _, path = built[cell]
-    ours, theirs = _drawn(path), _drawn(cli_builds[cell][0])
-    assert ours[1] == theirs[1]
-    assert sorted(ours[0]) == sorted(theirs[0])
-    for layer, region in ours[0].items():
-        assert (region ^ theirs[0][layer]).is_empty(), layer
+    assert path.read_bytes() == cli_builds[cell][0].read_bytes()
+
+
+AFTER_RPPD = """
+import importlib.util, sys
+sys.path.insert(0, sys.argv[1])
+from sadl import devices
+from sadl.tech import Tech
+spec = importlib.util.spec_from_file_location("sadl_layout", sys.argv[2])
+module = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(module)
+tech = Tech()
+module.CELLS["sadl_rppd"](devices.new_layout(tech), tech)
+layout = devices.new_layout(tech)
+top, _ = module.CELLS["sadl_mirror"](layout, tech)
+devices.write_gds(layout, top, sys.argv[3])
+"""
+
+
+def test_build_does_not_depend_on_what_was_drawn_before(cli_builds, tmp_path):
+    # in a fresh process an rppd drawn first puts the kit's library layers in another order
+    target = tmp_path / "sadl_mirror.gds"
+    run = subprocess.run([sys.executable, "-c", AFTER_RPPD, str(ROOT), str(GENERATOR), str(target)],
+                         capture_output=True, text=True, cwd=ROOT, timeout=300)
+    assert run.returncode == 0, run.stderr
+    assert target.read_bytes() == cli_builds["sadl_mirror"][0].read_bytes()
 
 
 # terminals and units in the written GDS
