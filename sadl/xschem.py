@@ -68,6 +68,7 @@ def apply(sizing, folder):
 
 NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
 PTAP = "sg13g2_pr/ptap1.sym"
+RPPD = "sg13g2_pr/rppd.sym"
 PIN = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
 
@@ -75,21 +76,15 @@ def _label(x, y, net, index):
     return f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={net}}}"
 
 
-def schematic(ports, mos, ties):
-    """Schematic text from ports as (net, direction), MOS devices as (name, D, G, S, B, w, l, ng)
-    and ptap1 ties as (name, VSS net, body net)."""
+def _header(ports):
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    labels = 0
     for index, (net, direction) in enumerate(ports):
         lines.append(f"C {{{PIN[direction]}}} 0 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}")
-    for index, (name, drain, gate, source, body, w, l, ng) in enumerate(mos):
-        x, y = 300 + index % 12 * 200, index // 12 * 200
-        lines.append(f"C {{{NMOS}}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
-                     f"model=sg13_lv_nmos\nspiceprefix=X\n}}")
-        for dx, dy, net in ((20, -30, drain), (-20, 0, gate), (20, 30, source), (20, 0, body)):
-            labels += 1
-            lines.append(_label(x + dx, y + dy, net, labels))
-    below = (len(mos) + 11) // 12 * 200
+    return lines
+
+
+def _ties(lines, ties, below, labels):
+    """ptap1 ties in rows of 12 under the devices; returns the label count."""
     for index, (name, vss, body) in enumerate(ties):
         x, y = 300 + index % 12 * 200, below + index // 12 * 200
         lines.append(f"C {{{PTAP}}} {x} {y} 0 0 {{name={name}\nmodel=ptap1\nspiceprefix=X\n"
@@ -97,6 +92,46 @@ def schematic(ports, mos, ties):
         for dy, net in ((-30, vss), (30, body)):
             labels += 1
             lines.append(_label(x, y + dy, net, labels))
+    return labels
+
+
+def schematic(ports, mos, ties):
+    """Schematic text from ports as (net, direction), MOS devices as (name, D, G, S, B, w, l, ng)
+    and ptap1 ties as (name, VSS net, body net)."""
+    lines = _header(ports)
+    labels = 0
+    for index, (name, drain, gate, source, body, w, l, ng) in enumerate(mos):
+        x, y = 300 + index % 12 * 200, index // 12 * 200
+        lines.append(f"C {{{NMOS}}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
+                     f"model=sg13_lv_nmos\nspiceprefix=X\n}}")
+        for dx, dy, net in ((20, -30, drain), (-20, 0, gate), (20, 30, source), (20, 0, body)):
+            labels += 1
+            lines.append(_label(x + dx, y + dy, net, labels))
+    _ties(lines, ties, (len(mos) + 11) // 12 * 200, labels)
+    return "\n".join(lines) + "\n"
+
+
+def rppd_value(w, l, m=1):
+    """The rppd symbol's value in ohm for b = 0, w and l in metres. A schematic carries it on
+    each instance, because xschem's LVS mode copies the symbol's expr_eng() text into the
+    netlist unevaluated and the kit's KLayout deck cannot read that line."""
+    w, l = float(w), float(l)
+    return (70.0e-6 / w + 260.0 * l / (w + 6.0e-9)) / m
+
+
+def rppd_schematic(ports, segments, ties, body="sub"):
+    """Schematic text of rppd resistors as (name, P net, M net, w, l, m) and ptap1 ties, with a
+    net label on every terminal."""
+    lines = _header(ports)
+    labels = 0
+    for index, (name, plus, minus, w, l, m) in enumerate(segments):
+        x, y = 300 + index % 12 * 120, index // 12 * 200
+        lines.append(f"C {{{RPPD}}} {x} {y} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rppd\nbody={body}\n"
+                     f"spiceprefix=X\nb=0\nm={m}\nvalue={rppd_value(w, l, m):.1f}\n}}")
+        for dy, net in ((-30, plus), (30, minus)):
+            labels += 1
+            lines.append(_label(x, y + dy, net, labels))
+    _ties(lines, ties, (len(segments) + 11) // 12 * 200, labels)
     return "\n".join(lines) + "\n"
 
 

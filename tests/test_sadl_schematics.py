@@ -66,7 +66,7 @@ def test_rppd_lvs_netlist_has_a_resistor_per_segment():
 def test_rppd_table_chains_each_resistor_in_series():
     ports, segments, ties = schematics.rppd_table({"A": 3, "B": 1}, 2)
     assert ports == [("A1", "inout"), ("A2", "inout"), ("B1", "inout"), ("B2", "inout"), ("VSS", "inout")]
-    chain = [(plus, minus) for name, plus, minus, _, _ in segments if name.startswith("RA")]
+    chain = [(plus, minus) for name, plus, minus, _, _, _ in segments if name.startswith("RA")]
     assert chain == [("A_mid1", "A1"), ("A_mid2", "A_mid1"), ("A2", "A_mid2")]
-    assert [(plus, minus) for name, plus, minus, _, _ in segments if name.startswith("RB")] == [("B2", "B1")]
+    assert [(plus, minus) for name, plus, minus, _, _, _ in segments if name.startswith("RB")] == [("B2", "B1")]
     assert ties == [("R1", "VSS", "sub")]

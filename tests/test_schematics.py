@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from sadl.netlist import NetlistError, read_devices, size_mismatches, spice_um
+from sadl.xschem import rppd_value
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -79,3 +80,21 @@ def test_spice_lengths(text, um):
 def test_spice_length_garbled_fails():
     with pytest.raises(ValueError):
         spice_um("5um")
+
+
+def test_load_values_follow_the_symbol_formula():
+    # the LVS netlist carries value= as written in the schematic
+    lines = (ROOT / "build" / "netlist-lvs" / "dac8_load.spice").read_text().splitlines()
+    devices = read_devices(ROOT / "build" / "netlist" / "dac8_load.spice", "dac8_load")
+    values = {line.split()[0][2:]: float(line.split()[3]) for line in lines if line.startswith("RR") and "rppd" in line}
+    assert sorted(values) == ["DUM", "N", "P"]
+    for name, value in values.items():
+        device = devices[f"R{name}"]
+        hand = rppd_value(device["w"] * 1e-6, device["l"] * 1e-6, device["m"])
+        assert value == pytest.approx(hand, abs=0.05), name
+
+
+@pytest.mark.parametrize("m, ohm", [(1, 699.58), (2, 349.79), (6, 116.60)])
+def test_rppd_value_by_hand(m, ohm):
+    # 70e-6 / 5e-6 + 260 x 13.2 / 5.006
+    assert rppd_value(5e-6, 13.2e-6, m) == pytest.approx(ohm, abs=0.01)
