@@ -18,7 +18,7 @@ CORNERS := tt ss_hot ff_cold
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists schematics pictures signoff lvs-klayout check-geometry gradient test fit sizing stack clean
+.PHONY: all gds netlists schematics pictures signoff lvs-klayout check-geometry check-contacts gradient test fit sizing stack clean
 
 all: signoff
 
@@ -80,11 +80,16 @@ check-geometry: $(foreach array,$(ARRAYS),build/gds/$(notdir $(array)).gds) | $(
 	    $(PY) -m sadl.check build/gds/$${array#*/}.gds designs/$${array%%/*}/array.toml || status=1; \
 	done; exit $$status
 
+# sadl.check on every contact of every built cell: squares of Cnt_a, bars CntB_a wide and at least
+# CntB_a1 long. The kit's DRC deck leaves the size of a contact narrowed on one axis unchecked.
+check-contacts: $(GDS) | $(STAMP)
+	$(PY) -m sadl.check contacts $(GDS)
+
 # The gradient study of the placement read back from the source array's GDS.
 gradient: build/gds/dac8_array.gds | $(STAMP)
 	$(PY) -m sadl.gradient --gds build/gds/dac8_array.gds --description designs/dac8/array.toml --compare-row-by-row
 
-test: $(NETLISTS) lvs-klayout check-geometry | $(STAMP)
+test: $(NETLISTS) lvs-klayout check-geometry check-contacts | $(STAMP)
 	$(PY) -m pytest -q tests
 
 # Both rewrite committed files: fit.json, then sizing.json and the sizes in the schematics

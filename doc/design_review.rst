@@ -6,7 +6,8 @@ severity, the fix (or the reason there is none yet) and the test or run that cov
 come from the review of the plan, R9 to R12 from the review of the first cells and of the
 changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the demo cells of
 the matching primitives and the source array, R13 and R14 from the review of the plan for
-the switch, bias and load cells, and R20 and R23 from the review of the plan for the top. Severity is high where the finding would let a
+the switch, bias and load cells, R20 and R23 from the review of the plan for the top, and R24
+from the review of the error-budget sizing. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
 a check or a run, and low where it bears on the next release only.
 
@@ -216,3 +217,20 @@ a check or a run, and low where it bears on the next release only.
        10 percent agreement with the hand solve). In `signoff run` of 2026-12-20 the row read
        3.28, 4.41 and 2.50 mV at tt, ss_hot and ff_cold, against hand solves of 3.30, 4.45 and
        2.52 mV. The top's fan-in row comes with dac8_rc.toml.
+   * - R24 a contact narrowed below 0.16 um passes both of the kit's DRC decks
+     - A layout-mutation draw narrowed one Cont shape on one axis in dac8_switch (0.06 x 0.16
+       um), dac8_array and sadl_guard, and `signoff run --only drc,lvs` passed all three. The
+       deck that `signoff` runs sorts a non-square Cont into ContBar and runs only CntB.b1 and
+       CntB.h1 on it, so CntB.a never applies.
+     - high
+     - A signoff/pending row kit-deck:drc:contbar_width whose reason starts with 'tool:', and a
+       contact check in sadl.check (`make check-contacts`, part of `make test`) on every built
+       GDS: each merged Cont shape is a square of Cnt_a or a bar CntB_a wide and at least
+       CntB_a1 long, the rules read from the kit's sg13g2_tech.json. It prints the contacts
+       checked and every offender with its cell and position.
+     - tests/test_check_contacts.py (0.15 and 0.17 um fail on either axis, a 0.16 um square
+       passes, a 0.16 x 0.34 um bar passes and 0.16 x 0.33 um fails, merged overlaps, two
+       offenders in both orders, missing, garbled and cut GDS, a cell with devices and no
+       contact, a rule changed or missing in the kit file). The fault switch_contact_narrowed
+       (0.14 x 0.16 um) passed `signoff run signoff/dac8.toml --only drc` on a patched copy and
+       was caught by the contact check in `signoff run --only faults` on 2026-12-20.

@@ -1,4 +1,5 @@
-"""Geometry check of a current-source array, read from its GDS and a small description file."""
+"""Geometry checks read from a GDS: the placement of a current-source array against a small
+description file, and the size of every contact against the kit's rules."""
 
 import argparse
 import fnmatch
@@ -155,7 +156,7 @@ def read_description(path):
 
 # Layout
 
-def _read_layout(path, name):
+def _load(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no GDS {path}")
@@ -165,6 +166,11 @@ def _read_layout(path, name):
     except RuntimeError as error:
         reason = str(error).splitlines()[0] if str(error) else "no reason given"
         raise CheckError(f"GDS {path} not read ({reason})") from None
+    return layout
+
+
+def _read_layout(path, name):
+    layout = _load(path)
     top = layout.cell(name)
     if top is None:
         cells = ", ".join(cell.name for cell in layout.top_cells()) or "none"
@@ -510,8 +516,153 @@ def check(placement, description):
             + [_guard_item(placement, description)])
 
 
+# Contacts
+#
+# The kit's DRC deck that signoff runs sorts every non-square Cont into ContBar and holds a
+# ContBar to its space and Metal1 enclosure only, so a contact narrowed on one axis passes it.
+# This check holds each merged Cont shape to the size rules of the kit's technology file.
+
+CONTACT_DEVICE_LAYERS = ("Activ", "GatPoly")
+
+
+@dataclass
+class ContactRules:
+    """Cnt_a, CntB_a and CntB_a1 in database units."""
+
+    square: int
+    bar_width: int
+    bar_length: int
+    dbu: float
+
+    @classmethod
+    def of(cls, tech, dbu):
+        return cls(*(round(tech.rule(key) / dbu) for key in ("Cnt_a", "CntB_a", "CntB_a1")), dbu)
+
+    def um(self, value):
+        return f"{value * self.dbu:.3f}"
+
+
+@dataclass
+class Contact:
+    box: db.DBox
+    cells: tuple
+    problem: str | None
+
+
+@dataclass
+class Contacts:
+    cell: str
+    contacts: list
+    device_shapes: int
+    rules: ContactRules
+
+    @property
+    def squares(self):
+        return sum(1 for c in self.contacts if c.problem is None and abs(c.box.width() - c.box.height()) < 1e-9)
+
+    @property
+    def offending(self):
+        return [c for c in self.contacts if c.problem]
+
+
+def contact_problem(polygon, rules):
+    """What is wrong with one merged Cont polygon (database units), or None."""
+    if not polygon.is_box() or polygon.holes():
+        return "not a rectangle"
+    box = polygon.bbox()
+    short, long = sorted((box.width(), box.height()))
+    if short == long:
+        if short != rules.square:
+            return f"a square of {rules.um(short)} um, Cnt_a is {rules.um(rules.square)} um"
+        return None
+    problems = []
+    if short != rules.bar_width:
+        problems.append(f"{rules.um(short)} um wide, CntB_a is {rules.um(rules.bar_width)} um")
+    if long < rules.bar_length:
+        problems.append(f"{rules.um(long)} um long, under CntB_a1 {rules.um(rules.bar_length)} um")
+    return "a bar " + "; ".join(problems) if problems else None
+
+
+def read_contacts(gds_path, tech=None):
+    """Every Cont shape of the GDS's one top cell, flattened and merged, each judged."""
+    tech = tech or Tech()
+    layout = _load(gds_path)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise CheckError(f"GDS {gds_path} has {len(tops)} top cells ({names}), not one")
+    top = tops[0]
+    rules = ContactRules.of(tech, layout.dbu)
+
+    index = layout.find_layer(*tech.layer("Cont"))
+    merged = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+    device_shapes = 0
+    for name in CONTACT_DEVICE_LAYERS:
+        layer = layout.find_layer(*tech.layer(name))
+        if layer is not None:
+            device_shapes += db.Region(top.begin_shapes_rec(layer)).count()
+
+    contacts = []
+    for polygon in merged.each():
+        problem = contact_problem(polygon, rules)
+        cells = set()
+        if problem:
+            shapes = top.begin_shapes_rec_overlapping(index, polygon.bbox())
+            while not shapes.at_end():
+                cells.add(shapes.cell().name)
+                shapes.next()
+        contacts.append(Contact(polygon.bbox().to_dtype(layout.dbu), tuple(sorted(cells)), problem))
+    return Contacts(top.name, contacts, device_shapes, rules)
+
+
+def contact_lines(found):
+    """Printed lines and the verdict of one GDS."""
+    rules = found.rules
+    count = len(found.contacts)
+    lines = [f"contacts: {found.cell}: {count} checked, {found.squares} squares, "
+             f"{count - found.squares - len(found.offending)} bars (Cnt_a {rules.um(rules.square)}, "
+             f"CntB_a {rules.um(rules.bar_width)}, CntB_a1 {rules.um(rules.bar_length)} um)"]
+    if not found.contacts:
+        devices = (f"{found.device_shapes} shapes on {' and '.join(CONTACT_DEVICE_LAYERS)}"
+                   if found.device_shapes else f"no shape on {' or '.join(CONTACT_DEVICE_LAYERS)} either")
+        lines.append(f"contacts: {found.cell}: FAIL: no Cont shape ({devices}); nothing was checked")
+        return lines, False
+    for contact in found.offending:
+        box = contact.box
+        lines.append(f"contacts: {found.cell}: {box.width():.3f} x {box.height():.3f} um at "
+                     f"({box.center().x:.3f}, {box.center().y:.3f}) in {', '.join(contact.cells)}: "
+                     f"{contact.problem}")
+    if found.offending:
+        lines.append(f"contacts: {found.cell}: FAIL: {len(found.offending)} of {count} contacts")
+        return lines, False
+    lines.append(f"contacts: {found.cell}: PASS")
+    return lines, True
+
+
+def contacts_main(argv):
+    parser = argparse.ArgumentParser(prog="python -m sadl.check contacts",
+                                     description="Holds every contact of each GDS to the kit's Cnt_a, "
+                                                 "CntB_a and CntB_a1.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--kit", default=KIT)
+    args = parser.parse_args(argv)
+    status = 0
+    for gds in args.gds:
+        try:
+            lines, passed = contact_lines(read_contacts(gds, Tech(args.kit)))
+        except (CheckError, KitError) as error:
+            lines, passed = [f"contacts: {gds}: FAIL: {error}"], False
+        print("\n".join(lines))
+        status = status or (0 if passed else 1)
+    return status
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Checks the placement of a current-source array in a GDS.")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["contacts"]:
+        return contacts_main(argv[1:])
+    parser = argparse.ArgumentParser(description="Checks the placement of a current-source array in a GDS "
+                                                 "('contacts GDS...' checks contact sizes instead).")
     parser.add_argument("gds")
     parser.add_argument("description", help="TOML file naming the cell, its outputs and weights")
     parser.add_argument("--kit", default=KIT)

@@ -23,9 +23,10 @@ describes them.
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout and netlist and runs `signoff run signoff/dac8.toml`, then `signoff run signoff/sadl.toml` |
-| `make test` | `make lvs-klayout` and `make check-geometry`, then the unit tests (pytest) |
+| `make test` | `make lvs-klayout`, `make check-geometry` and `make check-contacts`, then the unit tests (pytest) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout and LVS netlist of each cell |
 | `make check-geometry` | sadl.check on every array (dac8_array, sadl_array): weights, centroids, dummy ring, guard ring |
+| `make check-contacts` | sadl.check on every contact of every built cell: squares exactly Cnt_a, bars CntB_a wide and at least CntB_a1 long |
 | `make gradient` | the gradient study of dac8_array, read back from its GDS |
 | `make schematics` | rewrites the demo cells' schematics from designs/sadl/xschem/schematics.py |
 | `make pictures` | redraws doc/images from the GDS of the demo cells, dac8_array and dac8_load |
@@ -100,8 +101,11 @@ unit_compression, unit_zhalf) are the project's own, with the limits that sizing
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means
 that everything that failed is on signoff/pending. Each configuration has its own verdict: the
-demo cells of signoff/sadl.toml can pass while dac8 stays open until its top is built. Every package named in the plan was served
-by PyPI, so none had to be replaced.
+demo cells of signoff/sadl.toml can pass while dac8 stays open until its top is built.
+`make check-contacts` stands in for the kit's contact width rule CntB.a, which the kit's DRC deck
+in `signoff` never applies to a contact narrowed on one axis (signoff/pending row
+kit-deck:drc:contbar_width, review R24). Every package named in the plan was served by PyPI, so
+none had to be replaced.
 
 ## Layout of the repository
 

@@ -352,6 +352,16 @@ Two planted faults are caught by it in `signoff run`:
 The LVS failure of dummy_row_removed was confirmed once with `signoff run --only lvs` and the
 kit's deck on a patched copy. It is not a fault entry of its own.
 
+### Contact check
+
+`make check-contacts` (sadl.check, part of `make test`) holds every contact of every built cell
+to the kit's Cnt_a, CntB_a and CntB_a1 from sg13g2_tech.json, because the kit's DRC deck that
+`signoff` runs sorts a non-square contact into ContBar and never applies the width rule CntB.a
+to it (review R24, signoff/pending row kit-deck:drc:contbar_width). In `make check-contacts` of
+2026-12-20 all 10 cells passed, with 25,100 contacts of which 48 are the rppd heads' bars. The
+fault switch_contact_narrowed (one gate contact of dac8_switch at 0.14 x 0.16 um) passes
+`signoff run --only drc` on a patched copy and fails the contact check in `signoff run`.
+
 ### Gradient study
 
 sadl.gradient reads the placement back from the GDS (`make gradient`) and computes the largest
