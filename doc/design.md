@@ -492,6 +492,11 @@ extraction 31 s, the spec rows 257 s and the five faults 36 s, and for sadl 170 
 load bench adds 43 runs of one operating point on a 14-segment netlist, about 1 s each on this
 machine with Python's start-up.
 
+With the contact check, .ci/run on a clean clone of 91b1c55 (2026-12-20, 2 cores by taskset,
+empty HOME) took 809 s: 836 tests in 211 s, and for dac8 DRC 26 s, LVS 17 s, extraction 34 s,
+the spec rows 309 s and the six faults 55 s, and for sadl spec 130 s. The contact check reads
+the 10 GDS files in 1.3 s on 2 cores.
+
 ## Load cell
 
 dac8_load holds the two load resistors, each 6 rppd segments of 5.0 x 13.2 um in parallel
