@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -113,6 +114,16 @@ def cell_include(header, netlist, cell, ports):
     return [header, f".include {netlist}"]
 
 
+def one_cell_include(name, kind, ports):
+    """bench_include(cell, header, netlist) of a bench on the single cell name, which refuses
+    any other cell."""
+    def bench_include(cell, header, netlist):
+        if cell != name:
+            raise SpiceError(f"{cell} is not the {kind} cell {name}")
+        return "\n".join(cell_include(header, netlist, name, ports)) + "\n"
+    return bench_include
+
+
 def run_in_folder(setup, deck, name, include):
     """Writes bench.inc into the bench's run folder, runs the deck there and returns its output."""
     setup.folder.mkdir(parents=True, exist_ok=True)
@@ -130,6 +141,18 @@ def print_figures(figures, names):
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0
+
+
+def print_and_compare(script, figures, names, compare):
+    """print_figures, then the bench's second calculation: a disagreement is printed after the
+    figures and fails the bench."""
+    status = print_figures(figures, names)
+    try:
+        compare()
+    except SpiceError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    return status
 
 
 def run(deck, folder, name="run", timeout=600):

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from sadl.spice import SpiceError, bench_setup, load_corners, print_figures, read_figures
+from sadl.spice import (SpiceError, bench_setup, load_corners, one_cell_include, print_and_compare, print_figures,
+                        read_figures)
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dac8.limits.toml"
 
@@ -98,3 +99,32 @@ def test_bench_setup_under_signoff_without_header(monkeypatch):
 def test_print_figures(capsys):
     assert print_figures({"b": 2.0, "a": 1.23456789}, ["a", "b"]) == 0
     assert capsys.readouterr().out == "a = 1.23457\nb = 2\n"
+
+
+def test_print_and_compare_prints_first_and_fails_on_disagreement(capsys):
+    def disagree():
+        raise SpiceError("hand figure 2 against 1")
+
+    assert print_and_compare("x.py", {"a": 1.0}, ["a"], disagree) == 1
+    out = capsys.readouterr()
+    assert out.out == "a = 1\n" and out.err == "x.py: hand figure 2 against 1\n"
+    assert print_and_compare("x.py", {"a": 1.0}, ["a"], lambda: None) == 0
+    assert capsys.readouterr().out == "a = 1\n"
+
+
+def test_print_and_compare_does_not_swallow_other_errors():
+    with pytest.raises(KeyError):
+        print_and_compare("x.py", {"a": 1.0}, ["a"], lambda: {}["b"])
+
+
+def test_one_cell_include(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A B\n.ends\n")
+    include = one_cell_include("cell", "demo", "A B")
+    assert include("cell", "* header", netlist) == f"* header\n.include {netlist}\n"
+    with pytest.raises(SpiceError, match="other is not the demo cell cell"):
+        include("other", "* header", netlist)
+    with pytest.raises(SpiceError, match="defines no .subckt cell B A"):
+        one_cell_include("cell", "demo", "B A")("cell", "", netlist)
+    with pytest.raises(SpiceError, match="no netlist"):
+        include("cell", "", tmp_path / "none.spice")

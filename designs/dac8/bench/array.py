@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 from sadl import array_bench  # noqa: E402
 from sadl.netlist import NetlistError, logical_lines  # noqa: E402
 from sadl.sizing import inl  # noqa: E402
-from sadl.spice import SpiceError, bench_parser, bench_setup, print_figures  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, print_and_compare  # noqa: E402
 from sadl.wiring import number  # noqa: E402
 
 CELL = "dac8_array"
@@ -258,13 +258,8 @@ def main(argv=None):
         print(f"array.py: {error!r}", file=sys.stderr)
         return 1
 
-    status = print_figures(result, FIGURES)
-    try:
-        check_agreement(result["lane_drop_max_mv"], result["lane_drop_hand_mv"])
-    except SpiceError as error:
-        print(f"array.py: {error}", file=sys.stderr)
-        return 1
-    return status
+    return print_and_compare("array.py", result, FIGURES,
+                             lambda: check_agreement(result["lane_drop_max_mv"], result["lane_drop_hand_mv"]))
 
 
 if __name__ == "__main__":

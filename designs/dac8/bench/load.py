@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from sadl.netlist import NetlistError, subckt_lines  # noqa: E402
 from sadl.sizing.load import LoadError, Shape, read_kit, rppd_sheet  # noqa: E402
-from sadl.spice import SpiceError, bench_parser, bench_setup, cell_include, print_figures, run_bench  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, cell_include, print_and_compare, run_bench  # noqa: E402
 from sadl.tech import KitError, Tech, kit_root  # noqa: E402
 from sadl.wiring import NOMINAL_C, number  # noqa: E402
 
@@ -299,13 +299,7 @@ def main(argv=None):
         print(f"load.py: {error!r}", file=sys.stderr)
         return 1
 
-    status = print_figures(result, FIGURES)
-    try:
-        check_agreement(result)
-    except SpiceError as error:
-        print(f"load.py: {error}", file=sys.stderr)
-        return 1
-    return status
+    return print_and_compare("load.py", result, FIGURES, lambda: check_agreement(result))
 
 
 if __name__ == "__main__":

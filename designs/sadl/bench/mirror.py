@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from sadl.spice import SpiceError, bench_parser, bench_setup, cell_include, print_figures, run_bench  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, one_cell_include, print_figures, run_bench  # noqa: E402
 
 DECK = Path(__file__).with_name("mirror.sp")
 CONFIG = ROOT / "signoff" / "sadl.toml"
@@ -18,12 +18,8 @@ CELL = "sadl_mirror"
 PORTS = "REF OUT VSS"
 FIGURES = ["ratio", "error_pct"]
 
-
-def bench_include(cell, header, netlist):
-    """bench.inc: models or the sign-off header, and the mirror's netlist."""
-    if cell != CELL:
-        raise SpiceError(f"{cell} is not the mirror cell {CELL}")
-    return "\n".join(cell_include(header, netlist, CELL, PORTS)) + "\n"
+# bench.inc: models or the sign-off header, and the mirror's netlist
+bench_include = one_cell_include(CELL, "mirror", PORTS)
 
 
 def main(argv=None):

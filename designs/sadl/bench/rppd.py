@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from sadl.spice import SpiceError, bench_parser, bench_setup, cell_include, print_figures, run_bench  # noqa: E402
+from sadl.spice import SpiceError, bench_parser, bench_setup, one_cell_include, print_figures, run_bench  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "sadl.toml"
 CELL = "sadl_rppd"
@@ -92,11 +92,8 @@ def figures(values):
     return {"r_a_ohm": values["A"], "r_b_ohm": values["B"], "ratio": ratio, "error_pct": (ratio - 1) * 100}
 
 
-def bench_include(cell, header, netlist):
-    """bench.inc: models or the sign-off header, and the cell's netlist."""
-    if cell != CELL:
-        raise SpiceError(f"{cell} is not the rppd cell {CELL}")
-    return "\n".join(cell_include(header, netlist, CELL, PORTS)) + "\n"
+# bench.inc: models or the sign-off header, and the cell's netlist
+bench_include = one_cell_include(CELL, "rppd", PORTS)
 
 
 def main(argv=None):
