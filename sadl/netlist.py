@@ -83,7 +83,8 @@ def read_devices(path, cell):
 
 
 def size_mismatches(devices, sizes):
-    """Differences between netlist devices and {instance: {"w", "l"}} in um."""
+    """Differences between netlist devices and {instance: {"w", "l"}} in um, where an instance
+    may also give "m" and "ng" (1 where it does not)."""
     problems = []
     for name in sorted(set(devices) | set(sizes)):
         if name not in devices:
@@ -94,6 +95,7 @@ def size_mismatches(devices, sizes):
             for key in ("w", "l"):
                 if abs(devices[name][key] - sizes[name][key]) > 1e-6:
                     problems.append(f"{name} {key}: netlist {devices[name][key]} um, layout {sizes[name][key]} um")
-            if devices[name]["ng"] != 1 or devices[name]["m"] != 1:
-                problems.append(f"{name} has ng or m other than 1")
+            for key in ("ng", "m"):
+                if devices[name][key] != sizes[name].get(key, 1):
+                    problems.append(f"{name} {key}: netlist {devices[name][key]}, layout {sizes[name].get(key, 1)}")
     return problems

@@ -67,7 +67,9 @@ def apply(sizing, folder):
 # Schematics written from tables, with a net label on every device terminal and no wires
 
 NMOS = "sg13g2_pr/sg13_lv_nmos.sym"
+PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 PTAP = "sg13g2_pr/ptap1.sym"
+NTAP = "sg13g2_pr/ntap1.sym"
 RPPD = "sg13g2_pr/rppd.sym"
 PIN = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
@@ -84,10 +86,13 @@ def _header(ports):
 
 
 def _ties(lines, ties, below, labels):
-    """ptap1 ties in rows of 12 under the devices; returns the label count."""
-    for index, (name, vss, body) in enumerate(ties):
+    """ptap1 ties, or ntap1 where a tie has a fourth field "ntap1", in rows of 12 under the
+    devices; returns the label count."""
+    for index, (name, vss, body, *kind) in enumerate(ties):
+        model = kind[0] if kind else "ptap1"
+        symbol = {"ptap1": PTAP, "ntap1": NTAP}[model]
         x, y = 300 + index % 12 * 200, below + index // 12 * 200
-        lines.append(f"C {{{PTAP}}} {x} {y} 0 0 {{name={name}\nmodel=ptap1\nspiceprefix=X\n"
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name}\nmodel={model}\nspiceprefix=X\n"
                      f"w=0.78e-6\nl=0.78e-6\n}}")
         for dy, net in ((-30, vss), (30, body)):
             labels += 1
@@ -108,6 +113,28 @@ def schematic(ports, mos, ties):
             labels += 1
             lines.append(_label(x + dx, y + dy, net, labels))
     _ties(lines, ties, (len(mos) + 11) // 12 * 200, labels)
+    return "\n".join(lines) + "\n"
+
+
+def mos_schematic(ports, devices, ties):
+    """Schematic text from ports as (net, direction), devices with name, kind ("nmos" or
+    "pmos"), drain, gate, source, body, w and l in um and ng, and ties as for _ties."""
+    lines = _header(ports)
+    labels = 0
+    for index, device in enumerate(devices):
+        symbol = {"nmos": NMOS, "pmos": PMOS}[device.kind]
+        x, y = 300 + index % 12 * 200, index // 12 * 200
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={device.name}\nl={_format_um(device.l)}\n"
+                     f"w={_format_um(device.w)}\nng={device.ng}\nm={device.m}\nmodel=sg13_lv_{device.kind}\n"
+                     f"spiceprefix=X\n}}")
+
+        # the PMOS symbol has its drain at the bottom
+        drain_y, source_y = (-30, 30) if device.kind == "nmos" else (30, -30)
+        for dx, dy, net in ((20, drain_y, device.drain), (-20, 0, device.gate), (20, source_y, device.source),
+                            (20, 0, device.body)):
+            labels += 1
+            lines.append(_label(x + dx, y + dy, net, labels))
+    _ties(lines, ties, (len(devices) + 11) // 12 * 200, labels)
     return "\n".join(lines) + "\n"
 
 

@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from sadl.sizing import inl, load, stack, thesis
+from sadl.sizing import inl, load, stack, switch, thesis
 from sadl.sizing.mismatch import read_mismatch
 from sadl.spice import SpiceError, load_corners
 from sadl.wiring import read_metal
@@ -62,6 +62,10 @@ def load_targets(path):
     _section(table, "load", ["segment_w_um", "segments", "wiring_ohm", "pair_limit_pct", "pair_samples",
                              "pair_set_yield"], path)
     _section(table, "output", ["sfdr_dbc", "unit_current_tolerance"], path)
+    try:
+        switch.read_table(table.get("switch"))
+    except switch.SwitchError as error:
+        raise SizingError(f"{path}: {error}") from None
     _section(table, "search", ["switch_w_um", "source_aspect", "source_l_um", "cascode_l_um",
                                "cascode_w_um", "cascode_v_gt", "workers"], path)
     return table
@@ -338,6 +342,14 @@ def size_load(points, corners, targets, folder, bench):
     }
 
 
+def switch_cells(targets, pair_w, pair_l):
+    """Device sizes of the switch cells of every weight, from [switch] and the 1 LSB pair."""
+    try:
+        return switch.sizes(targets.get("switch"), pair_w, pair_l)
+    except switch.SwitchError as error:
+        raise SizingError(f"targets: {error}") from None
+
+
 def size(targets_path, folder):
     targets = load_targets(targets_path)
     root = Path(targets_path).resolve().parents[2]
@@ -366,6 +378,7 @@ def size(targets_path, folder):
                           "M2": {"w": candidate.cascode_w, "l": candidate.cascode_l}},
             "dac8_switch": {"M1": {"w": candidate.switch_w, "l": candidate.switch_l},
                             "M2": {"w": candidate.switch_w, "l": candidate.switch_l}},
+            **switch_cells(targets, candidate.switch_w, candidate.switch_l),
         },
         "cell": {"unit_a": bench.unit_a, "units": bench.units,
                  "sample_rate_hz": targets["cell"]["sample_rate_hz"]},
