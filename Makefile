@@ -5,20 +5,21 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-DAC8_CELLS := dac8_unit dac8_switch dac8_array dac8_load
+SWITCH_CELLS := dac8_switch1 dac8_switch2 dac8_switch4 dac8_switch8
+DAC8_CELLS := dac8_unit dac8_switch $(SWITCH_CELLS) dac8_array dac8_load
 SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array sadl_rppd
 CELLS := $(DAC8_CELLS) $(SADL_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist-lvs/%.spice)
 SIZING := designs/dac8/sizing.json
-SOURCES := $(wildcard sadl/*.py) designs/dac8/layout.py $(SIZING)
+SOURCES := $(wildcard sadl/*.py) sadl/sizing/switch.py designs/dac8/layout.py $(SIZING) designs/dac8/targets.toml
 NETLIST_SH := designs/dac8/xschem/netlist.sh
 CORNERS := tt ss_hot ff_cold
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists schematics pictures signoff lvs-klayout check-geometry check-contacts gradient test fit sizing stack clean
+.PHONY: all gds netlists schematics pictures signoff lvs-klayout check-geometry check-contacts gradient test fit sizing stack window clean
 
 all: signoff
 
@@ -55,9 +56,10 @@ build/netlist-lvs/sadl_%.spice: designs/sadl/xschem/sadl_%.sch $(NETLIST_SH) | $
 schematics: | $(STAMP)
 	$(PY) designs/sadl/xschem/schematics.py
 	$(PY) designs/dac8/xschem/array.py
+	$(PY) designs/dac8/xschem/switch.py
 
 # Rewrites the committed pictures of doc/primitives.md and doc/design.md.
-PICTURES := $(SADL_CELLS) dac8_array dac8_load
+PICTURES := $(SADL_CELLS) dac8_array dac8_load $(SWITCH_CELLS)
 pictures: $(PICTURES:%=build/gds/%.gds) | $(STAMP)
 	$(PY) doc/pictures.py $(PICTURES)
 
@@ -102,12 +104,22 @@ sizing: | $(STAMP)
 	$(PY) -m sadl.xschem $(SIZING) designs/dac8/xschem
 	$(PY) designs/sadl/xschem/schematics.py
 	$(PY) designs/dac8/xschem/array.py
+	$(PY) designs/dac8/xschem/switch.py
 
 stack: $(NETLISTS) | $(STAMP)
 	for corner in $(CORNERS); do \
 	    echo "corner $$corner"; \
 	    $(PY) designs/dac8/bench/unit.py --corner $$corner --folder build/stack/$$corner || exit 1; \
 	done
+
+# The switch cells' data window: one run a corner, side by side, on the schematic netlists with
+# the lanes of the extracted array that `signoff run` leaves in build/signoff/dac8/netlists.
+window: $(NETLISTS) | $(STAMP)
+	status=0; jobs=""; for corner in $(CORNERS); do \
+	    $(PY) designs/dac8/bench/window.py --corner $$corner --folder build/window/$$corner & jobs="$$jobs $$!"; \
+	done; for job in $$jobs; do wait $$job || status=1; done; exit $$status
+	$(PY) designs/dac8/bench/window.py --combine $(CORNERS:%=build/window/%/window_corner.json) \
+	    -o designs/dac8/bench/window.json
 
 clean:
 	rm -rf build
