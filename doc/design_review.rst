@@ -6,8 +6,9 @@ severity, the fix (or the reason there is none yet) and the test or run that cov
 come from the review of the plan, R9 to R12 from the review of the first cells and of the
 changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the demo cells of
 the matching primitives and the source array, R13 and R14 from the review of the plan for
-the switch, bias and load cells, R20 and R23 from the review of the plan for the top, and R24
-from the review of the error-budget sizing. Severity is high where the finding would let a
+the switch, bias and load cells (with R15 and R16, the switch cells' own), R20 and R23 from the
+review of the plan for the top, and R24 from the review of the error-budget sizing. S1 came out
+of the switch cells' design. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
 a check or a run, and low where it bears on the next release only.
 
@@ -34,7 +35,9 @@ a check or a run, and low where it bears on the next release only.
      - 256 settled codes through an edge-triggered latch need a 256-period transient per sample.
      - high
      - A transparent-low latch, and a 36-point DC cell sweep with CLK held low.
-     - Not yet. The latch comes with dac8_switch's four weights and the bench with the top.
+     - In part. The switch cells' latch is transparent while CLK is low
+       (tests/test_switch_cells.py holds its clocked gates, and the row switch_landing its
+       timing). The static bench comes with the top.
    * - R3 full-scale current cannot be read through the loads
      - rppd spread puts a true 2.55 mA at 2.86 mA at ss_hot and 2.27 mA at ff_cold when read as
        a voltage.
@@ -145,11 +148,14 @@ a check or a run, and low where it bears on the next release only.
        net holds up to 92 fF at S, against the 5.7 fF of C_EQ per unit that sizing used in
        equation 2.14.
      - medium
-     - None yet. Equation 2.14 and the unit_zhalf row must be evaluated with the extracted
-       output capacitance when the switch cells are placed.
-     - Open with dac8_switch's four weights and the top. The array bench reports the lane of
-       every cell and the worst of each weight (106.4 ohm at 27 C, 143.2 ohm at 125 C, and
-       94.6 fF for the unary weight), for the switch bench to hang on S.
+     - The switch bench hangs each weight's worst lane on S and runs the 8 LSB cell with its 8
+       extracted units in an AC run at fs/2 (on less off admittance at OUTP). Equation 2.14 is
+       evaluated again by hand with each unit's share of the lane's capacitance added at S.
+     - In part. The switch bench runs by hand, not yet in `signoff run`: on the schematic
+       netlists the AC run read 103.0, 85.7 and 119.7 kohm at tt, ss_hot and ff_cold against
+       equation 2.14's 111.2, 97.5 and 127.3 kohm and the 16.55 kohm that 50 dBc needs
+       (2026-12-20, doc/design.md, Switch cells). The row switch_zhalf comes with a layout that
+       passes the bench.
    * - R13 the load and the output buses take the switch's margin at ss_hot
      - R_L scaled by the sheet ratio alone (131 ohm at tt, 144 ohm at ss_hot) leaves out the
        kit's tc1 and tc2, 2 percent at 125 C, so the drawn load is about 147 ohm at ss_hot. With
@@ -217,6 +223,40 @@ a check or a run, and low where it bears on the next release only.
        10 percent agreement with the hand solve). In `signoff run` of 2026-12-20 the row read
        3.28, 4.41 and 2.50 mV at tt, ss_hot and ff_cold, against hand solves of 3.30, 4.45 and
        2.52 mV. The top's fan-in row comes with dac8_rc.toml.
+   * - R15 the switch timing rows are judged without the array's lane at S
+     - On a bench of k units the capacitance at S is 5.7 fF per LSB, but in the top a unary S
+       also carries up to 92 fF of lane, and B0's lane is several times its unit, so the spread
+       and the dip differ between bench and top.
+     - high
+     - The switch bench reads the worst lane of each weight from the extracted dac8_array of the
+       same `signoff run` (with the array bench's own code, metal at the corner's temperature)
+       and hangs it on S as a pi of R and C, with the weight's extracted units behind it.
+     - In part. The bench runs by hand: on the schematic netlists the spread is 3.0 to 4.6 ps and
+       the dip 12.0 to 15.0 mV; on the C-only extraction of the first drawing the spread is 303
+       to 1296 ps (doc/design.md). The rows come into `signoff run` with a layout that passes.
+   * - R16 the transition count cannot see the latch's window edges
+     - Data changing within the hold time passes a latch that has not closed and moves the
+       output at CLK rise, still once a period.
+     - high
+     - The data window is stated at the dac8 pins (designs/dac8/bench/window.json, from sweeps
+       of the data edge at three corners). The bench drives one copy of each weight with data
+       at CLK rise plus the hold and one at CLK fall less the setup, and judges when each
+       transition lands as well as how many there are.
+     - In part. tests/test_switch_bench.py (a transition just past 20 ps, a wiggle counted as
+       two more transitions, the window sweep on synthetic runs). On the schematic netlists
+       every transition landed within 0.03 ps of its delay, once a period. The landing and count
+       rows and the fault with the 4 LSB latch transparent while CLK is high come into `signoff
+       run` with a layout that passes.
+   * - S1 diffusion shared between fingers skews the weights
+     - With the pre-driver, driver and pair of weight k drawn as k-finger devices, the fingers
+       share drains, and the 1 LSB cell, whose single finger has a whole drain, switched 33 ps
+       later than the 8 LSB cell at ss_hot on the schematic netlists.
+     - high
+     - Every device that scales with the weight is k copies of its 1 LSB device (m = k in the
+       schematic, k separate devices in the layout). The spread fell to 3 ps at ss_hot on the
+       schematic netlists.
+     - tests/test_switch_cells.py (copies of the 1 LSB device in every weight). On extracted
+       cells the wire must scale as well, which the first drawing does not (doc/design.md).
    * - R24 a contact narrowed below 0.16 um passes both of the kit's DRC decks
      - A layout-mutation draw narrowed one Cont shape on one axis in dac8_switch (0.06 x 0.16
        um), dac8_array and sadl_guard, and `signoff run --only drc,lvs` passed all three. The

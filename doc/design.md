@@ -6,7 +6,9 @@ switch gate is driven to VDD, so the switch's source S sits one V_GS below VDD, 
 and the cascode must both stay saturated below S while the output sits at its full-scale low
 level. At 1.08 V that is the binding constraint, so the three devices are sized together, with
 the load R_L and the cascode bias VCAS that follow from them. The 255 units sit in dac8_array
-and the two load resistors in dac8_load (below). The bias, the latch and the top come later.
+and the two load resistors in dac8_load (below). The latch and driver are in the switch cells of
+1, 2, 4 and 8 LSB, whose first drawing does not yet meet its bench. The bias and the top come
+later.
 
 ## Cells
 
@@ -561,6 +563,187 @@ Imax).
 The load's own fault (tests/faults/load_segment_left_out.patch) leaves one segment out of RP in
 schematic and layout alike. LVS still matches, and load_pn reads 18.1 percent at every corner.
 
+## Switch cells
+
+A switch cell holds the latch of one DAC cell, the driver of its two switch gates and the
+differential pair. There are four weights, dac8_switch1, dac8_switch2, dac8_switch4 and
+dac8_switch8, for the binary cells B0, B1 and B2 and the 31 unary cells. The devices come from
+one table, sadl.sizing.switch.devices(), which the schematic writer (designs/dac8/xschem/switch.py)
+and the layout generator both read, with the sizes of [switch] in designs/dac8/targets.toml and
+the 1 LSB pair of sizing.json.
+
+The latch is a pair of transmission gates into a cross-coupled pair. The gates pass D (node a)
+and its complement (node ab) while CLK is low, and the cross-coupled pair is powered through a
+header on clkb and a footer on CLK, so it holds the state while CLK is high and never fights the
+gates. The gates' PMOS take CLK from the pin and their NMOS the in-cell inverted clock clkb, so
+at CLK fall the rising latch node leads the falling one by one inverter delay. A pre-driver and a
+driver follow on each side, and the rising switch gate therefore leads too: both halves conduct
+for a moment and are never off together. The driver's PMOS is four times its NMOS (2.0 against
+0.5 um per LSB), which raises the crossing further. D reaches the gates through its own
+inverters (dn, db and dd), so that no charge from the transmission gates reaches the inverter
+that D drives.
+
+| port | direction | description |
+| --- | --- | --- |
+| D | input | data, T[k] or B[k]; the cell steers to OUTP while D is high |
+| CLK | input | sample clock, latch transparent while low |
+| S | inout | common source of the pair, fed by the cell's units through its lane |
+| OUTP, OUTN | inout | drains of the two halves, to the output buses |
+| VDD, VSS | supply | |
+
+| device | W per copy (um) | copies | role |
+| --- | --- | --- | --- |
+| MCKP, MCKN | 1.0, 0.5 | 1 | clock inverter, clkb |
+| MD0, MD1, MD2 (P, N) | 1.0, 0.5 | 1 | data inverters: dn and db from D, dd from dn |
+| MTAP, MTAN, MTBP, MTBN | 1.0, 0.5 | 1 | transmission gates into a and ab |
+| MKAP, MKAN, MKBP, MKBN | 0.3 | 1 | cross-coupled keeper |
+| MKH, MKF | 0.6 | 1 | keeper header (clkb) and footer (CLK) |
+| MPAP, MPAN, MPBP, MPBN | 0.3, 0.15 | k | pre-drivers, pa and pb |
+| MXAP, MXAN, MXBP, MXBN | 0.3, 0.15 | 8 - k | dummy gates on a and ab |
+| MOAP, MOAN, MOBP, MOBN | 2.0, 0.5 | k | drivers, swp and swn |
+| M1, M2 | 2.0 | k | the pair, OUTP and OUTN halves |
+
+All lengths are 0.13 um. Each schematic also holds a ptap1 (VSS to the bodies, sub) and an
+ntap1 (VDD to the well). tests/test_switch_cells.py holds the four schematics, the netlists and
+sizing.json to the table.
+
+Everything from the latch nodes on is k copies of the 1 LSB device, never a wider finger. The
+first table drew the scaled devices as k fingers, whose drains are shared, and on the schematic
+netlists the 1 LSB cell then switched 33 ps after the 8 LSB cell at ss_hot, because its single
+finger has a whole drain. With copies the spread fell to 3 ps (review S1). The latch nodes a and
+ab carry eight pre-driver inputs in every weight, k live and 8 - k dummy, so every latch sees the
+load of the 8 LSB cell.
+
+### Data window
+
+The data window is stated at the dac8 pins. T and B may change from CLK rise plus 200 ps to CLK
+fall less 130 ps, 2.17 ns of the 2.5 ns that CLK is high. designs/dac8/bench/window.py sweeps the
+data edge of every weight at each corner (copies of each cell, S fed by a current sink of the
+weight's full scale through its worst lane, the schematic netlists), and window.json holds the
+result:
+
+| corner | hold after CLK rise, in the cell (ps) | setup before CLK fall, in the cell (ps) |
+| --- | --- | --- |
+| tt | 0 | 50 |
+| ss_hot | 0 | 80 |
+| ff_cold | 0 | 40 |
+
+The hold time is that of a change at CLK rise itself, the sweep's first step, at every weight and
+corner: the keeper's footer takes CLK directly, and the cross-coupled pair holds the old state
+before the transmission gates' NMOS close one inverter later. At the pins the window adds 200 ps
+of hold for the top's CLK spine, which the top must meet with its insertion delay, and 50 ps to
+the worst setup time. The sweep took about 17 minutes a corner on one core (`make window`), run
+on 2026-12-20; it has not been rerun on the extracted cells.
+
+### Cell bench
+
+designs/dac8/bench/switch.py runs all four weights at one corner. Each weight has two copies,
+one with data changing at CLK rise plus the window's hold and one at CLK fall less its setup,
+toggling every period. Each copy's S is fed from k dac8_unit cells biased as sizing.json says,
+through that weight's worst lane of dac8_array: R and C of the extracted array, read with the
+array bench's own code from the same netlist and taken at the corner's temperature, hung as a pi.
+OUTP and OUTN are held at the corner's full-scale level, and each cell has its own VDD source.
+The transient runs six periods at 200 MHz and judges the last four. The delay is read at the zero
+crossing of the differential output current, from the CLK fall at half VDD.
+
+| figure | meaning |
+| --- | --- |
+| delay_wK_ps, delay_max_ps | mean delay of weight K with settled data, and the largest over the weights |
+| spread_ps | greatest less least of the four delays |
+| landing_wK_ps, landing_ps | largest distance of any transition of weight K, either data timing, from delay_wK_ps |
+| transitions_min, transitions_max | fewest and most output transitions in one period of any cell |
+| s_dip_wK_mv, s_dip_max_mv | largest fall of S below its settled level after a CLK fall |
+| gate_high_min_v | lowest settled level of the high switch gate, before each CLK fall |
+| supply_wK_ua, supply_max_ua | average VDD current of the copy whose data changes after CLK rise |
+| zhalf_w8_kohm | AC run of the 8 LSB cell with its units and lane: impedance added at fs/2 (on less off admittance at OUTP) |
+| zhalf_w8_hand_kohm | equation 2.14 twice on the unit's operating point of the corner, each unit's share of the lane added at S, over 8 |
+| supply_w8_hand_ua, s_dip_w8_hand_mv | the hand figures below |
+
+The bench fails when the AC run and equation 2.14 by hand are more than 25 percent apart, or the
+supply current and its C V f more than 40 percent. tests/test_switch_bench.py holds every
+measurement just past its limit, with a worst picked from unequal values in both orders, and
+with missing and garbled waveforms.
+
+The rows planned for signoff/dac8.toml, with limits from the error budget, are: delay at most
+1000 ps, spread at most 20 ps, landing at most 20 ps, exactly one transition a period, S dip at
+most 25 mV, gate high level at least 1.075 V (VDD less 5 mV), supply current at most 30 uA a cell
+and zhalf_w8_kohm at least 16.55 kohm (unit_zhalf's 132.38 kohm over 8 units, the 50 dBc of
+equation 2.3). The supply limit leaves 5 percent of the 4 mA idd row: 34 cells at 30 uA
+(1.020 mA), the full scale at the budget current (2.627 mA), 0.1 mA for dac8_bias's VCAS branch
+(one LSB through its feed device in sizing) and 0.05 mA for the CLK spine's buffer (about 130 fF
+of pins and wire at 200 MHz) make 3.797 mA. That is with every cell toggling every period, which
+the idd row's full-scale code never does.
+
+### Results
+
+On the schematic netlists (`switch.py --corner C --folder F --array build/signoff/dac8/netlists/dac8_array.spice`,
+run on 2026-12-20 with the lanes of that day's extracted array), every planned row passes:
+
+| figure | tt | ss_hot | ff_cold | planned limit |
+| --- | --- | --- | --- | --- |
+| delay_max_ps | 319.9 | 386.6 | 261.1 | 1000 |
+| spread_ps | 4.6 | 3.0 | 4.4 | 20 |
+| landing_ps | 0.005 | 0.027 | 0.006 | 20 |
+| transitions per period | 1 to 1 | 1 to 1 | 1 to 1 | exactly 1 |
+| s_dip_max_mv (8 LSB) | 12.3 | 15.0 | 12.0 | 25 |
+| gate_high_min_v | 1.0798 | 1.0798 | 1.0799 | 1.075 |
+| supply_max_ua (8 LSB) | 22.9 | 22.5 | 23.5 | 30 |
+| zhalf_w8_kohm (AC run) | 103.0 | 85.7 | 119.7 | 16.55 |
+| zhalf_w8_hand_kohm | 111.2 | 97.5 | 127.3 | |
+
+The extracted cells do not. The first drawing (below) is 5.0 x 85.4 um and carries 117 to 194 fF
+of wiring, 23 fF on each latch node and 22 fF on pa and pb in the 1 LSB cell, against a few fF of
+gate there. Run with the same command on the C-only extraction (`signoff extract`, 2026-12-20):
+
+| figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| delay_w1_ps, delay_w8_ps | 2085, 789 | 2226, 997 | 941, 638 |
+| spread_ps | 1296 | 1230 | 303 |
+| landing_ps | 2812 | 2672 | 52 |
+| transitions_max | 3 | 3 | 1 |
+| s_dip_max_mv | 18.4 | 20.5 | 18.8 |
+| gate_high_min_v | 1.038 | 1.035 | 1.047 |
+| supply_max_ua | 58.1 | 58.2 | 57.8 |
+
+The 1 LSB cell's wire is a fixed load that its k-times devices cannot drive in time, and the
+supply current rises by about the wire's C V f (110 fF at 1.08 V and 200 MHz is 24 uA). The gate
+level reads low because D's spine runs beside the swp and swn spines on Metal5 and the late data
+edge, 130 ps before CLK fall, couples into them. The RC extraction of the same cells holds 270
+to 550 resistors a cell, and the bench's 30 ns transient of eight cells on it had not finished
+after 600 s. The switch bench and its rows are therefore not in signoff/dac8.toml yet, and the
+cells stay open in signoff/pending.
+
+The next drawing must keep the wire on a, ab, pa, pb, swp and swn to about 2 fF, and scale the
+wire of pa, pb, swp and swn with the weight: k identical slices of pre-driver, driver and pair,
+with the 8 - k dummy slices on a and ab. The single ptap1 and ntap1 set much of the height,
+because every NMOS must lie within 20 um of the one ptap (LU.b); the kit's KLayout LVS compares a
+tie's area, so more ties need as many ptap1 and ntap1 in the schematic.
+
+### Second calculations
+
+| figure | hand figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| zhalf_w8_kohm | equation 2.14, above | 103.0 against 111.2 | 85.7 against 97.5 | 119.7 against 127.3 |
+| supply_w8_ua | C V f of the gates that rise each period (toxo and lov of the kit's model, gate area and overlap only) | 22.9 against 28.3 | 22.5 against 28.3 | 23.5 against 28.3 |
+| delay_max_ps | the same bench on the schematic netlists | see Results | | |
+| s_dip_w8_mv | charge that the pair fails to pass after CLK fall, over C_S (lane plus 8 units' c_s of sizing's deck) | 12.3 against 58.8 | 15.0 against 60.1 | 12.0 against 66.4 |
+
+The dip's charge figure reads four times the dip, so it is printed and not compared. Most of the
+charge that the pair does not pass while the gates cross comes from the gates themselves, through
+the gate-source capacitance of the half that turns on, and the figure leaves that out. A charge
+sharing figure that takes both gates' coupling in is still to be written.
+
+![dac8_switch8](images/dac8_switch8.png)
+
+dac8_switch1, dac8_switch2 and dac8_switch4 (doc/images) share the outline. From the bottom: S
+on Metal2 at the lower edge, a 5.0 x 4.0 um rectangle kept free of devices and of Metal1 and
+Metal2 for the next release's trim source, the OUTN and OUTP rails (Metal3, 1 um), the pair, the
+driver NMOS, the VSS rail and ptap1, the pre-driver NMOS and dummies, the CLK rail, the latch and
+data devices, the NWell with the driver PMOS, the VDD rail and ntap1, and the pre-driver PMOS. VDD,
+VSS and CLK are Metal3 rails across the full width, so cells abut in a row on a 5.0 um pitch; D
+enters on a Metal5 spine from the top. `signoff run --only drc,lvs,pex` and the kit's KLayout LVS
+pass all four weights (2026-12-20).
+
 ## Rules for parts not built yet
 
 Static bench. The cell-sum method adds single-cell currents, so it cannot see a current loss that
@@ -569,10 +752,10 @@ and 3/4 of the cells on OUTP, and the departure of those three points from the c
 interpolated over the codes, is added to the transfer curve before INL and DNL are computed.
 The agreement with a full code sweep is checked at ss_hot as well as at tt.
 
-Timing of T and B. The latches are transparent while CLK is low, so T[30:0] and B[2:0] may change
-only while CLK is high. They are set up before the falling edge and held after the rising edge.
-The bench decoder gives its lines unequal delays spread over that window, so a latch that does
-not hold, or data launched on the falling edge, shows up in the SFDR and glitch figures.
+Timing of T and B. T[30:0] and B[2:0] change inside the data window of the switch cells (CLK
+rise plus 200 ps to CLK fall less 130 ps, designs/dac8/bench/window.json). The bench decoder
+spreads its lines over that window, and the top's CLK spine must arrive within the 200 ps of hold
+that the window keeps for it.
 
 Bias. dac8_bias must deliver a VCAS inside the window of each corner above (0.686 to 0.712 V at
 ss_hot), from a replica fed by a PMOS that keeps 50 mV of margin at ss_hot, and its bench prints
