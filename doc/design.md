@@ -499,6 +499,12 @@ empty HOME) took 809 s: 836 tests in 211 s, and for dac8 DRC 26 s, LVS 17 s, ext
 the spec rows 309 s and the six faults 55 s, and for sadl spec 130 s. The contact check reads
 the 10 GDS files in 1.3 s on 2 cores.
 
+With the switch cells' first drawing (DRC, LVS and extraction of four more cells, the kit's LVS
+deck on them, and 79 more tests, the switch bench not yet in `signoff run`), .ci/run on a clean
+clone of 8796bef (2026-12-20, 2 cores by taskset, empty HOME) took 943 s: 915 tests in 249 s,
+and for dac8 DRC 36 s, LVS 20 s, extraction 40 s, the spec rows 291 s and the six faults 78 s,
+and for sadl spec 157 s.
+
 ## Load cell
 
 dac8_load holds the two load resistors, each 6 rppd segments of 5.0 x 13.2 um in parallel
