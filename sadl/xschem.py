@@ -5,6 +5,7 @@ import json
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 from sadl import patterns
 
@@ -101,31 +102,30 @@ def _ties(lines, ties, below, labels):
 
 
 def schematic(ports, mos, ties):
-    """Schematic text from ports as (net, direction), MOS devices as (name, D, G, S, B, w, l, ng)
+    """Schematic text from ports as (net, direction), NMOS devices as (name, D, G, S, B, w, l, ng)
     and ptap1 ties as (name, VSS net, body net)."""
-    lines = _header(ports)
-    labels = 0
-    for index, (name, drain, gate, source, body, w, l, ng) in enumerate(mos):
-        x, y = 300 + index % 12 * 200, index // 12 * 200
-        lines.append(f"C {{{NMOS}}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\n"
-                     f"model=sg13_lv_nmos\nspiceprefix=X\n}}")
-        for dx, dy, net in ((20, -30, drain), (-20, 0, gate), (20, 30, source), (20, 0, body)):
-            labels += 1
-            lines.append(_label(x + dx, y + dy, net, labels))
-    _ties(lines, ties, (len(mos) + 11) // 12 * 200, labels)
-    return "\n".join(lines) + "\n"
+    devices = [SimpleNamespace(name=name, kind="nmos", drain=drain, gate=gate, source=source, body=body,
+                               w=w, l=l, ng=ng, m=1)
+               for name, drain, gate, source, body, w, l, ng in mos]
+    return mos_schematic(ports, devices, ties)
+
+
+def _size_text(value):
+    """A size as the schematic carries it: text as given, a number in um formatted."""
+    return value if isinstance(value, str) else _format_um(value)
 
 
 def mos_schematic(ports, devices, ties):
     """Schematic text from ports as (net, direction), devices with name, kind ("nmos" or
-    "pmos"), drain, gate, source, body, w and l in um and ng, and ties as for _ties."""
+    "pmos"), drain, gate, source, body, w and l (in um, or as text), ng and m, and ties as for
+    _ties."""
     lines = _header(ports)
     labels = 0
     for index, device in enumerate(devices):
         symbol = {"nmos": NMOS, "pmos": PMOS}[device.kind]
         x, y = 300 + index % 12 * 200, index // 12 * 200
-        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={device.name}\nl={_format_um(device.l)}\n"
-                     f"w={_format_um(device.w)}\nng={device.ng}\nm={device.m}\nmodel=sg13_lv_{device.kind}\n"
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={device.name}\nl={_size_text(device.l)}\n"
+                     f"w={_size_text(device.w)}\nng={device.ng}\nm={device.m}\nmodel=sg13_lv_{device.kind}\n"
                      f"spiceprefix=X\n}}")
 
         # the PMOS symbol has its drain at the bottom

@@ -169,7 +169,7 @@ def analyse(path, probes, period, vdd, c_s=None):
     judged_falls = [edge for edge in falling if edge >= windows[0][0]] if windows else []
     if len(windows) < 3 or len(judged_falls) < 3:
         raise SpiceError(f"{len(windows)} whole periods to judge, too few")
-    figures, counts = {}, []
+    figures, counts, gate_highs = {}, [], []
     for weight in switch.WEIGHTS:
         moments, dips, highs = {}, [], []
         for copy in COPIES:
@@ -186,8 +186,7 @@ def analyse(path, probes, period, vdd, c_s=None):
         figures[f"delay_w{weight}_ps"] = delay * 1e12
         figures[f"landing_w{weight}_ps"] = measure.landing(moments["e"] + moments["l"], delay) * 1e12
         figures[f"s_dip_w{weight}_mv"] = max(dips) * 1e3
-        figures.setdefault("gate_high_min_v", min(highs))
-        figures["gate_high_min_v"] = min(figures["gate_high_min_v"], min(highs))
+        gate_highs += highs
         supply = measure.average(time, waves[f"i(vs{weight}e)"], windows[0][0], windows[-1][1])
         figures[f"supply_w{weight}_ua"] = supply * 1e6
     delays = [figures[f"delay_w{k}_ps"] for k in switch.WEIGHTS]
@@ -195,6 +194,7 @@ def analyse(path, probes, period, vdd, c_s=None):
     figures["spread_ps"] = measure.spread(delays)
     figures["landing_ps"] = max(figures[f"landing_w{k}_ps"] for k in switch.WEIGHTS)
     figures["transitions_min"], figures["transitions_max"] = min(counts), max(counts)
+    figures["gate_high_min_v"] = min(gate_highs)
     figures["s_dip_max_mv"] = max(figures[f"s_dip_w{k}_mv"] for k in switch.WEIGHTS)
     figures["supply_max_ua"] = max(figures[f"supply_w{k}_ua"] for k in switch.WEIGHTS)
     if c_s is not None:

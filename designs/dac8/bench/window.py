@@ -5,6 +5,7 @@ which is enough for the latch's timing."""
 import argparse
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -98,7 +99,7 @@ def characterise(args):
                         args.corner, args.folder)
     if args.extracted:
         extracted = write_at_temperature(args.extracted, setup.corner.temp, setup.folder, setup.corner.res)
-        setup = setup.__class__(setup.corner, setup.header, [extracted], setup.folder)
+        setup = replace(setup, netlists=[extracted])
     array = write_at_temperature(args.array, setup.corner.temp, setup.folder / "array", setup.corner.res)
     lane = bench.lanes(array)
     period = 1 / sizing["cell"]["sample_rate_hz"]
