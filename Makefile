@@ -13,7 +13,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist-lvs/%.spice)
 SIZING := designs/dac8/sizing.json
-SOURCES := $(wildcard sadl/*.py) sadl/sizing/switch.py designs/dac8/layout.py $(SIZING) designs/dac8/targets.toml
+SOURCES := $(wildcard sadl/*.py) sadl/sizing/switch.py designs/dac8/layout.py designs/dac8/switch_layout.py $(SIZING) designs/dac8/targets.toml
 NETLIST_SH := designs/dac8/xschem/netlist.sh
 CORNERS := tt ss_hot ff_cold
 

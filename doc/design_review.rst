@@ -8,7 +8,7 @@ changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the d
 the matching primitives and the source array, R13 and R14 from the review of the plan for
 the switch, bias and load cells (with R15 and R16, the switch cells' own), R20 and R23 from the
 review of the plan for the top, and R24 from the review of the error-budget sizing. S1 came out
-of the switch cells' design. Severity is high where the finding would let a
+of the switch cells' design, S2 and S3 of their second drawing. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
 a check or a run, and low where it bears on the next release only.
 
@@ -257,6 +257,26 @@ a check or a run, and low where it bears on the next release only.
        schematic netlists.
      - tests/test_switch_cells.py (copies of the 1 LSB device in every weight). On extracted
        cells the wire must scale as well, which the first drawing does not (doc/design.md).
+   * - S2 wiring that only the live slices carry slows the heavier weights
+     - In the second drawing the OUTP, S and OUTN spines first ran only to the highest live
+       slice, and the a and ab spines lay beside them and beside the pa and swp lines of each
+       live slice. On the C-only extraction a carried 12.4 fF of wire in the 8 LSB cell and
+       9.3 fF in the 1 LSB cell, and the spread was 36 ps at tt and 42 ps at ss_hot.
+     - high
+     - The three spines run through all eight slices in every weight, and the swn, swp, pb and
+       pa lines lie 0.6 um from the a and ab spines with narrow pads on the a and ab stacks.
+       a carries 10.7 to 12.3 fF over the weights and the spread is 18.6, 11.9 and 17.6 ps at
+       tt, ss_hot and ff_cold.
+     - In part. The switch bench on the C-only extraction at three corners (doc/design.md,
+       2026-12-20); it is not yet a row of `signoff run`, and 1.4 ps is all that is left at tt.
+   * - S3 the kit's KLayout LVS takes each well as a net of its own
+     - With one well per slice and the schematic's PMOS all on one body net, Magic and netgen
+       matched but `make lvs-klayout` found nine well nets against one.
+     - medium
+     - Each scaled PMOS is one device a slice on that slice's well, and each well has its own
+       ntap1 in the schematic.
+     - `make lvs-klayout` passes all four weights; tests/test_switch_cells.py holds each
+       slice's PMOS on its own well.
    * - R24 a contact narrowed below 0.16 um passes both of the kit's DRC decks
      - A layout-mutation draw narrowed one Cont shape on one axis in dac8_switch (0.06 x 0.16
        um), dac8_array and sadl_guard, and `signoff run --only drc,lvs` passed all three. The

@@ -40,9 +40,23 @@ def test_latch_nodes_see_eight_pre_drivers_in_every_weight(weight):
 def test_scaled_devices_are_copies_of_the_1_lsb_device(weight):
     one, this = devices(1), devices(weight)
     for name in ("MPAP", "MPAN", "MOAP", "MOAN", "MOBP", "MOBN", "M1", "M2"):
-        assert this[name].w == one[name].w and this[name].m == weight * one[name].m
+        ones, these = switch.scaled(one.values(), name), switch.scaled(this.values(), name)
+        assert {device.w for device in these} == {device.w for device in ones}
+        assert sum(device.m for device in these) == weight * sum(device.m for device in ones)
     for name in ("MCKP", "MTAP", "MKH", "MKF", "MD0N"):
         assert this[name] == one[name]
+
+
+@pytest.mark.parametrize("weight", switch.WEIGHTS)
+def test_each_slice_pmos_on_its_own_well(weight):
+    found = devices(weight)
+    for name in ("MPAP", "MPBP", "MOAP", "MOBP"):
+        assert [device.body for device in switch.scaled(found.values(), name)] == [
+            switch.well(index) for index in range(1, weight + 1)]
+    for name in ("MXAP", "MXBP"):
+        assert [device.body for device in switch.scaled(found.values(), name)] == [
+            switch.well(index) for index in range(weight + 1, switch.HEAVIEST + 1)]
+    assert found["MCKP"].body == switch.well(0)
 
 
 def test_clocked_gates_make_the_latch_transparent_while_clk_is_low():

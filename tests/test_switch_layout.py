@@ -41,7 +41,9 @@ def test_rails_cross_the_cell_at_one_height(layouts, tech):
         for text in _labels(layout, tech, "Metal3"):
             if text.string in RAILS:
                 point = db.DPoint(text.x * layout.dbu, text.y * layout.dbu)
-                rail, = [shape.dbox for shape in metal.each() if shape.dbox.contains(point)]
+                # the rail is the widest Metal3 under its label; a via pad may lie there too
+                rail = max((shape.dbox for shape in metal.each() if shape.dbox.contains(point)),
+                           key=lambda box: box.width())
                 assert (rail.left, rail.right) == (outline.left, outline.right), (weight, text.string)
                 heights.setdefault(text.string, set()).add((rail.bottom, rail.top))
     assert sorted(heights) == sorted(RAILS)
@@ -65,13 +67,20 @@ def test_each_port_labelled_once(layouts, tech):
         assert sorted(names) == sorted(port for port, _direction in PORTS), weight
 
 
+def _pins(layout, tech, metal):
+    """Pin shapes of one metal by the label over each."""
+    found = {}
+    index = layout.find_layer(*tech.layer(f"{metal}.pin"))
+    boxes = [shape.dbox for shape in layout.top_cell().shapes(index).each()] if index is not None else []
+    for text in _labels(layout, tech, metal):
+        point = db.DPoint(text.x * layout.dbu, text.y * layout.dbu)
+        found[text.string] = [box for box in boxes if box.contains(point)]
+    return found
+
+
 def test_s_and_d_reach_their_edges(layouts, tech):
     for weight, layout in layouts.items():
         outline = layout.top_cell().dbbox()
-        pins = {}
-        for metal in ("Metal2", "Metal4", "Metal5"):
-            index = layout.find_layer(*tech.layer(f"{metal}.pin"))
-            for shape in layout.top_cell().shapes(index).each() if index is not None else ():
-                pins.setdefault(metal, []).append(shape.dbox)
-        assert [box.bottom for box in pins["Metal2"]] == [outline.bottom], weight
-        assert any(box.top == outline.top for metal in ("Metal4", "Metal5") for box in pins.get(metal, [])), weight
+        pins = _pins(layout, tech, "Metal2")
+        assert [box.bottom for box in pins["S"]] == [outline.bottom], weight
+        assert [box.top for box in pins["D"]] == [outline.top], weight

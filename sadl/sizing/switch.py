@@ -34,6 +34,17 @@ class Device:
     m: int = 1
 
 
+def well(index):
+    """Body net of a PMOS: the latch's well, or slice index's (1 to 8)."""
+    return "well" if index == 0 else f"well{index}"
+
+
+def scaled(table, name):
+    """Devices of one scaled part by its 1 LSB name: MOAP is MOAP1 to MOAPk, MOAN is MOAN."""
+    return [device for device in table if device.name == name
+            or (device.name.startswith(name) and device.name[len(name):].isdigit())]
+
+
 def cell_name(weight):
     if weight not in WEIGHTS:
         raise SwitchError(f"no switch cell of weight {weight}; the weights are {WEIGHTS}")
@@ -96,19 +107,28 @@ def devices(weight, table, pair_w, pair_l):
               mos("MKH", "pmos", "kh", "clkb", "VDD", width("keeper_power_p_um")),
               mos("MKF", "nmos", "kf", "CLK", "VSS", width("keeper_power_n_um"))]
 
-    # pre-drivers, and dummy gates for the share of an 8 LSB cell's pre-driver that this one lacks
+    # Pre-drivers, and dummy gates for the share of an 8 LSB cell's pre-driver that this one
+    # lacks. Each LSB is a slice of the layout with a well of its own, so a scaled PMOS is one
+    # device a slice, on that slice's well; the NMOS share the substrate and stay m copies.
+    def slices(name, kind, drain, gate, key, first, count):
+        if kind == "nmos":
+            return [mos(name, kind, drain, gate, "VSS", width(key), m=count)]
+        source = "VDD"
+        return [Device(f"{name}{index}", kind, drain, gate, source, well(index), width(key), length, 1, 1)
+                for index in range(first, first + count)]
+
     for name, out, node in (("MPA", "pa", "a"), ("MPB", "pb", "ab")):
-        found += [mos(f"{name}P", "pmos", out, node, "VDD", width("predriver_p_um"), m=weight),
-                  mos(f"{name}N", "nmos", out, node, "VSS", width("predriver_n_um"), m=weight)]
+        found += slices(f"{name}P", "pmos", out, node, "predriver_p_um", 1, weight)
+        found += slices(f"{name}N", "nmos", out, node, "predriver_n_um", 1, weight)
     if weight < HEAVIEST:
         for name, node in (("MXA", "a"), ("MXB", "ab")):
-            found += [mos(f"{name}P", "pmos", "VDD", node, "VDD", width("predriver_p_um"), m=HEAVIEST - weight),
-                      mos(f"{name}N", "nmos", "VSS", node, "VSS", width("predriver_n_um"), m=HEAVIEST - weight)]
+            found += slices(f"{name}P", "pmos", "VDD", node, "predriver_p_um", weight + 1, HEAVIEST - weight)
+            found += [mos(f"{name}N", "nmos", "VSS", node, "VSS", width("predriver_n_um"), m=HEAVIEST - weight)]
 
     # drivers: swp follows D, swn its complement
     for name, out, node in (("MOA", "swp", "pa"), ("MOB", "swn", "pb")):
-        found += [mos(f"{name}P", "pmos", out, node, "VDD", width("driver_p_um"), m=weight),
-                  mos(f"{name}N", "nmos", out, node, "VSS", width("driver_n_um"), m=weight)]
+        found += slices(f"{name}P", "pmos", out, node, "driver_p_um", 1, weight)
+        found += slices(f"{name}N", "nmos", out, node, "driver_n_um", 1, weight)
 
     # the pair, weight times the 1 LSB pair of sizing.json
     found += [mos("M1", "nmos", "OUTP", "swp", "S", pair_w, pair_l, m=weight),

@@ -227,43 +227,103 @@ C {devices/lab_pin.sym} 1320 170 0 0 {name=l69 sig_type=std_logic lab=kf}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l70 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l72 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPAP
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPAP1
 l=0.13u
 w=0.3u
 ng=1
-m=8
+m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l73 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l74 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 200 0 0 {name=l76 sig_type=std_logic lab=well}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MPAN
-l=0.13u
-w=0.15u
-ng=1
-m=8
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 170 0 0 {name=l77 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l78 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1720 230 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 200 0 0 {name=l80 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=MPBP
+C {devices/lab_pin.sym} 1520 200 0 0 {name=l76 sig_type=std_logic lab=well1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MPAP2
 l=0.13u
 w=0.3u
 ng=1
-m=8
+m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 230 0 0 {name=l81 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1880 200 0 0 {name=l82 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1720 230 0 0 {name=l77 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l78 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1720 170 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 200 0 0 {name=l80 sig_type=std_logic lab=well2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=MPAP3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 230 0 0 {name=l81 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l82 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1920 170 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 200 0 0 {name=l84 sig_type=std_logic lab=well}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MPBN
+C {devices/lab_pin.sym} 1920 200 0 0 {name=l84 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MPAP4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 230 0 0 {name=l85 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2120 170 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=l88 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MPAP5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 230 0 0 {name=l89 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l90 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2320 170 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=MPAP6
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 230 0 0 {name=l93 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l94 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2520 170 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 200 0 0 {name=l96 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MPAP7
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l97 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l98 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l100 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MPAP8
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 430 0 0 {name=l101 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l102 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 520 370 0 0 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 400 0 0 {name=l104 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MPAN
 l=0.13u
 w=0.15u
 ng=1
@@ -271,71 +331,335 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 170 0 0 {name=l85 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 2120 230 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 200 0 0 {name=l88 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MOAP
-l=0.13u
-w=2u
-ng=1
-m=8
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 230 0 0 {name=l89 sig_type=std_logic lab=swp}
-C {devices/lab_pin.sym} 2280 200 0 0 {name=l90 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 2320 170 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=well}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MOAN
-l=0.13u
-w=0.5u
-ng=1
-m=8
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2520 170 0 0 {name=l93 sig_type=std_logic lab=swp}
-C {devices/lab_pin.sym} 2480 200 0 0 {name=l94 sig_type=std_logic lab=pa}
-C {devices/lab_pin.sym} 2520 230 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 200 0 0 {name=l96 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MOBP
-l=0.13u
-w=2u
-ng=1
-m=8
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l97 sig_type=std_logic lab=swn}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l98 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 320 370 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 400 0 0 {name=l100 sig_type=std_logic lab=well}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MOBN
-l=0.13u
-w=0.5u
-ng=1
-m=8
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 370 0 0 {name=l101 sig_type=std_logic lab=swn}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l102 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 520 430 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 400 0 0 {name=l104 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M1
-l=0.13u
-w=2u
-ng=1
-m=8
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 370 0 0 {name=l105 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l106 sig_type=std_logic lab=swp}
-C {devices/lab_pin.sym} 720 430 0 0 {name=l107 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 720 370 0 0 {name=l105 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l106 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 720 430 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 400 0 0 {name=l108 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPBP1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l109 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l110 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l112 sig_type=std_logic lab=well1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=MPBP2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 430 0 0 {name=l113 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l114 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1120 370 0 0 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 400 0 0 {name=l116 sig_type=std_logic lab=well2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=MPBP3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 430 0 0 {name=l117 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l118 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l119 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 400 0 0 {name=l120 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MPBP4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l121 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l122 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l123 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l124 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=MPBP5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 430 0 0 {name=l125 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1680 400 0 0 {name=l126 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1720 370 0 0 {name=l127 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 400 0 0 {name=l128 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=MPBP6
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 430 0 0 {name=l129 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l130 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1920 370 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 400 0 0 {name=l132 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MPBP7
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 430 0 0 {name=l133 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l134 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 2120 370 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 400 0 0 {name=l136 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=MPBP8
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 430 0 0 {name=l137 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2280 400 0 0 {name=l138 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 2320 370 0 0 {name=l139 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 400 0 0 {name=l140 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=MPBN
+l=0.13u
+w=0.15u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 370 0 0 {name=l141 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2480 400 0 0 {name=l142 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 2520 430 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 400 0 0 {name=l144 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MOAP1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l145 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l146 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l148 sig_type=std_logic lab=well1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=MOAP2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l149 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l150 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l151 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l152 sig_type=std_logic lab=well2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MOAP3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l153 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l154 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 720 570 0 0 {name=l155 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 600 0 0 {name=l156 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MOAP4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l157 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l158 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l159 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l160 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MOAP5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 630 0 0 {name=l161 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l162 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1120 570 0 0 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 600 0 0 {name=l164 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 600 0 0 {name=MOAP6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l165 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l166 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l167 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l168 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MOAP7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l169 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l170 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l172 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 600 0 0 {name=MOAP8
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 630 0 0 {name=l173 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l174 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1720 570 0 0 {name=l175 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1720 600 0 0 {name=l176 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 600 0 0 {name=MOAN
+l=0.13u
+w=0.5u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 570 0 0 {name=l177 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l178 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1920 630 0 0 {name=l179 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l180 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MOBP1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l181 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l182 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l184 sig_type=std_logic lab=well1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MOBP2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 630 0 0 {name=l185 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 2280 600 0 0 {name=l186 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2320 570 0 0 {name=l187 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 600 0 0 {name=l188 sig_type=std_logic lab=well2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 600 0 0 {name=MOBP3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 630 0 0 {name=l189 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l190 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2520 570 0 0 {name=l191 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 600 0 0 {name=l192 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MOBP4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l193 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l194 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 320 770 0 0 {name=l195 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l196 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 800 0 0 {name=MOBP5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 830 0 0 {name=l197 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l198 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 520 770 0 0 {name=l199 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 800 0 0 {name=l200 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MOBP6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 830 0 0 {name=l201 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l202 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 720 770 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 800 0 0 {name=l204 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=MOBP7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l205 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l206 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l207 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l208 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 800 0 0 {name=MOBP8
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 830 0 0 {name=l209 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l210 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1120 770 0 0 {name=l211 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 800 0 0 {name=l212 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MOBN
+l=0.13u
+w=0.5u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 770 0 0 {name=l213 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l214 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1320 830 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 800 0 0 {name=l216 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M1
 l=0.13u
 w=2u
 ng=1
@@ -343,23 +667,163 @@ m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 370 0 0 {name=l109 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l110 sig_type=std_logic lab=swn}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l111 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l112 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 300 600 0 0 {name=R1
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l217 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l218 sig_type=std_logic lab=swp}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l219 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l220 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=M2
+l=0.13u
+w=2u
+ng=1
+m=8
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 770 0 0 {name=l221 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l222 sig_type=std_logic lab=swn}
+C {devices/lab_pin.sym} 1720 830 0 0 {name=l223 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 1720 800 0 0 {name=l224 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 300 1000 0 0 {name=R1
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 300 570 0 0 {name=l113 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 300 630 0 0 {name=l114 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ntap1.sym} 500 600 0 0 {name=R2
+C {devices/lab_pin.sym} 300 970 0 0 {name=l225 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1030 0 0 {name=l226 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 500 1000 0 0 {name=R2
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 500 970 0 0 {name=l227 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 1030 0 0 {name=l228 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 700 1000 0 0 {name=R3
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 700 970 0 0 {name=l229 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 1030 0 0 {name=l230 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 900 1000 0 0 {name=R4
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 900 970 0 0 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1030 0 0 {name=l232 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1100 1000 0 0 {name=R5
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 1100 970 0 0 {name=l233 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 1030 0 0 {name=l234 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1300 1000 0 0 {name=R6
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 1300 970 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1030 0 0 {name=l236 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1500 1000 0 0 {name=R7
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 1500 970 0 0 {name=l237 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 1030 0 0 {name=l238 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1700 1000 0 0 {name=R8
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 1700 970 0 0 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1030 0 0 {name=l240 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1900 1000 0 0 {name=R9
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 1900 970 0 0 {name=l241 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 1030 0 0 {name=l242 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ntap1.sym} 2100 1000 0 0 {name=R10
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 500 570 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 630 0 0 {name=l116 sig_type=std_logic lab=well}
+C {devices/lab_pin.sym} 2100 970 0 0 {name=l243 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 1030 0 0 {name=l244 sig_type=std_logic lab=well}
+C {sg13g2_pr/ntap1.sym} 2300 1000 0 0 {name=R11
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 2300 970 0 0 {name=l245 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2300 1030 0 0 {name=l246 sig_type=std_logic lab=well1}
+C {sg13g2_pr/ntap1.sym} 2500 1000 0 0 {name=R12
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 2500 970 0 0 {name=l247 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2500 1030 0 0 {name=l248 sig_type=std_logic lab=well2}
+C {sg13g2_pr/ntap1.sym} 300 1200 0 0 {name=R13
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l249 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l250 sig_type=std_logic lab=well3}
+C {sg13g2_pr/ntap1.sym} 500 1200 0 0 {name=R14
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l251 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 1230 0 0 {name=l252 sig_type=std_logic lab=well4}
+C {sg13g2_pr/ntap1.sym} 700 1200 0 0 {name=R15
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 700 1170 0 0 {name=l253 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 1230 0 0 {name=l254 sig_type=std_logic lab=well5}
+C {sg13g2_pr/ntap1.sym} 900 1200 0 0 {name=R16
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l255 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l256 sig_type=std_logic lab=well6}
+C {sg13g2_pr/ntap1.sym} 1100 1200 0 0 {name=R17
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 1100 1170 0 0 {name=l257 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 1230 0 0 {name=l258 sig_type=std_logic lab=well7}
+C {sg13g2_pr/ntap1.sym} 1300 1200 0 0 {name=R18
+model=ntap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 1300 1170 0 0 {name=l259 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 1230 0 0 {name=l260 sig_type=std_logic lab=well8}

@@ -15,7 +15,11 @@ from sadl.xschem import mos_schematic  # noqa: E402
 
 SIZING = HERE.parent / "sizing.json"
 TARGETS = HERE.parent / "targets.toml"
-TIES = [("R1", "VSS", "sub", "ptap1"), ("R2", "VDD", "well", "ntap1")]
+# One ptap1 and one ntap1 in each of the eight slices and in the latch, as the layout draws
+# them: each ntap1 ties its own well to VDD, as the kit's LVS deck extracts the wells.
+TIES = ([(f"R{index + 1}", "VSS", "sub", "ptap1") for index in range(switch.HEAVIEST + 1)]
+        + [(f"R{switch.HEAVIEST + index + 2}", "VDD", switch.well(index), "ntap1")
+           for index in range(switch.HEAVIEST + 1)])
 
 
 def write(folder=HERE, sizing=SIZING, targets=TARGETS):

@@ -7,8 +7,8 @@ and the cascode must both stay saturated below S while the output sits at its fu
 level. At 1.08 V that is the binding constraint, so the three devices are sized together, with
 the load R_L and the cascode bias VCAS that follow from them. The 255 units sit in dac8_array
 and the two load resistors in dac8_load (below). The latch and driver are in the switch cells of
-1, 2, 4 and 8 LSB, whose first drawing does not yet meet its bench. The bias and the top come
-later.
+1, 2, 4 and 8 LSB, whose second drawing meets the timing, dip and gate rows of its bench on the
+extraction but not yet the supply current that it was given. The bias and the top come later.
 
 ## Cells
 
@@ -609,8 +609,12 @@ that D drives.
 | MOAP, MOAN, MOBP, MOBN | 2.0, 0.5 | k | drivers, swp and swn |
 | M1, M2 | 2.0 | k | the pair, OUTP and OUTN halves |
 
-All lengths are 0.13 um. Each schematic also holds a ptap1 (VSS to the bodies, sub) and an
-ntap1 (VDD to the well). tests/test_switch_cells.py holds the four schematics, the netlists and
+All lengths are 0.13 um. The layout draws each LSB as a slice with a well of its own, so each
+scaled PMOS is one device a slice on that slice's well (MOAP1 to MOAPk, body well1 to wellk, and
+the dummies MXAP on the wells of the unused slices), while the NMOS keep m copies on the
+substrate. Each schematic holds nine ptap1 (VSS to sub) and nine ntap1, one tying each well
+(well, well1 to well8) to VDD, as the layout draws them: the kit's KLayout LVS deck takes each
+well as a net of its own. tests/test_switch_cells.py holds the four schematics, the netlists and
 sizing.json to the table.
 
 Everything from the latch nodes on is k copies of the 1 LSB device, never a wider finger. The
@@ -697,33 +701,49 @@ run on 2026-12-20 with the lanes of that day's extracted array), every planned r
 | zhalf_w8_kohm (AC run) | 103.0 | 85.7 | 119.7 | 16.55 |
 | zhalf_w8_hand_kohm | 111.2 | 97.5 | 127.3 | |
 
-The extracted cells do not. The first drawing (below) is 5.0 x 85.4 um and carries 117 to 194 fF
-of wiring, 23 fF on each latch node and 22 fF on pa and pb in the 1 LSB cell, against a few fF of
-gate there. Run with the same command on the C-only extraction (`signoff extract`, 2026-12-20):
+The first drawing (5.0 x 85.4 um, 2026-12-20) carried 117 to 194 fF of wiring, 23 fF on each
+latch node and 22 fF on pa and pb in the 1 LSB cell, and on its C-only extraction the 1 LSB cell
+switched 1.3 ns after the 8 LSB cell (spread 1296 ps at tt, landing up to 2.8 ns, three
+transitions a period). The second drawing (below) keeps pa, pb, swp and swn inside slices of one
+LSB and gives every weight the same wire per LSB. Run with the same command on its C-only
+extraction (`signoff extract` with parasitics = "c" for the four cells, the array and unit from
+the RC extraction of `signoff run --only pex`, 2026-12-20):
 
-| figure | tt | ss_hot | ff_cold |
-| --- | --- | --- | --- |
-| delay_w1_ps, delay_w8_ps | 2085, 789 | 2226, 997 | 941, 638 |
-| spread_ps | 1296 | 1230 | 303 |
-| landing_ps | 2812 | 2672 | 52 |
-| transitions_max | 3 | 3 | 1 |
-| s_dip_max_mv | 18.4 | 20.5 | 18.8 |
-| gate_high_min_v | 1.038 | 1.035 | 1.047 |
-| supply_max_ua | 58.1 | 58.2 | 57.8 |
+| figure | tt | ss_hot | ff_cold | planned limit |
+| --- | --- | --- | --- | --- |
+| delay_w1_ps, delay_w8_ps | 461.5, 480.1 | 568.8, 580.6 | 368.4, 385.9 | 1000 |
+| spread_ps | 18.6 | 11.9 | 17.6 | 20 |
+| landing_ps | 1.19 | 2.73 | 0.76 | 20 |
+| transitions per period | 1 to 1 | 1 to 1 | 1 to 1 | exactly 1 |
+| s_dip_max_mv | 14.4 | 18.2 | 11.4 | 25 |
+| gate_high_min_v | 1.07996 | 1.07994 | 1.07997 | 1.075 |
+| supply_max_ua (8 LSB) | 31.40 | 31.34 | 31.48 | 30 |
+| zhalf_w8_kohm (AC run) | 383.5 | 217.9 | 835.4 | 16.55 |
+| zhalf_w8_hand_kohm | 111.2 | 97.5 | 127.3 | |
 
-The 1 LSB cell's wire is a fixed load that its k-times devices cannot drive in time, and the
-supply current rises by about the wire's C V f (110 fF at 1.08 V and 200 MHz is 24 uA). The gate
-level reads low because D's spine runs beside the swp and swn spines on Metal5 and the late data
-edge, 130 ps before CLK fall, couples into them. The RC extraction of the same cells holds 270
-to 550 resistors a cell, and the bench's 30 ns transient of eight cells on it had not finished
-after 600 s. The switch bench and its rows are therefore not in signoff/dac8.toml yet, and the
-cells stay open in signoff/pending.
+Two figures keep the bench out of signoff/dac8.toml:
 
-The next drawing must keep the wire on a, ab, pa, pb, swp and swn to about 2 fF, and scale the
-wire of pa, pb, swp and swn with the weight: k identical slices of pre-driver, driver and pair,
-with the 8 - k dummy slices on a and ab. The single ptap1 and ntap1 set much of the height,
-because every NMOS must lie within 20 um of the one ptap (LU.b); the kit's KLayout LVS compares a
-tie's area, so more ties need as many ptap1 and ntap1 in the schematic.
+- The supply current is 31.4 uA against the 30 uA derived below, 5 percent over. 34 cells at
+  31.5 uA with the rest of the budget make 3.848 mA of the 4 mA row, a 3.8 percent margin
+  against the 5 percent that the derivation keeps. Not yet reduced.
+- On the extracted cell the AC run gives 2 to 6.6 times the impedance of equation 2.14, where on
+  the schematic netlists the two agree within 12 percent, so the bench's own 25 percent check
+  stops it. The extraction adds OUTP and S spines side by side over the eight slices; a
+  capacitance between OUTP and S that S follows in one state and not in the other would take
+  part of the on-state admittance away in the difference, but that cause has not been checked.
+
+The spread was 36 ps at tt when the OUTP, S and OUTN spines reached only the live slices: a and
+ab then lay beside 2.5 fF more of OUTP and OUTN wire in the 8 LSB cell than in the 1 LSB cell,
+and beside the pa and swp lines of every live slice. The spines now run through all eight slices
+in every weight, and the lines lie 0.6 um from the a and ab spines, which leaves 1.6 fF more on a
+in the 8 LSB cell (12.3 against 10.7 fF of wire) and the spread under 20 ps with 1.4 ps to spare
+at tt. The per-LSB wire of pa, pb, swp and swn is within 2 percent over the weights (1.79 to 1.82
+fF on pa).
+
+The RC extraction holds 410 resistors in the 1 LSB cell and 678 in the 8 LSB cell, and the
+bench's transient at tt on it did not finish in 600 s of ngspice (run on 2026-12-20), so the
+switch cells need parasitics = "c" in signoff/dac8.toml when the bench goes in; the unit and the
+array keep "rc".
 
 ### Second calculations
 
@@ -741,14 +761,28 @@ sharing figure that takes both gates' coupling in is still to be written.
 
 ![dac8_switch8](images/dac8_switch8.png)
 
-dac8_switch1, dac8_switch2 and dac8_switch4 (doc/images) share the outline. From the bottom: S
-on Metal2 at the lower edge, a 5.0 x 4.0 um rectangle kept free of devices and of Metal1 and
-Metal2 for the next release's trim source, the OUTN and OUTP rails (Metal3, 1 um), the pair, the
-driver NMOS, the VSS rail and ptap1, the pre-driver NMOS and dummies, the CLK rail, the latch and
-data devices, the NWell with the driver PMOS, the VDD rail and ntap1, and the pre-driver PMOS. VDD,
-VSS and CLK are Metal3 rails across the full width, so cells abut in a row on a 5.0 um pitch; D
-enters on a Metal5 spine from the top. `signoff run --only drc,lvs,pex` and the kit's KLayout LVS
-pass all four weights (2026-12-20).
+dac8_switch1, dac8_switch2 and dac8_switch4 (doc/images) share the 5.0 x 73.0 um outline
+(designs/dac8/switch_layout.py). From the bottom:
+
+| height (um) | what |
+| --- | --- |
+| 0 to 0.4 | S bar, Metal2, the S pin |
+| 0.6 to 4.6 | area kept free of Activ, poly, Metal1 and Metal2 (5.0 x 4.0 um) for the trim source; over it the VSS, OUTN, OUTP and VDD rails on Metal3 |
+| 4.9 to 63.8 | eight slices on a 7.42 um pitch; a weight-k cell draws the pair, drivers and pre-drivers in the lowest k and the pre-drivers alone, as dummies, in the others |
+| 64.2 to 73.0 | the latch in two tiers on one well: keeper header and footer, transmission gates and cross-coupled pair; then clock inverter and data inverters; the CLK rail (Metal3) between them; D on Metal2 at the top edge |
+
+A slice holds, from its bottom, the pair (one two-finger PCell, OUTN, S and OUTP stripes stacked
+to Metal4 spines), a VSS rail, the NMOS row, the gate contacts in a 0.66 um gap, the PMOS row on
+the slice's own well with its ntap1, and a VDD rail. Each inverter is a PMOS over its NMOS on one
+poly gate. swn and swp join the slices on Metal2 lines and pb and pa on Metal3 lines at 1.38 and
+3.62 um; in a cell of weight k each line runs 7/8 of a pitch a slice, the part past the last live
+slice a stub, so that every LSB of driver sees the same wire. a and ab run on Metal4 spines from
+the lowest slice to the latch, and VSS and VDD on Metal5 spines at the two edges. The ntap1 of a
+slice lies at least 1.0 um from the NMOS Activ above and below, as NBL.e asks of its nBuLay, and the slice
+well is 2.9 um tall, under the 3.0 um from which the kit derives nBuLay; the latch's well is
+taller, and its ntap1 sits on the VDD rail inside the derived nBuLay. VDD, VSS and CLK are Metal3
+rails across the full width, so cells abut in a row on a 5.0 um pitch. `signoff run --only
+drc,lvs,pex` and `make lvs-klayout` pass all four weights (2026-12-20).
 
 ## Rules for parts not built yet
 
