@@ -151,11 +151,10 @@ a check or a run, and low where it bears on the next release only.
      - The switch bench hangs each weight's worst lane on S and runs the 8 LSB cell with its 8
        extracted units in an AC run at fs/2 (on less off admittance at OUTP). Equation 2.14 is
        evaluated again by hand with each unit's share of the lane's capacitance added at S.
-     - In part. The switch bench runs by hand, not yet in `signoff run`: on the schematic
-       netlists the AC run read 103.0, 85.7 and 119.7 kohm at tt, ss_hot and ff_cold against
-       equation 2.14's 111.2, 97.5 and 127.3 kohm and the 16.55 kohm that 50 dBc needs
-       (2026-12-20, doc/design.md, Switch cells). The row switch_zhalf comes with a layout that
-       passes the bench.
+     - The row switch_zhalf of `signoff run` on the extracted cells: 138.7, 109.5 and 171.1
+       kohm at tt, ss_hot and ff_cold against the 16.55 kohm that 50 dBc needs, and within 25
+       percent of equation 2.14 by hand once the 3.3 fF between OUTP and S in the cell's own
+       wiring is taken out of the admittance (doc/design.md, Switch cells).
    * - R13 the load and the output buses take the switch's margin at ss_hot
      - R_L scaled by the sheet ratio alone (131 ohm at tt, 144 ohm at ss_hot) leaves out the
        kit's tc1 and tc2, 2 percent at 125 C, so the drawn load is about 147 ohm at ss_hot. With
@@ -231,9 +230,8 @@ a check or a run, and low where it bears on the next release only.
      - The switch bench reads the worst lane of each weight from the extracted dac8_array of the
        same `signoff run` (with the array bench's own code, metal at the corner's temperature)
        and hangs it on S as a pi of R and C, with the weight's extracted units behind it.
-     - In part. The bench runs by hand: on the schematic netlists the spread is 3.0 to 4.6 ps and
-       the dip 12.0 to 15.0 mV; on the C-only extraction of the first drawing the spread is 303
-       to 1296 ps (doc/design.md). The rows come into `signoff run` with a layout that passes.
+     - The rows switch_spread and switch_s_dip of `signoff run`, on the extracted cells: spread
+       5.6 to 15.0 ps and dip 11.4 to 17.6 mV over the three corners (doc/design.md).
    * - R16 the transition count cannot see the latch's window edges
      - Data changing within the hold time passes a latch that has not closed and moves the
        output at CLK rise, still once a period.
@@ -242,11 +240,12 @@ a check or a run, and low where it bears on the next release only.
        of the data edge at three corners). The bench drives one copy of each weight with data
        at CLK rise plus the hold and one at CLK fall less the setup, and judges when each
        transition lands as well as how many there are.
-     - In part. tests/test_switch_bench.py (a transition just past 20 ps, a wiggle counted as
-       two more transitions, the window sweep on synthetic runs). On the schematic netlists
-       every transition landed within 0.03 ps of its delay, once a period. The landing and count
-       rows and the fault with the 4 LSB latch transparent while CLK is high come into `signoff
-       run` with a layout that passes.
+     - tests/test_switch_bench.py (a transition just past 20 ps, a wiggle counted as two more
+       transitions, the window sweep on synthetic runs), the rows switch_landing and
+       switch_transitions_least and _most of `signoff run` on the extracted cells (every
+       transition within 2.1 ps of its delay, once a period), and the fault
+       latch_transparent_high, which switch_landing catches. The window itself comes from the
+       schematic netlists and has not been swept on the extracted cells.
    * - S1 diffusion shared between fingers skews the weights
      - With the pre-driver, driver and pair of weight k drawn as k-finger devices, the fingers
        share drains, and the 1 LSB cell, whose single finger has a whole drain, switched 33 ps
@@ -257,18 +256,18 @@ a check or a run, and low where it bears on the next release only.
        schematic netlists.
      - tests/test_switch_cells.py (copies of the 1 LSB device in every weight). On extracted
        cells the wire must scale as well, which the first drawing does not (doc/design.md).
-   * - S2 wiring that only the live slices carry slows the heavier weights
-     - In the second drawing the OUTP, S and OUTN spines first ran only to the highest live
-       slice, and the a and ab spines lay beside them and beside the pa and swp lines of each
-       live slice. On the C-only extraction a carried 12.4 fF of wire in the 8 LSB cell and
-       9.3 fF in the 1 LSB cell, and the spread was 36 ps at tt and 42 ps at ss_hot.
+   * - S2 the weights' load on a and ab differs with the live slices
+     - In the second drawing the slices' pa, pb, swp and swn joined on lines, the OUTP, S and
+       OUTN spines ran only to the highest live slice, and a and ab lay beside them and beside
+       the lines. On the C-only extraction a carried 12.4 fF of wire in the 8 LSB cell and 9.3
+       fF in the 1 LSB cell, the spread was 36 ps at tt and 42 ps at ss_hot, and the lines'
+       own wire drew the supply current to 31.4 uA.
      - high
-     - The three spines run through all eight slices in every weight, and the swn, swp, pb and
-       pa lines lie 0.6 um from the a and ab spines with narrow pads on the a and ab stacks.
-       a carries 10.7 to 12.3 fF over the weights and the spread is 18.6, 11.9 and 17.6 ps at
-       tt, ss_hot and ff_cold.
-     - In part. The switch bench on the C-only extraction at three corners (doc/design.md,
-       2026-12-20); it is not yet a row of `signoff run`, and 1.4 ps is all that is left at tt.
+     - Each slice has nets of its own and no lines; OUTP and OUTN run through all eight slices
+       in every weight; the slices that a lighter cell lacks keep their pre-drivers and drivers
+       as dummies, so that the dummy pre-drivers' drains swing as the live ones do.
+     - The row switch_spread of `signoff run` (5.6 to 15.0 ps) and switch_supply (26.7 uA at
+       most); tests/test_switch_cells.py holds every slice's devices to their own nets.
    * - S3 the kit's KLayout LVS takes each well as a net of its own
      - With one well per slice and the schematic's PMOS all on one body net, Magic and netgen
        matched but `make lvs-klayout` found nine well nets against one.

@@ -154,12 +154,14 @@ def synthetic_run(path, delays, late=None, dip_v=0.01):
             moved = late if (late and late[0] == weight and copy == "l") else None
             current, moments = toggling(time, delays[weight], late=moved[1] if moved else None)
             sign = np.sign(current)
-            columns += [current, dipping(time, falls, [dip_v] * 6), np.where(sign > 0, VDD, 0.0),
-                        np.where(sign > 0, 0.0, VDD), np.full_like(time, weight * 2e-6),
-                        np.full_like(time, weight * 10e-6)]
             tag = f"{weight}{copy}"
-            probes += [f"i(vp{tag})-i(vn{tag})", f"v(s{tag})", f"v(xs{tag}.swp)", f"v(xs{tag}.swn)",
-                       f"i(vs{tag})", f"i(vp{tag})+i(vn{tag})"]
+            gates = bench.gate_probes(tag, [f"{gate}_{index}" for index in range(1, weight + 1)
+                                            for gate in ("swp", "swn")])
+            columns += [current, dipping(time, falls, [dip_v] * 6)]
+            columns += [np.where(sign > 0, VDD, 0.0) if ".swp_" in probe else np.where(sign > 0, 0.0, VDD)
+                        for probe in gates]
+            columns += [np.full_like(time, weight * 2e-6), np.full_like(time, weight * 10e-6)]
+            probes += [f"i(vp{tag})-i(vn{tag})", f"v(s{tag})", *gates, f"i(vs{tag})", f"i(vp{tag})+i(vn{tag})"]
     write_waves(path, columns)
     return probes
 
@@ -314,3 +316,79 @@ def test_window_from_mixed_netlists_fails(tmp_path):
              corner_file(tmp_path, "ff_cold", 0, 40, netlists="extracted")]
     with pytest.raises(SpiceError, match="different netlists"):
         window.combine(paths, tmp_path / "window.json")
+
+
+PAIR_NETLIST = """* two slices
+.subckt dac8_switch2 D CLK S OUTP OUTN VDD VSS
+X0 OUTP net_7 S VSS sg13_lv_nmos w=2u l=0.13u
+X1 S net_9 OUTN VSS sg13_lv_nmos w=2u l=0.13u
+X2 OUTP g_b S VSS sg13_lv_nmos w=2u l=0.13u
+X3 OUTN g_c S VSS sg13_lv_nmos w=2u l=0.13u
+X4 net_7 a VDD VDD sg13_lv_pmos w=2u l=0.13u
+X5 OUTP a S VDD sg13_lv_pmos_not_a_pair
+.ends
+"""
+
+
+def test_pair_gates_found_by_what_they_drive_in_either_order(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(PAIR_NETLIST.replace("X5 OUTP a S VDD sg13_lv_pmos_not_a_pair\n", ""))
+    assert measure.pair_gates([tmp_path / "missing.spice", path], "dac8_switch2") == ["g_b", "g_c", "net_7", "net_9"]
+
+
+def test_pair_gates_of_a_cell_in_no_netlist_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(PAIR_NETLIST)
+    with pytest.raises(SpiceError, match="no netlist"):
+        measure.pair_gates([path], "dac8_switch4")
+
+
+def test_pair_gates_of_a_cell_without_a_pair_fail(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join(line for line in PAIR_NETLIST.splitlines() if " S VSS" not in line and "S VDD" not in line
+                              and "OUTN VSS" not in line))
+    with pytest.raises(SpiceError, match="no pair device"):
+        measure.pair_gates([path], "dac8_switch2")
+
+
+COUPLED = """.subckt dac8_switch8 D CLK S OUTP OUTN VDD VSS
+C0 OUTP S 1.5e-15
+C1 S OUTP 2f
+C2 OUTN S 4f
+C3 OUTP VSS 0.003p
+.ends
+"""
+
+
+def test_coupling_sums_both_orders_and_units(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(COUPLED)
+    assert measure.coupling([path], "dac8_switch8", "OUTP", "S") == pytest.approx(3.5e-15)
+    assert measure.coupling([path], "dac8_switch8", "S", "OUTN") == pytest.approx(4e-15)
+    assert measure.coupling([path], "dac8_switch8", "OUTP", "D") == 0.0
+
+
+def test_coupling_of_a_garbled_capacitor_or_a_missing_cell_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(COUPLED.replace("2f", "2 fF"))
+    with pytest.raises(SpiceError, match="not read"):
+        measure.coupling([path], "dac8_switch8", "OUTP", "S")
+    with pytest.raises(SpiceError, match="no netlist"):
+        measure.coupling([path], "dac8_switch4", "OUTP", "S")
+
+
+POINT = {"gds_source": 1e-6, "c_x": 20e-15, "gm_cascode": 1e-4, "gds_cascode": 1e-6, "c_s": 5e-15,
+         "gm_switch": 1e-3, "gds_switch": 2e-5, "gmb_cascode": 2e-5, "gmb_switch": 2e-4}
+
+
+def test_hand_zhalf_takes_the_output_to_s_wiring_out_of_the_difference():
+    from sadl.sizing import thesis
+    frequency, lane_f = 100e6, 90e-15
+    z_unit = thesis.unit_impedance(frequency, 1e6, 20e-15, 1e-4, 1e6, 5e-15 + lane_f / 8, 1e-3, 5e4,
+                                   gmb2=2e-5, gmb3=2e-4)
+    plain = bench.hand_zhalf(POINT, frequency, lane_f)
+    assert plain == pytest.approx(abs(z_unit) / 8)
+    coupled = bench.hand_zhalf(POINT, frequency, lane_f, c_os=3e-15)
+    assert coupled == pytest.approx(1 / abs(8 / z_unit - 2j * np.pi * frequency * 3e-15))
+    # the cell's admittance is capacitive, so the wiring's share taken out of it raises the impedance
+    assert (8 / z_unit).imag > 0 and coupled > plain

@@ -22,9 +22,28 @@ def devices(weight, table=TABLE):
 def test_pair_is_weight_times_the_1_lsb_pair(weight):
     found = devices(weight)
     for name in ("M1", "M2"):
-        assert (found[name].w, found[name].l, found[name].m) == (PAIR["w"], PAIR["l"], weight)
-    assert (found["M1"].drain, found["M1"].gate, found["M1"].source) == ("OUTP", "swp", "S")
-    assert (found["M2"].drain, found["M2"].gate, found["M2"].source) == ("OUTN", "swn", "S")
+        copies = switch.scaled(found.values(), name)
+        assert [(device.w, device.l, device.m) for device in copies] == [(PAIR["w"], PAIR["l"], 1)] * weight
+    for index in range(1, weight + 1):
+        assert (found[f"M1_{index}"].drain, found[f"M1_{index}"].gate, found[f"M1_{index}"].source) == (
+            "OUTP", f"swp_{index}", "S")
+        assert (found[f"M2_{index}"].drain, found[f"M2_{index}"].gate, found[f"M2_{index}"].source) == (
+            "OUTN", f"swn_{index}", "S")
+
+
+@pytest.mark.parametrize("weight", switch.WEIGHTS)
+def test_each_slice_drives_its_own_pair(weight):
+    found = devices(weight)
+    for index in range(1, weight + 1):
+        assert {found[f"MOA{kind}_{index}"].gate for kind in "PN"} == {f"pa_{index}"}
+        assert {found[f"MOA{kind}_{index}"].drain for kind in "PN"} == {f"swp_{index}"}
+        assert {found[f"MPB{kind}_{index}"].drain for kind in "PN"} == {f"pb_{index}"}
+    for index in range(weight + 1, switch.HEAVIEST + 1):
+        assert {found[f"MXA{kind}_{index}"].drain for kind in "PN"} == {f"xpa_{index}"}
+
+
+def test_slice_nets_name_their_part():
+    assert [switch.net(name) for name in ("pa_3", "xpb_7", "a", "swp_", "kf")] == ["pa", "xpb", "a", "swp_", "kf"]
 
 
 @pytest.mark.parametrize("weight", switch.WEIGHTS)

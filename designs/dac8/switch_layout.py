@@ -2,11 +2,10 @@
 
 From the bottom: the S bar (Metal2), an area kept free of Activ, poly, Metal1 and Metal2 for the
 trim source, under the VSS, OUTN, OUTP and VDD rails (Metal3); eight slices; the latch. A slice is
-one LSB of the cell: the pair, its two drivers and their two pre-drivers, each inverter a PMOS
-over its NMOS with one poly gate, so that pa, pb, swp and swn stay inside the slice. A cell of
-weight k uses the lowest k slices and draws only the pre-drivers, as dummies on a and ab, in the
-others. The slices' swp, swn, pa and pb join on lines whose length is 7/8 of a slice pitch per
-slice in every weight, so that each LSB of driver sees the same wire."""
+one LSB of the cell with nets of its own: the pair, its two drivers and their two pre-drivers,
+each inverter a PMOS over its NMOS on one poly gate, and a well with its ties. A cell of weight k
+draws the lowest k slices whole and the others without the pair, their pre-drivers and drivers
+dummies on a and ab, so that a and ab see the same load in every weight."""
 
 from dataclasses import dataclass
 
@@ -23,13 +22,17 @@ SLICES = switch_sizing.HEAVIEST
 SLICE_BASE = 4.9
 SLICE_PITCH = 7.42
 
-# columns of a slice: gate centres of the B pre-driver and driver, mirrored for the A side
+# columns of a slice: gate centres of the B pre-driver and driver, mirrored for the A side, and
+# the left edge of a driver's drain stripe from its gate centre
 PRE_B, DRIVE_B = 0.94, 1.99
+DRIVER_DRAIN = 0.175
 PAIR_LEFT = 1.84
-# vertical lines: swn and pb on the B side (Metal2 and Metal3), swp and pa mirrored
+# swn runs down Metal2 at this x from the driver's drain to the pair's gate, swp mirrored
 LINE_B = 1.38
-# spines on Metal4 and the supply spines on Metal5
+# spines: a, ab, OUTN and OUTP on Metal4, S on Metal5 with the supply spines, so that S lies a
+# layer away from the outputs
 SPINES = {"ab": 0.785, "OUTN": 1.99, "S": 2.5, "OUTP": 3.01, "a": 4.215}
+SPINE_METAL = {"ab": 4, "OUTN": 4, "S": 5, "OUTP": 4, "a": 4}
 SUPPLY = {"VSS": 0.26, "VDD": 4.74}
 PAIR_STACK_Y = {"OUTN": 0.35, "S": 1.0, "OUTP": 1.65}
 # the slice's ntap1: its nBuLay (0.24 round the Activ) 1.0 from the NMOS Activ below and above,
@@ -170,39 +173,37 @@ class Switch:
 # ---------------------------------------------------------------------------------------------
 # one slice
 
-def _slice(sw, base, live, lines):
-    """One LSB at height base: pair, drivers and pre-drivers when live, else the pre-drivers as
-    dummies. Records the heights where the slice taps each line."""
+def _slice(sw, base, live):
+    """One LSB at height base: pair, drivers and pre-drivers when live, else the pre-drivers and
+    drivers alone, as dummies."""
     t = sw.table
     y = lambda value: base + value  # noqa: E731
     pre_a, drive_a = WIDTH - PRE_B, WIDTH - DRIVE_B
     line_a = WIDTH - LINE_B
+    gap_pad = y(N_TOP + M1_SPACE)
 
-    # pre-drivers, NMOS under PMOS on one gate; sources outward to the rails
+    # pre-drivers, NMOS under PMOS on one gate; sources outward to the rails, drains through the
+    # gap, the gate's head on the source side; a and ab up to their spines
     pre = {}
-    for side, x, mirror in (("B", PRE_B, False), ("A", pre_a, True)):
-        n = sw.mos("nmos", t["MPAN"].w, 1, x, top=y(N_TOP))
-        p = sw.mos("pmos", t["MPAP1"].w, 1, x, bottom=y(P_BOTTOM))
+    for side, x, mirror, net in (("B", PRE_B, False, "ab"), ("A", pre_a, True, "a")):
+        n = sw.mos("nmos", t["MPAN_1"].w, 1, x, top=y(N_TOP))
+        p = sw.mos("pmos", t["MPAP_1"].w, 1, x, bottom=y(P_BOTTOM))
         sw.bridge(n.gates[0], p.gates[0])
-        source = 1 if mirror else 0
-        drain = 0 if mirror else 1
-        pre[side] = (n, p, source, drain)
+        source, drain = (1, 0) if mirror else (0, 1)
         sw.rect("Metal1", n.stripes[source].left, y(SLICE_VSS[0]), n.stripes[source].right, n.stripes[source].top)
         sw.rect("Metal1", p.stripes[source].left, p.stripes[source].bottom, p.stripes[source].right, y(SLICE_VDD[1]))
-
-    # gate pads of the pre-drivers on their source side; a and ab to their spines
-    gap_pad = y(N_TOP + M1_SPACE)
-    for side, net in (("B", "ab"), ("A", "a")):
-        n, p, source, drain = pre[side]
-        bar_left = min(n.stripes[drain].left, p.stripes[drain].left)
-        bar_right = max(n.stripes[drain].right, p.stripes[drain].right)
-        left = bar_left - M1_SPACE - PAD if side == "B" else bar_right + M1_SPACE
-        sw.head(n.gates[0], left, gap_pad)
-        sw.stack(SPINES[net], gap_pad + PAD / 2, 1, 4, tall=True)
-        if not live:
-            # dummy: drain to its supply
-            sw.rect("Metal1", n.stripes[drain].left, y(SLICE_VSS[0]), n.stripes[drain].right, n.stripes[drain].top)
-            sw.rect("Metal1", p.stripes[drain].left, p.stripes[drain].bottom, p.stripes[drain].right, y(SLICE_VDD[1]))
+        bar = (min(n.stripes[drain].left, p.stripes[drain].left), max(n.stripes[drain].right, p.stripes[drain].right))
+        sw.rect("Metal1", bar[0], n.stripes[drain].bottom, bar[1], p.stripes[drain].top)
+        sw.head(n.gates[0], bar[0] - M1_SPACE - PAD if side == "B" else bar[1] + M1_SPACE, gap_pad)
+        sw.stack(SPINES[net], gap_pad + PAD / 2, 1, SPINE_METAL[net], tall=True)
+        # the output's Metal1 on to the driver's gate head, whose left edge this is
+        head_left = (DRIVE_B + DRIVER_DRAIN - M1_SPACE - PAD if side == "B"
+                     else drive_a - DRIVER_DRAIN + M1_SPACE)
+        if side == "B":
+            sw.rect("Metal1", bar[0], gap_pad, head_left + PAD, gap_pad + PAD)
+        else:
+            sw.rect("Metal1", head_left, gap_pad, bar[1], gap_pad + PAD)
+        pre[side] = head_left
 
     # rails of the slice, with their stacks to the supply spines
     sw.rect("Metal1", 0.0, y(SLICE_VSS[0]), WIDTH, y(SLICE_VSS[1]))
@@ -217,57 +218,28 @@ def _slice(sw, base, live, lines):
     sw.rect("Metal1", ptap.left, ptap.bottom, ptap.right, y(SLICE_VSS[0]))
     ntap = sw.tie("ntap1", NTAP[0], y(NTAP[1]))
     sw.rect("Metal1", ntap.left, ntap.bottom, ntap.right, y(SLICE_VDD[1]))
-    if not live:
-        # the dummy's PMOS drain joins the tie's Metal1 on its way to VDD
-        n, p, source, drain = pre["B"]
-        sw.rect("Metal1", ntap.left, ntap.bottom, p.stripes[drain].right, y(SLICE_VDD[1]))
     sw.rect("NWell", 0.0, y(P_BOTTOM - sw.tech.rule("NW_c")), WIDTH, y(WELL_TOP))
 
+    # drivers, with their gate heads where the pre-drivers' outputs end
+    drive = {}
+    for side, x, mirror in (("B", DRIVE_B, False), ("A", drive_a, True)):
+        n = sw.mos("nmos", t["MOAN_1"].w, 1, x, top=y(N_TOP))
+        p = sw.mos("pmos", t["MOAP_1"].w, 1, x, bottom=y(P_BOTTOM))
+        sw.bridge(n.gates[0], p.gates[0])
+        source, drain = (1, 0) if mirror else (0, 1)
+        if abs(p.stripes[drain].center().x - (x + (-1 if mirror else 1) * (DRIVER_DRAIN + 0.08))) > 1e-6:
+            raise LayoutError("the driver's drain is not where the pre-driver's output ends")
+        drive[side] = (n, drain)
+        sw.rect("Metal1", n.stripes[source].left, y(SLICE_VSS[0]), n.stripes[source].right, n.stripes[source].top)
+        sw.rect("Metal1", p.stripes[source].left, p.stripes[source].bottom, p.stripes[source].right, y(SLICE_VDD[1]))
+        sw.rect("Metal1", min(n.stripes[drain].left, p.stripes[drain].left), n.stripes[drain].bottom,
+                max(n.stripes[drain].right, p.stripes[drain].right), p.stripes[drain].top)
+        sw.head(n.gates[0], pre[side], gap_pad)
     if not live:
         return
 
-    # drivers
-    drive = {}
-    for side, x, mirror in (("B", DRIVE_B, False), ("A", drive_a, True)):
-        n = sw.mos("nmos", t["MOAN"].w, 1, x, top=y(N_TOP))
-        p = sw.mos("pmos", t["MOAP1"].w, 1, x, bottom=y(P_BOTTOM))
-        sw.bridge(n.gates[0], p.gates[0])
-        source = 1 if mirror else 0
-        drain = 0 if mirror else 1
-        drive[side] = (n, p, source, drain)
-        sw.rect("Metal1", n.stripes[source].left, y(SLICE_VSS[0]), n.stripes[source].right, n.stripes[source].top)
-        sw.rect("Metal1", p.stripes[source].left, p.stripes[source].bottom, p.stripes[source].right, y(SLICE_VDD[1]))
-        # drain bar through the gap
-        sw.rect("Metal1", min(n.stripes[drain].left, p.stripes[drain].left), n.stripes[drain].bottom,
-                max(n.stripes[drain].right, p.stripes[drain].right), p.stripes[drain].top)
-
-    # pre-driver outputs: drain bar through the gap, on to the driver's gate head
-    for side in ("B", "A"):
-        n, p, source, drain = pre[side]
-        dn, dp, dsource, ddrain = drive[side]
-        bar_left = min(n.stripes[drain].left, p.stripes[drain].left)
-        bar_right = max(n.stripes[drain].right, p.stripes[drain].right)
-        sw.rect("Metal1", bar_left, n.stripes[drain].bottom, bar_right, p.stripes[drain].top)
-        driver_bar_left = min(dn.stripes[ddrain].left, dp.stripes[ddrain].left)
-        driver_bar_right = max(dn.stripes[ddrain].right, dp.stripes[ddrain].right)
-        if side == "B":
-            head_left = driver_bar_left - M1_SPACE - PAD
-            sw.head(dn.gates[0], head_left, gap_pad)
-            sw.rect("Metal1", bar_left, gap_pad, head_left + PAD, gap_pad + PAD)
-            tap = head_left + PAD / 2 + 0.0
-        else:
-            head_left = driver_bar_right + M1_SPACE
-            sw.head(dn.gates[0], head_left, gap_pad)
-            sw.rect("Metal1", head_left, gap_pad, bar_right, gap_pad + PAD)
-            tap = head_left + PAD / 2
-        # pb, pa: up to Metal3 on the head, along to the line
-        line = LINE_B if side == "B" else line_a
-        sw.stack(tap, gap_pad + PAD / 2, 1, 3, tall=True)
-        sw.hline("Metal3", tap, line, gap_pad + PAD / 2)
-        lines["pb" if side == "B" else "pa"].append(gap_pad + PAD / 2)
-
-    # the pair, its gate heads on top joined to the swn and swp lines
-    pair = sw.mos("nmos", t["M1"].w, 2, PAIR_LEFT + 0.405, bottom=y(0.0))
+    # the pair, its gate heads on top; swn and swp down Metal2 from the drivers' drains
+    pair = sw.mos("nmos", t["M1_1"].w, 2, PAIR_LEFT + 0.405, bottom=y(0.0))
     head_y = y(PAIR_TOP + M1_SPACE)
     for gate, side in zip(pair.gates, ("B", "A")):
         left = gate.center().x - PAD / 2
@@ -275,22 +247,16 @@ def _slice(sw, base, live, lines):
         line = LINE_B if side == "B" else line_a
         sw.rect("Metal1", min(left, line - PAD / 2), head_y, max(left + PAD, line + PAD / 2), head_y + PAD)
         sw.via(1, line, head_y + PAD / 2)
-        lines["swn" if side == "B" else "swp"].append(head_y + PAD / 2)
+        n, drain = drive[side]
+        x, level = n.stripes[drain].center().x, n.stripes[drain].center().y
+        sw.box("Metal1", x, level, PAD, PAD)
+        sw.via(1, x, level)
+        sw.hline("Metal2", x, line, level)
+        sw.vline("Metal2", line, head_y + PAD / 2, level)
     for stripe, net in zip(pair.stripes, ("OUTN", "S", "OUTP")):
         if abs(stripe.center().x - SPINES[net]) > 1e-6:
             raise LayoutError(f"the pair's {net} stripe is off its spine")
-        sw.stack(SPINES[net], y(PAIR_STACK_Y[net]), 1, 4)
-
-    # driver drains to the swn and swp lines, along Metal2 in the NMOS row
-    for side in ("B", "A"):
-        dn, dp, dsource, ddrain = drive[side]
-        x = dn.stripes[ddrain].center().x
-        level = dn.stripes[ddrain].center().y
-        sw.box("Metal1", x, level, PAD, PAD)
-        sw.via(1, x, level)
-        line = LINE_B if side == "B" else line_a
-        sw.hline("Metal2", x, line, level)
-        lines["swn" if side == "B" else "swp"].append(level)
+        sw.stack(SPINES[net], y(PAIR_STACK_Y[net]), 1, SPINE_METAL[net])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -351,11 +317,11 @@ def _latch(sw, base):
     sw.rect("Metal1", a_left, gap_low, a_right, gap_low + PAD)
     ab_x = sw.g((ab_left + ab_right) / 2)
     a_x = sw.g((a_left + a_right) / 2)
-    sw.stack(ab_x, junction_y, 1, 4, up=True)
-    sw.stack(a_x, junction_y, 1, 4, up=True)
+    sw.stack(ab_x, junction_y, 1, SPINE_METAL["ab"], up=True)
+    sw.stack(a_x, junction_y, 1, SPINE_METAL["a"], up=True)
     reach = junction_y - sw.tech.rule("Vn_a") / 2 - sw.tech.rule("Vn_c1") + TALL_PAD[1] / 2
     for net, x in (("ab", ab_x), ("a", a_x)):
-        sw.hline("Metal4", SPINES[net], x, reach, width=TALL_PAD[1], end=TALL_PAD[0] / 2)
+        sw.hline(f"Metal{SPINE_METAL[net]}", SPINES[net], x, reach, width=TALL_PAD[1], end=TALL_PAD[0] / 2)
 
     # keeper gates: a at the NMOS bottom, ab at the PMOS top, each joined to its stripe
     kn_bottom = kn.activ.bottom
@@ -497,32 +463,25 @@ def _latch(sw, base):
 
 def draw(layout, tech, weight, table):
     sw = Switch(layout, tech, weight, table)
-    lines = {name: [] for name in ("swn", "pb", "swp", "pa")}
     for index in range(SLICES):
-        _slice(sw, SLICE_BASE + index * SLICE_PITCH, index < weight, lines)
+        _slice(sw, SLICE_BASE + index * SLICE_PITCH, index < weight)
     latch_base = SLICE_BASE + (SLICES - 1) * SLICE_PITCH + WELL_TOP + sw.tech.rule("NW_d")
     top, vss_y, vdd_y, junction_y = _latch(sw, latch_base)
 
-    # lines of the slices, each 7/8 of a pitch a slice long in every weight
-    stub = SLICE_PITCH * (1 - weight / SLICES)
-    for name, layer, x in (("swn", "Metal2", LINE_B), ("swp", "Metal2", WIDTH - LINE_B),
-                           ("pb", "Metal3", LINE_B), ("pa", "Metal3", WIDTH - LINE_B)):
-        taps = lines[name]
-        sw.vline(layer, x, min(taps), max(taps) + stub)
-
-    # spines: a and ab from the lowest slice to the latch; OUTN, S and OUTP from the bottom
-    # rails through all eight slices in every weight, so that a and ab see the same wire beside
-    # them in every weight
+    # spines: a and ab from the lowest slice to the latch; OUTN and OUTP from the bottom rails
+    # through all eight slices in every weight, so that a and ab see the same wire beside them
+    # in every weight; S to the highest live slice
     top_slice = SLICE_BASE + (SLICES - 1) * SLICE_PITCH
+    top_live = SLICE_BASE + (weight - 1) * SLICE_PITCH
     for net in ("a", "ab"):
-        sw.vline("Metal4", SPINES[net], SLICE_BASE + N_TOP + M1_SPACE + PAD / 2, junction_y)
+        sw.vline(f"Metal{SPINE_METAL[net]}", SPINES[net], SLICE_BASE + N_TOP + M1_SPACE + PAD / 2, junction_y)
     for net in ("OUTN", "OUTP"):
         low, high = RAILS[net]
         sw.via(3, SPINES[net], (low + high) / 2)
         sw.vline("Metal4", SPINES[net], (low + high) / 2, top_slice + PAIR_STACK_Y[net])
     bar_y = (S_BAR[1] + S_BAR[3]) / 2
-    sw.stack(SPINES["S"], bar_y, 2, 4)
-    sw.vline("Metal4", SPINES["S"], bar_y, top_slice + PAIR_STACK_Y["S"])
+    sw.stack(SPINES["S"], bar_y, 2, SPINE_METAL["S"])
+    sw.vline(f"Metal{SPINE_METAL['S']}", SPINES["S"], bar_y, top_live + PAIR_STACK_Y["S"])
 
     # supply spines on Metal5, down to their rails
     for net, x in SUPPLY.items():

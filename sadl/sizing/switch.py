@@ -40,9 +40,15 @@ def well(index):
 
 
 def scaled(table, name):
-    """Devices of one scaled part by its 1 LSB name: MOAP is MOAP1 to MOAPk, MOAN is MOAN."""
-    return [device for device in table if device.name == name
-            or (device.name.startswith(name) and device.name[len(name):].isdigit())]
+    """Devices of one part of the slices by its 1 LSB name: MOAP is MOAP_1 to MOAP_k."""
+    return [device for device in table if device.name.startswith(f"{name}_")
+            and device.name[len(name) + 1:].isdigit()]
+
+
+def net(name):
+    """A slice's net by its part: pa_3 is pa, xpb_7 is xpb, a latch net is itself."""
+    base, _, index = name.rpartition("_")
+    return base if base and index.isdigit() else name
 
 
 def cell_name(weight):
@@ -70,10 +76,14 @@ def read_table(table):
 
 
 def devices(weight, table, pair_w, pair_l):
-    """Devices of the switch cell of weight, as D, G, S, B nets and sizes in um. A device that
-    scales is m copies of its 1 LSB size, never wider fingers, so that its junctions and their
-    capacitance scale with it: fingers that share a diffusion made the 1 LSB cell 30 ps slower
-    than the 8 LSB one."""
+    """Devices of the switch cell of weight, as D, G, S, B nets and sizes in um. The cell is a
+    latch and k slices of one LSB, each a pre-driver, a driver and the 1 LSB pair on nets of its
+    own (pa_1, swp_1, ...) and its PMOS on a well of its own, so that a scaled part is k copies of
+    its 1 LSB device with their own junctions and wire: fingers that shared a diffusion made the
+    1 LSB cell 30 ps slower than the 8 LSB one, and lines that joined the slices' nets made the
+    8 LSB cell slower. The slices that a lighter cell lacks keep their pre-drivers and drivers as
+    dummies (MX...), on nets of their own (xpa_i, xswp_i, ...), so that a and ab see the load of
+    the 8 LSB cell, with the same swing on the pre-drivers' drains."""
     cell_name(weight)
     size = read_table(table)
     length = size["l_um"]
@@ -81,8 +91,9 @@ def devices(weight, table, pair_w, pair_l):
     def width(key, scale=1):
         return snap_um(size[key] * scale, "nearest")
 
-    def mos(name, kind, drain, gate, source, w, l=length, m=1):
-        return Device(name, kind, drain, gate, source, "well" if kind == "pmos" else "sub", w, l, 1, m)
+    def mos(name, kind, drain, gate, source, w, l=length, m=1, body=None):
+        body = body or (well(0) if kind == "pmos" else "sub")
+        return Device(name, kind, drain, gate, source, body, w, l, 1, m)
 
     found = []
     # in-cell clock inverter
@@ -107,32 +118,25 @@ def devices(weight, table, pair_w, pair_l):
               mos("MKH", "pmos", "kh", "clkb", "VDD", width("keeper_power_p_um")),
               mos("MKF", "nmos", "kf", "CLK", "VSS", width("keeper_power_n_um"))]
 
-    # Pre-drivers, and dummy gates for the share of an 8 LSB cell's pre-driver that this one
-    # lacks. Each LSB is a slice of the layout with a well of its own, so a scaled PMOS is one
-    # device a slice, on that slice's well; the NMOS share the substrate and stay m copies.
-    def slices(name, kind, drain, gate, key, first, count):
-        if kind == "nmos":
-            return [mos(name, kind, drain, gate, "VSS", width(key), m=count)]
-        source = "VDD"
-        return [Device(f"{name}{index}", kind, drain, gate, source, well(index), width(key), length, 1, 1)
-                for index in range(first, first + count)]
-
-    for name, out, node in (("MPA", "pa", "a"), ("MPB", "pb", "ab")):
-        found += slices(f"{name}P", "pmos", out, node, "predriver_p_um", 1, weight)
-        found += slices(f"{name}N", "nmos", out, node, "predriver_n_um", 1, weight)
-    if weight < HEAVIEST:
-        for name, node in (("MXA", "a"), ("MXB", "ab")):
-            found += slices(f"{name}P", "pmos", "VDD", node, "predriver_p_um", weight + 1, HEAVIEST - weight)
-            found += [mos(f"{name}N", "nmos", "VSS", node, "VSS", width("predriver_n_um"), m=HEAVIEST - weight)]
-
-    # drivers: swp follows D, swn its complement
-    for name, out, node in (("MOA", "swp", "pa"), ("MOB", "swn", "pb")):
-        found += slices(f"{name}P", "pmos", out, node, "driver_p_um", 1, weight)
-        found += slices(f"{name}N", "nmos", out, node, "driver_n_um", 1, weight)
-
-    # the pair, weight times the 1 LSB pair of sizing.json
-    found += [mos("M1", "nmos", "OUTP", "swp", "S", pair_w, pair_l, m=weight),
-              mos("M2", "nmos", "OUTN", "swn", "S", pair_w, pair_l, m=weight)]
+    # slices: pre-drivers, drivers and the pair, or the dummy pre-drivers
+    for index in range(1, HEAVIEST + 1):
+        live = index <= weight
+        for side, node in (("A", "a"), ("B", "ab")):
+            out = f"p{side.lower()}_{index}" if live else f"xp{side.lower()}_{index}"
+            part = f"MP{side}" if live else f"MX{side}"
+            found += [mos(f"{part}P_{index}", "pmos", out, node, "VDD", width("predriver_p_um"), body=well(index)),
+                      mos(f"{part}N_{index}", "nmos", out, node, "VSS", width("predriver_n_um"))]
+        prefix = "" if live else "x"
+        for side, gate, out in (("A", "pa", "swp"), ("B", "pb", "swn")):
+            part = f"MO{side}" if live else f"MXO{side}"
+            found += [mos(f"{part}P_{index}", "pmos", f"{prefix}{out}_{index}", f"{prefix}{gate}_{index}", "VDD",
+                          width("driver_p_um"), body=well(index)),
+                      mos(f"{part}N_{index}", "nmos", f"{prefix}{out}_{index}", f"{prefix}{gate}_{index}", "VSS",
+                          width("driver_n_um"))]
+        if live:
+            # the 1 LSB pair of sizing.json
+            found += [mos(f"M1_{index}", "nmos", "OUTP", f"swp_{index}", "S", pair_w, pair_l),
+                      mos(f"M2_{index}", "nmos", "OUTN", f"swn_{index}", "S", pair_w, pair_l)]
     return found
 
 

@@ -37,7 +37,8 @@ FIGURES += [f"landing_w{k}_ps" for k in switch.WEIGHTS] + ["landing_ps", "transi
 FIGURES += [f"s_dip_w{k}_mv" for k in switch.WEIGHTS] + ["s_dip_max_mv", "gate_high_min_v"]
 FIGURES += [f"supply_w{k}_ua" for k in switch.WEIGHTS] + ["supply_max_ua"]
 FIGURES += [f"lane_r_w{k}_ohm" for k in switch.WEIGHTS] + [f"lane_c_w{k}_ff" for k in switch.WEIGHTS]
-FIGURES += ["zhalf_w8_kohm", "zhalf_w8_hand_kohm", "sfdr_half_w8_dbc", "s_dip_w8_hand_mv", "supply_w8_hand_ua"]
+FIGURES += ["zhalf_w8_kohm", "zhalf_w8_hand_kohm", "c_os_w8_ff", "sfdr_half_w8_dbc", "s_dip_w8_hand_mv",
+            "supply_w8_hand_ua"]
 
 # gate capacitance per um of width at L = 0.13 um: the kit's toxo (2.24 nm NMOS, 1.97 nm PMOS)
 # over the gate, and its lov of 29 nm of overlap on each side
@@ -94,7 +95,7 @@ def data_source(name, node, edges, first):
     return f"V{name} {node} 0 pwl({text})"
 
 
-def transient_deck(period, hold, setup, lane):
+def transient_deck(period, hold, setup, lane, gates):
     """The tran deck with two copies of each weight: data changing at CLK rise plus hold
     (copy e) and at CLK fall less setup (copy l)."""
     lines = ["* dac8 switch cells, clocked, data at both ends of the window", ".include bench.inc",
@@ -114,12 +115,20 @@ def transient_deck(period, hold, setup, lane):
                       f"Rlane{tag} s{tag} f{tag} {ohm:.6g}",
                       f"Cs{tag} s{tag} 0 {femto / 2:.6g}f", f"Cf{tag} f{tag} 0 {femto / 2:.6g}f"]
             lines += [f"Xu{tag}_{index} f{tag} vbias vcas 0 dac8_unit" for index in range(weight)]
-            probes += [f"i(vp{tag})-i(vn{tag})", f"v(s{tag})", f"v(xs{tag}.swp)", f"v(xs{tag}.swn)", f"i(vs{tag})",
+            probes += [f"i(vp{tag})-i(vn{tag})", f"v(s{tag})", *gate_probes(tag, gates[weight]), f"i(vs{tag})",
                        f"i(vp{tag})+i(vn{tag})"]
-    lines += [".control", "set num_threads=1", "option klu",
+    # ngspice's default sparse solver: with KLU the run on the extracted 8 LSB cell stopped
+    # at 0.28 ns with a time step too small, and went through when one 3 aF capacitance of the
+    # extraction was left out
+    lines += [".control", "set num_threads=1",
               f"tran 5p {PERIODS * period:g} 0 5p",
               "wrdata waves.txt " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n", probes
+
+
+def gate_probes(tag, gates):
+    """The switch gates of one copy, by their nets in the cell's netlist."""
+    return [f"v(xs{tag}.{gate})" for gate in gates]
 
 
 def ac_deck(lane, frequency):
@@ -150,14 +159,16 @@ def unit_point(sizing, targets, corner, folder):
     return stack.evaluate(candidate, corner, folder, sizing_cell._bench(targets))
 
 
-def hand_zhalf(point, frequency, lane_f, weight=8):
+def hand_zhalf(point, frequency, lane_f, weight=8, c_os=0.0):
     """Equation 2.14 twice on the unit's operating point, with each unit's share of the lane's
-    capacitance added at S, over the weight's units; in ohm."""
+    capacitance added at S, over the weight's units, less the admittance of the cell's wiring
+    between OUTP and S (c_os, in F): with the half on, what enters S through it goes back to
+    OUTP through the half; with it off, it leaves through the other half. In ohm."""
     z_unit = thesis.unit_impedance(frequency, 1 / point["gds_source"], point["c_x"],
                                    point["gm_cascode"], 1 / point["gds_cascode"], point["c_s"] + lane_f / weight,
                                    point["gm_switch"], 1 / point["gds_switch"],
                                    gmb2=point["gmb_cascode"], gmb3=point["gmb_switch"])
-    return float(abs(z_unit)) / weight
+    return float(1 / abs(weight / z_unit - 2j * np.pi * frequency * c_os))
 
 
 def analyse(path, probes, period, vdd, c_s=None):
@@ -178,8 +189,8 @@ def analyse(path, probes, period, vdd, c_s=None):
             counts += [len(each) for each in found]
             moments[copy] = measure.delays([t for each in found for t in each], falling)
             dips.append(measure.dip(time, waves[f"v(s{tag})"], judged_falls, SETTLED_SPAN_S))
-            highs.append(measure.gate_high(time, [waves[f"v(xs{tag}.swp)"], waves[f"v(xs{tag}.swn)"]],
-                                           judged_falls, SETTLED_SPAN_S))
+            gates = [waves[probe] for probe in probes if probe.startswith(f"v(xs{tag}.")]
+            highs.append(measure.gate_high(time, gates, judged_falls, SETTLED_SPAN_S))
         if not moments["e"]:
             raise SpiceError(f"the {weight} LSB cell never switched")
         delay = sum(moments["e"]) / len(moments["e"])
@@ -206,7 +217,7 @@ def analyse(path, probes, period, vdd, c_s=None):
 def hand_supply(devices, vdd, frequency):
     """C V f of the gates that each period charges from VDD, in A; junctions and wiring are left
     out, and so is the current that flows through both devices of a gate while it switches."""
-    farads = sum(ACTIVITY.get(device.gate, 0.0) * GATE_F_PER_UM[device.kind] * device.w * device.m
+    farads = sum(ACTIVITY.get(switch.net(device.gate), 0.0) * GATE_F_PER_UM[device.kind] * device.w * device.m
                  for device in devices)
     return farads * vdd * frequency
 
@@ -265,7 +276,8 @@ def main(argv=None):
 
         point = unit_point(sizing, targets, setup.corner, setup.folder / "hand")
         c_s = lane[8][1] * 1e-15 + 8 * point["c_s"]
-        deck, probes = transient_deck(period, hold, setup_time, lane)
+        gates = {k: measure.pair_gates(setup.netlists, switch.cell_name(k)) for k in switch.WEIGHTS}
+        deck, probes = transient_deck(period, hold, setup_time, lane, gates)
         run_in_folder(setup, deck, "switch", include)
         figures = analyse(setup.folder / "waves.txt", probes, period, setup.corner.vdd, c_s)
         table = targets["switch"]
@@ -275,8 +287,10 @@ def main(argv=None):
 
         text = run_in_folder(setup, ac_deck(lane, sizing["cell"]["sample_rate_hz"] / 2), "zhalf", include)
         figures |= read_figures(text, ["zhalf_w8_kohm"])
+        c_os = measure.coupling(setup.netlists, switch.cell_name(8), "OUTP", "S")
+        figures["c_os_w8_ff"] = c_os * 1e15
         figures["zhalf_w8_hand_kohm"] = hand_zhalf(point, sizing["cell"]["sample_rate_hz"] / 2,
-                                                   lane[8][1] * 1e-15) / 1e3
+                                                   lane[8][1] * 1e-15, c_os=c_os) / 1e3
         r_l = load["r_l_ohm"]
         units = sizing["cell"]["units"]
         figures["sfdr_half_w8_dbc"] = thesis.sfdr_db(figures["zhalf_w8_kohm"] * 1e3 * 8 / units, r_l)

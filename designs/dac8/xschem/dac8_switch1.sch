@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 1320 170 0 0 {name=l69 sig_type=std_logic lab=kf}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l70 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l72 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPAP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPAP_1
 l=0.13u
 w=0.3u
 ng=1
@@ -235,11 +235,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 230 0 0 {name=l73 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1520 230 0 0 {name=l73 sig_type=std_logic lab=pa_1}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l74 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l76 sig_type=std_logic lab=well1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MPAN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MPAN_1
 l=0.13u
 w=0.15u
 ng=1
@@ -247,11 +247,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 170 0 0 {name=l77 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1720 170 0 0 {name=l77 sig_type=std_logic lab=pa_1}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l78 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l80 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=MPBP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=MPBP_1
 l=0.13u
 w=0.3u
 ng=1
@@ -259,11 +259,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 230 0 0 {name=l81 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1920 230 0 0 {name=l81 sig_type=std_logic lab=pb_1}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l82 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 1920 170 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 200 0 0 {name=l84 sig_type=std_logic lab=well1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MPBN
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MPBN_1
 l=0.13u
 w=0.15u
 ng=1
@@ -271,107 +271,107 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 170 0 0 {name=l85 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2120 170 0 0 {name=l85 sig_type=std_logic lab=pb_1}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l88 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MXAP2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MOAP_1
 l=0.13u
-w=0.3u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 230 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 200 0 0 {name=l90 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2320 230 0 0 {name=l89 sig_type=std_logic lab=swp_1}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l90 sig_type=std_logic lab=pa_1}
 C {devices/lab_pin.sym} 2320 170 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=well2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 200 0 0 {name=MXAP3
+C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=well1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MOAN_1
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2520 230 0 0 {name=l93 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2480 200 0 0 {name=l94 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 2520 170 0 0 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 200 0 0 {name=l96 sig_type=std_logic lab=well3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MXAP4
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l97 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l98 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 320 370 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 400 0 0 {name=l100 sig_type=std_logic lab=well4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MXAP5
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 430 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l102 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 520 370 0 0 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 400 0 0 {name=l104 sig_type=std_logic lab=well5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MXAP6
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 430 0 0 {name=l105 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l106 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 720 370 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 400 0 0 {name=l108 sig_type=std_logic lab=well6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MXAP7
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l109 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l110 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 920 370 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l112 sig_type=std_logic lab=well7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=MXAP8
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 430 0 0 {name=l113 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 400 0 0 {name=l114 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 1120 370 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 400 0 0 {name=l116 sig_type=std_logic lab=well8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MXAN
-l=0.13u
-w=0.15u
-ng=1
-m=7
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 370 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 170 0 0 {name=l93 sig_type=std_logic lab=swp_1}
+C {devices/lab_pin.sym} 2480 200 0 0 {name=l94 sig_type=std_logic lab=pa_1}
+C {devices/lab_pin.sym} 2520 230 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 200 0 0 {name=l96 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MOBP_1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l97 sig_type=std_logic lab=swn_1}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l98 sig_type=std_logic lab=pb_1}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l100 sig_type=std_logic lab=well1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=MOBN_1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 370 0 0 {name=l101 sig_type=std_logic lab=swn_1}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l102 sig_type=std_logic lab=pb_1}
+C {devices/lab_pin.sym} 520 430 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 400 0 0 {name=l104 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=M1_1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 370 0 0 {name=l105 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l106 sig_type=std_logic lab=swp_1}
+C {devices/lab_pin.sym} 720 430 0 0 {name=l107 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 720 400 0 0 {name=l108 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M2_1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 370 0 0 {name=l109 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l110 sig_type=std_logic lab=swn_1}
+C {devices/lab_pin.sym} 920 430 0 0 {name=l111 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 920 400 0 0 {name=l112 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=MXAP_2
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 430 0 0 {name=l113 sig_type=std_logic lab=xpa_2}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l114 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1120 370 0 0 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 400 0 0 {name=l116 sig_type=std_logic lab=well2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MXAN_2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l117 sig_type=std_logic lab=xpa_2}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l118 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l120 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MXBP2
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MXBP_2
 l=0.13u
 w=0.3u
 ng=1
@@ -379,119 +379,119 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 430 0 0 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l121 sig_type=std_logic lab=xpb_2}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l122 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 1520 370 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l124 sig_type=std_logic lab=well2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 400 0 0 {name=MXBP3
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 430 0 0 {name=l125 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1680 400 0 0 {name=l126 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 1720 370 0 0 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 400 0 0 {name=l128 sig_type=std_logic lab=well3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=MXBP4
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1920 430 0 0 {name=l129 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1880 400 0 0 {name=l130 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 1920 370 0 0 {name=l131 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1920 400 0 0 {name=l132 sig_type=std_logic lab=well4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=MXBP5
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 430 0 0 {name=l133 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 400 0 0 {name=l134 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 2120 370 0 0 {name=l135 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 400 0 0 {name=l136 sig_type=std_logic lab=well5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=MXBP6
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 430 0 0 {name=l137 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 400 0 0 {name=l138 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 2320 370 0 0 {name=l139 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2320 400 0 0 {name=l140 sig_type=std_logic lab=well6}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 400 0 0 {name=MXBP7
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2520 430 0 0 {name=l141 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2480 400 0 0 {name=l142 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 2520 370 0 0 {name=l143 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 400 0 0 {name=l144 sig_type=std_logic lab=well7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MXBP8
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 630 0 0 {name=l145 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 600 0 0 {name=l146 sig_type=std_logic lab=ab}
-C {devices/lab_pin.sym} 320 570 0 0 {name=l147 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 600 0 0 {name=l148 sig_type=std_logic lab=well8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MXBN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=MXBN_2
 l=0.13u
 w=0.15u
 ng=1
-m=7
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 570 0 0 {name=l149 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l150 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1720 370 0 0 {name=l125 sig_type=std_logic lab=xpb_2}
+C {devices/lab_pin.sym} 1680 400 0 0 {name=l126 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1720 430 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 400 0 0 {name=l128 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 400 0 0 {name=MXOAP_2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 430 0 0 {name=l129 sig_type=std_logic lab=xswp_2}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l130 sig_type=std_logic lab=xpa_2}
+C {devices/lab_pin.sym} 1920 370 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 400 0 0 {name=l132 sig_type=std_logic lab=well2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MXOAN_2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 370 0 0 {name=l133 sig_type=std_logic lab=xswp_2}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l134 sig_type=std_logic lab=xpa_2}
+C {devices/lab_pin.sym} 2120 430 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 400 0 0 {name=l136 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=MXOBP_2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 430 0 0 {name=l137 sig_type=std_logic lab=xswn_2}
+C {devices/lab_pin.sym} 2280 400 0 0 {name=l138 sig_type=std_logic lab=xpb_2}
+C {devices/lab_pin.sym} 2320 370 0 0 {name=l139 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 400 0 0 {name=l140 sig_type=std_logic lab=well2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=MXOBN_2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 370 0 0 {name=l141 sig_type=std_logic lab=xswn_2}
+C {devices/lab_pin.sym} 2480 400 0 0 {name=l142 sig_type=std_logic lab=xpb_2}
+C {devices/lab_pin.sym} 2520 430 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 400 0 0 {name=l144 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MXAP_3
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l145 sig_type=std_logic lab=xpa_3}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l146 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l148 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 600 0 0 {name=MXAN_3
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l149 sig_type=std_logic lab=xpa_3}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l150 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l152 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MOAP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MXBP_3
 l=0.13u
-w=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 630 0 0 {name=l153 sig_type=std_logic lab=swp}
-C {devices/lab_pin.sym} 680 600 0 0 {name=l154 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 720 630 0 0 {name=l153 sig_type=std_logic lab=xpb_3}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l154 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 720 570 0 0 {name=l155 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 720 600 0 0 {name=l156 sig_type=std_logic lab=well1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MOAN
+C {devices/lab_pin.sym} 720 600 0 0 {name=l156 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MXBN_3
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 570 0 0 {name=l157 sig_type=std_logic lab=swp}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l158 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l157 sig_type=std_logic lab=xpb_3}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l158 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l160 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MOBP1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 600 0 0 {name=MXOAP_3
 l=0.13u
 w=2u
 ng=1
@@ -499,11 +499,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 630 0 0 {name=l161 sig_type=std_logic lab=swn}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l162 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1120 630 0 0 {name=l161 sig_type=std_logic lab=xswp_3}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l162 sig_type=std_logic lab=xpa_3}
 C {devices/lab_pin.sym} 1120 570 0 0 {name=l163 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 600 0 0 {name=l164 sig_type=std_logic lab=well1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MOBN
+C {devices/lab_pin.sym} 1120 600 0 0 {name=l164 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MXOAN_3
 l=0.13u
 w=0.5u
 ng=1
@@ -511,175 +511,655 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 570 0 0 {name=l165 sig_type=std_logic lab=swn}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l166 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l165 sig_type=std_logic lab=xswp_3}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l166 sig_type=std_logic lab=xpa_3}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l168 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MXOBP_3
 l=0.13u
 w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l169 sig_type=std_logic lab=xswn_3}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l170 sig_type=std_logic lab=xpb_3}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l172 sig_type=std_logic lab=well3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 600 0 0 {name=MXOBN_3
+l=0.13u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 570 0 0 {name=l169 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1480 600 0 0 {name=l170 sig_type=std_logic lab=swp}
-C {devices/lab_pin.sym} 1520 630 0 0 {name=l171 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 1520 600 0 0 {name=l172 sig_type=std_logic lab=sub}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 600 0 0 {name=M2
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 570 0 0 {name=l173 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 1680 600 0 0 {name=l174 sig_type=std_logic lab=swn}
-C {devices/lab_pin.sym} 1720 630 0 0 {name=l175 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 1720 570 0 0 {name=l173 sig_type=std_logic lab=xswn_3}
+C {devices/lab_pin.sym} 1680 600 0 0 {name=l174 sig_type=std_logic lab=xpb_3}
+C {devices/lab_pin.sym} 1720 630 0 0 {name=l175 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 600 0 0 {name=l176 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 300 800 0 0 {name=R1
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=MXAP_4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 630 0 0 {name=l177 sig_type=std_logic lab=xpa_4}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l178 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1920 570 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 600 0 0 {name=l180 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MXAN_4
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l181 sig_type=std_logic lab=xpa_4}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l182 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l184 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 600 0 0 {name=MXBP_4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 630 0 0 {name=l185 sig_type=std_logic lab=xpb_4}
+C {devices/lab_pin.sym} 2280 600 0 0 {name=l186 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 2320 570 0 0 {name=l187 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 600 0 0 {name=l188 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=MXBN_4
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 570 0 0 {name=l189 sig_type=std_logic lab=xpb_4}
+C {devices/lab_pin.sym} 2480 600 0 0 {name=l190 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 2520 630 0 0 {name=l191 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 600 0 0 {name=l192 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 800 0 0 {name=MXOAP_4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l193 sig_type=std_logic lab=xswp_4}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l194 sig_type=std_logic lab=xpa_4}
+C {devices/lab_pin.sym} 320 770 0 0 {name=l195 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l196 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MXOAN_4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 770 0 0 {name=l197 sig_type=std_logic lab=xswp_4}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l198 sig_type=std_logic lab=xpa_4}
+C {devices/lab_pin.sym} 520 830 0 0 {name=l199 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 800 0 0 {name=l200 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MXOBP_4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 830 0 0 {name=l201 sig_type=std_logic lab=xswn_4}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l202 sig_type=std_logic lab=xpb_4}
+C {devices/lab_pin.sym} 720 770 0 0 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 800 0 0 {name=l204 sig_type=std_logic lab=well4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=MXOBN_4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l205 sig_type=std_logic lab=xswn_4}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l206 sig_type=std_logic lab=xpb_4}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l208 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 800 0 0 {name=MXAP_5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 830 0 0 {name=l209 sig_type=std_logic lab=xpa_5}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l210 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1120 770 0 0 {name=l211 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 800 0 0 {name=l212 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MXAN_5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 770 0 0 {name=l213 sig_type=std_logic lab=xpa_5}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l214 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1320 830 0 0 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 800 0 0 {name=l216 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MXBP_5
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l217 sig_type=std_logic lab=xpb_5}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l218 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l219 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l220 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 800 0 0 {name=MXBN_5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 770 0 0 {name=l221 sig_type=std_logic lab=xpb_5}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l222 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1720 830 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 800 0 0 {name=l224 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 800 0 0 {name=MXOAP_5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 830 0 0 {name=l225 sig_type=std_logic lab=xswp_5}
+C {devices/lab_pin.sym} 1880 800 0 0 {name=l226 sig_type=std_logic lab=xpa_5}
+C {devices/lab_pin.sym} 1920 770 0 0 {name=l227 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 800 0 0 {name=l228 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 800 0 0 {name=MXOAN_5
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 770 0 0 {name=l229 sig_type=std_logic lab=xswp_5}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l230 sig_type=std_logic lab=xpa_5}
+C {devices/lab_pin.sym} 2120 830 0 0 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 800 0 0 {name=l232 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 800 0 0 {name=MXOBP_5
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 830 0 0 {name=l233 sig_type=std_logic lab=xswn_5}
+C {devices/lab_pin.sym} 2280 800 0 0 {name=l234 sig_type=std_logic lab=xpb_5}
+C {devices/lab_pin.sym} 2320 770 0 0 {name=l235 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 800 0 0 {name=l236 sig_type=std_logic lab=well5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 800 0 0 {name=MXOBN_5
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 770 0 0 {name=l237 sig_type=std_logic lab=xswn_5}
+C {devices/lab_pin.sym} 2480 800 0 0 {name=l238 sig_type=std_logic lab=xpb_5}
+C {devices/lab_pin.sym} 2520 830 0 0 {name=l239 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 800 0 0 {name=l240 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=MXAP_6
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l241 sig_type=std_logic lab=xpa_6}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l242 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l243 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l244 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=MXAN_6
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 970 0 0 {name=l245 sig_type=std_logic lab=xpa_6}
+C {devices/lab_pin.sym} 480 1000 0 0 {name=l246 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 520 1030 0 0 {name=l247 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1000 0 0 {name=l248 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1000 0 0 {name=MXBP_6
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 1030 0 0 {name=l249 sig_type=std_logic lab=xpb_6}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l250 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 720 970 0 0 {name=l251 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 1000 0 0 {name=l252 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MXBN_6
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l253 sig_type=std_logic lab=xpb_6}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l254 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l255 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l256 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=MXOAP_6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1030 0 0 {name=l257 sig_type=std_logic lab=xswp_6}
+C {devices/lab_pin.sym} 1080 1000 0 0 {name=l258 sig_type=std_logic lab=xpa_6}
+C {devices/lab_pin.sym} 1120 970 0 0 {name=l259 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 1000 0 0 {name=l260 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MXOAN_6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 970 0 0 {name=l261 sig_type=std_logic lab=xswp_6}
+C {devices/lab_pin.sym} 1280 1000 0 0 {name=l262 sig_type=std_logic lab=xpa_6}
+C {devices/lab_pin.sym} 1320 1030 0 0 {name=l263 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 1000 0 0 {name=l264 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MXOBP_6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l265 sig_type=std_logic lab=xswn_6}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l266 sig_type=std_logic lab=xpb_6}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=l267 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 1000 0 0 {name=l268 sig_type=std_logic lab=well6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1000 0 0 {name=MXOBN_6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 970 0 0 {name=l269 sig_type=std_logic lab=xswn_6}
+C {devices/lab_pin.sym} 1680 1000 0 0 {name=l270 sig_type=std_logic lab=xpb_6}
+C {devices/lab_pin.sym} 1720 1030 0 0 {name=l271 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1000 0 0 {name=l272 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1000 0 0 {name=MXAP_7
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 1030 0 0 {name=l273 sig_type=std_logic lab=xpa_7}
+C {devices/lab_pin.sym} 1880 1000 0 0 {name=l274 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1920 970 0 0 {name=l275 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 1000 0 0 {name=l276 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MXAN_7
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 970 0 0 {name=l277 sig_type=std_logic lab=xpa_7}
+C {devices/lab_pin.sym} 2080 1000 0 0 {name=l278 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 2120 1030 0 0 {name=l279 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 1000 0 0 {name=l280 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1000 0 0 {name=MXBP_7
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1030 0 0 {name=l281 sig_type=std_logic lab=xpb_7}
+C {devices/lab_pin.sym} 2280 1000 0 0 {name=l282 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 2320 970 0 0 {name=l283 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 1000 0 0 {name=l284 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MXBN_7
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 970 0 0 {name=l285 sig_type=std_logic lab=xpb_7}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=l286 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 2520 1030 0 0 {name=l287 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 1000 0 0 {name=l288 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MXOAP_7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=l289 sig_type=std_logic lab=xswp_7}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l290 sig_type=std_logic lab=xpa_7}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l291 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l292 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MXOAN_7
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 1170 0 0 {name=l293 sig_type=std_logic lab=xswp_7}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l294 sig_type=std_logic lab=xpa_7}
+C {devices/lab_pin.sym} 520 1230 0 0 {name=l295 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1200 0 0 {name=l296 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1200 0 0 {name=MXOBP_7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 1230 0 0 {name=l297 sig_type=std_logic lab=xswn_7}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l298 sig_type=std_logic lab=xpb_7}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l299 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 1200 0 0 {name=l300 sig_type=std_logic lab=well7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MXOBN_7
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=l301 sig_type=std_logic lab=xswn_7}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l302 sig_type=std_logic lab=xpb_7}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l303 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l304 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MXAP_8
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 1230 0 0 {name=l305 sig_type=std_logic lab=xpa_8}
+C {devices/lab_pin.sym} 1080 1200 0 0 {name=l306 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1120 1170 0 0 {name=l307 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 1200 0 0 {name=l308 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=MXAN_8
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1170 0 0 {name=l309 sig_type=std_logic lab=xpa_8}
+C {devices/lab_pin.sym} 1280 1200 0 0 {name=l310 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1320 1230 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1320 1200 0 0 {name=l312 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MXBP_8
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 1230 0 0 {name=l313 sig_type=std_logic lab=xpb_8}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l314 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1520 1170 0 0 {name=l315 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 1200 0 0 {name=l316 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1200 0 0 {name=MXBN_8
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 1170 0 0 {name=l317 sig_type=std_logic lab=xpb_8}
+C {devices/lab_pin.sym} 1680 1200 0 0 {name=l318 sig_type=std_logic lab=ab}
+C {devices/lab_pin.sym} 1720 1230 0 0 {name=l319 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1200 0 0 {name=l320 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1200 0 0 {name=MXOAP_8
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 1230 0 0 {name=l321 sig_type=std_logic lab=xswp_8}
+C {devices/lab_pin.sym} 1880 1200 0 0 {name=l322 sig_type=std_logic lab=xpa_8}
+C {devices/lab_pin.sym} 1920 1170 0 0 {name=l323 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1920 1200 0 0 {name=l324 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MXOAN_8
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1170 0 0 {name=l325 sig_type=std_logic lab=xswp_8}
+C {devices/lab_pin.sym} 2080 1200 0 0 {name=l326 sig_type=std_logic lab=xpa_8}
+C {devices/lab_pin.sym} 2120 1230 0 0 {name=l327 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 1200 0 0 {name=l328 sig_type=std_logic lab=sub}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1200 0 0 {name=MXOBP_8
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1230 0 0 {name=l329 sig_type=std_logic lab=xswn_8}
+C {devices/lab_pin.sym} 2280 1200 0 0 {name=l330 sig_type=std_logic lab=xpb_8}
+C {devices/lab_pin.sym} 2320 1170 0 0 {name=l331 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 1200 0 0 {name=l332 sig_type=std_logic lab=well8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1200 0 0 {name=MXOBN_8
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2520 1170 0 0 {name=l333 sig_type=std_logic lab=xswn_8}
+C {devices/lab_pin.sym} 2480 1200 0 0 {name=l334 sig_type=std_logic lab=xpb_8}
+C {devices/lab_pin.sym} 2520 1230 0 0 {name=l335 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 1200 0 0 {name=l336 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 300 1400 0 0 {name=R1
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 300 770 0 0 {name=l177 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 300 830 0 0 {name=l178 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 500 800 0 0 {name=R2
+C {devices/lab_pin.sym} 300 1370 0 0 {name=l337 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 1430 0 0 {name=l338 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 500 1400 0 0 {name=R2
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 500 770 0 0 {name=l179 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l180 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 700 800 0 0 {name=R3
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l339 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 1430 0 0 {name=l340 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 700 1400 0 0 {name=R3
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 700 770 0 0 {name=l181 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 830 0 0 {name=l182 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 900 800 0 0 {name=R4
+C {devices/lab_pin.sym} 700 1370 0 0 {name=l341 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 1430 0 0 {name=l342 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 900 1400 0 0 {name=R4
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 900 770 0 0 {name=l183 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 900 830 0 0 {name=l184 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 1100 800 0 0 {name=R5
+C {devices/lab_pin.sym} 900 1370 0 0 {name=l343 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1430 0 0 {name=l344 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1100 1400 0 0 {name=R5
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 1100 770 0 0 {name=l185 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1100 830 0 0 {name=l186 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 1300 800 0 0 {name=R6
+C {devices/lab_pin.sym} 1100 1370 0 0 {name=l345 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 1430 0 0 {name=l346 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1300 1400 0 0 {name=R6
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 1300 770 0 0 {name=l187 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 830 0 0 {name=l188 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 1500 800 0 0 {name=R7
+C {devices/lab_pin.sym} 1300 1370 0 0 {name=l347 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 1430 0 0 {name=l348 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1500 1400 0 0 {name=R7
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 1500 770 0 0 {name=l189 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1500 830 0 0 {name=l190 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 1700 800 0 0 {name=R8
+C {devices/lab_pin.sym} 1500 1370 0 0 {name=l349 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 1430 0 0 {name=l350 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1700 1400 0 0 {name=R8
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 1700 770 0 0 {name=l191 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1700 830 0 0 {name=l192 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 1900 800 0 0 {name=R9
+C {devices/lab_pin.sym} 1700 1370 0 0 {name=l351 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1430 0 0 {name=l352 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 1900 1400 0 0 {name=R9
 model=ptap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 1900 770 0 0 {name=l193 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1900 830 0 0 {name=l194 sig_type=std_logic lab=sub}
-C {sg13g2_pr/ntap1.sym} 2100 800 0 0 {name=R10
+C {devices/lab_pin.sym} 1900 1370 0 0 {name=l353 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 1430 0 0 {name=l354 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ntap1.sym} 2100 1400 0 0 {name=R10
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 2100 770 0 0 {name=l195 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2100 830 0 0 {name=l196 sig_type=std_logic lab=well}
-C {sg13g2_pr/ntap1.sym} 2300 800 0 0 {name=R11
+C {devices/lab_pin.sym} 2100 1370 0 0 {name=l355 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2100 1430 0 0 {name=l356 sig_type=std_logic lab=well}
+C {sg13g2_pr/ntap1.sym} 2300 1400 0 0 {name=R11
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 2300 770 0 0 {name=l197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2300 830 0 0 {name=l198 sig_type=std_logic lab=well1}
-C {sg13g2_pr/ntap1.sym} 2500 800 0 0 {name=R12
+C {devices/lab_pin.sym} 2300 1370 0 0 {name=l357 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2300 1430 0 0 {name=l358 sig_type=std_logic lab=well1}
+C {sg13g2_pr/ntap1.sym} 2500 1400 0 0 {name=R12
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 2500 770 0 0 {name=l199 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2500 830 0 0 {name=l200 sig_type=std_logic lab=well2}
-C {sg13g2_pr/ntap1.sym} 300 1000 0 0 {name=R13
+C {devices/lab_pin.sym} 2500 1370 0 0 {name=l359 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2500 1430 0 0 {name=l360 sig_type=std_logic lab=well2}
+C {sg13g2_pr/ntap1.sym} 300 1600 0 0 {name=R13
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 300 970 0 0 {name=l201 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 300 1030 0 0 {name=l202 sig_type=std_logic lab=well3}
-C {sg13g2_pr/ntap1.sym} 500 1000 0 0 {name=R14
+C {devices/lab_pin.sym} 300 1570 0 0 {name=l361 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 300 1630 0 0 {name=l362 sig_type=std_logic lab=well3}
+C {sg13g2_pr/ntap1.sym} 500 1600 0 0 {name=R14
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 500 970 0 0 {name=l203 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 1030 0 0 {name=l204 sig_type=std_logic lab=well4}
-C {sg13g2_pr/ntap1.sym} 700 1000 0 0 {name=R15
+C {devices/lab_pin.sym} 500 1570 0 0 {name=l363 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 1630 0 0 {name=l364 sig_type=std_logic lab=well4}
+C {sg13g2_pr/ntap1.sym} 700 1600 0 0 {name=R15
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 700 970 0 0 {name=l205 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 1030 0 0 {name=l206 sig_type=std_logic lab=well5}
-C {sg13g2_pr/ntap1.sym} 900 1000 0 0 {name=R16
+C {devices/lab_pin.sym} 700 1570 0 0 {name=l365 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 1630 0 0 {name=l366 sig_type=std_logic lab=well5}
+C {sg13g2_pr/ntap1.sym} 900 1600 0 0 {name=R16
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 900 970 0 0 {name=l207 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 1030 0 0 {name=l208 sig_type=std_logic lab=well6}
-C {sg13g2_pr/ntap1.sym} 1100 1000 0 0 {name=R17
+C {devices/lab_pin.sym} 900 1570 0 0 {name=l367 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 1630 0 0 {name=l368 sig_type=std_logic lab=well6}
+C {sg13g2_pr/ntap1.sym} 1100 1600 0 0 {name=R17
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 1100 970 0 0 {name=l209 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1100 1030 0 0 {name=l210 sig_type=std_logic lab=well7}
-C {sg13g2_pr/ntap1.sym} 1300 1000 0 0 {name=R18
+C {devices/lab_pin.sym} 1100 1570 0 0 {name=l369 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 1630 0 0 {name=l370 sig_type=std_logic lab=well7}
+C {sg13g2_pr/ntap1.sym} 1300 1600 0 0 {name=R18
 model=ntap1
 spiceprefix=X
 w=0.78e-6
 l=0.78e-6
 }
-C {devices/lab_pin.sym} 1300 970 0 0 {name=l211 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1300 1030 0 0 {name=l212 sig_type=std_logic lab=well8}
+C {devices/lab_pin.sym} 1300 1570 0 0 {name=l371 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 1630 0 0 {name=l372 sig_type=std_logic lab=well8}

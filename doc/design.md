@@ -7,8 +7,8 @@ and the cascode must both stay saturated below S while the output sits at its fu
 level. At 1.08 V that is the binding constraint, so the three devices are sized together, with
 the load R_L and the cascode bias VCAS that follow from them. The 255 units sit in dac8_array
 and the two load resistors in dac8_load (below). The latch and driver are in the switch cells of
-1, 2, 4 and 8 LSB, whose second drawing meets the timing, dip and gate rows of its bench on the
-extraction but not yet the supply current that it was given. The bias and the top come later.
+1, 2, 4 and 8 LSB, signed off with their bench on the extracted cells. The bias and the top come
+later.
 
 ## Cells
 
@@ -597,32 +597,34 @@ that D drives.
 | OUTP, OUTN | inout | drains of the two halves, to the output buses |
 | VDD, VSS | supply | |
 
-| device | W per copy (um) | copies | role |
+| device | W (um) | copies | role |
 | --- | --- | --- | --- |
 | MCKP, MCKN | 1.0, 0.5 | 1 | clock inverter, clkb |
 | MD0, MD1, MD2 (P, N) | 1.0, 0.5 | 1 | data inverters: dn and db from D, dd from dn |
 | MTAP, MTAN, MTBP, MTBN | 1.0, 0.5 | 1 | transmission gates into a and ab |
 | MKAP, MKAN, MKBP, MKBN | 0.3 | 1 | cross-coupled keeper |
 | MKH, MKF | 0.6 | 1 | keeper header (clkb) and footer (CLK) |
-| MPAP, MPAN, MPBP, MPBN | 0.3, 0.15 | k | pre-drivers, pa and pb |
-| MXAP, MXAN, MXBP, MXBN | 0.3, 0.15 | 8 - k | dummy gates on a and ab |
-| MOAP, MOAN, MOBP, MOBN | 2.0, 0.5 | k | drivers, swp and swn |
-| M1, M2 | 2.0 | k | the pair, OUTP and OUTN halves |
+| MPAP_i, MPAN_i, MPBP_i, MPBN_i | 0.3, 0.15 | slices 1 to k | pre-drivers, pa_i and pb_i |
+| MOAP_i, MOAN_i, MOBP_i, MOBN_i | 2.0, 0.5 | slices 1 to k | drivers, swp_i and swn_i |
+| M1_i, M2_i | 2.0 | slices 1 to k | the 1 LSB pair of sizing.json, OUTP and OUTN halves |
+| MXAP_i, MXAN_i, MXBP_i, MXBN_i | 0.3, 0.15 | slices k+1 to 8 | dummy pre-drivers on a and ab, xpa_i and xpb_i |
+| MXOAP_i, MXOAN_i, MXOBP_i, MXOBN_i | 2.0, 0.5 | slices k+1 to 8 | dummy drivers, xswp_i and xswn_i |
 
-All lengths are 0.13 um. The layout draws each LSB as a slice with a well of its own, so each
-scaled PMOS is one device a slice on that slice's well (MOAP1 to MOAPk, body well1 to wellk, and
-the dummies MXAP on the wells of the unused slices), while the NMOS keep m copies on the
-substrate. Each schematic holds nine ptap1 (VSS to sub) and nine ntap1, one tying each well
-(well, well1 to well8) to VDD, as the layout draws them: the kit's KLayout LVS deck takes each
-well as a net of its own. tests/test_switch_cells.py holds the four schematics, the netlists and
-sizing.json to the table.
+All lengths are 0.13 um. A cell of weight k is the latch and k slices of one LSB, each slice a
+pre-driver, a driver and the pair on nets of its own, with its PMOS on a well of its own
+(well_i); the latch's PMOS sit on the latch's well. The slices that a lighter cell lacks keep
+their pre-drivers and drivers as dummies, on nets of their own and without the pair, so that a
+and ab carry in every weight the eight pre-driver inputs of the 8 LSB cell, each with its drain
+swinging as in a live slice. Each schematic holds nine ptap1 (VSS to sub) and nine ntap1, one
+tying each well to VDD, as the layout draws them: the kit's KLayout LVS deck takes each well as a
+net of its own (review S3). tests/test_switch_cells.py holds the four schematics, the netlists
+and sizing.json to the table.
 
-Everything from the latch nodes on is k copies of the 1 LSB device, never a wider finger. The
-first table drew the scaled devices as k fingers, whose drains are shared, and on the schematic
-netlists the 1 LSB cell then switched 33 ps after the 8 LSB cell at ss_hot, because its single
-finger has a whole drain. With copies the spread fell to 3 ps (review S1). The latch nodes a and
-ab carry eight pre-driver inputs in every weight, k live and 8 - k dummy, so every latch sees the
-load of the 8 LSB cell.
+Every part of a slice is a copy of the 1 LSB device with its own junctions and wire. The first
+table drew the scaled devices as k fingers, whose drains are shared, and on the schematic
+netlists the 1 LSB cell then switched 33 ps after the 8 LSB cell at ss_hot (review S1). The first
+drawing then joined the slices' pa, pb, swp and swn on lines, which made the wire differ with the
+weight (review S2).
 
 ### Data window
 
@@ -643,7 +645,9 @@ corner: the keeper's footer takes CLK directly, and the cross-coupled pair holds
 before the transmission gates' NMOS close one inverter later. At the pins the window adds 200 ps
 of hold for the top's CLK spine, which the top must meet with its insertion delay, and 50 ps to
 the worst setup time. The sweep took about 17 minutes a corner on one core (`make window`), run
-on 2026-12-20; it has not been rerun on the extracted cells.
+on 2026-12-20 on the schematic netlists. On the extracted cells it has not run: with KLU its
+transient stops as the switch bench's did, and without KLU one run did not finish in the 600 s
+that sadl.spice allows an ngspice run (2026-12-20).
 
 ### Cell bench
 
@@ -654,7 +658,11 @@ through that weight's worst lane of dac8_array: R and C of the extracted array, 
 array bench's own code from the same netlist and taken at the corner's temperature, hung as a pi.
 OUTP and OUTN are held at the corner's full-scale level, and each cell has its own VDD source.
 The transient runs six periods at 200 MHz and judges the last four. The delay is read at the zero
-crossing of the differential output current, from the CLK fall at half VDD.
+crossing of the differential output current, from the CLK fall at half VDD. The switch gates are
+found in the cell's netlist as the gates of the devices between an output and S, since the
+extraction names the slices' nets as it likes. The transient uses ngspice's default solver: with
+KLU, the run on the extracted 8 LSB cell stopped at 0.28 ns with a time step too small, and went
+through when one 3 aF capacitance of the extraction was left out.
 
 | figure | meaning |
 | --- | --- |
@@ -666,7 +674,8 @@ crossing of the differential output current, from the CLK fall at half VDD.
 | gate_high_min_v | lowest settled level of the high switch gate, before each CLK fall |
 | supply_wK_ua, supply_max_ua | average VDD current of the copy whose data changes after CLK rise |
 | zhalf_w8_kohm | AC run of the 8 LSB cell with its units and lane: impedance added at fs/2 (on less off admittance at OUTP) |
-| zhalf_w8_hand_kohm | equation 2.14 twice on the unit's operating point of the corner, each unit's share of the lane added at S, over 8 |
+| zhalf_w8_hand_kohm | equation 2.14 twice on the unit's operating point of the corner, each unit's share of the lane added at S, over 8, less the admittance of c_os_w8_ff |
+| c_os_w8_ff | capacitance between OUTP and S in the 8 LSB cell's netlist (0 on a schematic) |
 | supply_w8_hand_ua, s_dip_w8_hand_mv | the hand figures below |
 
 The bench fails when the AC run and equation 2.14 by hand are more than 25 percent apart, or the
@@ -674,11 +683,12 @@ supply current and its C V f more than 40 percent. tests/test_switch_bench.py ho
 measurement just past its limit, with a worst picked from unequal values in both orders, and
 with missing and garbled waveforms.
 
-The rows planned for signoff/dac8.toml, with limits from the error budget, are: delay at most
-1000 ps, spread at most 20 ps, landing at most 20 ps, exactly one transition a period, S dip at
-most 25 mV, gate high level at least 1.075 V (VDD less 5 mV), supply current at most 30 uA a cell
-and zhalf_w8_kohm at least 16.55 kohm (unit_zhalf's 132.38 kohm over 8 units, the 50 dBc of
-equation 2.3). The supply limit leaves 5 percent of the 4 mA idd row: 34 cells at 30 uA
+The rows in signoff/dac8.toml (switch_delay, switch_spread, switch_landing,
+switch_transitions_least and _most, switch_s_dip, switch_gate_high, switch_supply and
+switch_zhalf), with limits from the error budget, are: delay at most 1000 ps, spread at most 20
+ps, landing at most 20 ps, exactly one transition a period, S dip at most 25 mV, gate high level
+at least 1.075 V (VDD less 5 mV), supply current at most 30 uA a cell and zhalf_w8_kohm at least
+16.55 kohm (unit_zhalf's 132.38 kohm over 8 units, the 50 dBc of equation 2.3). The supply limit leaves 5 percent of the 4 mA idd row: 34 cells at 30 uA
 (1.020 mA), the full scale at the budget current (2.627 mA), 0.1 mA for dac8_bias's VCAS branch
 (one LSB through its feed device in sizing) and 0.05 mA for the CLK spine's buffer (about 130 fF
 of pins and wire at 200 MHz) make 3.797 mA. That is with every cell toggling every period, which
@@ -687,9 +697,10 @@ the idd row's full-scale code never does.
 ### Results
 
 On the schematic netlists (`switch.py --corner C --folder F --array build/signoff/dac8/netlists/dac8_array.spice`,
-run on 2026-12-20 with the lanes of that day's extracted array), every planned row passes:
+run on 2026-12-20 with the lanes of that day's extracted array, before the slices had nets of
+their own), every row passes:
 
-| figure | tt | ss_hot | ff_cold | planned limit |
+| figure | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
 | delay_max_ps | 319.9 | 386.6 | 261.1 | 1000 |
 | spread_ps | 4.6 | 3.0 | 4.4 | 20 |
@@ -701,63 +712,72 @@ run on 2026-12-20 with the lanes of that day's extracted array), every planned r
 | zhalf_w8_kohm (AC run) | 103.0 | 85.7 | 119.7 | 16.55 |
 | zhalf_w8_hand_kohm | 111.2 | 97.5 | 127.3 | |
 
-The first drawing (5.0 x 85.4 um, 2026-12-20) carried 117 to 194 fF of wiring, 23 fF on each
-latch node and 22 fF on pa and pb in the 1 LSB cell, and on its C-only extraction the 1 LSB cell
-switched 1.3 ns after the 8 LSB cell (spread 1296 ps at tt, landing up to 2.8 ns, three
-transitions a period). The second drawing (below) keeps pa, pb, swp and swn inside slices of one
-LSB and gives every weight the same wire per LSB. Run with the same command on its C-only
-extraction (`signoff extract` with parasitics = "c" for the four cells, the array and unit from
-the RC extraction of `signoff run --only pex`, 2026-12-20):
+On the extracted cells, as `signoff run signoff/dac8.toml` runs the bench (the switch cells with
+capacitance only, the units and the array with R and C; run on 2026-12-20 on six cores, the
+spec rows 247 s and the seven faults 538 s of 786 s in all), every row passes:
 
-| figure | tt | ss_hot | ff_cold | planned limit |
+| figure | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
-| delay_w1_ps, delay_w8_ps | 461.5, 480.1 | 568.8, 580.6 | 368.4, 385.9 | 1000 |
-| spread_ps | 18.6 | 11.9 | 17.6 | 20 |
-| landing_ps | 1.19 | 2.73 | 0.76 | 20 |
+| delay_w1_ps, delay_w8_ps | 428.3, 420.9 | 531.5, 516.6 | 343.1, 337.5 | 1000 |
+| spread_ps | 7.4 | 15.0 | 5.6 | 20 |
+| landing_ps | 1.00 | 2.04 | 0.65 | 20 |
 | transitions per period | 1 to 1 | 1 to 1 | 1 to 1 | exactly 1 |
-| s_dip_max_mv | 14.4 | 18.2 | 11.4 | 25 |
-| gate_high_min_v | 1.07996 | 1.07994 | 1.07997 | 1.075 |
-| supply_max_ua (8 LSB) | 31.40 | 31.34 | 31.48 | 30 |
-| zhalf_w8_kohm (AC run) | 383.5 | 217.9 | 835.4 | 16.55 |
-| zhalf_w8_hand_kohm | 111.2 | 97.5 | 127.3 | |
+| s_dip_max_mv | 13.9 | 17.6 | 11.4 | 25 |
+| gate_high_min_v | 1.07999 | 1.07998 | 1.07999 | 1.075 |
+| supply_w1_ua, supply_max_ua (8 LSB) | 21.6, 26.6 | 21.6, 26.5 | 21.6, 26.7 | 30 |
+| zhalf_w8_kohm (AC run) | 138.7 | 109.5 | 171.1 | 16.55 |
+| zhalf_w8_hand_kohm | 144.4 | 122.1 | 172.7 | |
+| c_os_w8_ff | 3.30 | 3.30 | 3.30 | |
 
-Two figures keep the bench out of signoff/dac8.toml:
+The 1 LSB cell is now the slower one: its seven dummy drivers load the dummy pre-drivers as a live
+slice's driver does, and the dummies' drains swing as a live slice's, so a and ab see at least
+the 8 LSB cell's load. With the dummies' drains tied to VDD and VSS, as in the first table, the 8
+LSB cell was the slower by 19 ps at tt; with dummy pre-drivers alone driving nodes of their own,
+the 1 LSB cell was the slower by 33 ps at ss_hot.
 
-- The supply current is 31.4 uA against the 30 uA derived below, 5 percent over. 34 cells at
-  31.5 uA with the rest of the budget make 3.848 mA of the 4 mA row, a 3.8 percent margin
-  against the 5 percent that the derivation keeps. Not yet reduced.
-- On the extracted cell the AC run gives 2 to 6.6 times the impedance of equation 2.14, where on
-  the schematic netlists the two agree within 12 percent, so the bench's own 25 percent check
-  stops it. The extraction adds OUTP and S spines side by side over the eight slices; a
-  capacitance between OUTP and S that S follows in one state and not in the other would take
-  part of the on-state admittance away in the difference, but that cause has not been checked.
+Two drawings came before this one:
 
-The spread was 36 ps at tt when the OUTP, S and OUTN spines reached only the live slices: a and
-ab then lay beside 2.5 fF more of OUTP and OUTN wire in the 8 LSB cell than in the 1 LSB cell,
-and beside the pa and swp lines of every live slice. The spines now run through all eight slices
-in every weight, and the lines lie 0.6 um from the a and ab spines, which leaves 1.6 fF more on a
-in the 8 LSB cell (12.3 against 10.7 fF of wire) and the spread under 20 ps with 1.4 ps to spare
-at tt. The per-LSB wire of pa, pb, swp and swn is within 2 percent over the weights (1.79 to 1.82
-fF on pa).
+- The first (5.0 x 85.4 um) carried 117 to 194 fF of wiring, 23 fF on each latch node and 22 fF
+  on pa and pb in the 1 LSB cell, against a few fF of gate there. On its C-only extraction the
+  1 LSB cell switched 1.3 ns after the 8 LSB cell (spread 1296 ps at tt, landing up to 2.8 ns,
+  three transitions a period) and drew 58 uA.
+- The second drew the slices as now but joined their pa, pb, swp and swn on lines, each 7/8 of a
+  slice pitch a slice in every weight. The spread was 14 to 19 ps and the supply current 31.4 uA,
+  over the 30 uA of the row: the lines' own wire toggled every period (review S2).
 
-The RC extraction holds 410 resistors in the 1 LSB cell and 678 in the 8 LSB cell, and the
-bench's transient at tt on it did not finish in 600 s of ngspice (run on 2026-12-20), so the
-switch cells need parasitics = "c" in signoff/dac8.toml when the bench goes in; the unit and the
-array keep "rc".
+On the extracted cells the AC run at first read 2 to 6.6 times equation 2.14. A capacitance of
+3.3 fF between OUTP and S, mostly the OUTP and S spines side by side, explains it: with the half
+on, the current that enters S through it returns to OUTP through the half, and with the half off
+it leaves through the other half to OUTN, so it comes off the difference of the two admittances.
+Left out of the extracted netlist, the AC run at ff_cold fell from 167 to 124 kohm, against 127
+kohm by hand. S now runs on Metal5, a layer over the outputs' Metal4 spines (11.1 fF before),
+and the hand figure takes the netlist's c_os out of the cell's admittance.
+
+The RC extraction holds 410 resistors in the 1 LSB cell and 678 in the 8 LSB cell of the second
+drawing, and the bench's transient at tt on it did not finish in 600 s of ngspice (2026-12-20),
+so signoff/dac8.toml extracts the four switch cells with capacitance only; the unit and the array
+keep R and C.
+
+The fault latch_transparent_high (tests/faults/latch_transparent_high.patch) swaps the 4 LSB
+cell's latch clocks in the table and in the layout alike, so LVS still matches. In the same
+`signoff run` its bench read delay_w4_ps 3065 to 3270 ps, half a period late, and switch_landing
+failed with 222 to 244 ps at the three corners; the fault's run took 507 s.
 
 ### Second calculations
 
 | figure | hand figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| zhalf_w8_kohm | equation 2.14, above | 103.0 against 111.2 | 85.7 against 97.5 | 119.7 against 127.3 |
-| supply_w8_ua | C V f of the gates that rise each period (toxo and lov of the kit's model, gate area and overlap only) | 22.9 against 28.3 | 22.5 against 28.3 | 23.5 against 28.3 |
-| delay_max_ps | the same bench on the schematic netlists | see Results | | |
-| s_dip_w8_mv | charge that the pair fails to pass after CLK fall, over C_S (lane plus 8 units' c_s of sizing's deck) | 12.3 against 58.8 | 15.0 against 60.1 | 12.0 against 66.4 |
+| zhalf_w8_kohm | equation 2.14, above, less c_os | 138.7 against 144.4 | 109.5 against 122.1 | 171.1 against 172.7 |
+| supply_w8_ua | C V f of the gates that rise each period (toxo and lov of the kit's model, gate area and overlap only) | 26.6 against 28.3 | 26.5 against 28.3 | 26.7 against 28.3 |
+| delay_max_ps | the same bench on the schematic netlists | 428.3 against 319.9 | 531.5 against 386.6 | 343.1 against 261.1 |
+| s_dip_w8_mv | charge that the pair fails to pass after CLK fall, over C_S (lane plus 8 units' c_s of sizing's deck) | 12.3 against 58.8 (schematic) | 15.0 against 60.1 (schematic) | 12.0 against 66.4 (schematic) |
 
-The dip's charge figure reads four times the dip, so it is printed and not compared. Most of the
-charge that the pair does not pass while the gates cross comes from the gates themselves, through
-the gate-source capacitance of the half that turns on, and the figure leaves that out. A charge
-sharing figure that takes both gates' coupling in is still to be written.
+The bench fails when zhalf and its hand figure are more than 25 percent apart or the supply
+current and its C V f more than 40 percent. The dip's charge figure reads four times the dip, so
+it is printed and not compared. Most of the charge that the pair does not pass while the gates
+cross comes from the gates themselves, through the gate-source capacitance of the half that
+turns on, and the figure leaves that out. A charge sharing figure that takes both gates'
+coupling in is still to be written.
 
 ![dac8_switch8](images/dac8_switch8.png)
 
@@ -771,18 +791,20 @@ dac8_switch1, dac8_switch2 and dac8_switch4 (doc/images) share the 5.0 x 73.0 um
 | 4.9 to 63.8 | eight slices on a 7.42 um pitch; a weight-k cell draws the pair, drivers and pre-drivers in the lowest k and the pre-drivers alone, as dummies, in the others |
 | 64.2 to 73.0 | the latch in two tiers on one well: keeper header and footer, transmission gates and cross-coupled pair; then clock inverter and data inverters; the CLK rail (Metal3) between them; D on Metal2 at the top edge |
 
-A slice holds, from its bottom, the pair (one two-finger PCell, OUTN, S and OUTP stripes stacked
-to Metal4 spines), a VSS rail, the NMOS row, the gate contacts in a 0.66 um gap, the PMOS row on
-the slice's own well with its ntap1, and a VDD rail. Each inverter is a PMOS over its NMOS on one
-poly gate. swn and swp join the slices on Metal2 lines and pb and pa on Metal3 lines at 1.38 and
-3.62 um; in a cell of weight k each line runs 7/8 of a pitch a slice, the part past the last live
-slice a stub, so that every LSB of driver sees the same wire. a and ab run on Metal4 spines from
-the lowest slice to the latch, and VSS and VDD on Metal5 spines at the two edges. The ntap1 of a
-slice lies at least 1.0 um from the NMOS Activ above and below, as NBL.e asks of its nBuLay, and the slice
-well is 2.9 um tall, under the 3.0 um from which the kit derives nBuLay; the latch's well is
-taller, and its ntap1 sits on the VDD rail inside the derived nBuLay. VDD, VSS and CLK are Metal3
-rails across the full width, so cells abut in a row on a 5.0 um pitch. `signoff run --only
-drc,lvs,pex` and `make lvs-klayout` pass all four weights (2026-12-20).
+A slice holds, from its bottom, the pair (one two-finger PCell, its OUTN, S and OUTP stripes
+stacked to their spines), a VSS rail, the NMOS row, the gate contacts in a 0.66 um gap, the PMOS
+row on the slice's own well with its ntap1, and a VDD rail. Each inverter is a PMOS over its NMOS
+on one poly gate. swn and swp run down Metal2 at 1.38 and 3.62 um from the drivers' drains to the
+pair's gates, inside the slice. a and ab run on Metal4 spines from the lowest slice to the latch,
+OUTN and OUTP on Metal4 spines from their rails through all eight slices in every weight, so
+that a and ab lie beside the same wire in every weight, and S on a Metal5 spine from its bar to
+the highest live slice, a layer away from the outputs. VSS and VDD run on Metal5 spines at the
+two edges. The ntap1 of a slice lies at least 1.0 um from the NMOS Activ above and below, as
+NBL.e asks of its nBuLay, and the slice well is 2.9 um tall, under the 3.0 um from which the kit
+derives nBuLay; the latch's well is taller, and its ntap1 sits on the VDD rail inside the
+derived nBuLay. VDD, VSS and CLK are Metal3 rails across the full width, so cells abut in a row
+on a 5.0 um pitch. `signoff run --only drc,lvs,pex` and `make lvs-klayout` pass all four weights
+(2026-12-20).
 
 ## Rules for parts not built yet
 
