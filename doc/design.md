@@ -505,6 +505,12 @@ clone of 8796bef (2026-12-20, 2 cores by taskset, empty HOME) took 943 s: 915 te
 and for dac8 DRC 36 s, LVS 20 s, extraction 40 s, the spec rows 291 s and the six faults 78 s,
 and for sadl spec 157 s.
 
+With the switch cells signed off (the switch bench's nine rows at three corners and the fault
+latch_transparent_high), .ci/run on a clean clone of a8f65b4 (2026-12-20, 2 cores by taskset,
+empty HOME) took 1672 s: 930 tests in 271 s, and for dac8 DRC 32 s, LVS 21 s, extraction 43 s,
+the spec rows 570 s, of which the switch bench 137 to 157 s a corner, and the seven faults 528
+s, of which latch_transparent_high 475 s, and for sadl spec 127 s.
+
 ## Load cell
 
 dac8_load holds the two load resistors, each 6 rppd segments of 5.0 x 13.2 um in parallel
@@ -714,7 +720,8 @@ their own), every row passes:
 
 On the extracted cells, as `signoff run signoff/dac8.toml` runs the bench (the switch cells with
 capacitance only, the units and the array with R and C; run on 2026-12-20 on six cores, the
-spec rows 247 s and the seven faults 538 s of 786 s in all), every row passes:
+spec rows 247 s, of which the switch bench 126 to 143 s a corner, and the seven faults 538 s, of
+786 s in all), every row passes:
 
 | figure | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
@@ -805,6 +812,17 @@ derives nBuLay; the latch's well is taller, and its ntap1 sits on the VDD rail i
 derived nBuLay. VDD, VSS and CLK are Metal3 rails across the full width, so cells abut in a row
 on a 5.0 um pitch. `signoff run --only drc,lvs,pex` and `make lvs-klayout` pass all four weights
 (2026-12-20).
+
+The row that the top places, by this drawing (the top itself is not drawn yet):
+
+| item | value |
+| --- | --- |
+| cells | 31 dac8_switch8, one each of dac8_switch4, dac8_switch2 and dac8_switch1, unflipped, on a 5.0 um pitch |
+| size | 170.0 x 73.0 um, 0.0124 mm2 of the 0.035 mm2 that the row, the bias, the load and the routing share |
+| abutting rails | VSS (0.6 to 1.2 um), OUTN, OUTP and VDD on Metal3 at the bottom, CLK on Metal3 in the latch; OUTN and OUTP along the row to dac8_load at its middle |
+| bottom edge | each cell's S bar (Metal2), over its collector of dac8_array; the row is 74 um wider than the array's 96 um edge, so the outer cells need fan-ins of up to 37 um, whose R and C the top adds to the lane |
+| top edge | each cell's D (Metal2), towards the user's decoder |
+| VSS, VDD | Metal5 spines at each cell's edges, 0.22 um from the neighbour's |
 
 ## Rules for parts not built yet
 
