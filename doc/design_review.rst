@@ -251,11 +251,11 @@ a check or a run, and low where it bears on the next release only.
        share drains, and the 1 LSB cell, whose single finger has a whole drain, switched 33 ps
        later than the 8 LSB cell at ss_hot on the schematic netlists.
      - high
-     - Every device that scales with the weight is k copies of its 1 LSB device (m = k in the
-       schematic, k separate devices in the layout). The spread fell to 3 ps at ss_hot on the
+     - Every device that scales with the weight is k copies of its 1 LSB device, now one device
+       a slice in the schematic as in the layout. The spread fell to 3 ps at ss_hot on the
        schematic netlists.
-     - tests/test_switch_cells.py (copies of the 1 LSB device in every weight). On extracted
-       cells the wire must scale as well, which the first drawing does not (doc/design.md).
+     - tests/test_switch_cells.py (copies of the 1 LSB device in every weight) and, on the
+       extracted cells, the row switch_spread (S2).
    * - S2 the weights' load on a and ab differs with the live slices
      - In the second drawing the slices' pa, pb, swp and swn joined on lines, the OUTP, S and
        OUTN spines ran only to the highest live slice, and a and ab lay beside them and beside
