@@ -1,12 +1,15 @@
 """Timing, S dip, gate level and supply current of clocked switch cells, read from transient
-waveforms sampled on ngspice's own time steps."""
+waveforms sampled on ngspice's own time steps, and the pair's gates and the wiring between two
+nets, read from a cell's netlist."""
 
 import math
 from pathlib import Path
 
 import numpy as np
 
+from sadl.netlist import NetlistError, subckt_lines
 from sadl.spice import SpiceError
+from sadl.wiring import number
 
 
 def waveforms(path, names):
@@ -128,56 +131,50 @@ def average(time, values, begin, end):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+
+def _cell_lines(paths, cell):
+    """Lines of .subckt cell in the first of paths that holds it."""
+    for path in paths:
+        try:
+            return Path(path).name, subckt_lines(path, cell)
+        except NetlistError:
+            continue
+    raise SpiceError(f"no netlist holds .subckt {cell}")
+
+
 def pair_gates(paths, cell, outputs=("OUTP", "OUTN"), common="S"):
     """Gate nets of the pair of a switch cell, read from the first of paths that holds .subckt
     cell: the gate of every MOS call whose drain and source are an output and the common
     source, in either order. The extraction names its nets as it likes, so the bench finds the
     switch gates by what they drive. A cell with no such device, or no netlist with the cell,
     fails."""
-    from sadl.netlist import NetlistError, subckt_lines
-
-    for path in paths:
-        try:
-            lines = subckt_lines(path, cell)
-        except NetlistError:
+    name, lines = _cell_lines(paths, cell)
+    gates = set()
+    for line in lines:
+        words = line.split()
+        if len(words) < 5 or not words[0].lower().startswith(("x", "m")):
             continue
-        gates = []
-        for line in lines:
-            words = line.split()
-            if len(words) < 5 or not words[0].lower().startswith(("x", "m")):
-                continue
-            drain, gate, source = words[1:4]
-            if {drain, source} in ({output, common} for output in outputs):
-                gates.append(gate)
-        if not gates:
-            raise SpiceError(f"{Path(path).name}: no pair device between {'/'.join(outputs)} and {common} in {cell}")
-        return sorted(set(gates))
-    raise SpiceError(f"no netlist holds .subckt {cell}")
+        drain, gate, source = words[1:4]
+        if {drain, source} in ({output, common} for output in outputs):
+            gates.add(gate)
+    if not gates:
+        raise SpiceError(f"{name}: no pair device between {'/'.join(outputs)} and {common} in {cell}")
+    return sorted(gates)
 
 
 def coupling(paths, cell, first, second):
     """Capacitance in F between two nets of .subckt cell, summed over its C lines, read from
     the first of paths that holds the cell; a netlist without such a capacitor gives 0, as a
     schematic does. A C line whose value is not read fails."""
-    import re
-
-    from sadl.netlist import NetlistError, subckt_lines
-
-    scale = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    for path in paths:
-        try:
-            lines = subckt_lines(path, cell)
-        except NetlistError:
+    name, lines = _cell_lines(paths, cell)
+    farads = 0.0
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("c"):
             continue
-        farads = 0.0
-        for line in lines:
-            words = line.split()
-            if not words[0].lower().startswith("c"):
-                continue
-            match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnu]?)", words[3] if len(words) > 3 else "")
-            if not match or any("=" not in word for word in words[4:]):
-                raise SpiceError(f"{Path(path).name}: capacitor not read: {line!r}")
-            if {words[1], words[2]} == {first, second}:
-                farads += float(match.group(1)) * scale[match.group(2)]
-        return farads
-    raise SpiceError(f"no netlist holds .subckt {cell}")
+        if len(words) < 4 or any("=" not in word for word in words[4:]):
+            raise SpiceError(f"{name}: capacitor not read: {line!r}")
+        value = number(words[3], kind=f"{name}: capacitor")
+        if {words[1], words[2]} == {first, second}:
+            farads += value
+    return farads

@@ -159,6 +159,20 @@ class Switch:
         self.box("Cont", left + PAD / 2, bottom + PAD / 2, cut, cut)
         return self.rect("Metal1", left, bottom, right, top)
 
+    def bar(self, lower, upper):
+        """Metal1 over two stripes, one above the other, and the gap between them."""
+        return self.rect("Metal1", min(lower.left, upper.left), lower.bottom, max(lower.right, upper.right), upper.top)
+
+    def to_rail(self, stripe, y):
+        """A stripe's Metal1 carried on to a rail's far edge at y, below or above it."""
+        return self.rect("Metal1", stripe.left, min(y, stripe.bottom), stripe.right, max(y, stripe.top))
+
+    def supply(self, x, y, low=1):
+        """A stack from Metal low up to a supply spine on Metal5, whose width the Metal4 pad
+        keeps: no Metal5 pad, so the spine stays 0.22 um from the neighbour cell's."""
+        self.stack(x, y, low, 4)
+        self.via(4, x, y)
+
     def bridge(self, lower, upper):
         """Poly from an NMOS gate's top to the PMOS gate above it."""
         if abs(lower.center().x - upper.center().x) > 1e-6:
@@ -190,28 +204,25 @@ def _slice(sw, base, live):
         p = sw.mos("pmos", t["MPAP_1"].w, 1, x, bottom=y(P_BOTTOM))
         sw.bridge(n.gates[0], p.gates[0])
         source, drain = (1, 0) if mirror else (0, 1)
-        sw.rect("Metal1", n.stripes[source].left, y(SLICE_VSS[0]), n.stripes[source].right, n.stripes[source].top)
-        sw.rect("Metal1", p.stripes[source].left, p.stripes[source].bottom, p.stripes[source].right, y(SLICE_VDD[1]))
-        bar = (min(n.stripes[drain].left, p.stripes[drain].left), max(n.stripes[drain].right, p.stripes[drain].right))
-        sw.rect("Metal1", bar[0], n.stripes[drain].bottom, bar[1], p.stripes[drain].top)
-        sw.head(n.gates[0], bar[0] - M1_SPACE - PAD if side == "B" else bar[1] + M1_SPACE, gap_pad)
+        sw.to_rail(n.stripes[source], y(SLICE_VSS[0]))
+        sw.to_rail(p.stripes[source], y(SLICE_VDD[1]))
+        bar = sw.bar(n.stripes[drain], p.stripes[drain])
+        sw.head(n.gates[0], bar.left - M1_SPACE - PAD if side == "B" else bar.right + M1_SPACE, gap_pad)
         sw.stack(SPINES[net], gap_pad + PAD / 2, 1, SPINE_METAL[net], tall=True)
         # the output's Metal1 on to the driver's gate head, whose left edge this is
         head_left = (DRIVE_B + DRIVER_DRAIN - M1_SPACE - PAD if side == "B"
                      else drive_a - DRIVER_DRAIN + M1_SPACE)
         if side == "B":
-            sw.rect("Metal1", bar[0], gap_pad, head_left + PAD, gap_pad + PAD)
+            sw.rect("Metal1", bar.left, gap_pad, head_left + PAD, gap_pad + PAD)
         else:
-            sw.rect("Metal1", head_left, gap_pad, bar[1], gap_pad + PAD)
+            sw.rect("Metal1", head_left, gap_pad, bar.right, gap_pad + PAD)
         pre[side] = head_left
 
     # rails of the slice, with their stacks to the supply spines
     sw.rect("Metal1", 0.0, y(SLICE_VSS[0]), WIDTH, y(SLICE_VSS[1]))
     sw.rect("Metal1", 0.0, y(SLICE_VDD[0]), WIDTH, y(SLICE_VDD[1]))
-    sw.stack(SUPPLY["VSS"], y(sum(SLICE_VSS) / 2), 1, 4)
-    sw.via(4, SUPPLY["VSS"], y(sum(SLICE_VSS) / 2))
-    sw.stack(SUPPLY["VDD"], y(sum(SLICE_VDD) / 2), 1, 4)
-    sw.via(4, SUPPLY["VDD"], y(sum(SLICE_VDD) / 2))
+    sw.supply(SUPPLY["VSS"], y(sum(SLICE_VSS) / 2))
+    sw.supply(SUPPLY["VDD"], y(sum(SLICE_VDD) / 2))
 
     # ties: ptap in the pair row, ntap over the B pre-driver's PMOS
     ptap = sw.tie("ptap1", 0.15, y(0.3))
@@ -227,13 +238,13 @@ def _slice(sw, base, live):
         p = sw.mos("pmos", t["MOAP_1"].w, 1, x, bottom=y(P_BOTTOM))
         sw.bridge(n.gates[0], p.gates[0])
         source, drain = (1, 0) if mirror else (0, 1)
-        if abs(p.stripes[drain].center().x - (x + (-1 if mirror else 1) * (DRIVER_DRAIN + 0.08))) > 1e-6:
+        inner = p.stripes[drain].right if mirror else p.stripes[drain].left
+        if abs(inner - (x - DRIVER_DRAIN if mirror else x + DRIVER_DRAIN)) > 1e-6:
             raise LayoutError("the driver's drain is not where the pre-driver's output ends")
         drive[side] = (n, drain)
-        sw.rect("Metal1", n.stripes[source].left, y(SLICE_VSS[0]), n.stripes[source].right, n.stripes[source].top)
-        sw.rect("Metal1", p.stripes[source].left, p.stripes[source].bottom, p.stripes[source].right, y(SLICE_VDD[1]))
-        sw.rect("Metal1", min(n.stripes[drain].left, p.stripes[drain].left), n.stripes[drain].bottom,
-                max(n.stripes[drain].right, p.stripes[drain].right), p.stripes[drain].top)
+        sw.to_rail(n.stripes[source], y(SLICE_VSS[0]))
+        sw.to_rail(p.stripes[source], y(SLICE_VDD[1]))
+        sw.bar(n.stripes[drain], p.stripes[drain])
         sw.head(n.gates[0], pre[side], gap_pad)
     if not live:
         return
@@ -266,7 +277,8 @@ def _latch(sw, base):
     """The latch in two tiers above the slices. Tier A (bottom): the keeper's header and
     footer, the two transmission gates and the cross-coupled pair, on one gap. Tier B (top,
     mirrored onto tier A's well): the clock inverter, the two data inverters from D and the
-    third from dn. Returns the top of the latch."""
+    third from dn. Returns the top of the latch, the heights of its VSS and VDD stacks for the
+    supply spines, and the height where a and ab join their spines."""
     t = sw.table
     rule = sw.tech.rule
     # tier A heights
@@ -297,17 +309,15 @@ def _latch(sw, base):
     vdd = (p_top + 0.76, p_top + 1.16)
 
     # sources of MKH and MKF to the rails
-    sw.rect("Metal1", mkf.stripes[0].left, vss_a[0], mkf.stripes[0].right, mkf.stripes[0].top)
-    sw.rect("Metal1", mkh.stripes[0].left, mkh.stripes[0].bottom, mkh.stripes[0].right, vdd[1])
+    sw.to_rail(mkf.stripes[0], vss_a[0])
+    sw.to_rail(mkh.stripes[0], vdd[1])
 
     # stripes through the gap: TG terminals and the keeper's outer stripes
     for n, p in ((mtbn, mtbp), (mtan, mtap)):
         for index in (0, 1):
-            sw.rect("Metal1", min(n.stripes[index].left, p.stripes[index].left), n.stripes[index].bottom,
-                    max(n.stripes[index].right, p.stripes[index].right), p.stripes[index].top)
+            sw.bar(n.stripes[index], p.stripes[index])
     for index in (0, 2):
-        sw.rect("Metal1", kn.stripes[index].left, kn.stripes[index].bottom, kn.stripes[index].right,
-                kp.stripes[index].top)
+        sw.bar(kn.stripes[index], kp.stripes[index])
 
     # junctions in the gap, low level: ab (MTB to keeper), a (keeper to MTA), stacked to Metal4
     junction_y = gap_low + PAD / 2
@@ -364,13 +374,11 @@ def _latch(sw, base):
 
     # VSS rail of tier A
     sw.rect("Metal1", 0.0, vss_a[0], WIDTH, vss_a[1])
-    sw.stack(SUPPLY["VSS"], sum(vss_a) / 2, 1, 4)
-    sw.via(4, SUPPLY["VSS"], sum(vss_a) / 2)
+    sw.supply(SUPPLY["VSS"], sum(vss_a) / 2)
     # shared VDD rail, reached from the VDD spine by a Metal5 jog
     sw.rect("Metal1", 0.0, vdd[0], WIDTH, vdd[1])
     vdd_y = sum(vdd) / 2
-    sw.stack(LATCH_VDD_STACK, vdd_y, 1, 4)  # square: the CLK rail lies 0.23 under it
-    sw.via(4, LATCH_VDD_STACK, vdd_y)
+    sw.supply(LATCH_VDD_STACK, vdd_y)  # square pads: the CLK rail lies 0.23 under them
     sw.hline("Metal5", LATCH_VDD_STACK, SUPPLY["VDD"], vdd_y, width=0.3)
 
     # tier B, mirrored: PMOS row on the VDD rail, gap, NMOS row, VSS rail
@@ -393,12 +401,11 @@ def _latch(sw, base):
     gap_b = pb_top + M1_SPACE
 
     def through(n, p, index):
-        sw.rect("Metal1", min(n.stripes[index].left, p.stripes[index].left), p.stripes[index].bottom,
-                max(n.stripes[index].right, p.stripes[index].right), n.stripes[index].top)
+        sw.bar(p.stripes[index], n.stripes[index])
 
     def outward(n, p, index):
-        sw.rect("Metal1", p.stripes[index].left, vdd[0], p.stripes[index].right, p.stripes[index].top)
-        sw.rect("Metal1", n.stripes[index].left, n.stripes[index].bottom, n.stripes[index].right, vss_b[1])
+        sw.to_rail(p.stripes[index], vdd[0])
+        sw.to_rail(n.stripes[index], vss_b[1])
 
     # MCK: clkb | CLK | source
     through(mckn, mckp, 0)
@@ -453,8 +460,7 @@ def _latch(sw, base):
     sw.rect("Metal1", ptap.left, ptap.bottom, ptap.right, vss_b[1])
 
     sw.rect("Metal1", 0.0, vss_b[0], WIDTH, vss_b[1])
-    sw.stack(SUPPLY["VSS"], sum(vss_b) / 2, 1, 4)
-    sw.via(4, SUPPLY["VSS"], sum(vss_b) / 2)
+    sw.supply(SUPPLY["VSS"], sum(vss_b) / 2)
     sw.rect("NWell", 0.0, p_bottom - rule("NW_c"), WIDTH, pb_top + rule("NW_c"))
     return top, sum(vss_b) / 2, vdd_y, junction_y
 
@@ -487,9 +493,7 @@ def draw(layout, tech, weight, table):
     for net, x in SUPPLY.items():
         low, high = RAILS[net]
         y = (low + high) / 2
-        sw.via(3, x, y)
-        sw.box("Metal4", x, y, M2_PAD, M2_PAD)
-        sw.via(4, x, y)
+        sw.supply(x, y, low=3)
         sw.vline("Metal5", x, y, vss_y if net == "VSS" else vdd_y, width=0.3)
 
     # rails and the S bar

@@ -118,21 +118,19 @@ def devices(weight, table, pair_w, pair_l):
               mos("MKH", "pmos", "kh", "clkb", "VDD", width("keeper_power_p_um")),
               mos("MKF", "nmos", "kf", "CLK", "VSS", width("keeper_power_n_um"))]
 
-    # slices: pre-drivers, drivers and the pair, or the dummy pre-drivers
+    # slices: pre-drivers, drivers and the pair, or the dummy pre-drivers and drivers, whose
+    # names and nets take an X
     for index in range(1, HEAVIEST + 1):
         live = index <= weight
+        x = "" if live else "x"
         for side, node in (("A", "a"), ("B", "ab")):
-            out = f"p{side.lower()}_{index}" if live else f"xp{side.lower()}_{index}"
-            part = f"MP{side}" if live else f"MX{side}"
-            found += [mos(f"{part}P_{index}", "pmos", out, node, "VDD", width("predriver_p_um"), body=well(index)),
-                      mos(f"{part}N_{index}", "nmos", out, node, "VSS", width("predriver_n_um"))]
-        prefix = "" if live else "x"
+            pre, out = (f"MP{side}" if live else f"MX{side}"), f"{x}p{side.lower()}_{index}"
+            found += [mos(f"{pre}P_{index}", "pmos", out, node, "VDD", width("predriver_p_um"), body=well(index)),
+                      mos(f"{pre}N_{index}", "nmos", out, node, "VSS", width("predriver_n_um"))]
         for side, gate, out in (("A", "pa", "swp"), ("B", "pb", "swn")):
-            part = f"MO{side}" if live else f"MXO{side}"
-            found += [mos(f"{part}P_{index}", "pmos", f"{prefix}{out}_{index}", f"{prefix}{gate}_{index}", "VDD",
-                          width("driver_p_um"), body=well(index)),
-                      mos(f"{part}N_{index}", "nmos", f"{prefix}{out}_{index}", f"{prefix}{gate}_{index}", "VSS",
-                          width("driver_n_um"))]
+            driver, gate, out = f"M{x.upper()}O{side}", f"{x}{gate}_{index}", f"{x}{out}_{index}"
+            found += [mos(f"{driver}P_{index}", "pmos", out, gate, "VDD", width("driver_p_um"), body=well(index)),
+                      mos(f"{driver}N_{index}", "nmos", out, gate, "VSS", width("driver_n_um"))]
         if live:
             # the 1 LSB pair of sizing.json
             found += [mos(f"M1_{index}", "nmos", "OUTP", f"swp_{index}", "S", pair_w, pair_l),
