@@ -132,6 +132,11 @@ def average(time, values, begin, end):
 
 
 
+def _net(name):
+    """A net by its name in the schematic: an RC extraction names a net's pieces NET__*."""
+    return name.split("__")[0]
+
+
 def _cell_lines(paths, cell):
     """Lines of .subckt cell in the first of paths that holds it."""
     for path in paths:
@@ -145,7 +150,7 @@ def _cell_lines(paths, cell):
 def pair_gates(paths, cell, outputs=("OUTP", "OUTN"), common="S"):
     """Gate nets of the pair of a switch cell, read from the first of paths that holds .subckt
     cell: the gate of every MOS call whose drain and source are an output and the common
-    source, in either order. The extraction names its nets as it likes, so the bench finds the
+    source, in either order, or pieces of them in an RC extraction. The extraction names its nets as it likes, so the bench finds the
     switch gates by what they drive. A cell with no such device, or no netlist with the cell,
     fails."""
     name, lines = _cell_lines(paths, cell)
@@ -155,7 +160,7 @@ def pair_gates(paths, cell, outputs=("OUTP", "OUTN"), common="S"):
         if len(words) < 5 or not words[0].lower().startswith(("x", "m")):
             continue
         drain, gate, source = words[1:4]
-        if {drain, source} in ({output, common} for output in outputs):
+        if {_net(drain), _net(source)} in ({output, common} for output in outputs):
             gates.add(gate)
     if not gates:
         raise SpiceError(f"{name}: no pair device between {'/'.join(outputs)} and {common} in {cell}")
@@ -163,7 +168,8 @@ def pair_gates(paths, cell, outputs=("OUTP", "OUTN"), common="S"):
 
 
 def coupling(paths, cell, first, second):
-    """Capacitance in F between two nets of .subckt cell, summed over its C lines, read from
+    """Capacitance in F between two nets of .subckt cell (and their pieces in an RC
+    extraction), summed over its C lines, read from
     the first of paths that holds the cell; a netlist without such a capacitor gives 0, as a
     schematic does. A C line whose value is not read fails."""
     name, lines = _cell_lines(paths, cell)
@@ -175,6 +181,6 @@ def coupling(paths, cell, first, second):
         if len(words) < 4 or any("=" not in word for word in words[4:]):
             raise SpiceError(f"{name}: capacitor not read: {line!r}")
         value = number(words[3], kind=f"{name}: capacitor")
-        if {words[1], words[2]} == {first, second}:
+        if {_net(words[1]), _net(words[2])} == {first, second}:
             farads += value
     return farads

@@ -392,3 +392,18 @@ def test_hand_zhalf_takes_the_output_to_s_wiring_out_of_the_difference():
     assert coupled == pytest.approx(1 / abs(8 / z_unit - 2j * np.pi * frequency * 3e-15))
     # the cell's admittance is capacitive, so the wiring's share taken out of it raises the impedance
     assert (8 / z_unit).imag > 0 and coupled > plain
+
+
+def test_pair_gates_and_coupling_read_the_pieces_of_an_rc_extraction(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(""".subckt dac8_switch1 D CLK S OUTP OUTN VDD VSS
+X0 OUTP__a_1 swp__a_2 S__b_3 VSS sg13_lv_nmos w=2u l=0.13u
+X1 S__b_4 swn OUTN__c_5 VSS sg13_lv_nmos w=2u l=0.13u
+R0 S__b_3 S__b_4 1.5
+C0 OUTP__a_1 S__b_4 2f
+C1 S OUTP 1f
+C2 OUTPX S 4f
+.ends
+""")
+    assert measure.pair_gates([path], "dac8_switch1") == ["swn", "swp__a_2"]
+    assert measure.coupling([path], "dac8_switch1", "OUTP", "S") == pytest.approx(3e-15)

@@ -99,12 +99,10 @@ class Switch:
         return self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
     def hline(self, layer, x1, x2, y, width=TRACK, end=LINE_END):
-        left, right = min(x1, x2), max(x1, x2)
-        return self.rect(layer, left - end, y - width / 2, right + end, y + width / 2)
+        return self.draw.hbar(layer, x1, x2, y, width, end)
 
     def vline(self, layer, x, y1, y2, width=TRACK, end=LINE_END):
-        bottom, top = min(y1, y2), max(y1, y2)
-        return self.rect(layer, x - width / 2, bottom - end, x + width / 2, top + end)
+        return self.draw.vbar(layer, x, y1, y2, width, end)
 
     def via(self, number, x, y):
         cut = self.tech.rule("V1_a" if number == 1 else "Vn_a")

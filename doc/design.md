@@ -760,10 +760,29 @@ Left out of the extracted netlist, the AC run at ff_cold fell from 167 to 124 ko
 kohm by hand. S now runs on Metal5, a layer over the outputs' Metal4 spines (11.1 fF before),
 and the hand figure takes the netlist's c_os out of the cell's admittance.
 
-The RC extraction holds 410 resistors in the 1 LSB cell and 678 in the 8 LSB cell of the second
-drawing, and the bench's transient at tt on it did not finish in 600 s of ngspice (2026-12-20),
-so signoff/dac8.toml extracts the four switch cells with capacitance only; the unit and the array
-keep R and C.
+signoff/dac8.toml extracts the four switch cells with capacitance only; the unit and the array
+keep R and C. On the RC extraction of the second drawing (410 resistors in the 1 LSB cell, 678 in
+the 8 LSB cell) the bench's transient at tt did not finish in 600 s. On that of this drawing (472
+and 556 resistors) it does, and every row passes (`switch.py` by hand with the cells of
+`signoff extract` at parasitics "rc", one core a corner, 2026-12-20):
+
+| figure | tt | ss_hot | ff_cold | limit |
+| --- | --- | --- | --- | --- |
+| delay_max_ps | 448.3 | 549.6 | 362.7 | 1000 |
+| spread_ps | 6.8 | 17.6 | 4.1 | 20 |
+| landing_ps | 2.32 | 3.59 | 1.86 | 20 |
+| transitions per period | 1 to 1 | 1 to 1 | 1 to 1 | exactly 1 |
+| s_dip_max_mv | 18.8 | 21.3 | 18.2 | 25 |
+| gate_high_min_v | 1.07854 | 1.07846 | 1.07865 | 1.075 |
+| supply_max_ua | 26.3 | 26.3 | 26.3 | 30 |
+| zhalf_w8_kohm | 138.4 | 109.1 | 170.7 | 16.55 |
+| bench time, one core | 434 s | 520 s | 461 s | |
+
+The cells' own wire resistance adds 3.7 to 6.8 mV to the dip and takes 1.3 to 1.5 mV off the
+gate level, and leaves 3.7 mV of the dip row and 2.4 ps of the spread row at ss_hot. The
+sign-off keeps capacitance only for the time: the RC bench takes about three times as long,
+and with its fault, which runs the bench at the three corners one after another, it would by
+these times bring .ci/run from about 30 to about 55 of its 60 minutes on 2 cores.
 
 The fault latch_transparent_high (tests/faults/latch_transparent_high.patch) swaps the 4 LSB
 cell's latch clocks in the table and in the layout alike, so LVS still matches. In the same
