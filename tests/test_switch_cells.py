@@ -40,6 +40,10 @@ def test_each_slice_drives_its_own_pair(weight):
         assert {found[f"MPB{kind}_{index}"].drain for kind in "PN"} == {f"pb_{index}"}
     for index in range(weight + 1, switch.HEAVIEST + 1):
         assert {found[f"MXA{kind}_{index}"].drain for kind in "PN"} == {f"xpa_{index}"}
+        assert {found[f"MXOA{kind}_{index}"].gate for kind in "PN"} == {f"xpa_{index}"}
+        assert {found[f"MXOB{kind}_{index}"].drain for kind in "PN"} == {f"xswn_{index}"}
+        assert found[f"MXOAP_{index}"].body == switch.well(index)
+        assert f"M1_{index}" not in found
 
 
 def test_slice_nets_name_their_part():
