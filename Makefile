@@ -57,6 +57,7 @@ schematics: | $(STAMP)
 	$(PY) designs/sadl/xschem/schematics.py
 	$(PY) designs/dac8/xschem/array.py
 	$(PY) designs/dac8/xschem/switch.py
+	$(PY) designs/dac8/xschem/bias.py
 
 # Rewrites the committed pictures of doc/primitives.md and doc/design.md.
 PICTURES := $(SADL_CELLS) dac8_array dac8_load $(SWITCH_CELLS)
@@ -105,6 +106,7 @@ sizing: | $(STAMP)
 	$(PY) designs/sadl/xschem/schematics.py
 	$(PY) designs/dac8/xschem/array.py
 	$(PY) designs/dac8/xschem/switch.py
+	$(PY) designs/dac8/xschem/bias.py
 
 stack: $(NETLISTS) | $(STAMP)
 	for corner in $(CORNERS); do \

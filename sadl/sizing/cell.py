@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from sadl.sizing import inl, load, stack, switch, thesis
+from sadl.sizing import bias, inl, load, stack, switch, thesis
 from sadl.sizing.mismatch import read_mismatch
 from sadl.spice import SpiceError, load_corners
 from sadl.wiring import read_metal
@@ -350,6 +350,16 @@ def switch_cells(targets, pair_w, pair_l):
         raise SizingError(f"targets: {error}") from None
 
 
+def bias_cell(targets, candidate, unit_a):
+    """Device sizes of dac8_bias and the IREF it sinks, from [bias] and the unit's devices."""
+    unit = bias.Unit(candidate.source_w, candidate.source_l, candidate.cascode_w, candidate.cascode_l)
+    try:
+        return (bias.sizes(targets.get("bias"), unit, candidate.feed_w, candidate.feed_l),
+                bias.iref_a(targets.get("bias"), unit_a))
+    except bias.BiasError as error:
+        raise SizingError(f"targets: {error}") from None
+
+
 def size(targets_path, folder):
     targets = load_targets(targets_path)
     root = Path(targets_path).resolve().parents[2]
@@ -371,6 +381,7 @@ def size(targets_path, folder):
     candidate, points, parts = size_source(best, aspect, targets, corners, folder, sigma_target, mismatch)
     r_l, load_figures = size_load(points, corners, targets, folder, bench)
     unit_sigma = thesis.unit_sigma(parts.values())
+    bias_sizes, iref = bias_cell(targets, candidate, bench.unit_a)
     return {
         "generated": GENERATED,
         "cells": {
@@ -379,12 +390,14 @@ def size(targets_path, folder):
             "dac8_switch": {"M1": {"w": candidate.switch_w, "l": candidate.switch_l},
                             "M2": {"w": candidate.switch_w, "l": candidate.switch_l}},
             **switch_cells(targets, candidate.switch_w, candidate.switch_l),
+            bias.CELL: bias_sizes,
         },
         "cell": {"unit_a": bench.unit_a, "units": bench.units,
                  "sample_rate_hz": targets["cell"]["sample_rate_hz"]},
         "budget": {"margin_v": bench.margin_v, "rest_margin_v": bench.rest_margin_v,
                    **{key: targets["budget"][key] for key in BUDGET}},
         "load": load_figures,
+        "reference": {"iref_a": iref},
         "bias": {p.corner: {"vbias_v": p["vbias"], "vcas_v": p["vcas"], "vx_v": p["vx"],
                             "vcas_window_v": [p["vcas_low"], p["vcas_high"]]} for p in points},
         "stack": {p.corner: {"v_ol_v": p["v_ol"], "s_v": p["s_ol"], "s_top_v": p["s_top"],
