@@ -35,6 +35,7 @@ class Corner:
         suffix = "_mismatch" if mismatch else ""
         return (f".lib cornerMOSlv.lib mos_{self.process}{suffix}\n"
                 f".lib cornerRES.lib res_{self.res}{suffix}\n"
+                f".lib cornerCAP.lib cap_{self.res}{suffix}\n"
                 f".temp {self.temp:g}\n")
 
 
