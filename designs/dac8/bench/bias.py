@@ -255,6 +255,11 @@ def include(setup, sizing, wiring, extra=None):
     lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in (extra or {"crest_vcas": 1e-15,
                                                                                        "crest_vbias": 1e-15}).items()))
     lines += [f".include {path}" for path in setup.netlists]
+
+    # a start for the operating point near the bias's levels, as some mismatch draws stray
+    levels = sizing["bias"][name]
+    lines.append(f".nodeset v(iref)={levels['vbias_v'] + 0.45:.4g} v(vbias)={levels['vbias_v']:.4g} "
+                 f"v(vcas)={levels['vcas_v']:.4g}")
     return "\n".join(lines) + "\n"
 
 

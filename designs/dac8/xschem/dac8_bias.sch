@@ -275,8 +275,8 @@ C {devices/lab_pin.sym} 2120 170 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2120 200 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MPF
 l=1u
-w=32u
-ng=8
+w=64u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -287,8 +287,8 @@ C {devices/lab_pin.sym} 2320 170 0 0 {name=l91 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MD
 l=0.13u
-w=2.4u
-ng=8
+w=4.8u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
