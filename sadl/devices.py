@@ -156,8 +156,11 @@ def footprint(layout, tech, kind, **params):
 
 
 def place(cell, tech, kind, x=0.0, y=0.0, **params):
-    """Places nmos, pmos, ptap1, ntap1 or rppd at (x, y) um. W and L are in um or strings such as
-    '1.4u'; ng and the other parameters pass to the PCell as strings."""
+    """Places nmos, pmos, ptap1, ntap1, rppd or cmim at (x, y) um. W and L are in um or strings such
+    as '1.4u'; ng and the other parameters pass to the PCell as strings.
+
+    A cmim's terminals are PLUS (the top plate's TopMetal1), MINUS (the bottom plate's Metal5)
+    and C (the MIM between them), as the kit names its pins."""
     layout = cell.layout()
     pcell = _pcell(layout, tech, kind, params)
     trans = db.DCplxTrans(1.0, 0, False, x, y)
@@ -175,6 +178,13 @@ def place(cell, tech, kind, x=0.0, y=0.0, **params):
             raise RuntimeError(f"unexpected PCell drawing for {pcell.name}: {len(heads)} Metal1 heads "
                                f"and {len(body)} PolyRes bodies")
         device.terminals = {"1": heads[:1], "2": heads[1:], "R": body}
+    elif kind == "cmim":
+        plates = {name: _boxes(layout, pcell, tech, layer, trans)
+                  for name, layer in (("PLUS", "TopMetal1"), ("MINUS", "Metal5"), ("C", "MIM"))}
+        if any(len(boxes) != 1 for boxes in plates.values()):
+            raise RuntimeError(f"unexpected PCell drawing for {pcell.name}: "
+                               + ", ".join(f"{len(boxes)} {name}" for name, boxes in plates.items()))
+        device.terminals = plates
     else:
         raise ValueError(f"no terminal finder for {kind}")
     return device

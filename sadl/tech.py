@@ -3,6 +3,7 @@
 import json
 import os
 import re
+from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
@@ -33,6 +34,39 @@ def parse_um(text):
     if not match:
         raise ValueError(f"not a length: {text!r}")
     return float(match.group(1)) * {"u": 1.0, "n": 1e-3}[match.group(2)]
+
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def parse_si(text):
+    """'1.5m', '40p' or '8p' -> the number in SI units."""
+    match = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)\s*", str(text))
+    if isinstance(text, bool) or not match:
+        raise ValueError(f"not a number with an SI prefix: {text!r}")
+    return float(match.group(1)) * _SCALE[match.group(2)]
+
+
+@dataclass(frozen=True)
+class CmimRules:
+    """The kit's rules of a MiM unit: lengths in um, areas in um2, densities in fF/um2 and fF/um."""
+
+    min_side: float
+    max_side: float
+    min_area: float
+    max_area: float
+    space: float               # MIM.b, between MiM plates
+    bottom_enclosure: float    # MIM.c, Metal5 around the MiM
+    via_enclosure: float       # MIM.d, MiM around Vmim and TopVia1
+    top_space: float           # MIM.e, TopMetal1 to a MiM
+    via: float                 # TV1.a, also the Vmim cut of the PCell
+    via_space: float           # TV1.b
+    via_bottom_enclosure: float  # TV1.c, Metal5 around TopVia1
+    via_top_enclosure: float   # TV1.d, TopMetal1 around TopVia1
+    top_width: float           # TM1.a
+    top_metal_space: float     # TM1.b
+    area_density: float
+    perimeter_density: float
 
 
 class Tech:
@@ -87,6 +121,25 @@ class Tech:
         # PCell fingers off the 10 nm grid come out without contacts, so device sizes
         # keep to twice the drawing grid.
         return 2 * self.grid
+
+    @cached_property
+    def cmim(self):
+        """MiM rules from the PCell's parameters and the MIM, TV1 and TM1 rules of the kit."""
+        try:
+            caspec, cpspec = parse_si(self.params["cmim_caspec"]), parse_si(self.params["cmim_cpspec"])
+            sides = [round(parse_si(self.params[key]) * 1e6, 6) for key in ("cmim_minLW", "cmim_maxLW")]
+        except (KeyError, ValueError) as error:
+            raise KitError(f"cmim parameters not read from {self.rules_file.name}: {error}") from None
+        return CmimRules(
+            min_side=sides[0], max_side=sides[1],
+            min_area=float(self.params["Mim_f"]), max_area=float(self.params["Mim_g"]),
+            space=self.rule("Mim_b"), bottom_enclosure=self.rule("Mim_c"), via_enclosure=self.rule("Mim_d"),
+            top_space=self.rule("Mim_e"), via=self.rule("TV1_a"), via_space=self.rule("TV1_b"),
+            via_bottom_enclosure=self.rule("TV1_c"), via_top_enclosure=self.rule("TV1_d"),
+            top_width=self.rule("TM1_a"), top_metal_space=self.rule("TM1_b"),
+            # F/m2 and F/m in the kit, fF/um2 and fF/um here
+            area_density=round(caspec * 1e3, 12), perimeter_density=round(cpspec * 1e9, 12),
+        )
 
     def device_limits(self, kind):
         return {
