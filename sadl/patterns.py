@@ -113,6 +113,33 @@ def common_centroid_grid(counts, rows, columns):
     return grid
 
 
+def centroid_grid(counts, rows=None, columns=None):
+    """common_centroid_grid on rows x columns, or, where they are not given, on the squarest grid
+    (rows the fewer) that the counts fill and that the pattern can place."""
+    counts = _check_counts(counts)
+    total = sum(counts.values())
+    for name, value in (("rows", rows), ("columns", columns)):
+        if value is not None and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+            raise PatternError(f"{name} must be a count of 1 or more, not {value!r}")
+    if rows is not None and columns is not None:
+        shapes = [(rows, columns)]
+    elif rows is not None or columns is not None:
+        given = rows if rows is not None else columns
+        if total % given:
+            raise PatternError(f"{total} units do not fill {'rows' if rows is not None else 'columns'} of {given}")
+        shapes = [(given, total // given) if rows is not None else (total // given, given)]
+    else:
+        shapes = sorted(((r, total // r) for r in range(1, total + 1) if total % r == 0 and r <= total // r),
+                        key=lambda shape: shape[1] - shape[0])
+    refusals = []
+    for shape in shapes:
+        try:
+            return common_centroid_grid(counts, *shape)
+        except PatternError as error:
+            refusals.append(f"{shape[0]} x {shape[1]}: {error}")
+    raise PatternError("; ".join(refusals))
+
+
 def with_dummy_ring(grid, width=1):
     """The grid inside a ring of dummies, width positions wide."""
     _check_grid(grid)

@@ -853,3 +853,254 @@ def rppd_array(cell, tech, members, w, l, join="parallel", pattern="interdigitat
     if label:
         _label(cell, tech, terminals)
     return placed
+
+
+# cap_cmim array
+CMIM_LANE_W = 0.4          # Metal4 lanes in the channels between columns
+CMIM_LANE_PITCH = 1.0
+CMIM_LANE_CLEAR = 1.0      # bottom plate's edge to the centre of the nearest lane
+CMIM_TAB_H = 0.62          # Metal5 tab from a bottom plate to its lane
+CMIM_METAL5_SPACE = 0.6    # Metal5 of two nets, the kit's space for wide metal
+CMIM_COLLECTOR_W = 0.6     # Metal3 collectors above and below the array
+CMIM_COLLECTOR_PITCH = 1.2
+CMIM_COLLECTOR_GAP = 1.0   # array to the nearest collector's centre
+
+
+def cmim_nets(members, nets=None):
+    """{member: (top net, bottom net)}: those given, and NAMET and NAMEB for the others."""
+    given = dict(nets or {})
+    return {name: tuple(given.get(name, (f"{name}T", f"{name}B"))) for name in members}
+
+
+def _cmim_checks(tech, members, w, l, pattern, dummies, nets, dummy_net, rows, columns, x, y):
+    rules = tech.cmim
+    w = _length("unit width", w)
+    l = _length("unit length", l)
+    for name, value in (("width", w), ("length", l)):
+        if value < rules.min_side - 1e-9:
+            raise PrimitiveError(f"unit {name} {value:g} um is under the kit's cmim minimum of {rules.min_side:g} um")
+        if value > rules.max_side + 1e-9:
+            raise PrimitiveError(f"unit {name} {value:g} um is over the kit's cmim maximum of {rules.max_side:g} um")
+        if abs(value / tech.size_grid - round(value / tech.size_grid)) > 1e-6:
+            raise PrimitiveError(f"unit {name} {value:g} um is off the {tech.size_grid * 1000:.0f} nm grid")
+    if w * l < rules.min_area - 1e-9 or w * l > rules.max_area + 1e-9:
+        raise PrimitiveError(f"unit of {w:g} x {l:g} um is {w * l:.4g} um2, outside the kit's MiM area of "
+                             f"{rules.min_area:g} to {rules.max_area:g} um2 (MIM.f, MIM.g)")
+
+    if not isinstance(members, dict) or not members:
+        raise PrimitiveError(f"members must map each capacitor to its unit count, not {members!r}")
+    for name, count in members.items():
+        if not isinstance(name, str) or not name or name == DUMMY:
+            raise PrimitiveError(f"member name {name!r} is not allowed")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise PrimitiveError(f"member {name} needs a whole count of 1 or more units, not {count!r}")
+    if pattern != "centroid" and not isinstance(pattern, (list, tuple)):
+        raise PrimitiveError(f"pattern must be 'centroid' or a grid of member names, not {pattern!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise PrimitiveError(f"the array needs a ring of dummy units one or more wide, not {dummies!r}")
+    for name, value in (("rows", rows), ("columns", columns)):
+        if value is not None and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+            raise PrimitiveError(f"{name} must be a whole number of 1 or more, not {value!r}")
+    for name, value in (("x", x), ("y", y)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or \
+                abs(value / tech.grid - round(value / tech.grid)) > 1e-6:
+            raise PrimitiveError(f"{name} = {value} um is off the {tech.grid * 1000:.0f} nm drawing grid")
+
+    # nets: a top net of its own for each member, bottom nets shared freely
+    if nets is not None and not isinstance(nets, dict):
+        raise PrimitiveError(f"nets must map members to (top net, bottom net), not {nets!r}")
+    strangers = sorted(set(nets or {}) - set(members), key=str)
+    if strangers:
+        raise PrimitiveError(f"nets given for {', '.join(map(str, strangers))}, which are not members of "
+                             f"{list(members)}")
+    if not isinstance(dummy_net, str) or not dummy_net:
+        raise PrimitiveError(f"the dummies need a net name, not {dummy_net!r}")
+    for name, pair in (nets or {}).items():
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2 or not all(isinstance(n, str) and n for n in pair):
+            raise PrimitiveError(f"member {name} needs a top and a bottom net, not {pair!r}")
+    found = cmim_nets(members, nets)
+    tops = [top for top, _ in found.values()]
+    others = {bottom for _, bottom in found.values()} | {dummy_net}
+    if len(set(tops)) != len(tops) or set(tops) & others:
+        raise PrimitiveError(f"top nets {tops} must differ from each other, from the bottom nets and from "
+                             f"the dummy net {dummy_net}")
+    return w, l, found
+
+
+def _cmim_grid(members, pattern, rows, columns):
+    if not isinstance(pattern, str):
+        try:
+            grid = [list(row) for row in patterns.as_grid(pattern)]
+        except patterns.PatternError as error:
+            raise PrimitiveError(f"pattern: {error}") from None
+        if patterns.counts_of(grid) != members:
+            raise PrimitiveError(f"the pattern holds {patterns.counts_of(grid)}, not the members {members}")
+        return grid
+    try:
+        return patterns.centroid_grid(members, rows, columns)
+    except patterns.PatternError as error:
+        raise PrimitiveError(f"no common-centroid grid for {members}: {error}") from None
+
+
+def cmim_pattern(members, pattern="centroid", dummies=1, rows=None, columns=None):
+    """The grid that cap_cmim_array draws for these arguments, ring included, row 0 at the bottom."""
+    if not isinstance(members, dict) or not members:
+        raise PrimitiveError(f"members must map each capacitor to its unit count, not {members!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise PrimitiveError(f"the array needs a ring of dummy units one or more wide, not {dummies!r}")
+    try:
+        return patterns.with_dummy_ring(_cmim_grid(members, pattern, rows, columns), dummies)
+    except patterns.PatternError as error:
+        raise PrimitiveError(str(error)) from None
+
+
+def _cmim_probe(cell, tech, w, l):
+    """The PCell's top plate and MiM at the origin, from a unit placed and removed again."""
+    probe = devices.place(cell, tech, "cmim", 0.0, 0.0, w=f"{w:g}u", l=f"{l:g}u")
+    top, mim = probe.box("PLUS"), probe.box("C")
+    probe.instance.delete()
+    return top, mim
+
+
+def cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, nets=None, dummy_net="VSS",
+                   rows=None, columns=None, x=0.0, y=0.0, label=True):
+    """Unit MiM capacitors of w x l um on a grid: the members in a common centroid inside a ring of
+    dummy units, each member's top and bottom plates routed to pins of their own nets.
+
+    members maps each capacitor to its unit count, nets maps it to (top net, bottom net) (default
+    NAMET and NAMEB). Members may share a bottom net, and a bottom net may be the dummy net; top
+    nets are each a member's own. Both plates of every dummy are on dummy_net. pattern is
+    "centroid" (common_centroid_grid, on rows x columns or the squarest grid that it can place) or
+    a grid of member names. (x, y) is the lower-left corner of the MiM of the unit at row 0,
+    column 0 of the ring.
+
+    Each top plate leaves its unit to the right on TopMetal1 and drops through TopVia1 and Via4
+    to a Metal4 lane of its net in the channel beside the column; each bottom plate reaches a lane
+    to its left through a Metal5 tab and Via4. Top nets' lanes end on Metal3 collectors above the
+    array, bottom nets' and the dummy net's below it, where the terminals are.
+    """
+    w, l, net_of = _cmim_checks(tech, members, w, l, pattern, dummies, nets, dummy_net, rows, columns, x, y)
+    grid = cmim_pattern(members, pattern, dummies, rows, columns)
+    rules = tech.cmim
+    draw = _Drawing(cell, tech)
+    grid_up = lambda value: math.ceil(value / tech.size_grid - 1e-6) * tech.size_grid  # noqa: E731
+
+    # unit outline from the PCell: top plate and MiM
+    top_plate, mim = _cmim_probe(cell, tech, w, l)
+    enclosure = rules.bottom_enclosure
+    via_reach = rules.via / 2 + rules.via_top_enclosure
+    island = rules.via + 2 * rules.via_bottom_enclosure
+    tab_top = top_plate.top - mim.bottom
+    top_band = (tab_top - rules.top_width, tab_top)
+    landing_top = (top_band[0] + top_band[1]) / 2
+    bottom_band = (-enclosure, -enclosure + CMIM_TAB_H)
+    landing_bottom = (bottom_band[0] + bottom_band[1]) / 2
+    room = landing_top - island / 2 - bottom_band[1]
+    if top_band[0] < 0 or room < CMIM_METAL5_SPACE - 1e-9:
+        least = l + max(-top_band[0], CMIM_METAL5_SPACE - room)
+        raise PrimitiveError(f"a unit of length {l:g} um has no room for its top plate's TopMetal1 tab above its "
+                             f"bottom plate's Metal5 tab; the routing needs {grid_up(least):g} um or more")
+
+    # channel slots: the top nets of the column to the left, the dummy net, the bottom nets to the right
+    def column_nets(column, end):
+        found = []
+        for row in grid:
+            name = row[column]
+            net = dummy_net if name == DUMMY else net_of[name][end]
+            if net != dummy_net and net not in found:
+                found.append(net)
+        return found
+
+    count = len(grid[0])
+    top_slots = max(len(column_nets(column, 0)) for column in range(count))
+    bottom_slots = max(len(column_nets(column, 1)) for column in range(count))
+    pitch = CMIM_LANE_PITCH
+    first = w + enclosure + CMIM_LANE_CLEAR          # from a column's MiM to its first top slot
+    dummy_slot = first + top_slots * pitch
+    last = dummy_slot + bottom_slots * pitch
+    column_pitch = grid_up(max(last + CMIM_LANE_CLEAR + enclosure,
+                               dummy_slot + via_reach + rules.top_metal_space - (top_plate.left - mim.left),
+                               dummy_slot + via_reach + rules.top_space))
+    row_gap = max(CMIM_METAL5_SPACE, rules.space - 2 * enclosure,
+                  rules.top_metal_space - 2 * enclosure + (top_plate.top - mim.top) - (top_plate.bottom - mim.bottom))
+    row_pitch = grid_up(l + 2 * enclosure + row_gap)
+
+    def slot_x(channel, slot):
+        """Centre of a slot in the channel left of a column (channel == count is right of the last)."""
+        return _snap(tech, x + (channel - 1) * column_pitch + first + slot * pitch)
+
+    placed = Placed(cell, grid)
+    lanes = {}      # (channel, net) -> x
+    landings = {}   # (channel, net) -> [y]
+
+    def lane(channel, net, group):
+        if (channel, net) not in lanes:
+            if net == dummy_net:
+                slot = top_slots
+            elif group == 0:
+                slot = column_nets(channel - 1, 0).index(net)
+            else:
+                slot = top_slots + 1 + column_nets(channel, 1).index(net)
+            lanes[(channel, net)] = slot_x(channel, slot)
+            landings[(channel, net)] = []
+        return lanes[(channel, net)]
+
+    cut4 = tech.rule("Vn_a")
+    for row_index, row in enumerate(grid):
+        base = _snap(tech, y + row_index * row_pitch)
+        for column, name in enumerate(row):
+            left = _snap(tech, x + column * column_pitch)
+            unit = devices.place(cell, tech, "cmim", left, base, w=f"{w:g}u", l=f"{l:g}u")
+            placed.positions.append(Position(name, row_index, column, unit.box("C")))
+            top_net, bottom_net = (dummy_net, dummy_net) if name == DUMMY else net_of[name]
+
+            # top plate: TopMetal1 to the right, down to the lane through TopVia1 and Via4
+            lane_x = lane(column + 1, top_net, 0)
+            reach = slot_x(column + 1, top_slots) + via_reach
+            tab_left = max(left + top_plate.left - mim.left, left + w - rules.top_width)
+            draw.rect("TopMetal1", tab_left, base + top_band[0], reach, base + top_band[1])
+            ty = base + landing_top
+            draw.rect("TopVia1", lane_x - rules.via / 2, ty - rules.via / 2, lane_x + rules.via / 2, ty + rules.via / 2)
+            draw.rect("Metal5", lane_x - island / 2, ty - island / 2, lane_x + island / 2, ty + island / 2)
+            draw.rect("Via4", lane_x - cut4 / 2, ty - cut4 / 2, lane_x + cut4 / 2, ty + cut4 / 2)
+            landings[(column + 1, top_net)].append(ty)
+
+            # bottom plate: a Metal5 tab to the left, down to the lane through Via4
+            lane_x = lane(column, bottom_net, 1)
+            reach = slot_x(column, top_slots) - CMIM_LANE_W / 2
+            by = base + landing_bottom
+            draw.rect("Metal5", reach, base + bottom_band[0], left - enclosure, base + bottom_band[1])
+            draw.rect("Via4", lane_x - cut4 / 2, by - cut4 / 2, lane_x + cut4 / 2, by + cut4 / 2)
+            landings[(column, bottom_net)].append(by)
+
+    # lanes up to the top nets' collectors and down to the others'
+    array_top = max(p.box.top for p in placed.positions) + enclosure
+    array_bottom = min(p.box.bottom for p in placed.positions) - enclosure
+    top_nets = [top for top, _ in net_of.values()]
+    bottom_nets = list(dict.fromkeys(bottom for _, bottom in net_of.values() if bottom != dummy_net)) + [dummy_net]
+    collector_y = {net: _snap(tech, array_top + CMIM_COLLECTOR_GAP + index * CMIM_COLLECTOR_PITCH)
+                   for index, net in enumerate(top_nets)}
+    collector_y.update({net: _snap(tech, array_bottom - CMIM_COLLECTOR_GAP - index * CMIM_COLLECTOR_PITCH)
+                        for index, net in enumerate(bottom_nets)})
+    cut3 = tech.rule("Vn_a")
+    end = cut3 / 2 + tech.rule("Mn_c1")
+    for (channel, net), lane_x in lanes.items():
+        points = landings[(channel, net)] + [collector_y[net]]
+        draw.vbar("Metal4", lane_x, min(points), max(points), width=CMIM_LANE_W, end=end)
+        yc = collector_y[net]
+        draw.rect("Via3", lane_x - cut3 / 2, yc - cut3 / 2, lane_x + cut3 / 2, yc + cut3 / 2)
+
+    terminals = {}
+    least = tech.rule("Mn_d") / CMIM_COLLECTOR_W
+    for net, yc in collector_y.items():
+        xs = [lane_x for (channel, lane_net), lane_x in lanes.items() if lane_net == net]
+        if not xs:
+            continue
+        middle = (min(xs) + max(xs)) / 2
+        left, right = min(min(xs), middle - least / 2), max(max(xs), middle + least / 2)
+        terminals[net] = ("Metal3", draw.hbar("Metal3", left, right, yc, width=CMIM_COLLECTOR_W,
+                                              end=CMIM_LANE_W / 2))
+    placed.terminals = terminals
+    if label:
+        _label(cell, tech, terminals)
+    return placed
