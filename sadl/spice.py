@@ -29,12 +29,14 @@ class Corner:
     vdd: float
     temp: float
     res: str = "typ"
+    cap: str = "typ"
 
     def model_lines(self, mismatch=False):
         """Library and temperature lines for a deck at this corner."""
         suffix = "_mismatch" if mismatch else ""
         return (f".lib cornerMOSlv.lib mos_{self.process}{suffix}\n"
                 f".lib cornerRES.lib res_{self.res}{suffix}\n"
+                f".lib cornerCAP.lib cap_{self.cap}{suffix}\n"
                 f".temp {self.temp:g}\n")
 
 
@@ -46,7 +48,7 @@ def load_corners(limits):
     try:
         tables = tomllib.loads(path.read_text()).get("corner", [])
         corners = {table["name"]: Corner(table["name"], table["process"], float(table["vdd"]),
-                                         float(table["temp"]), table.get("res", "typ"))
+                                         float(table["temp"]), table.get("res", "typ"), table.get("cap", "typ"))
                    for table in tables}
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SpiceError(f"{path}: corners not read ({error})") from None
