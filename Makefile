@@ -7,7 +7,7 @@ STAMP := $(VENV)/.installed
 
 SWITCH_CELLS := dac8_switch1 dac8_switch2 dac8_switch4 dac8_switch8
 DAC8_CELLS := dac8_unit dac8_switch $(SWITCH_CELLS) dac8_array dac8_load
-SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array sadl_rppd
+SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array sadl_rppd sadl_cmim
 CELLS := $(DAC8_CELLS) $(SADL_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -72,6 +72,7 @@ PMOS = "sg13g2_pr/sg13_lv_pmos.sym"
 PTAP = "sg13g2_pr/ptap1.sym"
 NTAP = "sg13g2_pr/ntap1.sym"
 RPPD = "sg13g2_pr/rppd.sym"
+CMIM = "sg13g2_pr/cap_cmim.sym"
 PIN = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
 
 
@@ -159,6 +160,22 @@ def rppd_schematic(ports, segments, ties, body="sub"):
             labels += 1
             lines.append(_label(x, y + dy, net, labels))
     _ties(lines, ties, (len(segments) + 11) // 12 * 200, labels)
+    return "\n".join(lines) + "\n"
+
+
+def cmim_schematic(ports, capacitors, ties):
+    """Schematic text of cap_cmim capacitors as (name, top net, bottom net, w, l, m) and ptap1
+    ties, with a net label on every terminal."""
+    lines = _header(ports)
+    labels = 0
+    for index, (name, top, bottom, w, l, m) in enumerate(capacitors):
+        x, y = 300 + index % 12 * 120, index // 12 * 200
+        lines.append(f"C {{{CMIM}}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\nw={w}\nl={l}\nm={m}\n"
+                     f"spiceprefix=X\n}}")
+        for dy, net in ((-30, top), (30, bottom)):
+            labels += 1
+            lines.append(_label(x, y + dy, net, labels))
+    _ties(lines, ties, (len(capacitors) + 11) // 12 * 200, labels)
     return "\n".join(lines) + "\n"
 
 

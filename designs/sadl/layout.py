@@ -19,6 +19,10 @@ SEGMENT_W = 1.0
 SEGMENT_L = 10.0
 SEGMENTS = 4
 
+# cmim demo: 1:2:4 in units of 5 um x 5 um, each member's bottom plate on a net of its own
+CMIM_MEMBERS = {"A": 2, "B": 4, "C": 8}
+CMIM_SIDE = 5.0
+
 
 def _tie_left(cell, tech, placed, net):
     """ptap1 left of what was placed, joined to the Metal1 box of net at its left end."""
@@ -99,14 +103,25 @@ def rppd(layout, tech):
     placed = primitives.rppd_array(cell, tech, {"A": SEGMENTS, "B": SEGMENTS}, SEGMENT_W, SEGMENT_L, join="series",
                                    pattern="interdigitated", dummies=1, dummy_net="VSS")
 
-    # ptap1 under the middle of the dummies' bus, stacked up to it
-    _metal, bus = placed.terminals["VSS"]
-    tie = devices.footprint(layout, tech, "ptap1")
+    _tie_under(cell, tech, placed, "VSS")
+    return cell, placed
+
+
+def _tie_under(cell, tech, placed, net):
+    """ptap1 under the middle of a Metal3 bus, stacked up to it."""
+    _metal, bus = placed.terminals[net]
+    tie = devices.footprint(cell.layout(), tech, "ptap1")
     x = math.floor((bus.center().x - tie.center().x) / tech.size_grid) * tech.size_grid
     y = math.floor((bus.center().y - tie.center().y) / tech.size_grid) * tech.size_grid
     centre = devices.place(cell, tech, "ptap1", x, y).box("B").center()
     route.via_stack(cell, tech, round(centre.x / tech.grid) * tech.grid, round(centre.y / tech.grid) * tech.grid,
                     top="Metal3")
+
+
+def cmim(layout, tech):
+    cell = layout.create_cell("sadl_cmim")
+    placed = primitives.cap_cmim_array(cell, tech, CMIM_MEMBERS, CMIM_SIDE, CMIM_SIDE, dummy_net="VSS")
+    _tie_under(cell, tech, placed, "VSS")
     return cell, placed
 
 
@@ -117,6 +132,7 @@ CELLS = {
     "sadl_guard": guard,
     "sadl_array": array,
     "sadl_rppd": rppd,
+    "sadl_cmim": cmim,
 }
 
 

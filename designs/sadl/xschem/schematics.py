@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
 from sadl import patterns  # noqa: E402
-from sadl.xschem import array_schematic, rppd_schematic, rppd_value, schematic  # noqa: E402
+from sadl.xschem import array_schematic, cmim_schematic, rppd_schematic, rppd_value, schematic  # noqa: E402
 
 # name: (ports as (net, direction), devices as (name, D, G, S, B, w, l, ng), ptap1 ties as (name, VSS net, body net))
 CELLS = {
@@ -72,11 +72,37 @@ def rppd_table(members=RPPD_MEMBERS, dummies=RPPD_DUMMIES, segment=RPPD_SEGMENT)
     return ports, segments, [("R1", "VSS", "sub")]
 
 
+# The cmim demo: A, B and C of 2, 4 and 8 units of 5 um x 5 um on the grid that
+# designs/sadl/layout.py draws, top and bottom plates on the primitive's default nets (NAMET,
+# NAMEB), each unit an instance of its own so that each draws its own mismatch, and the ring's
+# dummies in one instance with both plates on VSS.
+CMIM = "sadl_cmim"
+CMIM_MEMBERS = {"A": 2, "B": 4, "C": 8}
+CMIM_UNIT = ("5e-6", "5e-6")
+
+
+def cmim_nets(members=CMIM_MEMBERS):
+    return {name: (f"{name}T", f"{name}B") for name in members}
+
+
+def cmim_table(members=CMIM_MEMBERS, unit=CMIM_UNIT):
+    """Ports, capacitors as (name, top net, bottom net, w, l, m) and the ptap1 tie of the cmim demo."""
+    nets = cmim_nets(members)
+    ports = [(net, "inout") for name in members for net in nets[name]] + [("VSS", "inout")]
+    capacitors = [(f"C{name}{index + 1}", *nets[name], *unit, 1)
+                  for name, count in members.items() for index in range(count)]
+    grid = patterns.with_dummy_ring(patterns.centroid_grid(members))
+    dummies = sum(row.count(patterns.DUMMY) for row in grid)
+    capacitors.append(("CDUM", "VSS", "VSS", *unit, dummies))
+    return ports, capacitors, [("R1", "VSS", "sub")]
+
+
 def main():
     for cell, (ports, mos, ties) in CELLS.items():
         (HERE / f"{cell}.sch").write_text(schematic(ports, mos, ties))
     (HERE / "sadl_array.sch").write_text(array_schematic(ARRAY_GRID, ARRAY_MEMBERS, SIZING))
     (HERE / f"{RPPD}.sch").write_text(rppd_schematic(*rppd_table()))
+    (HERE / f"{CMIM}.sch").write_text(cmim_schematic(*cmim_table()))
     return 0
 
 
