@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from sadl.sizing import load  # noqa: E402
 from sadl.sizing.mismatch import MismatchError, read_mismatch  # noqa: E402
 from sadl.spice import SpiceError, load_corners, read_figures, run  # noqa: E402
-from sadl.tech import KitError, parse_um  # noqa: E402
+from sadl.tech import KitError, kit_root, parse_um  # noqa: E402
 
 CORNER = "ff_cold"
 CONFIG = ROOT / "signoff" / "sadl.toml"
@@ -176,6 +176,56 @@ def rppd_sigma_pct(kit=None):
 def rppd_limits(sigma):
     """The least and greatest sign-off sigma of the rppd row, to three significant digits."""
     return float(f"{RPPD_FLOOR_FACTOR * sigma:.3g}"), limit(sigma)
+
+
+# The cmim demo's hand figure comes from the kit's MiM mismatch: each cap_cmim draws a factor of
+# agauss(1, s, 1) on its capacitance, divided by the square root of its area in um2, so one unit
+# has a sigma of s over sqrt(w l). A member of n units averages n draws, and a ratio of two
+# members adds their variances. The kit's global spread of cap_carea (capacitors_stat.lib) moves
+# every unit alike and leaves the ratio alone. The extraction's plate parasitic of about 1.8
+# percent carries no mismatch, so the sign-off sigma reads that much under this figure.
+CMIM_CORNER = "tt"
+CMIM_MISMATCH = "capacitors_mod_mismatch.lib"
+
+
+def cmim_coefficient(path=None):
+    """s of the kit's cap_cmim: the relative sigma of a unit of 1 um2."""
+    path = Path(path) if path else kit_root() / "libs.tech" / "ngspice" / "models" / CMIM_MISMATCH
+    if not path.is_file():
+        raise PelgromError(f"no mismatch library {path}")
+    text = path.read_text(errors="replace")
+    body = re.search(r"(?ims)^\.subckt\s+cap_cmim\s.*?^\.ends", text)
+    if not body:
+        raise PelgromError(f"{path.name} has no .subckt cap_cmim")
+    draw = re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([^,\s]+)\s*,", body.group(0))
+    if not draw:
+        raise PelgromError(f"cap_cmim of {path.name} draws no cap_carea_mm = agauss(1, s, ...)")
+    if "(cap_carea_mm-1)/sqrt(l*w*1e12)" not in body.group(0).replace(" ", ""):
+        raise PelgromError(f"cap_cmim of {path.name} no longer scales its draw by the square root of its area")
+    try:
+        value = float(draw.group(1))
+    except ValueError:
+        raise PelgromError(f"cap_cmim of {path.name}: {draw.group(1)!r} is not a number") from None
+    if not 0 < value < 1:
+        raise PelgromError(f"cap_cmim of {path.name}: a sigma of {value} is not a relative one")
+    return value
+
+
+def cmim_unit_um():
+    """(w, l) of the demo's unit in um, from the schematic table."""
+    return tuple(float(value) * 1e6 for value in schematics.CMIM_UNIT)
+
+
+def cmim_sigma_pct(member, coefficient=None, counts=None):
+    """Sigma in percent of member's capacitance over the first member's."""
+    counts = dict(counts or schematics.CMIM_MEMBERS)
+    reference = next(iter(counts))
+    if member not in counts or member == reference:
+        raise PelgromError(f"no ratio of {member} to {reference} among {list(counts)}")
+    coefficient = cmim_coefficient() if coefficient is None else coefficient
+    w, l = cmim_unit_um()
+    unit = coefficient / math.sqrt(w * l)
+    return 100 * unit * math.sqrt(1 / counts[reference] + 1 / counts[member])
 
 
 def main(argv=None):
