@@ -995,11 +995,11 @@ def cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, net
     landing_top = (top_band[0] + top_band[1]) / 2
     bottom_band = (-enclosure, -enclosure + CMIM_TAB_H)
     landing_bottom = (bottom_band[0] + bottom_band[1]) / 2
-    room = landing_top - island / 2 - bottom_band[1]
-    if top_band[0] < 0 or room < CMIM_METAL5_SPACE - 1e-9:
-        least = l + max(-top_band[0], CMIM_METAL5_SPACE - room)
+    need = max(bottom_band[1] + CMIM_METAL5_SPACE + island / 2 + rules.top_width / 2, rules.top_width)
+    if tab_top < need - 1e-9:
         raise PrimitiveError(f"a unit of length {l:g} um has no room for its top plate's TopMetal1 tab above its "
-                             f"bottom plate's Metal5 tab; the routing needs {grid_up(least):g} um or more")
+                             f"bottom plate's Metal5 tab: the PCell's top plate ends {tab_top:.2f} um above the "
+                             f"MiM's lower edge, and the tabs need {need:.2f} um")
 
     # channel slots: the top nets of the column to the left, the dummy net, the bottom nets to the right
     def column_nets(column, end):

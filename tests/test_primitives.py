@@ -223,6 +223,12 @@ def cell(tech):
     (lambda c, t: primitives.guard_ring(c, t, BOX, clearance=-0.5), "clearance = -0.5 um must be more than 0.0 um"),
     (lambda c, t: primitives.guard_ring(c, t, BOX, kind="nwell"),
      "guard ring kind must be 'ptap' or 'ntap', not 'nwell'"),
+    (lambda c, t: primitives.cap_cmim_array(c, t, {"A": 1, "B": 2}, 1.12, 5.0),
+     "unit width 1.12 um is under the kit's cmim minimum of 1.14 um"),
+    (lambda c, t: primitives.cap_cmim_array(c, t, {"A": 3, "B": 3}, 5.0, 5.0), "no common-centroid grid"),
+    (lambda c, t: primitives.cap_cmim_array(c, t, {"A": 2, "B": 0}, 5.0, 5.0), "member B needs a whole count"),
+    (lambda c, t: primitives.cap_cmim_array(c, t, {"A": 2, "B": 2}, 5.0, 5.0, rows=5, columns=1),
+     "a 5 x 1 grid has 5 positions"),
 ])
 def test_refusals(cell, tech, draw, message):
     with pytest.raises(PrimitiveError) as caught:
@@ -312,3 +318,24 @@ def test_guard_ring_contacts_at_least_pitch(guard, tech):
         # Another contact would fit at an end that is a whole room from the last one.
         assert along[0] - start < room and end - along[-1] < room, \
             f"{side} side: ends of {along[0] - start} and {end - along[-1]} nm left free"
+
+
+# cap_cmim array
+
+def test_cmim_default_nets():
+    assert primitives.cmim_nets({"A": 1, "B": 2}) == {"A": ("AT", "AB"), "B": ("BT", "BB")}
+    assert primitives.cmim_nets({"A": 1, "B": 2}, {"B": ("X", "VSS")}) == {"A": ("AT", "AB"), "B": ("X", "VSS")}
+
+
+def test_cmim_pattern_with_its_ring():
+    grid = primitives.cmim_pattern({"A": 1, "B": 2})
+    assert grid == [["dummy"] * 5, ["dummy", "B", "A", "B", "dummy"], ["dummy"] * 5]
+    assert len(primitives.cmim_pattern({"A": 1, "B": 2}, dummies=2)) == 5
+
+
+def test_decoupling_two_lines_to_vss(cell, tech):
+    nets = {"VBIAS": ("VBIAS", "VSS"), "VCAS": ("VCAS", "VSS")}
+    placed = primitives.cap_cmim_array(cell, tech, {"VBIAS": 4, "VCAS": 4}, 6.0, 6.0, nets=nets, dummy_net="VSS")
+    assert set(placed.terminals) == {"VBIAS", "VCAS", "VSS"}
+    assert {metal for metal, _ in placed.terminals.values()} == {"Metal3"}
+    assert placed.centroid("VBIAS") == pytest.approx(placed.centroid("VCAS"), abs=1e-6)

@@ -1,0 +1,1 @@
+* cmim_core left out

@@ -1,0 +1,5 @@
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.param cap_cpara  = 1.0
+.include capacitors_mod.lib
+.ENDL cap_typ

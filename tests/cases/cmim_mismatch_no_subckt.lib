@@ -1,0 +1,1 @@
+* cap_cmim left out

@@ -1,0 +1,22 @@
+* sadl_cmim with a unit of B drawn twice
+.subckt sadl_cmim AT AB BT BB CT CB VSS
+XCA1 AT AB cap_cmim w=5e-6 l=5e-6 m=1
+XCA2 AT AB cap_cmim w=5e-6 l=5e-6 m=1
+XCB1 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCB2 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCB3 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCB4 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCB5 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCB6 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCB7 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCB8 BT BB cap_cmim w=5e-6 l=5e-6 m=1
+XCC1 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCC2 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCC3 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCC4 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCC5 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCC6 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCC7 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCC8 CT CB cap_cmim w=5e-6 l=5e-6 m=1
+XCDUM VSS VSS cap_cmim w=5e-6 l=5e-6 m=22
+.ends
