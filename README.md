@@ -16,7 +16,8 @@ describes them, doc/design_review.rst holds the review table, and signoff/pendin
 still open.
 
 The library's matching primitives (sadl.patterns and sadl.primitives: matched mirror,
-interdigitated and common-centroid pairs, guard ring, unit-cell array and rppd array) each have
+interdigitated and common-centroid pairs, guard ring, unit-cell array, rppd array and cap_cmim
+array) each have
 a demo cell in designs/sadl, signed off on its own in signoff/sadl.toml. doc/primitives.md
 describes them.
 

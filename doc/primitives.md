@@ -34,6 +34,7 @@ the counts do not fill exactly.
 | `guard_ring(cell, tech, box, kind="ptap", net="VSS")` | a closed tap ring around a box | the net on the ring's top side |
 | `unit_array(cell, tech, unit, grid)` | instances of a unit cell on a grid, dummies tied off | each member's net, the shared pins, the supply |
 | `rppd_array(cell, tech, members, w, l, join="parallel")` | resistors of equal rppd segments in one row, in series or in parallel, dummies at both ends | each resistor's two end nets, the dummy net |
+| `cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, nets=None)` | unit MiM capacitors in a common centroid inside a ring of dummy units | each member's top and bottom nets, the dummy net |
 
 The mirror and the pairs are drawn as one multi-finger nmos per row. A unit is two fingers of
 `w` x `l` around one drain stripe, so neighbouring units share their source stripes and the
@@ -72,6 +73,7 @@ source array needs a routing of its own.
 | sadl_guard | interdigitated_pair inside guard_ring | as sadl_pair_id, ptap ring in place of the ptap1 | 141.9 |
 | sadl_array | unit_array, 4 x 4 inside a ring of 20 dummies | 36 dac8_unit, members OA to OD of 4 units each | 1502 |
 | sadl_rppd | rppd_array, interdigitated, in series | A and B 4 segments each, dummies 2, of 1 / 10 um rppd, one ptap1 | 292.0 |
+| sadl_cmim | cap_cmim_array, 2 x 7 inside a ring of 22 dummies | A, B and C of 2, 4 and 8 units of 5 x 5 um cmim, one ptap1 | 3271.7 |
 
 ![sadl_mirror](images/sadl_mirror.png)
 
@@ -103,6 +105,8 @@ brought to the corner's temperature first (README, Wiring at temperature).
 | mirror (mirror.py and mirror.sp) | 10 uA into REF, OUT held at the voltage of REF | ratio, error_pct |
 | pair_id, pair_cc, guard (pair.py and pair.sp) | 20 uA tail from S, both gates at 0.8 V, drains at VDD | imbalance_pct (I_A - I_B over their mean) |
 | array (array.py, on sadl.array_bench as dac8_array's bench is) | VBIAS and VCAS of the unit from sizing.json, every output at the unit's full-scale S level | unit_min_ua, unit_max_ua, spread_pct, oa_error_pct, vss_rise_mv |
+| rppd (rppd.py) | 50 uA into A2 and B2, A1 and B1 at ground | r_a_ohm, r_b_ohm, ratio, error_pct |
+| cmim (cmim.py) | each member's top at 1 V and 100 kHz in turn, every other port at ground | c_a_ff to c_c_ff, ratio_b, ratio_c, error_b_pct, error_c_pct, density_a to density_c, density_least, density_greatest |
 
 The hand figure for each Monte Carlo row is the Pelgrom sigma at ff_cold, where gm/I is highest.
 designs/sadl/pelgrom.py computes it for the mirror and the pairs from the kit's mismatch library
@@ -211,3 +215,102 @@ cell with its wiring at each corner's temperature:
 Each resistor's path holds about 72 ohm of head contacts, stubs, vias and bus in the extracted
 netlist. The tracks of B lie one track pitch (1.6 um) further out than those of A at both ends, so
 its eight stubs add 1.2 ohm, which is the 0.011 percent by which the ratio falls short of 1.
+
+## cap_cmim array
+
+`cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, nets=None, dummy_net="VSS",
+rows=None, columns=None, x=0, y=0, label=True)` draws unit MiM capacitors, each the kit's cmim PCell of
+`w` x `l`. `members` gives each capacitor's unit count. The members fill a common-centroid grid
+(`patterns.centroid_grid`, on `rows` x `columns` or else on the squarest grid that the counts fill and
+the pattern can place), or a grid of member names given as `pattern`, and `dummies` rings of dummy
+units surround them. (x, y) is the lower-left corner of the MiM of the unit at row 0, column 0 of the
+ring. The record's positions hold each unit's member, row, column and MiM box, and its terminals are
+Metal3 boxes.
+
+| net | default | terminal |
+| --- | --- | --- |
+| top plate of member NAME | NAMET | a Metal3 collector above the array |
+| bottom plate of member NAME | NAMEB | a Metal3 collector below the array |
+| both plates of every dummy | `dummy_net`, VSS | the outermost collector below the array |
+
+`nets` maps a member to its (top net, bottom net). Each top net is the member's own and differs from
+every bottom net and from the dummy net. Bottom nets may be shared and may be the dummy net, so two
+lines are decoupled to a common VSS by
+
+```python
+primitives.cap_cmim_array(cell, tech, {"VBIAS": 4, "VCAS": 4}, 6.0, 6.0,
+                          nets={"VBIAS": ("VBIAS", "VSS"), "VCAS": ("VCAS", "VSS")}, dummy_net="VSS")
+```
+
+whose terminals are VBIAS, VCAS and VSS.
+
+Each top plate leaves its unit to the right on a TopMetal1 tab 1.64 um wide (TM1.a), which drops through
+TopVia1 onto a Metal5 island and through Via4 onto a Metal4 lane of its net. Each bottom plate reaches a
+lane to its left through a Metal5 tab and a Via4. The channel between two columns holds, from left to
+right, the lanes of the top nets of the column on its left, one lane of the dummy net and the lanes of
+the bottom nets of the column on its right, so a member's top and bottom lanes never lie side by side.
+Every tab reaches the dummy lane, whichever lane it lands on, so every unit sees the same metal. The
+channels are as wide as the busiest column needs, with lanes 1 um apart, and the tabs keep the kit's
+1.64 um to the next column's top plate (TM1.b) and 0.6 um to its MiM (MIM.e). Via4 and TopVia1 stay more
+than 1 um from any MiM, clear of two rules that only Magic's deck has (Via4 0.81 um from a MiM, TopVia1
+1.17 um from a Vmim).
+
+The primitive refuses, with a PrimitiveError and before anything is drawn, a side under the kit's
+cmim_minLW (1.14 um) or over its cmim_maxLW, a side off the 10 nm grid, a unit outside the MiM area of
+MIM.f and MIM.g (1.3 to 5625 um2), an empty or non-whole count, a member named `dummy`, counts that no
+common-centroid grid can place (odd counts where the grid has no centre), rows and columns that the
+counts do not fill, a pattern of other counts, no dummy ring, nets against the rules above, a dummy net
+without a name and a position off the drawing grid. It also refuses a unit too short for its two tabs,
+which need the PCell's top plate to reach 1.75 um above the MiM's lower edge. The PCell ends its top
+plate where its last row of Vmim allows, so at w = 5 um the least length that draws is 2.24 um.
+
+The demo cell sadl_cmim holds A, B and C of 2, 4 and 8 units of 5 um x 5 um on a 2 x 7 grid inside a
+ring of 22 dummies, each bottom plate on its own net (AB, BB, CB). A ptap1 under the VSS collector is
+stacked up to it.
+
+![sadl_cmim](images/sadl_cmim.png)
+
+The schematic has one cap_cmim per unit, so that each unit draws its own mismatch, and the dummies as
+one instance of m = 22 with both plates on VSS. `signoff`'s LVS and the kit's KLayout deck both match
+it. The KLayout deck combines each member's units into one device.
+
+The bench (designs/sadl/bench/cmim.py) drives each member's top in turn with 1 V at 100 kHz, with every
+other port at ground, and reads the member's capacitance from the imaginary part of the current into its
+bottom net. A real part over a thousandth of it fails the bench. Each member is also divided by its units
+at the kit's figure: cap_carea of the corner's cap section in cornerCAP.lib times w l, plus CJSW of
+cmim_core in capacitors_mod.lib times the perimeter, with the model's temperature terms. At tt that is
+1.5 fF/um2 and 0.04 fF/um, 38.3 fF a unit. A member outside 0.99 to 1.04 times that figure fails the
+bench after the figures are printed, and the rows cmim_density_least and cmim_density_greatest hold the
+same window.
+
+Magic's extraction adds 0.693 fF between the plates of every unit, 1.8 percent of it at tt. The hand
+figure from the kit's Magic rules is 0.77 fF: the Metal5 edge round the MiM under the top plate's
+TopMetal1 (20 um at 36.4 aF/um) and the tab over the plate's ring (0.98 um2 at 42.7 aF/um2). That edge
+runs where the model's own perimeter term already acts, so the extraction may count part of the plate's
+fringe twice. Since every unit carries the same amount, both ratios stay whole. The largest coupling
+between a top net and a bottom net of another member is 0.15 fF, A's top lane to C's bottom lanes across
+the dummy lane, and the ratio windows of 0.25 percent on either side are drawn from it.
+
+Figures of `signoff run signoff/sadl.toml -j 2` on 2026-12-20 (SIGNOFF PASS), on the extracted cell:
+
+| row | tt | ss_hot | ff_cold | limit |
+| --- | --- | --- | --- | --- |
+| C_A (fF) | 77.986 | 85.518 | 70.470 | |
+| C_B (fF) | 155.973 | 171.035 | 140.941 | |
+| C_C (fF) | 311.945 | 342.071 | 281.881 | |
+| cmim_ratio_b (F/F) | 2.00000 | 2.00000 | 2.00000 | 1.995 to 2.005 |
+| cmim_ratio_c (F/F) | 4.00000 | 4.00000 | 4.00000 | 3.99 to 4.01 |
+| cmim_density_least and cmim_density_greatest (F/F) | 1.0181 | 1.0165 | 1.0201 | 0.99 to 1.04 |
+
+The kit's mismatch library draws agauss(1, 0.01) for each cap_cmim and divides it by the square root
+of the unit's area in um2, which gives a unit of 25 um2 a sigma of 0.2 percent. A ratio adds the
+variances of its two members, 0.173 percent for C_B/C_A and 0.158 percent for C_C/C_A
+(designs/sadl/pelgrom.py). The sigma rows hold them between 0.5 and 1.25 times those figures, at tt
+alone, because every cap section of the kit draws the same mismatch. `signoff` feeds it through its
+header, which loads cap_typ_mismatch with each sample's seed. A 100-sample Monte Carlo run on the
+schematic netlist (tests/test_sadl_cmim.py, seed 5) read 0.183 and 0.168 percent.
+
+| Monte Carlo row, 30 fixed seeds at tt | sigma (%) | hand figure (%) | limit (%) |
+| --- | --- | --- | --- |
+| cmim_b_sigma | 0.169 | 0.173 | 0.0866 to 0.217 |
+| cmim_c_sigma | 0.138 | 0.158 | 0.0791 to 0.198 |
