@@ -906,7 +906,7 @@ def _cmim_checks(tech, members, w, l, pattern, dummies, nets, dummy_net, rows, c
                 abs(value / tech.grid - round(value / tech.grid)) > 1e-6:
             raise PrimitiveError(f"{name} = {value} um is off the {tech.grid * 1000:.0f} nm drawing grid")
 
-    # nets: a top net of its own for each member, bottom nets shared freely
+    # a top net of its own for each member, bottom nets shared freely
     if nets is not None and not isinstance(nets, dict):
         raise PrimitiveError(f"nets must map members to (top net, bottom net), not {nets!r}")
     strangers = sorted(set(nets or {}) - set(members), key=str)
@@ -985,7 +985,7 @@ def cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, net
     draw = _Drawing(cell, tech)
     grid_up = lambda value: math.ceil(value / tech.size_grid - 1e-6) * tech.size_grid  # noqa: E731
 
-    # unit outline from the PCell: top plate and MiM
+    # the PCell's top plate and MiM
     top_plate, mim = _cmim_probe(cell, tech, w, l)
     enclosure = rules.bottom_enclosure
     via_reach = rules.via / 2 + rules.via_top_enclosure
@@ -1001,7 +1001,8 @@ def cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, net
                              f"bottom plate's Metal5 tab: the PCell's top plate ends {tab_top:.2f} um above the "
                              f"MiM's lower edge, and the tabs need {need:.2f} um")
 
-    # channel slots: the top nets of the column to the left, the dummy net, the bottom nets to the right
+    # channel slots from the left, top nets of the column on the left, the dummy net, bottom nets of the
+    # column on the right
     def column_nets(column, end):
         found = []
         for row in grid:
@@ -1054,7 +1055,7 @@ def cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, net
             placed.positions.append(Position(name, row_index, column, unit.box("C")))
             top_net, bottom_net = (dummy_net, dummy_net) if name == DUMMY else net_of[name]
 
-            # top plate: TopMetal1 to the right, down to the lane through TopVia1 and Via4
+            # top plate to the right on TopMetal1, down through TopVia1 and Via4
             lane_x = lane(column + 1, top_net, 0)
             reach = slot_x(column + 1, top_slots) + via_reach
             tab_left = max(left + top_plate.left - mim.left, left + w - rules.top_width)
@@ -1065,7 +1066,7 @@ def cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, net
             draw.rect("Via4", lane_x - cut4 / 2, ty - cut4 / 2, lane_x + cut4 / 2, ty + cut4 / 2)
             landings[(column + 1, top_net)].append(ty)
 
-            # bottom plate: a Metal5 tab to the left, down to the lane through Via4
+            # bottom plate to the left on a Metal5 tab, down through Via4
             lane_x = lane(column, bottom_net, 1)
             reach = slot_x(column, top_slots) - CMIM_LANE_W / 2
             by = base + landing_bottom

@@ -287,9 +287,11 @@ Magic's extraction adds 0.693 fF between the plates of every unit, 1.8 percent o
 figure from the kit's Magic rules is 0.77 fF: the Metal5 edge round the MiM under the top plate's
 TopMetal1 (20 um at 36.4 aF/um) and the tab over the plate's ring (0.98 um2 at 42.7 aF/um2). That edge
 runs where the model's own perimeter term already acts, so the extraction may count part of the plate's
-fringe twice. Since every unit carries the same amount, both ratios stay whole. The largest coupling
-between a top net and a bottom net of another member is 0.15 fF, A's top lane to C's bottom lanes across
-the dummy lane, and the ratio windows of 0.25 percent on either side are drawn from it.
+fringe twice. Since every unit carries the same amount, both ratios stay whole. A top lane meets a
+bottom lane only across the dummy lane of a channel, 0.15 fF a pair of lanes in the extraction (A's top
+lane and C's bottom lane). No member of the demo stands in two neighbouring columns, so no such pair
+joins a member's own nets. One pair inside A would move its ratio by 0.19 percent, and the ratio windows
+are 0.25 percent on either side.
 
 Figures of `signoff run signoff/sadl.toml -j 2` on 2026-12-20 (SIGNOFF PASS), on the extracted cell:
 
