@@ -14,9 +14,11 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from sadl import devices, patterns, primitives, route  # noqa: E402
+from sadl.sizing import bias as bias_sizing  # noqa: E402
 from sadl.sizing import switch as switch_sizing  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_layout  # noqa: E402
 import switch_layout  # noqa: E402
 
 SIZING = Path(__file__).with_name("sizing.json")
@@ -174,7 +176,24 @@ def switch_cell(weight):
     return draw
 
 
-CELLS = {"dac8_unit": unit, "dac8_switch": switch, "dac8_array": array, "dac8_load": load}
+def bias_devices(path=SIZING):
+    """The bias cell's devices by name, from [bias] of targets.toml, the unit and the PMOS feed."""
+    table = tomllib.loads(TARGETS.read_text()).get("bias")
+    try:
+        feed = json.loads(Path(path).read_text())["feed"]
+        feed_w, feed_l = float(feed["w_um"]), float(feed["l_um"])
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"PMOS feed not read from {path}: {error!r}") from None
+    size = SIZES["dac8_unit"]
+    tile = bias_sizing.Unit(size["M1"]["w"], size["M1"]["l"], size["M2"]["w"], size["M2"]["l"])
+    return {device.name: device for device in bias_sizing.devices(table, tile, feed_w, feed_l)}
+
+
+def bias(layout, tech):
+    return bias_layout.draw(layout, tech, unit(layout, tech), bias_devices())
+
+
+CELLS = {"dac8_unit": unit, "dac8_switch": switch, "dac8_array": array, "dac8_load": load, "dac8_bias": bias}
 CELLS.update({switch_sizing.cell_name(weight): switch_cell(weight) for weight in switch_sizing.WEIGHTS})
 
 

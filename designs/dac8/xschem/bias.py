@@ -4,6 +4,7 @@ the unit and feed sizes of sizing.json. `make sizing` reruns it."""
 import json
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -24,11 +25,17 @@ DUMMY_UNITS = RING_ROWS * RING_COLUMNS - REPLICA_ROWS * REPLICA_COLUMNS
 # One ptap1 in every unit tile, one beside the diode and level shift, and one ntap1 for the
 # PMOS well, as the layout draws them.
 UNIT_TAPS = RING_ROWS * RING_COLUMNS + 2
+# The kit's LVS deck takes the well as a net of its own, which the ntap1 ties to VDD.
+WELL = "well"
 
 
 def ties():
     found = [(f"R{index + 1}", "VSS", "sub", "ptap1") for index in range(UNIT_TAPS + 1)]
-    return found + [(f"R{UNIT_TAPS + 2}", "VDD", "VDD", "ntap1")]
+    return found + [(f"R{UNIT_TAPS + 2}", "VDD", WELL, "ntap1")]
+
+
+def on_well(device):
+    return replace(device, body=WELL) if device.kind == "pmos" else device
 
 
 def dummies(unit):
@@ -55,7 +62,8 @@ def mim_lines(mims, below, labels):
 def text(sizing, table):
     cells = sizing["cells"]["dac8_unit"]
     unit = bias.Unit(cells["M1"]["w"], cells["M1"]["l"], cells["M2"]["w"], cells["M2"]["l"])
-    devices = bias.devices(table, unit, sizing["feed"]["w_um"], sizing["feed"]["l_um"]) + dummies(unit)
+    devices = [on_well(device) for device in bias.devices(table, unit, sizing["feed"]["w_um"], sizing["feed"]["l_um"])]
+    devices += dummies(unit)
     body = mos_schematic(bias.PORTS, devices, ties())
     below = ((len(devices) + 11) // 12 + (len(ties()) + 11) // 12 + 1) * 200
     return body + "\n".join(mim_lines(bias.mims(table), below, 100000)) + "\n"

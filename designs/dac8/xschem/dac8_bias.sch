@@ -272,7 +272,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2120 230 0 0 {name=l85 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2120 170 0 0 {name=l87 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 200 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 200 0 0 {name=l88 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MPF
 l=1u
 w=32u
@@ -284,7 +284,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2320 230 0 0 {name=l89 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l90 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2320 170 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2320 200 0 0 {name=l92 sig_type=std_logic lab=well}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MD
 l=0.13u
 w=2.4u
@@ -904,7 +904,7 @@ w=0.78e-6
 l=0.78e-6
 }
 C {devices/lab_pin.sym} 900 1370 0 0 {name=l279 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 1430 0 0 {name=l280 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 1430 0 0 {name=l280 sig_type=std_logic lab=well}
 C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CC
 model=cap_cmim
 w=18e-6

@@ -1,0 +1,293 @@
+"""Layout of dac8_bias. The replica's eight units sit in a ring of dummy units at the left, with
+the sink and copy units, the level shift and the VCAS diode in a column beside the ring and the
+PMOS feed mirror above them. VBIAS, VCAS and IREF leave on wide Metal3 lines to the right edge."""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from sadl import devices, patterns, primitives, route
+from sadl.sizing import bias as bias_sizing
+
+REPLICA_ROWS, REPLICA_COLUMNS = 2, 4
+SPACING = 0.3               # between unit frames, as unit_array draws them
+TRACK = 0.2
+LINE_END = 0.15
+LANE_PITCH = 0.5
+# Metal3 lanes of the hand-wired column, left to right
+LANES = ("VSS", "VBIAS", "VCAS", "IREF", "pg")
+# wide lines from the collectors to the pins, (width, gap below); VBIAS lowest
+LINES = {"VBIAS": 2.0, "VCAS": 2.0, "IREF": 1.0}
+LINE_GAP = 0.6
+RAIL_W = 1.4
+STRAP_W = 1.0
+# the PMOS row: Activ gap between the three PCells, the Activ's bottom above the row's frame
+PMOS_GAP = 0.42
+PMOS_BASE = 0.95
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Mos:
+    """A placed PCell: Activ, stripes left to right and gates, in the cell's frame."""
+
+    activ: db.DBox
+    stripes: list
+    gates: list
+
+
+class Bias:
+    def __init__(self, layout, tech, unit, table):
+        self.layout, self.tech, self.unit, self.table = layout, tech, unit, table
+        self.cell = layout.create_cell(bias_sizing.CELL)
+        self.draw = primitives._Drawing(self.cell, tech)
+        self.frame = unit.dbbox()
+        self.pitch_x = self.up(self.frame.width() + SPACING)
+        self.pitch_y = self.up(self.frame.height() + SPACING)
+        self.pins = primitives.unit_pins(unit, tech)
+        self.land = primitives._landings(self.pins, tech)
+        self.points = {}
+
+    # drawing helpers
+    def g(self, value):
+        return round(round(value / self.tech.grid) * self.tech.grid, 6)
+
+    def up(self, value):
+        step = self.tech.size_grid
+        return round(math.ceil(value / step - 1e-6) * step, 6)
+
+    def rect(self, layer, left, bottom, right, top):
+        return self.draw.rect(layer, self.g(left), self.g(bottom), self.g(right), self.g(top))
+
+    def hline(self, layer, x1, x2, y, width=TRACK, end=LINE_END):
+        return self.draw.hbar(layer, x1, x2, y, width, end)
+
+    def vline(self, layer, x, y1, y2, width=TRACK, end=LINE_END):
+        return self.draw.vbar(layer, x, y1, y2, width, end)
+
+    def via(self, number, x, y):
+        cut = self.tech.rule("V1_a" if number == 1 else "Vn_a")
+        self.rect(f"Via{number}", x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+
+    def pad(self, metal, x, y, side=None):
+        side = side or (self.draw.m1_pad if metal == "Metal1" else 0.38)
+        return self.rect(metal, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def stack(self, x, y, low, high):
+        """Vias from Metal low to Metal high at (x, y), with a pad on every metal."""
+        for metal in range(low, high + 1):
+            self.pad(f"Metal{metal}", x, y)
+        for number in range(low, high):
+            self.via(number, x, y)
+
+    def mos(self, kind, w, l, ng, x, y):
+        """A PCell of ng fingers of w um with its Activ's lower-left corner at (x, y)."""
+        probe = self.layout.create_cell("bias_probe")
+        placed = devices.place(probe, self.tech, kind, 0.0, 0.0, w=round(w * ng, 3), l=l, ng=ng)
+        activ = placed.instance.cell.dbbox_per_layer(self.layout.find_layer(*self.tech.layer("Activ")))
+        self.layout.delete_cell(probe.cell_index())
+        x, y = self.g(x - activ.left), self.g(y - activ.bottom)
+        placed = devices.place(self.cell, self.tech, kind, x, y, w=round(w * ng, 3), l=l, ng=ng)
+        stripes = sorted(placed.terminals["S"] + placed.terminals["D"], key=lambda b: b.left)
+        return Mos(activ.moved(x, y), stripes, placed.terminals["G"])
+
+    def gate_bar(self, gates, side, activ):
+        """Poly across the ends of a row of gates, above or below the Activ, with a contact on each
+        gate and Metal1 over them. Returns the Metal1 bar."""
+        rule = self.tech.rule
+        side_len = self.draw.m1_pad
+        if side == "top":
+            bottom = activ.top + rule("M1_b")
+        else:
+            bottom = activ.bottom - rule("M1_b") - side_len
+        top = bottom + side_len
+        left = min(gates[0].left, gates[0].center().x - side_len / 2)
+        right = max(gates[-1].right, gates[-1].center().x + side_len / 2)
+        self.rect("GatPoly", left, bottom, right, top)
+        for gate in gates:
+            if side == "top" and gate.top < bottom:
+                self.rect("GatPoly", gate.left, gate.top, gate.right, bottom)
+            if side == "bottom" and gate.bottom > top:
+                self.rect("GatPoly", gate.left, top, gate.right, gate.bottom)
+            centre = self.g(gate.center().x)
+            cut = rule("Cnt_a")
+            self.rect("Cont", centre - cut / 2, (bottom + top - cut) / 2, centre + cut / 2, (bottom + top + cut) / 2)
+        return self.rect("Metal1", left, bottom, right, top)
+
+    def reach(self, stripe, y):
+        """A stripe's Metal1 carried on to height y."""
+        return self.rect("Metal1", stripe.left, min(y, stripe.bottom), stripe.right, max(y, stripe.top))
+
+    def stub(self, x, y, net):
+        """Via1 at (x, y) and a Metal2 stub to the lane of net, with a Via2 onto the lane."""
+        lane = self.lane_x[net]
+        self.draw.via1(x, y)
+        least = self.tech.rule("Mn_d") / TRACK
+        self.hline("Metal2", x, lane, y, end=max(LINE_END, self.up((least - abs(x - lane)) / 2)))
+        self.via(2, lane, y)
+        self.points.setdefault(net, []).append(y)
+
+    # -----------------------------------------------------------------------------------------
+    def tile(self, column, row):
+        """A unit tile at a position of the lattice. Returns its origin."""
+        ox = self.g(self.gx + column * self.pitch_x - self.frame.left)
+        oy = self.g(self.gy + row * self.pitch_y - self.frame.bottom)
+        self.cell.insert(db.DCellInstArray(self.unit.cell_index(), db.DTrans(ox, oy)))
+        return ox, oy
+
+    def hand_unit(self, row, nets):
+        """A unit tile in the hand-wired column, each pin on the lane of its net."""
+        ox, oy = self.tile(REPLICA_COLUMNS + 2, row)
+        for pin, net in nets.items():
+            x, y = self.land[pin]
+            self.stub(ox + x, oy + y, net)
+
+
+def _replica_units(table):
+    found = sorted(name[:-1] for name in table if name.startswith("MR") and name.endswith("S"))
+    if len(found) != REPLICA_ROWS * REPLICA_COLUMNS:
+        raise LayoutError(f"the replica group is drawn as {REPLICA_ROWS} x {REPLICA_COLUMNS} units, and the "
+                          f"device table has {len(found)}")
+    for name in ("MK1S", "MC1S", "MK2S", "MC2S"):
+        if (name in table) != name.startswith(("MK1", "MC1")):
+            raise LayoutError("the layout draws one sink unit and one copy unit")
+    return found
+
+
+def draw(layout, tech, unit, table):
+    """dac8_bias from the device table of sadl.sizing.bias, by name, around the unit tile."""
+    _replica_units(table)
+    b = Bias(layout, tech, unit, table)
+    cell, rule = b.cell, tech.rule
+    b.gx, b.gy = STRAP_W + 0.4, RAIL_W + 0.6
+
+    # replica group inside its dummy ring
+    grid = patterns.unit_array({"R": REPLICA_ROWS * REPLICA_COLUMNS}, REPLICA_ROWS, REPLICA_COLUMNS, ring=1)
+    group = primitives.unit_array(cell, tech, unit, grid, outputs={"R": "IREF"}, spacing=SPACING,
+                                  x=b.gx, y=b.gy, label=False)
+    collectors = {net: box for net, (_metal, box) in group.terminals.items()}
+
+    # hand-wired column right of the ring: lanes, then from the bottom the diode and level shift,
+    # the sink unit, the copy unit and the PMOS row
+    column = REPLICA_COLUMNS + 2
+    x0 = b.gx + column * b.pitch_x
+    b.lane_x = {net: b.g(x0 + 0.3 + index * LANE_PITCH) for index, net in enumerate(LANES)}
+
+    # MD: drains up to the gate bar, sources down to the VSS bar, a ptap1 on its right
+    md = b.table["MD"]
+    diode = b.mos("nmos", md.w / md.ng, md.l, md.ng, x0 + 0.3, b.gy + 1.2)
+    vcas = b.gate_bar(diode.gates, "top", diode.activ)
+    for stripe in diode.stripes[1::2]:
+        b.reach(stripe, vcas.bottom)
+    vss_top = diode.activ.bottom - rule("M1_b")
+    vss = b.rect("Metal1", diode.stripes[0].left, vss_top - 0.4, diode.stripes[-1].right, vss_top)
+    for stripe in diode.stripes[0::2]:
+        b.reach(stripe, vss_top)
+    tap = devices.place(cell, tech, "ptap1", b.g(diode.activ.right + 0.5), b.g(vss.bottom - 0.12)).box("B")
+    b.rect("Metal1", vss.right, vss.bottom, tap.left + 0.1, vss.top)
+    b.stub(diode.stripes[0].center().x, vss.center().y, "VSS")
+    b.stub(b.g(vcas.center().x), vcas.center().y, "VCAS")
+
+    # ML: drain up to its gate, source on VBIAS
+    ml = b.table["ML"]
+    shift = b.mos("nmos", ml.w, ml.l, 1, x0 + 2.9, b.gy + 2.7)
+    iref = b.gate_bar(shift.gates, "top", shift.activ)
+    drain = shift.stripes[1]
+    b.reach(drain, iref.top)
+    b.rect("Metal1", iref.left, iref.bottom, drain.right, iref.top)
+    b.stub(b.g(iref.center().x), iref.center().y, "IREF")
+    b.stub(shift.stripes[0].center().x, shift.activ.center().y, "VBIAS")
+
+    # sink and copy units
+    b.hand_unit(1, {"VSS": "VSS", "D": "VBIAS", "VCAS": "VCAS", "VBIAS": "VBIAS"})
+    b.hand_unit(2, {"VSS": "VSS", "D": "pg", "VCAS": "IREF", "VBIAS": "VBIAS"})
+
+    # PMOS row: MPD between the two halves of MPF, gates on one bar below, sources up to the VDD
+    # bar, MPF's drains on a Metal2 bar
+    mpf, mpd = b.table["MPF"], b.table["MPD"]
+    if mpf.ng % 2 or mpd.ng != 1:
+        raise LayoutError("the PMOS row needs an even MPF and a one-finger MPD")
+    y = b.gy + 3 * b.pitch_y + PMOS_BASE
+    left = b.mos("pmos", mpf.w / mpf.ng, mpf.l, mpf.ng // 2, b.lane_x["pg"] + 0.9, y)
+    middle = b.mos("pmos", mpd.w, mpd.l, 1, left.activ.right + PMOS_GAP, y)
+    right = b.mos("pmos", mpf.w / mpf.ng, mpf.l, mpf.ng // 2, middle.activ.right + PMOS_GAP, y)
+    rows = (left, middle, right)
+    implant = rule("pSD_c")
+    b.rect("pSD", left.activ.left - implant, left.activ.bottom - 0.3, right.activ.right + implant, left.activ.top + 0.3)
+    gates = [gate for mos in rows for gate in mos.gates]
+    pg = b.gate_bar(gates, "bottom", left.activ)
+    b.rect("Metal1", b.lane_x["pg"] - 0.15, pg.bottom, pg.left, pg.top)
+    b.stub(b.lane_x["pg"], pg.center().y, "pg")
+    b.reach(middle.stripes[1], pg.top)
+    vdd_bottom = left.activ.top + rule("M1_b")
+    vdd = b.rect("Metal1", left.stripes[0].left, vdd_bottom, right.stripes[-1].right, vdd_bottom + 0.62)
+    for stripe in left.stripes[0::2] + middle.stripes[:1] + right.stripes[0::2]:
+        b.reach(stripe, vdd_bottom)
+    drains = left.stripes[1::2] + right.stripes[1::2]
+    level = left.activ.center().y
+    for stripe in drains:
+        b.draw.via1(stripe.center().x, level)
+    b.hline("Metal2", b.lane_x["VCAS"], drains[-1].center().x, level)
+    b.via(2, b.lane_x["VCAS"], level)
+    b.points["VCAS"].append(level)
+
+    # the well and its ntap1 over MPD
+    ntap = devices.footprint(layout, tech, "ntap1")
+    tap_x = b.g(middle.activ.center().x - ntap.center().x)
+    tap_y = b.g(left.activ.top + 0.55)
+    well_tap = devices.place(cell, tech, "ntap1", tap_x, tap_y).box("B")
+    if well_tap.bottom > vdd.top:
+        b.rect("Metal1", well_tap.left, vdd.top - 0.1, well_tap.right, well_tap.bottom + 0.1)
+    nw = rule("NW_c")
+    b.rect("NWell", left.activ.left - nw, left.activ.bottom - nw, right.activ.right + nw, tap_y + 0.78 + nw)
+
+    # collectors of the group on to the lanes, and each lane up to its line
+    top = max(box.top for box in collectors.values())
+    line_y, low = {}, top + LINE_END + LINE_GAP
+    for net in ("IREF", "VCAS", "VBIAS"):
+        line_y[net] = (b.g(low), b.g(low + LINES[net]))
+        low += LINES[net] + LINE_GAP
+    for net in ("VBIAS", "VCAS", "IREF"):
+        box = collectors[net]
+        y = box.center().y
+        b.hline("Metal2", box.right, b.lane_x[net], y)
+        b.via(2, b.lane_x[net], y)
+        b.points[net] += [y, line_y[net][1] - TRACK / 2 - LINE_END]
+    rail_vss = (0.0, RAIL_W)
+    b.points["VSS"].append(rail_vss[1] - TRACK / 2 - LINE_END)
+    for net, points in b.points.items():
+        b.vline("Metal3", b.lane_x[net], min(points), max(points))
+
+    # VSS: a strap up the left edge, on every supply track of the group and its collector
+    strap_x = STRAP_W / 2
+    supply = collectors["VSS"]
+    tracks = [b.g(b.gy + row * b.pitch_y - b.frame.bottom + b.land["VSS"][1]) for row in range(len(grid))]
+    for y, reach in [(y, b.gx + 1.0) for y in tracks] + [(supply.center().y, supply.left + TRACK)]:
+        b.hline("Metal2", strap_x, reach, y)
+        b.via(2, strap_x, y)
+    b.rect("Metal3", 0.0, rail_vss[0], STRAP_W, supply.center().y + 0.3)
+
+    # outline: the right edge past the PMOS row's well
+    east = b.up(rows[-1].activ.right + 2.0)
+    rail_vdd = (b.g(low), b.g(low + RAIL_W))
+    rails = {"VSS": b.rect("Metal3", 0.0, rail_vss[0], east, rail_vss[1]),
+             "VDD": b.rect("Metal3", 0.0, rail_vdd[0], east, rail_vdd[1])}
+    for net, box in rails.items():
+        route.pin(cell, tech, "Metal3", box, net)
+
+    # VDD: stacks from the VDD bar to a Metal4 strap up to the rail
+    vdd_x = [b.g(rows[1].activ.center().x + dx) for dx in (-0.6, 0.6)]
+    for x in vdd_x:
+        b.stack(x, vdd.center().y, 1, 4)
+        b.via(3, x, (rail_vdd[0] + rail_vdd[1]) / 2)
+    b.rect("Metal4", vdd_x[0] - 0.5, vdd.center().y - 0.25, vdd_x[1] + 0.5, rail_vdd[1])
+
+    # lines to the right edge, pins at their ends
+    for net, (low, high) in line_y.items():
+        line = b.rect("Metal3", b.lane_x[net] - TRACK / 2, low, east, high)
+        route.pin(cell, tech, "Metal3", db.DBox(east - 1.0, low, east, high), net)
+    return cell
