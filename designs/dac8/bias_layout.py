@@ -22,6 +22,9 @@ LINES = {"VBIAS": 2.0, "VCAS": 2.0, "IREF": 1.0}
 LINE_GAP = 0.6
 RAIL_W = 1.4
 STRAP_W = 1.0
+# MiM array of 4 x 3 members inside its ring of dummies, its upper edge this far above the lines
+MIM_ROWS, MIM_COLUMNS = 4, 3
+MIM_CLEAR = 0.2
 # the PMOS row: Activ gap between the three PCells, the Activ's bottom above the row's frame
 PMOS_GAP = 0.42
 PMOS_BASE = 0.95
@@ -118,6 +121,12 @@ class Bias:
             self.rect("Cont", centre - cut / 2, (bottom + top - cut) / 2, centre + cut / 2, (bottom + top + cut) / 2)
         return self.rect("Metal1", left, bottom, right, top)
 
+    def metal(self, name):
+        """A flat copy of what is drawn so far on one layer."""
+        found = db.Region()
+        found.insert(self.cell.begin_shapes_rec(self.layout.find_layer(*self.tech.layer(name))))
+        return found
+
     def reach(self, stripe, y):
         """A stripe's Metal1 carried on to height y."""
         return self.rect("Metal1", stripe.left, min(y, stripe.bottom), stripe.right, max(y, stripe.top))
@@ -158,10 +167,12 @@ def _replica_units(table):
     return found
 
 
-def draw(layout, tech, unit, table):
-    """dac8_bias from the device table of sadl.sizing.bias, by name, around the unit tile."""
+def draw(layout, tech, unit, table, mims):
+    """dac8_bias around the unit tile, from the device table of sadl.sizing.bias by name and its
+    MiM units as (name, top net, side, count)."""
     _replica_units(table)
     b = Bias(layout, tech, unit, table)
+    b.mims = mims
     cell, rule = b.cell, tech.rule
     b.gx, b.gy = STRAP_W + 0.4, RAIL_W + 0.6
 
@@ -257,37 +268,98 @@ def draw(layout, tech, unit, table):
         b.hline("Metal2", box.right, b.lane_x[net], y)
         b.via(2, b.lane_x[net], y)
         b.points[net] += [y, line_y[net][1] - TRACK / 2 - LINE_END]
-    rail_vss = (0.0, RAIL_W)
-    b.points["VSS"].append(rail_vss[1] - TRACK / 2 - LINE_END)
+    floor = (0.0, RAIL_W)
+    b.points["VSS"].append(floor[1] - TRACK / 2 - LINE_END)
     for net, points in b.points.items():
         b.vline("Metal3", b.lane_x[net], min(points), max(points))
 
-    # VSS: a strap up the left edge, on every supply track of the group and its collector
+    # VSS: a strap up the left edge, on every supply track of the group and its collector, and a
+    # bar under the group to the lane of the hand-wired column
     strap_x = STRAP_W / 2
     supply = collectors["VSS"]
     tracks = [b.g(b.gy + row * b.pitch_y - b.frame.bottom + b.land["VSS"][1]) for row in range(len(grid))]
     for y, reach in [(y, b.gx + 1.0) for y in tracks] + [(supply.center().y, supply.left + TRACK)]:
         b.hline("Metal2", strap_x, reach, y)
         b.via(2, strap_x, y)
-    b.rect("Metal3", 0.0, rail_vss[0], STRAP_W, supply.center().y + 0.3)
+    b.rect("Metal3", 0.0, floor[0], b.lane_x["VSS"] + 0.5, floor[1])
 
-    # outline: the right edge past the PMOS row's well
-    east = b.up(rows[-1].activ.right + 2.0)
-    rail_vdd = (b.g(low), b.g(low + RAIL_W))
-    rails = {"VSS": b.rect("Metal3", 0.0, rail_vss[0], east, rail_vss[1]),
-             "VDD": b.rect("Metal3", 0.0, rail_vdd[0], east, rail_vdd[1])}
-    for net, box in rails.items():
-        route.pin(cell, tech, "Metal3", box, net)
+    # MiM decoupling: the array's top plates reach the lines through its Metal4 lanes, which
+    # cross them under the upper rows
+    mims, vss_rail, vdd_rail, east = _decoupling(b, line_y)
+    b.rect("Metal3", 0.0, vss_rail.bottom, STRAP_W, supply.center().y + 0.3)
 
     # VDD: stacks from the VDD bar to a Metal4 strap up to the rail
     vdd_x = [b.g(rows[1].activ.center().x + dx) for dx in (-0.6, 0.6)]
+    strap = db.DBox(vdd_x[0] - 0.5, vdd.center().y - 0.25, vdd_x[1] + 0.5, vdd_rail.top)
+    if not (b.metal("Metal4") & db.Region(strap.enlarged(0.6, 0.0).to_itype(layout.dbu))).is_empty():
+        raise LayoutError("the VDD strap runs into a Metal4 lane of the MiM array")
     for x in vdd_x:
         b.stack(x, vdd.center().y, 1, 4)
-        b.via(3, x, (rail_vdd[0] + rail_vdd[1]) / 2)
-    b.rect("Metal4", vdd_x[0] - 0.5, vdd.center().y - 0.25, vdd_x[1] + 0.5, rail_vdd[1])
+        b.via(3, x, vdd_rail.center().y)
+    b.rect("Metal4", strap.left, strap.bottom, strap.right, strap.top)
 
     # lines to the right edge, pins at their ends
     for net, (low, high) in line_y.items():
-        line = b.rect("Metal3", b.lane_x[net] - TRACK / 2, low, east, high)
+        b.rect("Metal3", b.lane_x[net] - TRACK / 2, low, east, high)
         route.pin(cell, tech, "Metal3", db.DBox(east - 1.0, low, east, high), net)
+    for net, box in (("VSS", vss_rail), ("VDD", vdd_rail)):
+        route.pin(cell, tech, "Metal3", box, net)
+
+    # the outline's lower-left corner at the origin
+    frame = cell.dbbox()
+    cell.transform(db.DTrans(-frame.left, -frame.bottom))
     return cell
+
+
+def _decoupling(b, line_y):
+    """The cap_cmim array over the upper left of the drawing, the lines joined to its top-plate
+    lanes, and the rails below and above it. Returns the array, the VSS and VDD rails and the
+    right edge."""
+    tech, layout = b.tech, b.layout
+    members = {name: count for name, _net, _side, count in b.mims}
+    nets = {name: (net, "VSS") for name, net, _side, _count in b.mims}
+    side = {side for _name, _net, side, _count in b.mims}
+    if len(side) != 1:
+        raise LayoutError(f"the MiM units differ in size: {sorted(side)}")
+    side = side.pop()
+
+    # a probe at the origin gives the array's frame and the height of its upper edge
+    probe = layout.create_cell("bias_mim_probe")
+    placed = primitives.cap_cmim_array(probe, tech, members, side, side, nets=nets, dummy_net="VSS",
+                                       rows=MIM_ROWS, columns=MIM_COLUMNS, label=False)
+    frame = probe.dbbox()
+    array_top = max(p.box.top for p in placed.positions) + tech.cmim.bottom_enclosure
+    layout.delete_cell(probe.cell_index())
+    top = max(high for _low, high in line_y.values())
+    x, y = b.g(-frame.left), b.g(top + MIM_CLEAR - array_top)
+
+    before = b.metal("Via3")
+    mims = primitives.cap_cmim_array(b.cell, tech, members, side, side, nets=nets, dummy_net="VSS",
+                                     rows=MIM_ROWS, columns=MIM_COLUMNS, x=x, y=y, label=False)
+    cuts = b.metal("Via3") - before
+    lanes = b.metal("Metal4")
+    cut = tech.rule("Vn_a")
+    pitch = cut + tech.rule("Vn_b1")
+    for net in ("VCAS", "VBIAS"):
+        _metal, collector = mims.terminals[net]
+        xs = sorted({round(c.bbox().center().x * layout.dbu, 4) for c in cuts.each()
+                     if collector.contains(c.bbox().center().to_dtype(layout.dbu))})
+        if not xs:
+            raise LayoutError(f"no Metal4 lane of {net} in the MiM array")
+        low, high = line_y[net]
+        count = int((high - low - 2 * 0.1 - cut) / pitch) + 1
+        for lane in xs:
+            for index in range(count):
+                cy = b.g((low + high) / 2 + (index - (count - 1) / 2) * pitch)
+                spot = db.DBox(lane - cut / 2 - 0.05, cy - cut / 2 - 0.05, lane + cut / 2 + 0.05, cy + cut / 2 + 0.05)
+                if (db.Region(spot.to_itype(layout.dbu)) - lanes).is_empty():
+                    b.via(3, lane, cy)
+                else:
+                    raise LayoutError(f"the {net} line at {low:.2f} to {high:.2f} um misses the lane at x = {lane}")
+
+    east = b.g(b.cell.dbbox().right)
+    _metal, floor = mims.terminals["VSS"]
+    vss_rail = b.rect("Metal3", 0.0, floor.top - RAIL_W, east, floor.top)
+    ceiling = max(box.top for net, (_metal, box) in mims.terminals.items() if net != "VSS")
+    vdd_rail = b.rect("Metal3", 0.0, ceiling + LINE_GAP, east, ceiling + LINE_GAP + RAIL_W)
+    return mims, vss_rail, vdd_rail, east

@@ -176,8 +176,9 @@ def switch_cell(weight):
     return draw
 
 
-def bias_devices(path=SIZING):
-    """The bias cell's devices by name, from [bias] of targets.toml, the unit and the PMOS feed."""
+def bias_table(path=SIZING):
+    """The bias cell's devices by name and its MiM units, from [bias] of targets.toml, the unit
+    and the PMOS feed."""
     table = tomllib.loads(TARGETS.read_text()).get("bias")
     try:
         feed = json.loads(Path(path).read_text())["feed"]
@@ -186,11 +187,12 @@ def bias_devices(path=SIZING):
         raise ValueError(f"PMOS feed not read from {path}: {error!r}") from None
     size = SIZES["dac8_unit"]
     tile = bias_sizing.Unit(size["M1"]["w"], size["M1"]["l"], size["M2"]["w"], size["M2"]["l"])
-    return {device.name: device for device in bias_sizing.devices(table, tile, feed_w, feed_l)}
+    found = {device.name: device for device in bias_sizing.devices(table, tile, feed_w, feed_l)}
+    return found, bias_sizing.mims(table)
 
 
 def bias(layout, tech):
-    return bias_layout.draw(layout, tech, unit(layout, tech), bias_devices())
+    return bias_layout.draw(layout, tech, unit(layout, tech), *bias_table())
 
 
 CELLS = {"dac8_unit": unit, "dac8_switch": switch, "dac8_array": array, "dac8_load": load, "dac8_bias": bias}

@@ -10,6 +10,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
+from sadl import patterns  # noqa: E402
 from sadl.sizing import bias  # noqa: E402
 from sadl.sizing.switch import Device  # noqa: E402
 from sadl.xschem import _label, mos_schematic  # noqa: E402
@@ -22,6 +23,9 @@ CMIM = "sg13g2_pr/cap_cmim.sym"
 REPLICA_ROWS, REPLICA_COLUMNS = 2, 4
 RING_ROWS, RING_COLUMNS = REPLICA_ROWS + 2, REPLICA_COLUMNS + 2
 DUMMY_UNITS = RING_ROWS * RING_COLUMNS - REPLICA_ROWS * REPLICA_COLUMNS
+# The MiM units sit on MIM_ROWS x MIM_COLUMNS positions inside a ring of dummy units, both
+# plates of each dummy on VSS.
+MIM_ROWS, MIM_COLUMNS = 4, 3
 # One ptap1 in every unit tile, one beside the diode and level shift, and one ntap1 for the
 # PMOS well, as the layout draws them.
 UNIT_TAPS = RING_ROWS * RING_COLUMNS + 2
@@ -47,6 +51,14 @@ def dummies(unit):
     return found
 
 
+def mim_dummies(mims):
+    """The dummy MiM units of the ring as one entry of (name, top net, side, count)."""
+    members = {name: count for name, _top, _side, count in mims}
+    grid = patterns.with_dummy_ring(patterns.centroid_grid(members, MIM_ROWS, MIM_COLUMNS))
+    sides = {side for _name, _top, side, _count in mims}
+    return ("CX", "VSS", sides.pop(), sum(row.count(patterns.DUMMY) for row in grid))
+
+
 def mim_lines(mims, below, labels):
     lines = []
     for index, (name, top, side, count) in enumerate(mims):
@@ -66,7 +78,8 @@ def text(sizing, table):
     devices += dummies(unit)
     body = mos_schematic(bias.PORTS, devices, ties())
     below = ((len(devices) + 11) // 12 + (len(ties()) + 11) // 12 + 1) * 200
-    return body + "\n".join(mim_lines(bias.mims(table), below, 100000)) + "\n"
+    mims = bias.mims(table)
+    return body + "\n".join(mim_lines(mims + [mim_dummies(mims)], below, 100000)) + "\n"
 
 
 def write(folder=HERE, sizing=SIZING, targets=TARGETS):
