@@ -6,14 +6,15 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
 SWITCH_CELLS := dac8_switch1 dac8_switch2 dac8_switch4 dac8_switch8
-DAC8_CELLS := dac8_unit dac8_switch $(SWITCH_CELLS) dac8_array dac8_load
+DAC8_CELLS := dac8_unit dac8_switch $(SWITCH_CELLS) dac8_array dac8_load dac8_bias
 SADL_CELLS := sadl_mirror sadl_pair_id sadl_pair_cc sadl_guard sadl_array sadl_rppd sadl_cmim
 CELLS := $(DAC8_CELLS) $(SADL_CELLS)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist-lvs/%.spice)
 SIZING := designs/dac8/sizing.json
-SOURCES := $(wildcard sadl/*.py) sadl/sizing/switch.py designs/dac8/layout.py designs/dac8/switch_layout.py $(SIZING) designs/dac8/targets.toml
+SOURCES := $(wildcard sadl/*.py) sadl/sizing/switch.py sadl/sizing/bias.py designs/dac8/layout.py designs/dac8/switch_layout.py \
+	designs/dac8/bias_layout.py $(SIZING) designs/dac8/targets.toml
 NETLIST_SH := designs/dac8/xschem/netlist.sh
 CORNERS := tt ss_hot ff_cold
 
@@ -60,7 +61,7 @@ schematics: | $(STAMP)
 	$(PY) designs/dac8/xschem/bias.py
 
 # Rewrites the committed pictures of doc/primitives.md and doc/design.md.
-PICTURES := $(SADL_CELLS) dac8_array dac8_load $(SWITCH_CELLS)
+PICTURES := $(SADL_CELLS) dac8_array dac8_load $(SWITCH_CELLS) dac8_bias
 pictures: $(PICTURES:%=build/gds/%.gds) | $(STAMP)
 	$(PY) doc/pictures.py $(PICTURES)
 

@@ -843,6 +843,42 @@ The row that the top places, by this drawing (the top itself is not drawn yet):
 | top edge | each cell's D (Metal2), towards the user's decoder |
 | VSS, VDD | Metal5 spines at each cell's edges, 0.22 um from the neighbour's |
 
+## Bias layout
+
+designs/dac8/bias_layout.py draws dac8_bias from the device table of sadl.sizing.bias and the
+MiM units of [bias]. The replica's eight units sit on 2 x 4 positions inside a ring of 16 dummy
+units, drawn by sadl.primitives.unit_array on the array's own pitch, so the replica sees the same
+neighbours as a unit of dac8_array. The sink unit MK1 and the copy unit MC1 stand in a column
+right of the ring, with the VCAS diode MD, the level shift ML and a ptap1 below them, each pin on
+a Metal3 lane of its net. Above them is the PMOS row: MPD between the two halves of MPF (8
+fingers each), all gates on one poly bar, on one well with its ntap1.
+
+The MiM decoupling is a cap_cmim_array of CC (8 units on VCAS) and CB (4 units on VBIAS), 18 x
+18 um each, on 4 x 3 positions (the columns CC, CB, CC) inside a ring of 18 dummy units with both
+plates on VSS. The array covers the whole cell and the transistors lie under its upper left
+corner. VBIAS, VCAS and IREF leave the replica's collectors on Metal3 lines that run under the
+top rows of the array to the right edge, and Via3 joins the VCAS and VBIAS lines to the array's
+Metal4 lanes of CC and CB where they cross.
+
+![dac8_bias](images/dac8_bias.png)
+
+| port | metal | where (um, from the lower left corner) |
+| --- | --- | --- |
+| IREF | Metal3 | right edge, line 1.0 um wide, y 113.9 to 114.9 |
+| VCAS | Metal3 | right edge, line 2.0 um wide, y 115.5 to 117.5 |
+| VBIAS | Metal3 | right edge, line 2.0 um wide, y 118.1 to 120.1 |
+| VSS | Metal3 | rail along the bottom edge, y 0 to 1.4 |
+| VDD | Metal3 | rail along the top edge, y 123.4 to 124.8 |
+
+The cell is 114.28 x 124.80 um (14,262 um2). The ring of dummy MiM units sets that size: the
+twelve units alone on the same pitch would take about 68 x 83 um, and the transistors with their
+lines about 62 x 39 um. The schematic holds what the layout draws: 26 unit tiles, each with its
+ptap1, one more ptap1 beside MD, the 18 dummy MiM units as one cap_cmim of m = 18, and the PMOS
+on the net well, which the ntap1 ties to VDD, because the kit's LVS deck takes the well as a net
+of its own.
+tests/test_bias_layout.py holds the pins, the outline, the replica's centroid read back from the
+GDS and these counts.
+
 ## Rules for parts not built yet
 
 Static bench. The cell-sum method adds single-cell currents, so it cannot see a current loss that
