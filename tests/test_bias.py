@@ -79,7 +79,8 @@ def test_sizing_json_carries_what_the_table_gives():
 
 def test_schematic_netlist_equals_sizing():
     found = read_devices(ROOT / "build" / "netlist" / f"{bias.CELL}.spice", bias.CELL)
-    live = {name: device for name, device in found.items() if not name.startswith("MX")}
+    # the dummy units and dummy MiM units of the rings are the layout's, not the sizing's
+    live = {name: device for name, device in found.items() if not name.startswith(("MX", "CX"))}
     assert size_mismatches(live, SIZING["cells"][bias.CELL]) == []
 
 

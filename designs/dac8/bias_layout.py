@@ -1,6 +1,7 @@
-"""Layout of dac8_bias. The replica's eight units sit in a ring of dummy units at the left, with
-the sink and copy units, the level shift and the VCAS diode in a column beside the ring and the
-PMOS feed mirror above them. VBIAS, VCAS and IREF leave on wide Metal3 lines to the right edge."""
+"""Layout of dac8_bias. The replica's eight units sit in a ring of dummy units, with the sink and
+copy units, the level shift and the VCAS diode in a column beside the ring and the PMOS feed
+mirror above them, all under the upper left corner of the MiM array. VBIAS, VCAS and IREF leave
+on wide Metal3 lines under the array's top rows to the right edge."""
 
 import math
 from dataclasses import dataclass
@@ -17,7 +18,7 @@ LINE_END = 0.15
 LANE_PITCH = 0.5
 # Metal3 lanes of the hand-wired column, left to right
 LANES = ("VSS", "VBIAS", "VCAS", "IREF", "pg")
-# wide lines from the collectors to the pins, (width, gap below); VBIAS lowest
+# widths of the lines from the collectors to the pins, IREF lowest
 LINES = {"VBIAS": 2.0, "VCAS": 2.0, "IREF": 1.0}
 LINE_GAP = 0.6
 RAIL_W = 1.4
