@@ -896,8 +896,8 @@ def _cmim_checks(tech, members, w, l, pattern, dummies, nets, dummy_net, rows, c
             raise PrimitiveError(f"member {name} needs a whole count of 1 or more units, not {count!r}")
     if pattern != "centroid" and not isinstance(pattern, (list, tuple)):
         raise PrimitiveError(f"pattern must be 'centroid' or a grid of member names, not {pattern!r}")
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
-        raise PrimitiveError(f"the array needs a ring of dummy units one or more wide, not {dummies!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise PrimitiveError(f"the ring of dummy units must be a whole number of units wide, not {dummies!r}")
     for name, value in (("rows", rows), ("columns", columns)):
         if value is not None and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
             raise PrimitiveError(f"{name} must be a whole number of 1 or more, not {value!r}")
@@ -946,10 +946,11 @@ def cmim_pattern(members, pattern="centroid", dummies=1, rows=None, columns=None
     """The grid that cap_cmim_array draws for these arguments, ring included, row 0 at the bottom."""
     if not isinstance(members, dict) or not members:
         raise PrimitiveError(f"members must map each capacitor to its unit count, not {members!r}")
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
-        raise PrimitiveError(f"the array needs a ring of dummy units one or more wide, not {dummies!r}")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise PrimitiveError(f"the ring of dummy units must be a whole number of units wide, not {dummies!r}")
     try:
-        return patterns.with_dummy_ring(_cmim_grid(members, pattern, rows, columns), dummies)
+        grid = _cmim_grid(members, pattern, rows, columns)
+        return patterns.with_dummy_ring(grid, dummies) if dummies else grid
     except patterns.PatternError as error:
         raise PrimitiveError(str(error)) from None
 
@@ -965,7 +966,8 @@ def _cmim_probe(cell, tech, w, l):
 def cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, nets=None, dummy_net="VSS",
                    rows=None, columns=None, x=0.0, y=0.0, label=True):
     """Unit MiM capacitors of w x l um on a grid: the members in a common centroid inside a ring of
-    dummy units, each member's top and bottom plates routed to pins of their own nets.
+    dummy units, each member's top and bottom plates routed to pins of their own nets. dummies = 0
+    leaves the ring out, for decoupling, where the units need not match.
 
     members maps each capacitor to its unit count, nets maps it to (top net, bottom net) (default
     NAMET and NAMEB). Members may share a bottom net, and a bottom net may be the dummy net; top

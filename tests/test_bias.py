@@ -44,7 +44,7 @@ def test_feed_carries_one_finger_a_diode_finger():
     found = devices()
     assert found["MPF"].ng == found["MD"].ng == TABLE["diode_fingers"]
     assert found["MPF"].w / found["MPF"].ng == pytest.approx(found["MPD"].w / found["MPD"].ng)
-    assert (found["MPF"].drain, found["MPF"].gate, found["MPF"].body) == ("VCAS", "pg", "VDD")
+    assert (found["MPF"].drain, found["MPF"].gate, found["MPF"].body) == ("VCAS", "pg", bias.WELL)
     assert (found["MD"].drain, found["MD"].gate, found["MD"].source) == ("VCAS", "VCAS", "VSS")
 
 

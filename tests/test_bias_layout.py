@@ -194,10 +194,10 @@ def test_schematic_counts_agree_with_layout(layout, writer, drawing, generator):
     assert ties["ntap1"] == placed["ntap1"]
     assert writer.UNIT_TAPS + 1 == placed["ptap1"]
 
-    # MiM units: members and the ring's dummies
-    assert (writer.MIM_ROWS, writer.MIM_COLUMNS) == (drawing.MIM_ROWS, drawing.MIM_COLUMNS)
-    dummy = writer.mim_dummies(mims)
-    assert placed["cmim"] == sum(count for *_rest, count in mims) + dummy[-1]
+    # MiM units: members and the ring's dummies (CX) where there is a ring
+    assert (bias.MIM_ROWS, bias.MIM_COLUMNS, bias.MIM_RING) == (
+        drawing.MIM_ROWS, drawing.MIM_COLUMNS, drawing.MIM_DUMMIES)
+    assert placed["cmim"] == sum(count for *_rest, count in mims)
 
 
 def test_lvs_netlist_counts(layout):

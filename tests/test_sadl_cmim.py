@@ -108,7 +108,10 @@ def _refusals(tech):
         "pattern": (dict(members=pair, w=5.0, l=5.0, pattern="spiral"),
                     "pattern must be 'centroid' or a grid of member names, not 'spiral'"),
         "pattern of other counts": (dict(members=pair, w=5.0, l=5.0, pattern=[["A", "B", "B"]]), "not the members"),
-        "no ring": (dict(members=pair, w=5.0, l=5.0, dummies=0), "a ring of dummy units one or more wide, not 0"),
+        "negative ring": (dict(members=pair, w=5.0, l=5.0, dummies=-1),
+                          "ring of dummy units must be a whole number of units wide, not -1"),
+        "fractional ring": (dict(members=pair, w=5.0, l=5.0, dummies=0.5),
+                            "ring of dummy units must be a whole number of units wide, not 0.5"),
         "shared top": (dict(members=pair, w=5.0, l=5.0, nets={"A": ("X", "AB"), "B": ("X", "BB")}),
                        "must differ from each other"),
         "top on a bottom": (dict(members=pair, w=5.0, l=5.0, nets={"A": ("BB", "AB")}), "must differ"),
@@ -124,7 +127,7 @@ def _refusals(tech):
 REFUSALS = [
     "narrow", "short", "least area", "greatest area", "off grid", "no room for the tabs", "empty", "no mapping",
     "zero", "negative", "fraction", "true", "dummy member", "odd counts", "two odd counts on a centre",
-    "grid that does not fit", "rows that do not fit", "pattern", "pattern of other counts", "no ring", "shared top",
+    "grid that does not fit", "rows that do not fit", "pattern", "pattern of other counts", "negative ring", "fractional ring", "shared top",
     "top on a bottom", "top on the dummies", "stranger's nets", "one net", "no dummy net", "off the drawing grid"]
 
 
@@ -300,6 +303,20 @@ def test_channels_take_the_busiest_column_wherever_it_stands(tech, tmp_path, gri
         assert units[position.box] == expected
     lefts = sorted({round(p.box.left, 3) for p in placed.positions})
     assert len({round(b - a, 3) for a, b in zip(lefts, lefts[1:])}) == 1
+
+
+def test_no_ring_draws_the_members_alone(tech, tmp_path):
+    # decoupling: two tops on one bottom net, no dummy units
+    layout = devices.new_layout(tech)
+    top = layout.create_cell("probe")
+    nets = {"B": ("VBIAS", "VSS"), "C": ("VCAS", "VSS")}
+    placed = primitives.cap_cmim_array(top, tech, {"B": 2, "C": 4}, 5.0, 5.0, nets=nets, dummies=0)
+    assert not any(p.member == patterns.DUMMY for p in placed.positions)
+    assert len(placed.positions) == 6
+    units = _nets_of_units(devices.write_gds(layout, top, tmp_path / "probe.gds"), tech)
+    for position in placed.positions:
+        assert units[position.box] == nets[position.member]
+    assert set(placed.terminals) == {"VBIAS", "VCAS", "VSS"}
 
 
 def test_labels_on_pins(built, tech):

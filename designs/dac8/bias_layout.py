@@ -23,8 +23,8 @@ LINES = {"VBIAS": 2.0, "VCAS": 2.0, "IREF": 1.0}
 LINE_GAP = 0.6
 RAIL_W = 1.4
 STRAP_W = 1.0
-# MiM array of 4 x 3 members inside its ring of dummies, its upper edge this far above the lines
-MIM_ROWS, MIM_COLUMNS = 4, 3
+# MiM array of the device table's grid, its upper edge this far above the lines
+MIM_ROWS, MIM_COLUMNS, MIM_DUMMIES = bias_sizing.MIM_ROWS, bias_sizing.MIM_COLUMNS, bias_sizing.MIM_RING
 MIM_CLEAR = 0.2
 # the PMOS row: Activ gap between the three PCells, the Activ's bottom above the row's frame
 PMOS_GAP = 0.42
@@ -317,9 +317,11 @@ def _decoupling(b, line_y):
     lanes, and the rails below and above it. Returns the array, the VSS and VDD rails and the
     right edge."""
     tech, layout = b.tech, b.layout
-    members = {name: count for name, _net, _side, count in b.mims}
-    nets = {name: (net, "VSS") for name, net, _side, _count in b.mims}
-    side = {side for _name, _net, side, _count in b.mims}
+    # the ring's dummy units (CX) are the primitive's own
+    live = [mim for mim in b.mims if mim[0] != "CX"]
+    members = {name: count for name, _net, _side, count in live}
+    nets = {name: (net, "VSS") for name, net, _side, _count in live}
+    side = {side for _name, _net, side, _count in live}
     if len(side) != 1:
         raise LayoutError(f"the MiM units differ in size: {sorted(side)}")
     side = side.pop()
@@ -327,7 +329,7 @@ def _decoupling(b, line_y):
     # a probe at the origin gives the array's frame and the height of its upper edge
     probe = layout.create_cell("bias_mim_probe")
     placed = primitives.cap_cmim_array(probe, tech, members, side, side, nets=nets, dummy_net="VSS",
-                                       rows=MIM_ROWS, columns=MIM_COLUMNS, label=False)
+                                       dummies=MIM_DUMMIES, rows=MIM_ROWS, columns=MIM_COLUMNS, label=False)
     frame = probe.dbbox()
     array_top = max(p.box.top for p in placed.positions) + tech.cmim.bottom_enclosure
     layout.delete_cell(probe.cell_index())
@@ -336,17 +338,21 @@ def _decoupling(b, line_y):
 
     before = b.metal("Via3")
     mims = primitives.cap_cmim_array(b.cell, tech, members, side, side, nets=nets, dummy_net="VSS",
-                                     rows=MIM_ROWS, columns=MIM_COLUMNS, x=x, y=y, label=False)
+                                     dummies=MIM_DUMMIES, rows=MIM_ROWS, columns=MIM_COLUMNS, x=x, y=y, label=False)
     cuts = b.metal("Via3") - before
     lanes = b.metal("Metal4")
     cut = tech.rule("Vn_a")
     pitch = cut + tech.rule("Vn_b1")
     for net in ("VCAS", "VBIAS"):
         _metal, collector = mims.terminals[net]
+        # only lanes over the line, which starts at the net's lane of the hand-wired column; the
+        # array's collector joins the others
+        start = b.lane_x[net] + TRACK / 2 + cut
         xs = sorted({round(c.bbox().center().x * layout.dbu, 4) for c in cuts.each()
                      if collector.contains(c.bbox().center().to_dtype(layout.dbu))})
+        xs = [lane for lane in xs if lane >= start]
         if not xs:
-            raise LayoutError(f"no Metal4 lane of {net} in the MiM array")
+            raise LayoutError(f"no Metal4 lane of {net} in the MiM array over its line")
         low, high = line_y[net]
         count = int((high - low - 2 * 0.1 - cut) / pitch) + 1
         for lane in xs:

@@ -11,12 +11,18 @@ diode's V_GS is VCAS, sized to sit in the middle of sizing.json's window at ss_h
 
 from dataclasses import dataclass
 
+from sadl import patterns
 from sadl.sizing.switch import Device
 
 CELL = "dac8_bias"
 PORTS = [("IREF", "inout"), ("VBIAS", "out"), ("VCAS", "out"), ("VDD", "inout"), ("VSS", "inout")]
 KEYS = ["replica_units", "sink_units", "copy_units", "shift_w_um", "shift_l_um", "diode_w_um", "diode_l_um",
         "diode_fingers", "mim_um", "vcas_mims", "vbias_mims"]
+# the MiM units on MIM_ROWS x MIM_COLUMNS positions; decoupling needs no matching, so no ring of
+# dummy units around them
+MIM_ROWS, MIM_COLUMNS, MIM_RING = 4, 3, 0
+# The kit's LVS deck takes the PMOS well as a net of its own, which an ntap1 ties to VDD.
+WELL = "well"
 COUNTS = ["replica_units", "sink_units", "copy_units", "diode_fingers", "vcas_mims", "vbias_mims"]
 
 
@@ -60,14 +66,14 @@ def iref_a(table, unit_a):
 
 def devices(table, unit, feed_w, feed_l):
     """Devices of dac8_bias as D, G, S, B nets and sizes in um. Every NMOS body is sub, every
-    PMOS body VDD."""
+    PMOS body the well."""
     size = read_table(table)
 
     def nmos(name, drain, gate, source, w, l, ng=1):
         return Device(name, "nmos", drain, gate, source, "sub", w, l, ng)
 
     def pmos(name, drain, gate, w, l, ng=1):
-        return Device(name, "pmos", drain, gate, "VDD", "VDD", w, l, ng)
+        return Device(name, "pmos", drain, gate, "VDD", WELL, w, l, ng)
 
     def stack(name, drain, cascode_gate):
         middle = f"x{name[1:].lower()}"
@@ -92,14 +98,20 @@ def devices(table, unit, feed_w, feed_l):
 
 
 def mims(table):
-    """MiM decoupling to VSS as (name, top net, side in um, count)."""
+    """MiM decoupling to VSS as (name, top net, side in um, count), the ring's dummy units last as
+    CX with both plates on VSS where there is a ring."""
     size = read_table(table)
-    return [("CC", "VCAS", size["mim_um"], size["vcas_mims"]), ("CB", "VBIAS", size["mim_um"], size["vbias_mims"])]
+    found = [("CC", "VCAS", size["mim_um"], size["vcas_mims"]), ("CB", "VBIAS", size["mim_um"], size["vbias_mims"])]
+    if MIM_RING:
+        grid = patterns.with_dummy_ring(patterns.centroid_grid({name: count for name, _, _, count in found},
+                                                               MIM_ROWS, MIM_COLUMNS), MIM_RING)
+        found.append(("CX", "VSS", size["mim_um"], sum(row.count(patterns.DUMMY) for row in grid)))
+    return found
 
 
 def sizes(table, unit, feed_w, feed_l):
     """{device: {"w", "l", "ng"}} and {mim: {"w", "l", "m"}} as sizing.json carries them."""
     found = {device.name: {"w": round(device.w, 6), "l": device.l, "ng": device.ng}
              for device in devices(table, unit, feed_w, feed_l)}
-    found.update({name: {"w": side, "l": side, "m": count} for name, _, side, count in mims(table)})
+    found.update({name: {"w": side, "l": side, "m": count} for name, _, side, count in mims(table) if name != "CX"})
     return found

@@ -4,13 +4,11 @@ the unit and feed sizes of sizing.json. `make sizing` reruns it."""
 import json
 import sys
 import tomllib
-from dataclasses import replace
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from sadl import patterns  # noqa: E402
 from sadl.sizing import bias  # noqa: E402
 from sadl.sizing.switch import Device  # noqa: E402
 from sadl.xschem import _label, mos_schematic  # noqa: E402
@@ -23,23 +21,14 @@ CMIM = "sg13g2_pr/cap_cmim.sym"
 REPLICA_ROWS, REPLICA_COLUMNS = 2, 4
 RING_ROWS, RING_COLUMNS = REPLICA_ROWS + 2, REPLICA_COLUMNS + 2
 DUMMY_UNITS = RING_ROWS * RING_COLUMNS - REPLICA_ROWS * REPLICA_COLUMNS
-# The MiM units sit on MIM_ROWS x MIM_COLUMNS positions inside a ring of dummy units, both
-# plates of each dummy on VSS.
-MIM_ROWS, MIM_COLUMNS = 4, 3
 # One ptap1 in every unit tile, one beside the diode and level shift, and one ntap1 for the
 # PMOS well, as the layout draws them.
 UNIT_TAPS = RING_ROWS * RING_COLUMNS + 2
-# The kit's LVS deck takes the well as a net of its own, which the ntap1 ties to VDD.
-WELL = "well"
 
 
 def ties():
     found = [(f"R{index + 1}", "VSS", "sub", "ptap1") for index in range(UNIT_TAPS + 1)]
-    return found + [(f"R{UNIT_TAPS + 2}", "VDD", WELL, "ntap1")]
-
-
-def on_well(device):
-    return replace(device, body=WELL) if device.kind == "pmos" else device
+    return found + [(f"R{UNIT_TAPS + 2}", "VDD", bias.WELL, "ntap1")]
 
 
 def dummies(unit):
@@ -49,14 +38,6 @@ def dummies(unit):
         found += [Device(f"MX{index}S", "nmos", f"xx{index}", "VSS", "VSS", "sub", unit.source_w, unit.source_l),
                   Device(f"MX{index}C", "nmos", "VSS", "VSS", f"xx{index}", "sub", unit.cascode_w, unit.cascode_l)]
     return found
-
-
-def mim_dummies(mims):
-    """The dummy MiM units of the ring as one entry of (name, top net, side, count)."""
-    members = {name: count for name, _top, _side, count in mims}
-    grid = patterns.with_dummy_ring(patterns.centroid_grid(members, MIM_ROWS, MIM_COLUMNS))
-    sides = {side for _name, _top, side, _count in mims}
-    return ("CX", "VSS", sides.pop(), sum(row.count(patterns.DUMMY) for row in grid))
 
 
 def mim_lines(mims, below, labels):
@@ -74,12 +55,10 @@ def mim_lines(mims, below, labels):
 def text(sizing, table):
     cells = sizing["cells"]["dac8_unit"]
     unit = bias.Unit(cells["M1"]["w"], cells["M1"]["l"], cells["M2"]["w"], cells["M2"]["l"])
-    devices = [on_well(device) for device in bias.devices(table, unit, sizing["feed"]["w_um"], sizing["feed"]["l_um"])]
-    devices += dummies(unit)
+    devices = bias.devices(table, unit, sizing["feed"]["w_um"], sizing["feed"]["l_um"]) + dummies(unit)
     body = mos_schematic(bias.PORTS, devices, ties())
     below = ((len(devices) + 11) // 12 + (len(ties()) + 11) // 12 + 1) * 200
-    mims = bias.mims(table)
-    return body + "\n".join(mim_lines(mims + [mim_dummies(mims)], below, 100000)) + "\n"
+    return body + "\n".join(mim_lines(bias.mims(table), below, 100000)) + "\n"
 
 
 def write(folder=HERE, sizing=SIZING, targets=TARGETS):

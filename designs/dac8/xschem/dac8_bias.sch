@@ -923,12 +923,3 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 500 1770 0 0 {name=l100003 sig_type=std_logic lab=VBIAS}
 C {devices/lab_pin.sym} 500 1830 0 0 {name=l100004 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CX
-model=cap_cmim
-w=18e-6
-l=18e-6
-m=18
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 700 1770 0 0 {name=l100005 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 1830 0 0 {name=l100006 sig_type=std_logic lab=VSS}
