@@ -22,7 +22,9 @@ LANES = ("VSS", "VBIAS", "VCAS", "IREF", "pg")
 LINES = {"VBIAS": 2.0, "VCAS": 2.0, "IREF": 1.0}
 LINE_GAP = 0.6
 RAIL_W = 1.4
-STRAP_W = 1.0
+STRAP_W = 2.0
+# the replica's supply tracks as wide as dac8_array's, so its sources sit as near VSS as the array's
+SUPPLY_W = 0.8
 # MiM array of the device table's grid, its upper edge this far above the lines
 MIM_ROWS, MIM_COLUMNS, MIM_DUMMIES = bias_sizing.MIM_ROWS, bias_sizing.MIM_COLUMNS, bias_sizing.MIM_RING
 MIM_CLEAR = 0.2
@@ -180,7 +182,7 @@ def draw(layout, tech, unit, table, mims):
     # replica group inside its dummy ring
     grid = patterns.unit_array({"R": REPLICA_ROWS * REPLICA_COLUMNS}, REPLICA_ROWS, REPLICA_COLUMNS, ring=1)
     group = primitives.unit_array(cell, tech, unit, grid, outputs={"R": "IREF"}, spacing=SPACING,
-                                  x=b.gx, y=b.gy, label=False)
+                                  supply_width=SUPPLY_W, x=b.gx, y=b.gy, label=False)
     collectors = {net: box for net, (_metal, box) in group.terminals.items()}
 
     # hand-wired column right of the ring: lanes, then from the bottom the diode and level shift,
@@ -201,7 +203,15 @@ def draw(layout, tech, unit, table, mims):
         b.reach(stripe, vss_top)
     tap = devices.place(cell, tech, "ptap1", b.g(diode.activ.right + 0.5), b.g(vss.bottom - 0.12)).box("B")
     b.rect("Metal1", vss.right, vss.bottom, tap.left + 0.1, vss.top)
-    b.stub(diode.stripes[0].center().x, vss.center().y, "VSS")
+    # MD's 16 LSB return straight down to the floor rail on Metal2, not along the VSS lane
+    cut = max(rule("V1_a"), rule("Vn_a"))
+    pitch = cut + max(rule("V1_b"), rule("Vn_b"))
+    drop = b.rect("Metal2", vss.left, 0.0, vss.right, vss.top)
+    for index in range(int((vss.width() - 2 * 0.1 - cut) / pitch) + 1):
+        x = b.g(vss.left + 0.1 + cut / 2 + index * pitch)
+        b.via(1, x, vss.center().y)
+        b.via(2, x, RAIL_W / 2)
+    b.md_floor = drop.right
     b.stub(b.g(vcas.center().x), vcas.center().y, "VCAS")
 
     # ML: drain up to its gate, source on VBIAS
@@ -229,13 +239,16 @@ def draw(layout, tech, unit, table, mims):
     right = b.mos("pmos", mpf.w / mpf.ng, mpf.l, mpf.ng // 2, middle.activ.right + PMOS_GAP, y)
     rows = (left, middle, right)
     implant = rule("pSD_c")
-    b.rect("pSD", left.activ.left - implant, left.activ.bottom - 0.3, right.activ.right + implant, left.activ.top + 0.3)
+    b.rect("pSD", left.activ.left - implant, left.activ.bottom - 0.3, right.activ.right + implant,
+           max(mos.activ.top for mos in rows) + 0.3)
     gates = [gate for mos in rows for gate in mos.gates]
     pg = b.gate_bar(gates, "bottom", left.activ)
     b.rect("Metal1", b.lane_x["pg"] - 0.15, pg.bottom, pg.left, pg.top)
     b.stub(b.lane_x["pg"], pg.center().y, "pg")
     b.reach(middle.stripes[1], pg.top)
-    vdd_bottom = left.activ.top + rule("M1_b")
+    # MPD's finger may be taller than MPF's
+    tallest = max(mos.activ.top for mos in rows)
+    vdd_bottom = tallest + rule("M1_b")
     vdd = b.rect("Metal1", left.stripes[0].left, vdd_bottom, right.stripes[-1].right, vdd_bottom + 0.62)
     for stripe in left.stripes[0::2] + middle.stripes[:1] + right.stripes[0::2]:
         b.reach(stripe, vdd_bottom)
@@ -250,7 +263,7 @@ def draw(layout, tech, unit, table, mims):
     # the well and its ntap1 over MPD
     ntap = devices.footprint(layout, tech, "ntap1")
     tap_x = b.g(middle.activ.center().x - ntap.center().x)
-    tap_y = b.g(left.activ.top + 0.55)
+    tap_y = b.g(tallest + 0.55)
     well_tap = devices.place(cell, tech, "ntap1", tap_x, tap_y).box("B")
     if well_tap.bottom > vdd.top:
         b.rect("Metal1", well_tap.left, vdd.top - 0.1, well_tap.right, well_tap.bottom + 0.1)
@@ -282,7 +295,7 @@ def draw(layout, tech, unit, table, mims):
     for y, reach in [(y, b.gx + 1.0) for y in tracks] + [(supply.center().y, supply.left + TRACK)]:
         b.hline("Metal2", strap_x, reach, y)
         b.via(2, strap_x, y)
-    b.rect("Metal3", 0.0, floor[0], b.lane_x["VSS"] + 0.5, floor[1])
+    floor_rail = b.rect("Metal3", 0.0, floor[0], max(b.lane_x["VSS"] + 0.5, b.md_floor), floor[1])
 
     # MiM decoupling: the array's top plates reach the lines through its Metal4 lanes, which
     # cross them under the upper rows
@@ -303,7 +316,9 @@ def draw(layout, tech, unit, table, mims):
     for net, (low, high) in line_y.items():
         b.rect("Metal3", b.lane_x[net] - TRACK / 2, low, east, high)
         route.pin(cell, tech, "Metal3", db.DBox(east - 1.0, low, east, high), net)
-    for net, box in (("VSS", vss_rail), ("VDD", vdd_rail)):
+    # VSS's pin on the rail under the transistors, where its current flows; the MiM array's
+    # rail carries none
+    for net, box in (("VSS", floor_rail), ("VDD", vdd_rail)):
         route.pin(cell, tech, "Metal3", box, net)
 
     # the outline's lower-left corner at the origin
