@@ -17,7 +17,10 @@ TRACK = 0.2
 LINE_END = 0.15
 LANE_PITCH = 0.5
 # Metal3 lanes of the hand-wired column, left to right
-LANES = ("VSS", "VBIAS", "VCAS", "IREF", "pg")
+# VCASF carries the feed's current from MPF to the diode MD. VCAS takes the diode's gate to the
+# line with no current in it, so the pin reads MD's V_GS and not the feed's IR drop (4.8 mV at
+# 160 uA when the two shared one lane).
+LANES = ("VSS", "VBIAS", "VCAS", "IREF", "pg", "VCASF")
 # widths of the lines from the collectors to the pins, IREF lowest
 LINES = {"VBIAS": 2.0, "VCAS": 2.0, "IREF": 1.0}
 LINE_GAP = 0.6
@@ -213,6 +216,7 @@ def draw(layout, tech, unit, table, mims):
         b.via(2, x, RAIL_W / 2)
     b.md_floor = drop.right
     b.stub(b.g(vcas.center().x), vcas.center().y, "VCAS")
+    b.stub(b.g(vcas.right - 0.3), vcas.center().y, "VCASF")
 
     # ML: drain up to its gate, source on VBIAS
     ml = b.table["ML"]
@@ -256,9 +260,9 @@ def draw(layout, tech, unit, table, mims):
     level = left.activ.center().y
     for stripe in drains:
         b.draw.via1(stripe.center().x, level)
-    b.hline("Metal2", b.lane_x["VCAS"], drains[-1].center().x, level)
-    b.via(2, b.lane_x["VCAS"], level)
-    b.points["VCAS"].append(level)
+    b.hline("Metal2", min(b.lane_x["VCASF"], drains[0].center().x), drains[-1].center().x, level)
+    b.via(2, b.lane_x["VCASF"], level)
+    b.points["VCASF"].append(level)
 
     # the well and its ntap1 over MPD
     ntap = devices.footprint(layout, tech, "ntap1")
