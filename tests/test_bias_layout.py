@@ -101,14 +101,18 @@ def test_bias_lines_are_wide(layout, tech, drawing):
         assert drawing.LINES[net] >= 2.0
 
 
-def test_rails_along_bottom_and_top(layout, tech):
+def test_vdd_along_the_top_and_vss_under_the_transistors(layout, tech):
     outline = layout.top_cell().dbbox()
     pins = _pins(layout, tech)
     vss, vdd = pins["VSS"][1], pins["VDD"][1]
-    for box in (vss, vdd):
-        assert (box.left, box.right) == pytest.approx((outline.left, outline.right))
-    assert vss.bottom == pytest.approx(outline.bottom)
+    assert (vdd.left, vdd.right) == pytest.approx((outline.left, outline.right))
     assert vdd.top == pytest.approx(outline.top)
+
+    # VSS's pin on the rail under the replica and the diode, where the current returns
+    assert vss.left == pytest.approx(outline.left)
+    assert outline.left < vss.right < outline.right
+    units = [item.dbbox() for item in layout.top_cell().each_inst() if item.cell.name.startswith("dac8_unit")]
+    assert units and vss.top < min(box.bottom for box in units)
 
 
 def _replica(layout, tech):
