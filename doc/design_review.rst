@@ -6,7 +6,8 @@ severity, the fix (or the reason there is none yet) and the test or run that cov
 come from the review of the plan, R9 to R12 from the review of the first cells and of the
 changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the demo cells of
 the matching primitives and the source array, R13 and R14 from the review of the plan for
-the switch, bias and load cells (with R15 and R16, the switch cells' own), R20 and R23 from the
+the switch, bias and load cells (with R15 and R16, the switch cells' own, and R17 with its note,
+the bias cell's), R20 and R23 from the
 review of the plan for the top, and R24 from the review of the error-budget sizing. S1 came out
 of the switch cells' design, S2 and S3 of their second drawing. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
@@ -189,6 +190,31 @@ a check or a run, and low where it bears on the next release only.
        tests/test_vcas_window.py (each edge on the cells' netlists reads 50 mV within 1 mV),
        tests/test_sizing.py (budget out of range, a 200 mV margin refused). The bias and switch
        rows that take their limits from the budget come with those cells.
+   * - R17 the bias Monte Carlo row measures the unit's mismatch
+     - With the bias bench feeding one extracted unit, the unit's own 1.55 percent at ff_cold
+       and the replica's 0.57 percent make about 1.65 percent, so all 40 samples fall within 3
+       percent only about 6 percent of the time, whatever the bias does.
+     - high
+     - The full-scale rows run on a bench of their own (bias_array) where dac8_bias feeds the
+       extracted dac8_array, every output held at the full-scale S level, so the array's own
+       part averages to about 0.1 percent over 255 units and the row reads the bias.
+     - Rows bias_full_scale (three corners) and bias_full_scale_mc (40 fixed seeds at ff_cold)
+       of `signoff run signoff/dac8.toml` on the extracted cells: -0.93, -0.98 and -0.75 percent at tt, ss_hot and ff_cold, and over the
+       40 seeds a sigma of 0.54 percent and -1.95 to +0.67 percent, on 2026-12-21
+       (doc/design.md, Bias cell).
+   * - R17, note: the replica's cascode is not saturated with VBIAS at its drain
+     - With VBIAS taken from the replica cascode's drain, the cascode sees VBIAS - V_X = 72 mV
+       at ss_hot (sizing.json: 0.350 and 0.278 V) against a V_DSAT near 146 mV, so the replica's
+       V_X is not the array's.
+     - medium
+     - A level-shift device ML between the replica's drains (the IREF pin) and VBIAS, its
+       current drawn by a sink unit, lifts the drains a V_GS above VBIAS (doc/design.md, Bias
+       cell).
+     - The bias bench's replica_margin_mv, a shadow of the replica's cascode at the IREF pin,
+       VCAS and the unit's V_X, read 400, 359 and 398 mV of V_DS - V_DSAT at tt, ss_hot and
+       ff_cold in `signoff sim signoff/dac8.toml bias` on the extracted cells on 2026-12-21.
+       The rows bias_unit_low and bias_unit_high hold the unit current that follows from it:
+       9.99 to 10.05 uA at 1.08 and 1.32 V (doc/design.md, Bias cell).
    * - R20 RC netlists carry 27 C metal at every corner
      - Magic writes extracted wiring as plain resistors and `signoff` extracts one netlist for
        all corners, while the kit's Rparasitic has TC1 = 3.53e-3 /K. At 125 C the worst lane's

@@ -51,10 +51,10 @@ RAMP_S = 1e-6
 RECORD_S = 6e-6
 SWITCH_AT_S = 2e-9
 EDGE_S = 50e-12
-SIMULATION = ["crest_vcas_f", "crest_vbias_f", "iu_low_ua", "iu_high_ua", "i_top_ua", "vbias_v", "vcas_v", "s_v", "k_s", "transfer_s",
+SIMULATION = ["crest_vcas_f", "crest_vbias_f", "replica_margin_mv", "iu_low_ua", "iu_high_ua", "i_top_ua", "vbias_v", "vcas_v", "s_v", "k_s", "transfer_s",
               "c_gd_f", "c_cascode_f", "c_source_f", "gm_diode_s", "z_vcas_ohm", "z_vbias_ohm",
               "c_vcas_f", "c_vbias_f", "line_a_vs", "line_b_vs", "swing_v"]
-FIGURES = ["unit_low_ua", "unit_high_ua", "compression_pct", "vbias_v", "vcas_v", "vcas_margin_mv",
+FIGURES = ["unit_low_ua", "unit_high_ua", "compression_pct", "vbias_v", "vcas_v", "vcas_margin_mv", "replica_margin_mv",
            "z_vcas_ohm", "z_vcas_hand_ohm", "z_vbias_ohm", "c_mim_vcas_pf", "c_mim_vcas_hand_pf",
            "r_line_ohm", "c_line_pf", "q_out_aq", "q_out_sim_aq", "h3_dbc", "h3_sim_dbc", "h3_bare_dbc", "startup_us"]
 HAND = ["vbias_hand_v", "vcas_hand_v"]
@@ -126,6 +126,8 @@ def netlist(unit, diode, vdd, startup=False):
         "Bcg cg 0 V = v(vcasf)",
         "Bcs cs 0 V = v(xunit.mid)",
         f"XSC cd cg cs 0 {NMOS} w={unit['M2']['w']}u l={unit['M2']['l']}u ng=1 m=1",
+        "Brd rd 0 V = v(iref)",
+        f"XSR rd cg cs 0 {NMOS} w={unit['M2']['w']}u l={unit['M2']['l']}u ng=1 m=1",
         "Bsd sd 0 V = v(xunit.mid)",
         f"XSS sd vbias 0 0 {NMOS} w={unit['M1']['w']}u l={unit['M1']['l']}u ng=1 m=1",
         "Izc 0 vcas dc 0 ac 0",
@@ -155,10 +157,11 @@ def deck(unit, diode, vdd, wiring):
         f"let c_source_f = @n.xss.n{NMOS}[cgg]",
         f"let c_gd_f = @n.xsc.n{NMOS}[cgd] + @n.xsc.n{NMOS}[cgdol]",
         f"let gm_diode_s = @n.xsd.n{NMOS}[gm] + @n.xsd.n{NMOS}[gds]",
+        f"let replica_margin_mv = @n.xsr.n{NMOS}[vsat] * 1000",
         "let i2 = -i(Vop2)",
         "set s_vs = \"$&s_v\"",
         "set i2s = \"$&i2\"",
-        "print iu_low_ua vbias_v vcas_v s_v c_gd_f c_cascode_f c_source_f gm_diode_s",
+        "print iu_low_ua vbias_v vcas_v s_v c_gd_f c_cascode_f c_source_f gm_diode_s replica_margin_mv",
         "",
         "* the rest of the array's gates and wiring on the lines",
         f"let crest_vcas_f = {REST} * c_cascode_f + {wiring['c_vcas_f']:.6g}",
@@ -326,6 +329,7 @@ def figures(found, sizing, wiring, setup, settle_s):
         "vbias_v": found["vbias_v"],
         "vcas_v": found["vcas_v"],
         "vcas_margin_mv": bias_bench.window_distance_mv(found["vcas_v"], sizing["bias"][name]["vcas_window_v"]),
+        "replica_margin_mv": found["replica_margin_mv"],
         "z_vcas_ohm": found["z_vcas_ohm"],
         "z_vcas_hand_ohm": 1 / found["gm_diode_s"],
         "z_vbias_ohm": found["z_vbias_ohm"],

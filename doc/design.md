@@ -7,8 +7,8 @@ and the cascode must both stay saturated below S while the output sits at its fu
 level. At 1.08 V that is the binding constraint, so the three devices are sized together, with
 the load R_L and the cascode bias VCAS that follow from them. The 255 units sit in dac8_array
 and the two load resistors in dac8_load (below). The latch and driver are in the switch cells of
-1, 2, 4 and 8 LSB, signed off with their bench on the extracted cells. The bias and the top come
-later.
+1, 2, 4 and 8 LSB, signed off with their bench on the extracted cells. dac8_bias makes VBIAS and
+VCAS from IREF (below). The top comes later.
 
 ## Cells
 
@@ -843,41 +843,205 @@ The row that the top places, by this drawing (the top itself is not drawn yet):
 | top edge | each cell's D (Metal2), towards the user's decoder |
 | VSS, VDD | Metal5 spines at each cell's edges, 0.22 um from the neighbour's |
 
-## Bias layout
+## Bias cell
 
-designs/dac8/bias_layout.py draws dac8_bias from the device table of sadl.sizing.bias and the
-MiM units of [bias]. The replica's eight units sit on 2 x 4 positions inside a ring of 16 dummy
-units, drawn by sadl.primitives.unit_array on the array's own pitch, so the replica sees the same
-neighbours as a unit of dac8_array. The sink unit MK1 and the copy unit MC1 stand in a column
-right of the ring, with the VCAS diode MD, the level shift ML and a ptap1 below them, each pin on
-a Metal3 lane of its net. Above them is the PMOS row: MPD between the two halves of MPF (8
-fingers each), all gates on one poly bar, on one well with its ntap1.
+dac8_bias sinks IREF and makes VBIAS and VCAS for the array. VBIAS comes from a replica of eight
+units of the array's own size (MR1 to MR8, source and cascode as in dac8_unit), whose sources take
+VBIAS and whose cascodes take VCAS, so their sources sit at the array's V_X. Their drains are the
+IREF pin. The usual low-voltage cascode mirror would take VBIAS from that drain, but at ss_hot the
+replica's cascode would then see VBIAS - V_X = 72 mV against a V_DSAT near 146 mV (the note under
+R17 of the review). Here a level-shift device ML (drain and gate on IREF, source on VBIAS) lifts
+the drain a V_GS above VBIAS, to about 0.8 V, and the replica's cascodes keep 330 to 440 mV of
+V_DS - V_DSAT at every corner. A sink unit MK1 (drain on VBIAS) draws ML's current, so IREF is nine
+unit currents, 90 uA (sizing.json, "reference"). The loop through ML is a source follower inside
+the replica's feedback, and IREF itself pulls IREF and then VBIAS up from zero, so it needs no
+start-up device of its own. The start-up row below is its run.
 
-The MiM decoupling is a cap_cmim_array of CC (8 units on VCAS) and CB (4 units on VBIAS), 18 x
-18 um each, on 4 x 3 positions (the columns CC, CB, CC) inside a ring of 18 dummy units with both
-plates on VSS. The array covers the whole cell and the transistors lie under its upper left
-corner. VBIAS, VCAS and IREF leave the replica's collectors on Metal3 lines that run under the
-top rows of the array to the right edge, and Via3 joins the VCAS and VBIAS lines to the array's
-Metal4 lanes of CC and CB where they cross.
+VCAS is the V_GS of a diode MD of 16 fingers of 0.3 / 0.13 um, each fed one LSB from VDD through a
+finger of the PMOS feed MPF (4 / 1 um a finger, the feed device of sizing.json). MPF mirrors MPD,
+which carries the current of a copy unit MC1 whose source takes VBIAS and whose cascode gate sits
+on the IREF net, so the copy's current follows the unit's and does not depend on VCAS (a copy
+with its cascode on VCAS would hold VCAS at zero). The plan records that a diode's V_GS moves by
++25 to +90 mV from tt to ss_hot and -35 to -70 mV from tt to ff_cold with its W and L. Of the
+points of designs/dac8/bench/vcas_diode.py only 0.3 / 0.13 um and 0.2 / 0.2 um at one LSB land
+inside the VCAS window at all three corners, and the first sits in the middle of the ss_hot
+window, which is only 26 mV wide:
+
+| corner | window of sizing.json (V) | diode alone, one LSB (V) |
+| --- | --- | --- |
+| tt | 0.634 to 0.754 | 0.671 |
+| ss_hot | 0.686 to 0.712 | 0.699 |
+| ff_cold | 0.584 to 0.782 | 0.632 |
+
+The diode's fingers are short and narrow, so their V_T mismatch sets the spread of VCAS. With 8
+fingers a 200-sample run of designs/dac8/bench/vcas_mc.py at ss_hot read a sigma of 7.2 mV and 94
+percent of the samples inside the window; with 16 fingers it read 5.4 mV and 99.5 percent, for 80
+uA more. The VCAS row is judged without mismatch, so this spread is a figure of the notes, not a
+row.
+
+VBIAS and VCAS are decoupled to VSS by MiM capacitors: CC, 8 units of 18 x 18 um on VCAS (3.9 pF)
+and CB, 4 units on VBIAS (1.96 pF). Equation 3.6 alone does not ask for them. Its third harmonic
+comes to -82 dBc at ss_hot with no MiM at all (h3_bare_dbc below), because the diode holds VCAS
+through 0.8 kohm and the cascode's drain, S, moves only 0.09 V per volt of output. What sets CC is
+the kick of a full-scale step: 255 cascodes whose S dips by up to 17.6 mV (switch bench, ss_hot)
+put about 12 fC through their 2.6 fF of gate-drain capacitance into the VCAS line, 7.5 mV on the
+1.6 pF of the array's gates and wiring, against the 10 mV that the error budget gives VCAS. With CC
+it is under 2 mV. CB steadies the replica's loop while the array's 22 pF of source gates is away,
+as on the bench. Decoupling needs no matching, so the MiM units are drawn by
+sadl.primitives.cap_cmim_array without a ring of dummy units (dummies = 0).
+
+| port | direction | description |
+| --- | --- | --- |
+| IREF | input | 90 uA sunk from outside, the replica's drains; sits at about 0.8 V |
+| VBIAS | output | the sources' gate bias of dac8_array |
+| VCAS | output | the cascodes' gate bias of dac8_array |
+| VDD, VSS | supply | |
+
+| device | W / L (um) | fingers | role |
+| --- | --- | --- | --- |
+| MR1S to MR8S, MR1C to MR8C | 6.39 / 2.13, 4.0 / 0.2 | 1 | replica of eight units, drains on IREF |
+| MK1S, MK1C | as a unit | 1 | sink unit, drain on VBIAS |
+| MC1S, MC1C | as a unit | 1 | copy unit, cascode gate on IREF, drain on pg |
+| ML | 2.0 / 0.5 | 1 | level shift from IREF to VBIAS |
+| MPD | 4.0 / 1.0 | 1 | PMOS diode of the copy's current |
+| MPF | 64 / 1.0 | 16 | VCAS feed, one LSB a finger |
+| MD | 4.8 / 0.13 | 16 | VCAS diode |
+| CC, CB | 18 x 18 MiM | 8, 4 | decoupling of VCAS and VBIAS |
+| MX1S to MX16C | as a unit | 1 | the replica's ring of dummy units, every terminal on VSS |
+
+The devices come from one table, sadl.sizing.bias.devices(), which `make sizing` writes into
+sizing.json and which the schematic writer (designs/dac8/xschem/bias.py) and the layout generator
+(designs/dac8/bias_layout.py) both read, with [bias] of designs/dac8/targets.toml.
+tests/test_bias.py holds the schematic, its netlist and sizing.json to the table.
+
+### Bias layout
 
 ![dac8_bias](images/dac8_bias.png)
 
+The replica's eight units sit on 2 x 4 positions inside a ring of 16 dummy units, drawn by
+sadl.primitives.unit_array with the array's supply tracks (0.8 um), so the replica sees the same
+neighbours and the same supply wiring as a unit of dac8_array. The sink and copy units stand in a
+column right of the ring, with MD, ML and a ptap1 below them, each pin on a Metal3 lane of its net.
+Above them is the PMOS row, MPD between the two halves of MPF, on one well with its ntap1. The MiM
+array covers the whole cell, and the transistors lie under its upper left corner. VBIAS, VCAS and
+IREF leave on Metal3 lines that run under the top rows of the MiM array to the right edge.
+
+Two wiring details hold the levels. The feed's 160 uA reaches MD on a lane of its own, and the
+VCAS pin's line takes MD's gate on a lane that carries no current; with one shared lane the pin
+read 4.8 mV above MD's gate, 7 mV of the 13 mV that VCAS has at ss_hot. The VSS pin is the rail
+under the transistors, and MD returns straight down to it on Metal2, so the replica's sources sit
+0.42 mV above the pin at tt, as the array's sources sit up to 0.55 mV above theirs (array bench,
+vss_rise_mv). With the first drawing's thin return they sat 1.3 to 1.8 mV up, and the unit fed
+from the bias read 10.17 uA at tt and 10.22 uA at 1.32 V, over the 10.2 uA row.
+
 | port | metal | where (um, from the lower left corner) |
 | --- | --- | --- |
-| IREF | Metal3 | right edge, line 1.0 um wide, y 113.9 to 114.9 |
-| VCAS | Metal3 | right edge, line 2.0 um wide, y 115.5 to 117.5 |
-| VBIAS | Metal3 | right edge, line 2.0 um wide, y 118.1 to 120.1 |
-| VSS | Metal3 | rail along the bottom edge, y 0 to 1.4 |
-| VDD | Metal3 | rail along the top edge, y 123.4 to 124.8 |
+| IREF | Metal3 | right edge, line 1.0 um wide, y 74.3 to 75.3 |
+| VCAS | Metal3 | right edge, line 2.0 um wide, y 75.9 to 77.9 |
+| VBIAS | Metal3 | right edge, line 2.0 um wide, y 78.5 to 80.5 |
+| VSS | Metal3 | rail under the transistors, from the left edge, x 0 to 42.6, y 39.95 to 41.35 |
+| VDD | Metal3 | rail along the top edge, y 83.8 to 85.2 |
 
-The cell is 114.28 x 124.80 um (14,262 um2). The ring of dummy MiM units sets that size: the
-twelve units alone on the same pitch would take about 68 x 83 um, and the transistors with their
-lines about 62 x 39 um. The schematic holds what the layout draws: 26 unit tiles, each with its
-ptap1, one more ptap1 beside MD, the 18 dummy MiM units as one cap_cmim of m = 18, and the PMOS
-on the net well, which the ntap1 ties to VDD, because the kit's LVS deck takes the well as a net
-of its own.
+The cell is 68.9 x 85.2 um (5,870 um2). With a ring of dummy MiM units, as the primitive draws by
+default, it was 114.3 x 124.8 um (14,262 um2). The schematic holds what the layout draws: 26 unit
+tiles, each with its ptap1, one more ptap1 beside MD, and the PMOS on the net well, which the
+ntap1 ties to VDD, because the kit's LVS deck takes the well as a net of its own.
 tests/test_bias_layout.py holds the pins, the outline, the replica's centroid read back from the
 GDS and these counts.
+
+### Bias bench
+
+designs/dac8/bench/bias.py runs on the extracted cells at tt, ss_hot and ff_cold. IREF comes from
+an ideal source in the bench at the value of sizing.json. The bias feeds one extracted unit with
+its switch, OUTP held at the corner's V_OL, a second unit whose VCAS can move alone, and a cell of
+eight units that switches in a transient. The rest of the array hangs on the lines as 254 cascode
+and 254 source gate capacitances (from shadow devices at the unit's voltages) and the extracted
+dac8_array's wiring capacitance of VCAS and VBIAS. The VCAS line's resistance, from the array's
+VCAS pin to its farthest node, sits between the bias and the units, with the metal at the
+corner's temperature. With --array, the bias feeds the extracted dac8_array instead, every output
+held at the full-scale S level, for the full-scale current.
+
+| figure | what it is |
+| --- | --- |
+| unit_low_ua, unit_high_ua | the unit's current at V_OL, VDD at the corner's 1.08 V and at 1.32 V |
+| vcas_margin_mv | distance of VCAS inside the window of sizing.json to the nearer edge |
+| replica_margin_mv | V_DS - V_DSAT of a shadow of the replica's cascode at the IREF pin, VCAS and the unit's V_X |
+| compression_pct | current lost from the output at VDD to V_OL |
+| z_vcas_ohm, z_vbias_ohm | the lines' impedance at 1 kHz |
+| c_mim_vcas_pf | capacitance on VCAS at 100 MHz less the array's gates and wiring |
+| r_line_ohm | the array's VCAS line, pin to farthest node |
+| q_out_aq | Q_OUT,s of equation 3.3 in aC per volt, by the two-node form of figure C.1 of the thesis |
+| q_out_sim_aq | the same charge read off two transients: the cell switches from OUTN at VDD to OUTP at V_OL, then with both at V_OL, and the difference of the integrals of VCAS over one period |
+| h3_dbc, h3_sim_dbc | the third harmonic of equation 3.6 at fin = fs/10 from each |
+| h3_bare_dbc | the same without the MiM units |
+| startup_us | VDD and IREF ramped from 0 in 1 us, the time after the ramp until the unit's current stays within 0.1 percent of its operating point |
+| bias_array.full_scale_error_pct | the array's 255 units fed from the bias against 2.55 mA |
+
+Q_OUT,s is worked out with the measured parts: the unit's output current per volt on its
+cascode gate (transfer), the cascode's gate-drain capacitance, the move of S per volt of output
+(k_S), the line's resistance to ground and its capacitance at 1 kHz and 100 MHz, and the line
+resistance to the switching cell's gates. One coulomb landing on the gates spreads over the line
+through the line resistance and leaks off through the bias; the integral of the line's voltage
+over one period, times the transfer, is the charge of equation 3.3.
+
+Figures of `signoff run signoff/dac8.toml` on 2026-12-21, on the extracted cells:
+
+| figure | tt | ss_hot | ff_cold | row |
+| --- | --- | --- | --- | --- |
+| unit_low_ua | 9.992 | 9.987 | 10.006 | 9.8 to 10.2 |
+| unit_high_ua (VDD 1.32 V) | 10.038 | 10.038 | 10.048 | 9.8 to 10.2 |
+| vbias_v | 0.3438 | 0.3503 | 0.3260 | |
+| vcas_v | 0.6736 | 0.7006 | 0.6363 | |
+| vcas_margin_mv | 39.3 | 11.9 | 52.0 | at least 0 |
+| replica_margin_mv (1) | 400 | 359 | 398 | |
+| compression_pct | 0.091 | 0.104 | 0.074 | at most 0.1569 |
+| z_vcas_ohm | 687 | 795 | 631 | |
+| z_vbias_ohm | 920 | 1250 | 729 | |
+| c_mim_vcas_pf | 4.13 | 4.50 | 3.75 | |
+| r_line_ohm | 37.0 | 49.8 | 28.2 | |
+| q_out_aq | 0.423 | 0.399 | 0.440 | |
+| h3_dbc | -85.9 | -85.4 | -86.5 | at most -70 |
+| h3_bare_dbc | -83.1 | -81.8 | -84.3 | |
+| startup_us | 0.083 | 0.123 | 0.063 | at most 2 |
+| bias_array.full_scale_error_pct | -0.93 | -0.98 | -0.75 | -3 to 3 |
+
+(1) From `signoff sim signoff/dac8.toml bias` on the same extracted cells, after the figure was
+added to the bench; every other figure of that run equals the table's.
+
+Over 40 fixed seeds at ff_cold the full-scale error read a mean of -0.76 percent, a sigma of 0.54
+percent and -1.95 to +0.67 percent, against the row's 3 percent. The sigma is near the replica's
+0.57 percent of the plan. The mean sits 0.75 to 0.98 percent low. The one unit fed from the
+bias reads 9.99 uA at V_OL, and the rest comes with the extracted array: on the schematic netlists
+(`designs/dac8/bench/bias.py --array --corner ff_cold`) the same bench read -0.42 percent. This
+bench does not break the difference down further. IREF stays at nine unit currents, with no trim.
+The bias draws 259 uA from VDD at ss_hot with IREF taken from VDD (90 uA of IREF, 10 uA in the
+copy and 160 uA in the feed), which with the full scale and 34 switch cells at the switch bench's
+26.7 uA is 3.71 mA, inside the 3.8 mA that the switch row's reason keeps under the 4 mA idd row.
+The bias bench takes about 25 s a corner and the 43 runs of the full-scale bench about 7 s each
+(314 s of runs, 207 s of wall time on 2 cores beside the other benches).
+
+The bias cell's fault, bias_feed_half_width (tests/faults/bias_feed_half_width.patch), draws the
+VCAS feed with fingers of 2 um instead of 4 um in the device table and the schematic alike, so LVS
+still matches. The diode's fingers then get half an LSB each, and the row bias_vcas_window caught
+it in `signoff run` on 2026-12-21, with VCAS under the window by 23.3, 56.5 and 6.0 mV at tt,
+ss_hot and ff_cold.
+
+### Second calculations
+
+| figure | second calculation | agreement |
+| --- | --- | --- |
+| VBIAS at tt | V_T0 of the fit at L = 2 um plus the square law's V_GT with the fitted k0 | 0.3521 V against 0.3438 V, 2.4 percent |
+| VCAS at tt | V_T0 at L = 0.13 um plus the square law's V_GT of one diode finger at one LSB | 0.5906 V against 0.6736 V, 12.3 percent |
+| z_vcas_ohm | 1 / (gm + gds) of a shadow diode of MD's size at the measured VCAS | 684, 786 and 636 ohm against 687, 795 and 631 ohm, within 1.2 percent |
+| c_mim_vcas_pf at tt | 8 x (18 x 18 um x 1.5 fF/um2 + 4 x 18 um x 40 aF/um), the kit's cap_cmim | 3.91 pF against 4.13 pF, 5.6 percent (the kit's wcs and bcs move it to 4.50 and 3.75 pF) |
+| q_out_aq | q_out_sim_aq, from the switching transients | 0.322, 0.310 and 0.327 aC/V against 0.423, 0.399 and 0.440 aC/V, 22 to 26 percent under |
+
+The bench fails when a figure is further from its second calculation than 10 percent (VBIAS, the
+MiM), 15 percent (the impedance), 20 percent (VCAS, where the square law at L = 0.13 um reads
+low) or 40 percent (the charge). tests/test_bias_bench.py and tests/test_bias.py hold the
+calculations: the line integral against the one-pole form, equation 3.6 against the thesis's
+design example by hand, the window and settling just past their edges, the tolerances just past
+each limit, and garbled or missing inputs.
 
 ## Rules for parts not built yet
 
@@ -891,10 +1055,6 @@ Timing of T and B. T[30:0] and B[2:0] change inside the data window of the switc
 rise plus 200 ps to CLK fall less 130 ps, designs/dac8/bench/window.json). The bench decoder
 spreads its lines over that window, and the top's CLK spine must arrive within the 200 ps of hold
 that the window keeps for it.
-
-Bias. dac8_bias must deliver a VCAS inside the window of each corner above (0.686 to 0.712 V at
-ss_hot), from a replica fed by a PMOS that keeps 50 mV of margin at ss_hot, and its bench prints
-V_X and the distance to the nearer window edge at each corner.
 
 Wiring at temperature. Every later bench that reads an RC extraction or hangs extracted wiring
 on a node (the switch bench's lanes, the bias bench's lines, the load's wiring, dac8_rc.toml)

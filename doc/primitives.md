@@ -34,7 +34,7 @@ the counts do not fill exactly.
 | `guard_ring(cell, tech, box, kind="ptap", net="VSS")` | a closed tap ring around a box | the net on the ring's top side |
 | `unit_array(cell, tech, unit, grid)` | instances of a unit cell on a grid, dummies tied off | each member's net, the shared pins, the supply |
 | `rppd_array(cell, tech, members, w, l, join="parallel")` | resistors of equal rppd segments in one row, in series or in parallel, dummies at both ends | each resistor's two end nets, the dummy net |
-| `cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, nets=None)` | unit MiM capacitors in a common centroid inside a ring of dummy units | each member's top and bottom nets, the dummy net |
+| `cap_cmim_array(cell, tech, members, w, l, pattern="centroid", dummies=1, nets=None)` | unit MiM capacitors in a common centroid inside a ring of dummy units, or without it for decoupling | each member's top and bottom nets, the dummy net |
 
 The mirror and the pairs are drawn as one multi-finger nmos per row. A unit is two fingers of
 `w` x `l` around one drain stripe, so neighbouring units share their source stripes and the
@@ -242,7 +242,8 @@ primitives.cap_cmim_array(cell, tech, {"VBIAS": 4, "VCAS": 4}, 6.0, 6.0,
                           nets={"VBIAS": ("VBIAS", "VSS"), "VCAS": ("VCAS", "VSS")}, dummy_net="VSS")
 ```
 
-whose terminals are VBIAS, VCAS and VSS.
+whose terminals are VBIAS, VCAS and VSS. Decoupling needs no matching, so `dummies=0` leaves the
+ring out; dac8_bias draws its MiM units that way, at 41 percent of the area that one ring took.
 
 Each top plate leaves its unit to the right on a TopMetal1 tab 1.64 um wide (TM1.a), which drops through
 TopVia1 onto a Metal5 island and through Via4 onto a Metal4 lane of its net. Each bottom plate reaches a
@@ -259,7 +260,7 @@ The primitive refuses, with a PrimitiveError and before anything is drawn, a sid
 cmim_minLW (1.14 um) or over its cmim_maxLW, a side off the 10 nm grid, a unit outside the MiM area of
 MIM.f and MIM.g (1.3 to 5625 um2), an empty or non-whole count, a member named `dummy`, counts that no
 common-centroid grid can place (odd counts where the grid has no centre), rows and columns that the
-counts do not fill, a pattern of other counts, no dummy ring, nets against the rules above, a dummy net
+counts do not fill, a pattern of other counts, a ring that is not a whole number of units, nets against the rules above, a dummy net
 without a name and a position off the drawing grid. It also refuses a unit too short for its two tabs,
 which need the PCell's top plate to reach 1.75 um above the MiM's lower edge. The PCell ends its top
 plate where its last row of Vmim allows, so at w = 5 um the least length that draws is 2.24 um.
