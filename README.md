@@ -8,9 +8,9 @@ current-steering DAC (31 unary cells of 8 LSB and binary cells of 4, 2 and 1 LSB
 
 So far dac8 has its unit current source (dac8_unit), the switch pair of one LSB (dac8_switch),
 sized together by sadl.sizing from designs/dac8/targets.toml, the source array of 255 units
-(dac8_array) with its dummy ring and guard ring, the two rppd load resistors (dac8_load), and
-the switch cells of 1, 2, 4 and 8 LSB with their latch and driver (dac8_switch1 to
-dac8_switch8).
+(dac8_array) with its dummy ring and guard ring, the two rppd load resistors (dac8_load), the
+switch cells of 1, 2, 4 and 8 LSB with their latch and driver (dac8_switch1 to dac8_switch8),
+and the bias cell that makes VBIAS and VCAS from IREF (dac8_bias), decoupled by MiM capacitors.
 doc/design.md
 describes them, doc/design_review.rst holds the review table, and signoff/pending lists what is
 still open.
@@ -31,9 +31,9 @@ describes them.
 | `make check-geometry` | sadl.check on every array (dac8_array, sadl_array): weights, centroids, dummy ring, guard ring |
 | `make check-contacts` | sadl.check on every contact of every built cell: squares exactly Cnt_a, bars CntB_a wide and at least CntB_a1 long |
 | `make gradient` | the gradient study of dac8_array, read back from its GDS |
-| `make schematics` | rewrites the generated schematics: the demo cells', dac8_array.sch and the four switch cells' |
+| `make schematics` | rewrites the generated schematics: the demo cells', dac8_array.sch, the four switch cells' and dac8_bias.sch |
 | `make window` | the data window of the switch cells at the three corners, written to designs/dac8/bench/window.json (about 17 minutes a corner, one core each) |
-| `make pictures` | redraws doc/images from the GDS of the demo cells, dac8_array and dac8_load |
+| `make pictures` | redraws doc/images from the GDS of the demo cells, dac8_array, dac8_load, the switch cells and dac8_bias |
 | `make stack` | the unit cell bench on the schematic netlists at tt, ss_hot and ff_cold |
 | `make fit` | rewrites designs/dac8/fit.json, the first-order MOS parameters (about 10 s) |
 | `make sizing` | rewrites designs/dac8/sizing.json and the sizes in the schematics (5 min 41 s on 6 workers on 2026-12-20) |
@@ -55,7 +55,8 @@ designs/dac8/xschem/netlist.sh writes two netlists of each schematic. Both hold 
 | build/netlist-lvs/CELL.spice | `netlist.sh --lvs CELL build/netlist-lvs` | `RR1 VSS sub ptap1 A=6.084e-13 P=3.12e-06` | `signoff`'s LVS, `make lvs-klayout` |
 
 The simulation netlist calls the kit's ptap1 subcircuit, a resistor defined in resistors_mod.lib,
-so a deck that includes it loads cornerRES.lib as well as cornerMOSlv.lib. The LVS netlist is
+so a deck that includes it loads cornerRES.lib as well as cornerMOSlv.lib, and one with MiM
+capacitors cornerCAP.lib too. The LVS netlist is
 written in xschem's LVS mode, which gives M devices. The kit's deck reads the X lines of the
 simulation netlist as subcircuit calls and fails it.
 
