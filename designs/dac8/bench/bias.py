@@ -56,7 +56,7 @@ SIMULATION = ["crest_vcas_f", "crest_vbias_f", "replica_margin_mv", "iu_low_ua",
               "c_vcas_f", "c_vbias_f", "line_a_vs", "line_b_vs", "swing_v"]
 FIGURES = ["unit_low_ua", "unit_high_ua", "compression_pct", "vbias_v", "vcas_v", "vcas_margin_mv", "replica_margin_mv",
            "z_vcas_ohm", "z_vcas_hand_ohm", "z_vbias_ohm", "c_mim_vcas_pf", "c_mim_vcas_hand_pf",
-           "r_line_ohm", "c_line_pf", "q_out_aq", "q_out_sim_aq", "h3_dbc", "h3_sim_dbc", "h3_bare_dbc", "startup_us"]
+           "r_line_ohm", "c_line_pf", "k_s", "c_gd_ff", "q_out_aq", "q_out_sim_aq", "h3_dbc", "h3_sim_dbc", "h3_bare_dbc", "startup_us"]
 HAND = ["vbias_hand_v", "vcas_hand_v"]
 ARRAY_FIGURES = ["full_scale_ma", "full_scale_error_pct", "vbias_v", "vcas_v"]
 # second calculations: 1/gm and area times density are close, the square law at L = 0.13 um
@@ -337,6 +337,8 @@ def figures(found, sizing, wiring, setup, settle_s):
         "c_mim_vcas_hand_pf": mim_hand_f(cc["w"], cc["m"]) * 1e12,
         "r_line_ohm": wiring["r_line_ohm"],
         "c_line_pf": found["c_vcas_f"] * 1e12,
+        "k_s": found["k_s"],
+        "c_gd_ff": found["c_gd_f"] * 1e15,
         "startup_us": settle_s * 1e6,
     }
 

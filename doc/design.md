@@ -851,8 +851,8 @@ VBIAS and whose cascodes take VCAS, so their sources sit at the array's V_X. The
 IREF pin. The usual low-voltage cascode mirror would take VBIAS from that drain, but at ss_hot the
 replica's cascode would then see VBIAS - V_X = 72 mV against a V_DSAT near 146 mV (the note under
 R17 of the review). Here a level-shift device ML (drain and gate on IREF, source on VBIAS) lifts
-the drain a V_GS above VBIAS, to about 0.8 V, and the replica's cascodes keep 330 to 440 mV of
-V_DS - V_DSAT at every corner. A sink unit MK1 (drain on VBIAS) draws ML's current, so IREF is nine
+the drain a V_GS above VBIAS, to about 0.8 V, and the replica's cascodes keep 359 to 400 mV of
+V_DS - V_DSAT (replica_margin_mv below). A sink unit MK1 (drain on VBIAS) draws ML's current, so IREF is nine
 unit currents, 90 uA (sizing.json, "reference"). The loop through ML is a source follower inside
 the replica's feedback, and IREF itself pulls IREF and then VBIAS up from zero, so it needs no
 start-up device of its own. The start-up row below is its run.
@@ -882,11 +882,11 @@ row.
 VBIAS and VCAS are decoupled to VSS by MiM capacitors: CC, 8 units of 18 x 18 um on VCAS (3.9 pF)
 and CB, 4 units on VBIAS (1.96 pF). Equation 3.6 alone does not ask for them. Its third harmonic
 comes to -82 dBc at ss_hot with no MiM at all (h3_bare_dbc below), because the diode holds VCAS
-through 0.8 kohm and the cascode's drain, S, moves only 0.09 V per volt of output. What sets CC is
-the kick of a full-scale step: 255 cascodes whose S dips by up to 17.6 mV (switch bench, ss_hot)
-put about 12 fC through their 2.6 fF of gate-drain capacitance into the VCAS line, 7.5 mV on the
-1.6 pF of the array's gates and wiring, against the 10 mV that the error budget gives VCAS. With CC
-it is under 2 mV. CB steadies the replica's loop while the array's 22 pF of source gates is away,
+through 0.8 kohm and the cascode's drain, S, moves only 0.11 V per volt of output (k_s). What sets
+CC is the kick of a full-scale step. 255 cascodes whose S dips by up to 17.6 mV (switch bench,
+ss_hot) put about 11 fC through their 2.4 fF of gate-drain capacitance (c_gd_ff) into the VCAS
+line, which is 7.1 mV on the 1.5 pF of the array's gates and wiring, against the 10 mV that the
+error budget gives VCAS. With CC on the line it is 1.8 mV. CB steadies the replica's loop while the array's 22 pF of source gates is away,
 as on the bench. Decoupling needs no matching, so the MiM units are drawn by
 sadl.primitives.cap_cmim_array without a ring of dummy units (dummies = 0).
 
@@ -955,8 +955,9 @@ designs/dac8/bench/bias.py runs on the extracted cells at tt, ss_hot and ff_cold
 an ideal source in the bench at the value of sizing.json. The bias feeds one extracted unit with
 its switch, OUTP held at the corner's V_OL, a second unit whose VCAS can move alone, and a cell of
 eight units that switches in a transient. The rest of the array hangs on the lines as 254 cascode
-and 254 source gate capacitances (from shadow devices at the unit's voltages) and the extracted
-dac8_array's wiring capacitance of VCAS and VBIAS. The VCAS line's resistance, from the array's
+and 254 source gate capacitances and the extracted dac8_array's wiring capacitance of VCAS and
+VBIAS. The gate capacitance is PSP's cgg of a shadow device at the unit's voltages, without the
+overlaps, which keeps the line's capacitance low and the disturbance on the safe side. The VCAS line's resistance, from the array's
 VCAS pin to its farthest node, sits between the bias and the units, with the metal at the
 corner's temperature. With --array, the bias feeds the extracted dac8_array instead, every output
 held at the full-scale S level, for the full-scale current.
@@ -970,6 +971,8 @@ held at the full-scale S level, for the full-scale current.
 | z_vcas_ohm, z_vbias_ohm | the lines' impedance at 1 kHz |
 | c_mim_vcas_pf | capacitance on VCAS at 100 MHz less the array's gates and wiring |
 | r_line_ohm | the array's VCAS line, pin to farthest node |
+| k_s | the move of S per volt of the output, from a 10 mV step of OUTP |
+| c_gd_ff | the cascode's gate-drain capacitance, intrinsic and overlap, of a shadow at the unit's voltages |
 | q_out_aq | Q_OUT,s of equation 3.3 in aC per volt, by the two-node form of figure C.1 of the thesis |
 | q_out_sim_aq | the same charge read off two transients: the cell switches from OUTN at VDD to OUTP at V_OL, then with both at V_OL, and the difference of the integrals of VCAS over one period |
 | h3_dbc, h3_sim_dbc | the third harmonic of equation 3.6 at fin = fs/10 from each |
@@ -999,14 +1002,16 @@ Figures of `signoff run signoff/dac8.toml` on 2026-12-21, on the extracted cells
 | z_vbias_ohm | 920 | 1250 | 729 | |
 | c_mim_vcas_pf | 4.13 | 4.50 | 3.75 | |
 | r_line_ohm | 37.0 | 49.8 | 28.2 | |
+| k_s (1) | 0.094 | 0.106 | 0.083 | |
+| c_gd_ff (1) | 2.47 | 2.40 | 2.54 | |
 | q_out_aq | 0.423 | 0.399 | 0.440 | |
 | h3_dbc | -85.9 | -85.4 | -86.5 | at most -70 |
 | h3_bare_dbc | -83.1 | -81.8 | -84.3 | |
 | startup_us | 0.083 | 0.123 | 0.063 | at most 2 |
 | bias_array.full_scale_error_pct | -0.93 | -0.98 | -0.75 | -3 to 3 |
 
-(1) From `signoff sim signoff/dac8.toml bias` on the same extracted cells, after the figure was
-added to the bench; every other figure of that run equals the table's.
+(1) From `signoff sim signoff/dac8.toml bias` on the same extracted cells, after these figures
+were added to the bench's print; every other figure of that run equals the table's.
 
 Over 40 fixed seeds at ff_cold the full-scale error read a mean of -0.76 percent, a sigma of 0.54
 percent and -1.95 to +0.67 percent, against the row's 3 percent. The sigma is near the replica's
