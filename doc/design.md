@@ -511,6 +511,12 @@ empty HOME) took 1672 s: 930 tests in 271 s, and for dac8 DRC 32 s, LVS 21 s, ex
 the spec rows 570 s, of which the switch bench 137 to 157 s a corner, and the seven faults 528
 s, of which latch_transparent_high 475 s, and for sadl spec 127 s.
 
+With dac8_bias (its DRC, LVS and extraction, the bias bench at three corners, the full-scale
+bench of 3 nominal runs and 40 seeds at ff_cold, and the fault bias_feed_half_width) and sadl_cmim
+with its bench, .ci/run on a clean clone of 197cc6c (2026-12-21, 2 cores by taskset, empty HOME)
+took 2079 s: 1123 tests in 310 s, and for dac8 LVS 34 s, DRC 44 s, extraction 58 s, the spec rows
+765 s and the eight faults 613 s, and for sadl spec 180 s.
+
 ## Load cell
 
 dac8_load holds the two load resistors, each 6 rppd segments of 5.0 x 13.2 um in parallel
