@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/netlist-lvs/%.spice)
 SIZING := designs/dac8/sizing.json
 SOURCES := $(wildcard sadl/*.py) sadl/sizing/switch.py sadl/sizing/bias.py designs/dac8/layout.py designs/dac8/switch_layout.py \
-	designs/dac8/bias_layout.py $(SIZING) designs/dac8/targets.toml
+	designs/dac8/bias_layout.py designs/dac8/cell_drawing.py $(SIZING) designs/dac8/targets.toml
 NETLIST_SH := designs/dac8/xschem/netlist.sh
 CORNERS := tt ss_hot ff_cold
 

@@ -96,12 +96,15 @@ def probe(node, order):
     return node.lower() if node in order else f"xarray.{node.lower()}"
 
 
-def deck(cell, order, held, vbias, vcas, level, sources, probes=()):
+def deck(cell, order, held, vbias, vcas, level, sources, probes=(), bias=None):
     """Outputs held at level through 0 V-referenced sources, printed as NAME_ua, the largest
-    source node voltage as vss_rise_mv and the voltage of every probe as v(probe)."""
+    source node voltage as vss_rise_mv and the voltage of every probe as v(probe). VBIAS and
+    VCAS come from sources at vbias and vcas, or from the lines of bias, which drive the nodes
+    vbias and vcas."""
     lines = [f"* {cell}: every cell output held at the full-scale S level", ".include bench.inc", "",
-             f"Xarray {' '.join(name.lower() for name in order)} {cell}",
-             f"Vbias vbias 0 {vbias:.6g}", f"Vcas vcas 0 {vcas:.6g}", "Vvss vss 0 0"]
+             f"Xarray {' '.join(name.lower() for name in order)} {cell}"]
+    lines += list(bias) if bias is not None else [f"Vbias vbias 0 {vbias:.6g}", f"Vcas vcas 0 {vcas:.6g}"]
+    lines.append("Vvss vss 0 0")
     lines += [f"V{name.lower()} {name.lower()} 0 {level:.6g}" for name in held]
     # KLU solves the extracted array's 35,000 resistors in 2 s, against 30 s with the default
     lines += ["", ".control", "set num_threads=1", "option klu", "op"]
@@ -124,20 +127,21 @@ def read_held(setup, sizing, cell, held):
     return point.currents, point.rise_mv
 
 
-def read_operating_point(setup, sizing, cell, held, nodes=()):
+def read_operating_point(setup, sizing, cell, held, nodes=(), bias=None, include=None):
     """Output currents in uA, vss_rise_mv, the held level in V as the deck applies it and the
     voltage in V of each node of the array in nodes, at the setup's corner with the bias and S
-    level of sizing.json."""
+    level of sizing.json. With bias (deck lines that drive vbias and vcas) and include (the
+    bench.inc that they need), a bias circuit takes the place of the sources."""
     netlist = setup.netlists[0]
-    bias, stack = sizing["bias"][setup.corner.name], sizing["stack"][setup.corner.name]
+    levels, stack = sizing["bias"][setup.corner.name], sizing["stack"][setup.corner.name]
     sources = source_nodes(netlist, cell, sizing["cells"]["dac8_unit"]["M1"]["l"])
     order = ports(netlist, cell, held)
     probes = {node: probe(node, order) for node in nodes}
 
     # The level is rounded as the deck writes it, so that a drain on the port reads no drop
     level = float(f"{stack['s_v']:.6g}")
-    text = deck(cell, order, held, bias["vbias_v"], bias["vcas_v"], level, sources, probes.values())
-    output = run_in_folder(setup, text, "array", f"{setup.header}\n.include {netlist}\n")
+    text = deck(cell, order, held, levels["vbias_v"], levels["vcas_v"], level, sources, probes.values(), bias)
+    output = run_in_folder(setup, text, "array", include or f"{setup.header}\n.include {netlist}\n")
 
     names = [f"{name.lower()}_ua" for name in held] + ["vss_rise_mv"]
     found = read_figures(output, names)

@@ -137,7 +137,7 @@ def _net(name):
     return name.split("__")[0]
 
 
-def _cell_lines(paths, cell):
+def first_subckt(paths, cell):
     """Lines of .subckt cell in the first of paths that holds it."""
     for path in paths:
         try:
@@ -153,7 +153,7 @@ def pair_gates(paths, cell, outputs=("OUTP", "OUTN"), common="S"):
     source, in either order, or pieces of them in an RC extraction. The extraction names its nets as it likes, so the bench finds the
     switch gates by what they drive. A cell with no such device, or no netlist with the cell,
     fails."""
-    name, lines = _cell_lines(paths, cell)
+    name, lines = first_subckt(paths, cell)
     gates = set()
     for line in lines:
         words = line.split()
@@ -172,7 +172,7 @@ def coupling(paths, cell, first, second):
     extraction), summed over its C lines, read from
     the first of paths that holds the cell; a netlist without such a capacitor gives 0, as a
     schematic does. A C line whose value is not read fails."""
-    name, lines = _cell_lines(paths, cell)
+    name, lines = first_subckt(paths, cell)
     farads = 0.0
     for line in lines:
         words = line.split()

@@ -126,10 +126,16 @@ def test_missing_startup_record_fails(tmp_path):
         BENCH.read_startup(tmp_path)
 
 
-def test_array_deck_holds_every_output():
-    text = BENCH.array_deck(["U0", "B0", "SPARE", "VBIAS", "VCAS", "VSS"], ["U0", "B0", "SPARE"], 0.5)
+def test_array_deck_takes_the_bias_in_place_of_the_sources():
+    from sadl import array_bench
+    text = array_bench.deck("dac8_array", ["U0", "B0", "SPARE", "VBIAS", "VCAS", "VSS"], ["U0", "B0", "SPARE"],
+                            0.35, 0.7, 0.5, ["x1"], ["vbias", "vcas"], BENCH.BIAS_LINES)
     assert "Xarray u0 b0 spare vbias vcas vss dac8_array" in text
     assert "Vspare spare 0 0.5" in text and "Iref vdd iref {iref}" in text
+    assert "Xbias iref vbias vcas vdd vss dac8_bias" in text
+    assert "Vbias" not in text and "Vcas" not in text
+    plain = array_bench.deck("dac8_array", ["U0", "VBIAS", "VCAS", "VSS"], ["U0"], 0.35, 0.7, 0.5, ["x1"])
+    assert "Vbias vbias 0 0.35" in plain and "Vcas vcas 0 0.7" in plain and "dac8_bias" not in plain
 
 
 def test_rows_take_the_unit_rows_limits():

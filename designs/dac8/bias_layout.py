@@ -4,17 +4,15 @@ mirror above them, all under the upper left corner of the MiM array. VBIAS, VCAS
 on wide Metal3 lines under the array's top rows to the right edge."""
 
 import math
-from dataclasses import dataclass
 
 import klayout.db as db
 
+from cell_drawing import LINE_END, TRACK, CellDrawing, LayoutError, Mos
 from sadl import devices, patterns, primitives, route
 from sadl.sizing import bias as bias_sizing
 
 REPLICA_ROWS, REPLICA_COLUMNS = 2, 4
 SPACING = 0.3               # between unit frames, as unit_array draws them
-TRACK = 0.2
-LINE_END = 0.15
 LANE_PITCH = 0.5
 # Metal3 lanes of the hand-wired column, left to right
 # VCASF carries the feed's current from MPF to the diode MD. VCAS takes the diode's gate to the
@@ -36,24 +34,10 @@ PMOS_GAP = 0.42
 PMOS_BASE = 0.95
 
 
-class LayoutError(ValueError):
-    pass
-
-
-@dataclass
-class Mos:
-    """A placed PCell: Activ, stripes left to right and gates, in the cell's frame."""
-
-    activ: db.DBox
-    stripes: list
-    gates: list
-
-
-class Bias:
+class Bias(CellDrawing):
     def __init__(self, layout, tech, unit, table):
-        self.layout, self.tech, self.unit, self.table = layout, tech, unit, table
-        self.cell = layout.create_cell(bias_sizing.CELL)
-        self.draw = primitives._Drawing(self.cell, tech)
+        super().__init__(layout.create_cell(bias_sizing.CELL), tech)
+        self.layout, self.unit, self.table = layout, unit, table
         self.frame = unit.dbbox()
         self.pitch_x = self.up(self.frame.width() + SPACING)
         self.pitch_y = self.up(self.frame.height() + SPACING)
@@ -61,26 +45,9 @@ class Bias:
         self.land = primitives._landings(self.pins, tech)
         self.points = {}
 
-    # drawing helpers
-    def g(self, value):
-        return round(round(value / self.tech.grid) * self.tech.grid, 6)
-
     def up(self, value):
         step = self.tech.size_grid
         return round(math.ceil(value / step - 1e-6) * step, 6)
-
-    def rect(self, layer, left, bottom, right, top):
-        return self.draw.rect(layer, self.g(left), self.g(bottom), self.g(right), self.g(top))
-
-    def hline(self, layer, x1, x2, y, width=TRACK, end=LINE_END):
-        return self.draw.hbar(layer, x1, x2, y, width, end)
-
-    def vline(self, layer, x, y1, y2, width=TRACK, end=LINE_END):
-        return self.draw.vbar(layer, x, y1, y2, width, end)
-
-    def via(self, number, x, y):
-        cut = self.tech.rule("V1_a" if number == 1 else "Vn_a")
-        self.rect(f"Via{number}", x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
 
     def pad(self, metal, x, y, side=None):
         side = side or (self.draw.m1_pad if metal == "Metal1" else 0.38)

@@ -7,11 +7,10 @@ each inverter a PMOS over its NMOS on one poly gate, and a well with its ties. A
 draws the lowest k slices whole and the others without the pair, their pre-drivers and drivers
 dummies on a and ab, so that a and ab see the same load in every weight."""
 
-from dataclasses import dataclass
-
 import klayout.db as db
 
-from sadl import devices, primitives, route
+from cell_drawing import LINE_END, TRACK, CellDrawing, LayoutError, Mos
+from sadl import devices, route
 from sadl.sizing import switch as switch_sizing
 
 WIDTH = 5.0
@@ -62,51 +61,14 @@ CLKB_LINE = 0.3
 
 M2_PAD = 0.38
 TALL_PAD = (0.29, 0.5)
-TRACK = 0.2
-LINE_END = 0.15
 
 
-class LayoutError(ValueError):
-    pass
-
-
-@dataclass
-class Mos:
-    """A placed PCell: Activ, stripes left to right and gates, in the cell's frame."""
-
-    activ: db.DBox
-    stripes: list
-    gates: list
-
-
-class Switch:
+class Switch(CellDrawing):
     def __init__(self, layout, tech, weight, table):
-        self.layout, self.tech, self.weight = layout, tech, weight
-        self.cell = layout.create_cell(switch_sizing.cell_name(weight))
-        self.draw = primitives._Drawing(self.cell, tech)
+        super().__init__(layout.create_cell(switch_sizing.cell_name(weight)), tech)
+        self.layout, self.weight = layout, weight
         self.table = table
         self.cache = {}
-        self.grid = tech.grid
-
-    # drawing helpers
-    def g(self, value):
-        return round(round(value / self.grid) * self.grid, 6)
-
-    def rect(self, layer, left, bottom, right, top):
-        return self.draw.rect(layer, self.g(left), self.g(bottom), self.g(right), self.g(top))
-
-    def box(self, layer, x, y, width, height):
-        return self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-    def hline(self, layer, x1, x2, y, width=TRACK, end=LINE_END):
-        return self.draw.hbar(layer, x1, x2, y, width, end)
-
-    def vline(self, layer, x, y1, y2, width=TRACK, end=LINE_END):
-        return self.draw.vbar(layer, x, y1, y2, width, end)
-
-    def via(self, number, x, y):
-        cut = self.tech.rule("V1_a" if number == 1 else "Vn_a")
-        self.box(f"Via{number}", x, y, cut, cut)
 
     def stack(self, x, y, low, high, tall=False, up=False):
         """Vias from Metal low to Metal high at (x, y), with a pad on every metal between and on

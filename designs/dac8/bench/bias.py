@@ -17,12 +17,12 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-
 from sadl import array_bench, bias_bench  # noqa: E402
-from sadl.switch_bench import _cell_lines  # noqa: E402
 from sadl.netlist import NetlistError  # noqa: E402
+from sadl.switch_bench import first_subckt  # noqa: E402
 from sadl.spice import (SpiceError, bench_parser, bench_setup, print_and_compare, read_figures,  # noqa: E402
                         run_in_folder)
+from sadl.tech import Tech  # noqa: E402
 
 
 
@@ -40,7 +40,6 @@ by_net, lane, parasitics = ARRAY.by_net, ARRAY.lane, ARRAY.parasitics
 SIZING = ROOT / "designs" / "dac8" / "sizing.json"
 LIMITS = ROOT / "signoff" / "dac8.limits.toml"
 CELL = "dac8_bias"
-PORTS = "IREF VBIAS VCAS VDD VSS"
 HIGH_VDD = 1.32
 CELL_UNITS = 8
 # the other sources on the lines in the top
@@ -57,8 +56,7 @@ SIMULATION = ["crest_vcas_f", "crest_vbias_f", "replica_margin_mv", "iu_low_ua",
 FIGURES = ["unit_low_ua", "unit_high_ua", "compression_pct", "vbias_v", "vcas_v", "vcas_margin_mv", "replica_margin_mv",
            "z_vcas_ohm", "z_vcas_hand_ohm", "z_vbias_ohm", "c_mim_vcas_pf", "c_mim_vcas_hand_pf",
            "r_line_ohm", "c_line_pf", "k_s", "c_gd_ff", "q_out_aq", "q_out_sim_aq", "h3_dbc", "h3_sim_dbc", "h3_bare_dbc", "startup_us"]
-HAND = ["vbias_hand_v", "vcas_hand_v"]
-ARRAY_FIGURES = ["full_scale_ma", "full_scale_error_pct", "vbias_v", "vcas_v"]
+ARRAY_FIGURES = ["full_scale_ma", "full_scale_error_pct", "vbias_v", "vcas_v", "vss_rise_mv"]
 # second calculations: 1/gm and area times density are close, the square law at L = 0.13 um
 # and the two-node line model less so
 Z_TOLERANCE = 0.15
@@ -66,21 +64,20 @@ MIM_TOLERANCE = 0.1
 VBIAS_TOLERANCE = 0.1
 VCAS_TOLERANCE = 0.2
 Q_TOLERANCE = 0.4
-# kit's cap_cmim: 1.5 fF/um2 and 40 aF/um of perimeter (capacitors_mod.lib, cap_cmim.sym)
-MIM_F_PER_UM2 = 1.5e-15
-MIM_F_PER_UM = 40e-18
 
 
-def mim_hand_f(side_um, count):
-    return count * (side_um**2 * MIM_F_PER_UM2 + 4 * side_um * MIM_F_PER_UM)
+def mim_hand_f(side_um, count, tech=None):
+    """count square MiM units at the kit's typical area and perimeter densities, in F."""
+    rules = (tech or Tech()).cmim
+    return count * (side_um**2 * rules.area_density + 4 * side_um * rules.perimeter_density) * 1e-15
 
 
 def cell_lines(vdd):
     lines = [f"X{index}c sc vbias vcasf 0 dac8_unit" for index in range(CELL_UNITS)]
     lines += [f"X{index}s sc swa swb outpc outnc 0 dac8_switch" for index in range(CELL_UNITS)]
-    rise = f"{SWITCH_AT_S:g} {SWITCH_AT_S + EDGE_S:g}"
-    lines += [f"Vswa swa 0 dc 0 pwl(0 0 {SWITCH_AT_S:g} 0 {SWITCH_AT_S + EDGE_S:g} {vdd:g})",
-              f"Vswb swb 0 dc {vdd:g} pwl(0 {vdd:g} {rise.split()[0]} {vdd:g} {rise.split()[1]} 0)",
+    start, end = f"{SWITCH_AT_S:g}", f"{SWITCH_AT_S + EDGE_S:g}"
+    lines += [f"Vswa swa 0 dc 0 pwl(0 0 {start} 0 {end} {vdd:g})",
+              f"Vswb swb 0 dc {vdd:g} pwl(0 {vdd:g} {start} {vdd:g} {end} 0)",
               "Voutpc outpc 0 {vol}", "Voutnc outnc 0 {vdd}"]
     return lines
 
@@ -253,8 +250,7 @@ def include(setup, sizing, wiring, extra=None):
     name = setup.corner.name
     lines = [setup.header,
              f".param iref={sizing['reference']['iref_a']:.6g} vol={sizing['stack'][name]['v_ol_v']:.6g}",
-             f".param high_vdd={HIGH_VDD:g} rline={max(wiring['r_line_ohm'], 1e-3):.6g}",
-             f".param cwire_vcas={wiring['c_vcas_f']:.6g} cwire_vbias={wiring['c_vbias_f']:.6g}"]
+             f".param rline={max(wiring['r_line_ohm'], 1e-3):.6g}"]
     lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in (extra or {"crest_vcas": 1e-15,
                                                                                        "crest_vbias": 1e-15}).items()))
     lines += [f".include {path}" for path in setup.netlists]
@@ -270,7 +266,7 @@ def line_wiring(netlists, folder):
     """Resistance from the VCAS port of dac8_array to its farthest node, and the wiring capacitance
     of VCAS and VBIAS, from the (extracted) netlist that holds it; zero on a schematic netlist.
     Only the array's own lines count, as the other cells have nets of the same names."""
-    _, lines = _cell_lines(netlists, "dac8_array")
+    _, lines = first_subckt(netlists, "dac8_array")
     path = Path(folder) / "dac8_array_lines.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -391,33 +387,20 @@ def run_bias(setup, sizing, fit):
     return result | hand, hand
 
 
-def array_deck(order, held, level):
-    lines = ["* dac8_bias feeding dac8_array, every output at the full-scale S level", ".include bench.inc", "",
-             "Vdd vdd 0 {vdd}", "Iref vdd iref {iref}", "Xbias iref vbias vcas vdd 0 dac8_bias",
-             f"Xarray {' '.join(name.lower() for name in order)} dac8_array", "Vvss vss 0 0"]
-    lines += [f"V{name.lower()} {name.lower()} 0 {level:.6g}" for name in held]
-    lines += ["", ".control", "set num_threads=1", "option klu", "op"]
-    lines += [f"let {name.lower()}_ua = -i(V{name.lower()}) * 1e6" for name in held]
-    lines += [f"print {' '.join(name.lower() + '_ua' for name in held[index:index + 8])}"
-              for index in range(0, len(held), 8)]
-    lines += ["let vbias_v = v(vbias)", "let vcas_v = v(vcas)", "print vbias_v vcas_v", ".endc", ".end", ""]
-    return "\n".join(lines)
+# dac8_bias in place of the array bench's VBIAS and VCAS sources
+BIAS_LINES = ["Vdd vdd 0 {vdd}", "Iref vdd iref {iref}", "Xbias iref vbias vcas vdd vss dac8_bias"]
 
 
 def run_array(setup, sizing):
-    netlist = next((path for path in setup.netlists if "dac8_array" in Path(path).name), setup.netlists[0])
-    order = array_bench.ports(netlist, "dac8_array", HELD)
-    level = float(f"{sizing['stack'][setup.corner.name]['s_v']:.6g}")
-    wiring = {"r_line_ohm": 0.0, "c_vcas_f": 0.0, "c_vbias_f": 0.0}
-    output = run_in_folder(setup, array_deck(order, HELD, level), "bias_array", include(setup, sizing, wiring))
-    names = [f"{name.lower()}_ua" for name in HELD]
-    found = read_figures(output, names + ["vbias_v", "vcas_v"])
-    currents = {name: found[f"{name.lower()}_ua"] for name in HELD}
+    wiring = {"r_line_ohm": 0.0}
+    point = array_bench.read_operating_point(setup, sizing, "dac8_array", HELD, nodes=("VBIAS", "VCAS"),
+                                             bias=BIAS_LINES, include=include(setup, sizing, wiring))
     nominal_ma = sizing["cell"]["units"] * sizing["cell"]["unit_a"] * 1e3
     cells = UNARY + BINARY
-    return {"full_scale_ma": sum(currents[cell] for cell in cells) / 1000,
-            "full_scale_error_pct": bias_bench.full_scale_error_pct(currents, cells, nominal_ma),
-            "vbias_v": found["vbias_v"], "vcas_v": found["vcas_v"]}
+    return {"full_scale_ma": sum(point.currents[cell] for cell in cells) / 1000,
+            "full_scale_error_pct": bias_bench.full_scale_error_pct(point.currents, cells, nominal_ma),
+            "vbias_v": point.voltages["VBIAS"], "vcas_v": point.voltages["VCAS"],
+            "vss_rise_mv": point.rise_mv}
 
 
 def main(argv=None):
@@ -426,7 +409,8 @@ def main(argv=None):
     parser.add_argument("--fit", default=str(ROOT / "designs" / "dac8" / "fit.json"))
     parser.add_argument("--array", action="store_true", help="the bias feeding dac8_array")
     args = parser.parse_args(argv)
-    cells = [CELL, "dac8_array"] if args.array else [CELL, "dac8_unit", "dac8_switch", "dac8_array"]
+    # the array first: outside signoff the array bench reads the first netlist
+    cells = ["dac8_array", CELL] if args.array else [CELL, "dac8_unit", "dac8_switch", "dac8_array"]
     try:
         sizing = json.loads(Path(args.sizing).read_text())
         fit = json.loads(Path(args.fit).read_text())
