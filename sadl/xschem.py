@@ -147,35 +147,43 @@ def rppd_value(w, l, m=1):
     return (70.0e-6 / w + 260.0 * l / (w + 6.0e-9)) / m
 
 
+def _two_terminals(lines, symbol, parts, properties, below=0, labels=0):
+    """Instances of a two-terminal symbol, parts as (name, upper net, lower net, *sizes) with
+    properties(*sizes) giving the text after name=, and a net label on each terminal, in rows of
+    12 from the height below. Returns the label count."""
+    for index, (name, upper, lower, *sizes) in enumerate(parts):
+        x, y = 300 + index % 12 * 120, below + index // 12 * 200
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name}\n{properties(*sizes)}}}")
+        for dy, net in ((-30, upper), (30, lower)):
+            labels += 1
+            lines.append(_label(x, y + dy, net, labels))
+    return labels
+
+
 def rppd_schematic(ports, segments, ties, body="sub"):
     """Schematic text of rppd resistors as (name, P net, M net, w, l, m) and ptap1 ties, with a
     net label on every terminal."""
     lines = _header(ports)
-    labels = 0
-    for index, (name, plus, minus, w, l, m) in enumerate(segments):
-        x, y = 300 + index % 12 * 120, index // 12 * 200
-        lines.append(f"C {{{RPPD}}} {x} {y} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rppd\nbody={body}\n"
-                     f"spiceprefix=X\nb=0\nm={m}\nvalue={rppd_value(w, l, m):.1f}\n}}")
-        for dy, net in ((-30, plus), (30, minus)):
-            labels += 1
-            lines.append(_label(x, y + dy, net, labels))
+    labels = _two_terminals(lines, RPPD, segments, lambda w, l, m: (
+        f"w={w}\nl={l}\nmodel=rppd\nbody={body}\nspiceprefix=X\nb=0\nm={m}\nvalue={rppd_value(w, l, m):.1f}\n"))
     _ties(lines, ties, (len(segments) + 11) // 12 * 200, labels)
     return "\n".join(lines) + "\n"
+
+
+def cmim_lines(capacitors, below=0, labels=0):
+    """Schematic lines of cap_cmim capacitors as (name, top net, bottom net, w, l, m), from the
+    height below, labels numbered on from labels."""
+    lines = []
+    _two_terminals(lines, CMIM, capacitors,
+                   lambda w, l, m: f"model=cap_cmim\nw={w}\nl={l}\nm={m}\nspiceprefix=X\n", below, labels)
+    return lines
 
 
 def cmim_schematic(ports, capacitors, ties):
     """Schematic text of cap_cmim capacitors as (name, top net, bottom net, w, l, m) and ptap1
     ties, with a net label on every terminal."""
-    lines = _header(ports)
-    labels = 0
-    for index, (name, top, bottom, w, l, m) in enumerate(capacitors):
-        x, y = 300 + index % 12 * 120, index // 12 * 200
-        lines.append(f"C {{{CMIM}}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\nw={w}\nl={l}\nm={m}\n"
-                     f"spiceprefix=X\n}}")
-        for dy, net in ((-30, top), (30, bottom)):
-            labels += 1
-            lines.append(_label(x, y + dy, net, labels))
-    _ties(lines, ties, (len(capacitors) + 11) // 12 * 200, labels)
+    lines = _header(ports) + cmim_lines(capacitors)
+    _ties(lines, ties, (len(capacitors) + 11) // 12 * 200, 2 * len(capacitors))
     return "\n".join(lines) + "\n"
 
 

@@ -11,11 +11,10 @@ sys.path.insert(0, str(HERE.parents[2]))
 
 from sadl.sizing import bias  # noqa: E402
 from sadl.sizing.switch import Device  # noqa: E402
-from sadl.xschem import _label, mos_schematic  # noqa: E402
+from sadl.xschem import cmim_lines, mos_schematic  # noqa: E402
 
 SIZING = HERE.parent / "sizing.json"
 TARGETS = HERE.parent / "targets.toml"
-CMIM = "sg13g2_pr/cap_cmim.sym"
 # The replica's units sit in a ring of dummy units, as in dac8_array: RING_ROWS x RING_COLUMNS
 # positions around the replica's REPLICA_ROWS x REPLICA_COLUMNS.
 REPLICA_ROWS, REPLICA_COLUMNS = 2, 4
@@ -40,25 +39,14 @@ def dummies(unit):
     return found
 
 
-def mim_lines(mims, below, labels):
-    lines = []
-    for index, (name, top, side, count) in enumerate(mims):
-        x = 300 + index * 200
-        lines.append(f"C {{{CMIM}}} {x} {below} 0 0 {{name={name}\nmodel=cap_cmim\nw={side:g}e-6\nl={side:g}e-6\n"
-                     f"m={count}\nspiceprefix=X\n}}")
-        for dy, net in ((-30, top), (30, "VSS")):
-            labels += 1
-            lines.append(_label(x, below + dy, net, labels))
-    return lines
-
-
 def text(sizing, table):
     cells = sizing["cells"]["dac8_unit"]
     unit = bias.Unit(cells["M1"]["w"], cells["M1"]["l"], cells["M2"]["w"], cells["M2"]["l"])
     devices = bias.devices(table, unit, sizing["feed"]["w_um"], sizing["feed"]["l_um"]) + dummies(unit)
     body = mos_schematic(bias.PORTS, devices, ties())
     below = ((len(devices) + 11) // 12 + (len(ties()) + 11) // 12 + 1) * 200
-    return body + "\n".join(mim_lines(bias.mims(table), below, 100000)) + "\n"
+    capacitors = [(name, top, "VSS", f"{side:g}e-6", f"{side:g}e-6", count) for name, top, side, count in bias.mims(table)]
+    return body + "\n".join(cmim_lines(capacitors, below, 100000)) + "\n"
 
 
 def write(folder=HERE, sizing=SIZING, targets=TARGETS):

@@ -914,12 +914,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l100001 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l100002 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 1800 0 0 {name=CB
+C {sg13g2_pr/cap_cmim.sym} 420 1800 0 0 {name=CB
 model=cap_cmim
 w=18e-6
 l=18e-6
 m=4
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 1770 0 0 {name=l100003 sig_type=std_logic lab=VBIAS}
-C {devices/lab_pin.sym} 500 1830 0 0 {name=l100004 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1770 0 0 {name=l100003 sig_type=std_logic lab=VBIAS}
+C {devices/lab_pin.sym} 420 1830 0 0 {name=l100004 sig_type=std_logic lab=VSS}
