@@ -985,6 +985,7 @@ held at the full-scale S level, for the full-scale current.
 | h3_bare_dbc | the same without the MiM units |
 | startup_us | VDD and IREF ramped from 0 in 1 us, the time after the ramp until the unit's current stays within 0.1 percent of its operating point |
 | bias_array.full_scale_error_pct | the array's 255 units fed from the bias against 2.55 mA |
+| bias_array.vss_rise_mv | the array's highest source above VSS in that run, as the array bench reads it |
 
 Q_OUT,s is worked out with the measured parts: the unit's output current per volt on its
 cascode gate (transfer), the cascode's gate-drain capacitance, the move of S per volt of output
