@@ -898,10 +898,16 @@ sadl.primitives.cap_cmim_array without a ring of dummy units (dummies = 0).
 
 | port | direction | description |
 | --- | --- | --- |
-| IREF | input | 90 uA sunk from outside, the replica's drains; sits at about 0.8 V |
+| IREF | input | 90 uA sunk from outside, the replica's drains; at 1.08 V it sits at 0.61 to 0.92 V from -40 to 125 C, highest at ss and -40 C, so the source must hold 90 uA with 0.15 V across it |
 | VBIAS | output | the sources' gate bias of dac8_array |
 | VCAS | output | the cascodes' gate bias of dac8_array |
 | VDD, VSS | supply | |
+
+IREF's range is that of the bias feeding the extracted dac8_array, every output at the corner's
+full-scale S level, from an ideal 90 uA: `signoff sim signoff/dac8.toml bias_array --corner C
+--samples 0 --at temp=-40,125` at tt, ss_hot and ff_cold, and tt at 27 C, each run's array deck run
+again with v(iref) printed. IREF read 0.781 V at tt, 27 C, 0.829 / 0.702 V at tt, 0.923 / 0.799 V
+at ss and 0.738 / 0.609 V at ff, at -40 / 125 C.
 
 | device | W / L (um) | fingers | role |
 | --- | --- | --- | --- |
