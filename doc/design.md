@@ -903,11 +903,11 @@ sadl.primitives.cap_cmim_array without a ring of dummy units (dummies = 0).
 | VCAS | output | the cascodes' gate bias of dac8_array |
 | VDD, VSS | supply | |
 
-IREF's range is that of the bias feeding the extracted dac8_array, every output at the corner's
-full-scale S level, from an ideal 90 uA: `signoff sim signoff/dac8.toml bias_array --corner C
---samples 0 --at temp=-40,125` at tt, ss_hot and ff_cold, and tt at 27 C, each run's array deck run
-again with v(iref) printed. IREF read 0.781 V at tt, 27 C, 0.829 / 0.702 V at tt, 0.923 / 0.799 V
-at ss and 0.738 / 0.609 V at ff, at -40 / 125 C.
+IREF's range is from the bias feeding the extracted dac8_array from an ideal 90 uA, every output at
+the corner's full-scale S level: `signoff sim signoff/dac8.toml bias_array --corner tt` and, at tt,
+ss_hot and ff_cold, `--samples 0 --at temp=-40,125`, each run's array deck run again with v(iref)
+printed. IREF read tt 0.829 / 0.781 / 0.702 V at -40 / 27 / 125 C, ss 0.923 / 0.799 V and ff 0.738
+/ 0.609 V at -40 / 125 C.
 
 | device | W / L (um) | fingers | role |
 | --- | --- | --- | --- |
