@@ -20,7 +20,7 @@ CORNERS := tt ss_hot ff_cold
 
 export PYTHONPYCACHEPREFIX := $(CURDIR)/build/pycache
 
-.PHONY: all gds netlists schematics pictures signoff lvs-klayout check-geometry check-contacts gradient test fit sizing stack window clean
+.PHONY: all gds netlists schematics pictures signoff lvs-klayout check-geometry check-contacts check-ties gradient test fit sizing stack window clean
 
 all: signoff
 
@@ -89,11 +89,16 @@ check-geometry: $(foreach array,$(ARRAYS),build/gds/$(notdir $(array)).gds) | $(
 check-contacts: $(GDS) | $(STAMP)
 	$(PY) -m sadl.check contacts $(GDS)
 
+# sadl.check on every built cell: each part of N+Activ outside NWell within LU_b of a substrate
+# tie. The kit's DRC deck passes an N+Activ shape whole when any part of it is within reach.
+check-ties: $(GDS) | $(STAMP)
+	$(PY) -m sadl.check ties $(GDS)
+
 # The gradient study of the placement read back from the source array's GDS.
 gradient: build/gds/dac8_array.gds | $(STAMP)
 	$(PY) -m sadl.gradient --gds build/gds/dac8_array.gds --description designs/dac8/array.toml --compare-row-by-row
 
-test: $(NETLISTS) lvs-klayout check-geometry check-contacts | $(STAMP)
+test: $(NETLISTS) lvs-klayout check-geometry check-contacts check-ties | $(STAMP)
 	$(PY) -m pytest -q tests
 
 # Both rewrite committed files: fit.json, then sizing.json and the sizes in the schematics

@@ -8,7 +8,8 @@ changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the d
 the matching primitives and the source array, R13 and R14 from the review of the plan for
 the switch, bias and load cells (with R15 and R16, the switch cells' own, and R17 with its note,
 the bias cell's), R20 and R23 from the
-review of the plan for the top, and R24 from the review of the error-budget sizing. S1 came out
+review of the plan for the top, R24 from the review of the error-budget sizing, and R25 from a check of the built cells
+against LU.b part by part. S1 came out
 of the switch cells' design, S2 and S3 of their second drawing. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
 a check or a run, and low where it bears on the next release only.
@@ -319,3 +320,20 @@ a check or a run, and low where it bears on the next release only.
        contact, a rule changed or missing in the kit file). The fault switch_contact_narrowed
        (0.14 x 0.16 um) passed `signoff run signoff/dac8.toml --only drc` on a patched copy and
        was caught by the contact check in `signoff run --only faults` on 2026-12-20.
+   * - R25 a long N+Activ row passes LU.b with one substrate tie at an end
+     - Issue 36, a check of the built cells against LU.b part by part on 50cb3b3, found sadl_mirror's
+       right row end 20.2 um from its one ptap1, at the left end. The deck that `signoff` runs
+       passes an N+Activ shape whole when any part of it reaches the sized ptap, and the mirror's
+       row is one merged shape, so `signoff run` passed it.
+     - medium
+     - sadl_mirror has a ptap1 at each end, which leaves no part more than 10.52 um from a tie. A
+       signoff/pending row kit-deck:drc:lu_b_each_part whose reason starts with 'tool:', and a
+       tie check in sadl.check (`make check-ties`, part of `make test`) on every built GDS: each
+       part of N+Activ outside NWell lies within the kit's LU_b of Activ under pSD outside NWell,
+       measured as a distance.
+     - tests/test_check_ties.py (a row end at 20.00 um passes and 20.01 um fails, a corner 19.90
+       um away on the diagonal passes and 20.51 um fails, two ties in both orders, Activ in
+       NWell, a tie in NWell, no tie, no Activ, missing, garbled and cut GDS, an unknown kit, and
+       the mirror with its left tie alone). The fault mirror_right_tie_removed of
+       signoff/sadl.toml was caught by the tie check in `signoff run --only faults` on
+       2026-12-24.

@@ -1,5 +1,6 @@
 """Geometry checks read from a GDS: the placement of a current-source array against a small
-description file, and the size of every contact against the kit's rules."""
+description file, and the size of every contact and the reach of the substrate ties against the
+kit's rules."""
 
 import argparse
 import fnmatch
@@ -657,12 +658,105 @@ def contacts_main(argv):
     return status
 
 
+# LU.b: each part of N+Activ outside NWell within LU_b of a substrate tie (Activ under pSD
+# outside NWell). The kit's deck that signoff runs passes an N+Activ shape whole when any part of
+# it reaches the sized ties, so a long row is judged here part by part. The reach is a polygon of
+# CIRCLE_POINTS corners on a circle of LU_b, exact along the axes and diagonals and short of the
+# circle by under 2 nm between them. nSD.block and PWell.block are not read.
+CIRCLE_POINTS = 256
+
+
+@dataclass
+class Ties:
+    cell: str
+    limit: float
+    activ_shapes: int
+    nactiv_area: float
+    ties: int
+    far: list
+
+
+def _one_top(layout, gds_path):
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise CheckError(f"GDS {gds_path} has {len(tops)} top cells ({names}), not one")
+    return tops[0]
+
+
+def _circle(radius):
+    points = [db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
+                       round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS))) for k in range(CIRCLE_POINTS)]
+    return db.Polygon(points)
+
+
+def read_ties(gds_path, tech=None):
+    """The parts of N+Activ outside NWell that lie over LU_b from every substrate tie."""
+    tech = tech or Tech()
+    layout = _load(gds_path)
+    top = _one_top(layout, gds_path)
+    limit = tech.rule("LU_b")
+
+    def region(name):
+        index = layout.find_layer(*tech.layer(name))
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
+    nactiv = (activ - psd) - nwell
+    ties = (activ & psd) - nwell
+    reach = ties.minkowski_sum(_circle(limit / layout.dbu)) if not ties.is_empty() else db.Region()
+    far = nactiv - reach
+    return Ties(top.name, limit, activ.count(), nactiv.area() * layout.dbu ** 2, ties.count(),
+                [polygon.bbox().to_dtype(layout.dbu) for polygon in far.each()])
+
+
+def tie_lines(found):
+    """Printed lines and the verdict of one GDS."""
+    name = found.cell
+    lines = [f"ties: {name}: {found.nactiv_area:.1f} um2 of N+Activ outside NWell, "
+             f"{found.ties} substrate tie{'' if found.ties == 1 else 's'}, "
+             f"LU_b {found.limit:.3f} um"]
+    if not found.activ_shapes:
+        lines.append(f"ties: {name}: FAIL: no Activ shape; nothing was checked")
+        return lines, False
+    for box in found.far:
+        lines.append(f"ties: {name}: N+Activ {box.width():.3f} x {box.height():.3f} um at "
+                     f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) lies over "
+                     f"{found.limit:.3f} um from every substrate tie")
+    if found.far:
+        lines.append(f"ties: {name}: FAIL: {len(found.far)} parts of N+Activ out of reach")
+        return lines, False
+    lines.append(f"ties: {name}: PASS")
+    return lines, True
+
+
+def ties_main(argv):
+    parser = argparse.ArgumentParser(prog="python -m sadl.check ties",
+                                     description="Holds each part of N+Activ outside NWell in each GDS within "
+                                                 "the kit's LU_b of a substrate tie.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--kit", default=KIT)
+    args = parser.parse_args(argv)
+    status = 0
+    for gds in args.gds:
+        try:
+            lines, passed = tie_lines(read_ties(gds, Tech(args.kit)))
+        except (CheckError, KitError) as error:
+            lines, passed = [f"ties: {gds}: FAIL: {error}"], False
+        print("\n".join(lines))
+        status = status or (0 if passed else 1)
+    return status
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["contacts"]:
         return contacts_main(argv[1:])
+    if argv[:1] == ["ties"]:
+        return ties_main(argv[1:])
     parser = argparse.ArgumentParser(description="Checks the placement of a current-source array in a GDS "
-                                                 "('contacts GDS...' checks contact sizes instead).")
+                                                 "('contacts GDS...' checks contact sizes, 'ties GDS...' the "
+                                                 "reach of substrate ties, instead).")
     parser.add_argument("gds")
     parser.add_argument("description", help="TOML file naming the cell, its outputs and weights")
     parser.add_argument("--kit", default=KIT)

@@ -24,15 +24,17 @@ CMIM_MEMBERS = {"A": 2, "B": 4, "C": 8}
 CMIM_SIDE = 5.0
 
 
-def _tie_left(cell, tech, placed, net):
-    """ptap1 left of what was placed, joined to the Metal1 box of net at its left end."""
+def _tie(cell, tech, placed, net, side):
+    """ptap1 left or right of what was placed, joined to the Metal1 box of net at that end."""
     tie = devices.footprint(cell.layout(), tech, "ptap1")
     metal, bus = placed.terminals[net]
     if metal != "Metal1":
         raise ValueError(f"{net} is on {metal}, and the tie joins Metal1")
     clearance = max(tech.rule("pSD_d"), tech.rule("Act_b")) + 0.2
-    left = placed.bbox.left - clearance - tie.right
-    x = math.floor(left / tech.size_grid) * tech.size_grid
+    if side == "left":
+        x = math.floor((placed.bbox.left - clearance - tie.right) / tech.size_grid) * tech.size_grid
+    else:
+        x = math.ceil((placed.bbox.right + clearance - tie.left) / tech.size_grid) * tech.size_grid
     y = math.floor((bus.center().y - tie.height() / 2) / tech.size_grid) * tech.size_grid
     device = devices.place(cell, tech, "ptap1", x, y)
     route.join(cell, tech, "Metal1", device.box("B"), bus)
@@ -40,9 +42,11 @@ def _tie_left(cell, tech, placed, net):
 
 
 def mirror(layout, tech):
+    """The row is over 20 um long, so a ptap1 at each end keeps all of it within LU.b's 20 um."""
     cell = layout.create_cell("sadl_mirror")
     placed = primitives.matched_mirror(cell, tech, ratio=(1, 4), w=FINGER_W, l=FINGER_L, pattern="centroid")
-    _tie_left(cell, tech, placed, "VSS")
+    for side in ("left", "right"):
+        _tie(cell, tech, placed, "VSS", side)
     return cell, placed
 
 

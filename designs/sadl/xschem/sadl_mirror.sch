@@ -51,3 +51,11 @@ l=0.78e-6
 }
 C {devices/lab_pin.sym} 300 170 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 230 0 0 {name=l14 sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 500 200 0 0 {name=R2
+model=ptap1
+spiceprefix=X
+w=0.78e-6
+l=0.78e-6
+}
+C {devices/lab_pin.sym} 500 170 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l16 sig_type=std_logic lab=sub}

@@ -20,7 +20,7 @@ CELLS = {
         [("MREF", "REF", "REF", "VSS", "sub", "4u", "1u", 2),
          ("MOUT", "OUT", "REF", "VSS", "sub", "16u", "1u", 8),
          ("MDUM", "VSS", "VSS", "VSS", "sub", "8u", "1u", 4)],
-        [("R1", "VSS", "sub")],
+        [("R1", "VSS", "sub"), ("R2", "VSS", "sub")],
     ),
     "sadl_pair_id": (
         [("GA", "in"), ("GB", "in"), ("DA", "inout"), ("DB", "inout"), ("S", "inout"), ("VSS", "inout")],

@@ -26,10 +26,11 @@ describes them.
 | command | what it does |
 | --- | --- |
 | `make` | builds every layout and netlist and runs `signoff run signoff/dac8.toml`, then `signoff run signoff/sadl.toml` |
-| `make test` | `make lvs-klayout`, `make check-geometry` and `make check-contacts`, then the unit tests (pytest) |
+| `make test` | `make lvs-klayout`, `make check-geometry`, `make check-contacts` and `make check-ties`, then the unit tests (pytest) |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the layout and LVS netlist of each cell |
 | `make check-geometry` | sadl.check on every array (dac8_array, sadl_array): weights, centroids, dummy ring, guard ring |
 | `make check-contacts` | sadl.check on every contact of every built cell: squares exactly Cnt_a, bars CntB_a wide and at least CntB_a1 long |
+| `make check-ties` | sadl.check on every built cell: each part of N+Activ outside NWell within LU_b (20 um) of a substrate tie |
 | `make gradient` | the gradient study of dac8_array, read back from its GDS |
 | `make schematics` | rewrites the generated schematics: the demo cells', dac8_array.sch, the four switch cells' and dac8_bias.sch |
 | `make window` | the data window of the switch cells at the three corners, written to designs/dac8/bench/window.json (about 17 minutes a corner, one core each) |
@@ -112,7 +113,10 @@ that everything that failed is on signoff/pending. Each configuration has its ow
 demo cells of signoff/sadl.toml can pass while dac8 stays open until its top is built.
 `make check-contacts` stands in for the kit's contact width rule CntB.a, which the kit's DRC deck
 in `signoff` never applies to a contact narrowed on one axis (signoff/pending row
-kit-deck:drc:contbar_width, review R24). Every package named in the plan was served by PyPI, so
+kit-deck:drc:contbar_width, review R24). `make check-ties` stands in for the kit's latch-up rule
+LU.b, which that deck applies to each N+Activ shape whole: a shape with any part within 20 um of
+a substrate tie passes, however far its other end lies (signoff/pending row
+kit-deck:drc:lu_b_each_part). Every package named in the plan was served by PyPI, so
 none had to be replaced.
 
 ## Layout of the repository

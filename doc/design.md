@@ -364,6 +364,15 @@ to it (review R24, signoff/pending row kit-deck:drc:contbar_width). In `make che
 fault switch_contact_narrowed (one gate contact of dac8_switch at 0.14 x 0.16 um) passes
 `signoff run --only drc` on a patched copy and fails the contact check in `signoff run`.
 
+### Tie check
+
+`make check-ties` (sadl.check, part of `make test`) holds each part of N+Activ outside NWell in
+every built cell within the kit's LU_b (20 um, from sg13g2_tech.json) of a substrate tie, Activ
+under pSD outside NWell. The kit's DRC deck that `signoff` runs applies LU.b to each N+Activ shape
+whole, so a long shape with one end near a tie passes it (review R25, signoff/pending row
+kit-deck:drc:lu_b_each_part). In `make check-ties` of 2026-12-24 all 16 cells passed. The fault
+mirror_right_tie_removed of signoff/sadl.toml (sadl_mirror with its left ptap1 alone) fails it.
+
 ### Gradient study
 
 sadl.gradient reads the placement back from the GDS (`make gradient`) and computes the largest

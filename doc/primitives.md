@@ -67,13 +67,20 @@ source array needs a routing of its own.
 
 | cell | primitive | devices | area (um2) |
 | --- | --- | --- | --- |
-| sadl_mirror | matched_mirror, 1:4 in a common-centroid row | REF 2 fingers, OUT 8, dummies 4, of 2 / 1 um, one ptap1 | 99.6 |
+| sadl_mirror | matched_mirror, 1:4 in a common-centroid row | REF 2 fingers, OUT 8, dummies 4, of 2 / 1 um, a ptap1 at each end | 105.6 |
 | sadl_pair_id | interdigitated_pair | A and B 4 fingers each, dummies 4, of 2 / 1 um, one ptap1 | 105.3 |
 | sadl_pair_cc | common_centroid_pair, 2 x 2 | A and B 4 fingers each, dummies 8, of 2 / 1 um, one ptap1 | 188.1 |
 | sadl_guard | interdigitated_pair inside guard_ring | as sadl_pair_id, ptap ring in place of the ptap1 | 141.9 |
 | sadl_array | unit_array, 4 x 4 inside a ring of 20 dummies | 36 dac8_unit, members OA to OD of 4 units each | 1502 |
 | sadl_rppd | rppd_array, interdigitated, in series | A and B 4 segments each, dummies 2, of 1 / 10 um rppd, one ptap1 | 292.0 |
 | sadl_cmim | cap_cmim_array, 2 x 7 inside a ring of 22 dummies | A, B and C of 2, 4 and 8 units of 5 x 5 um cmim, one ptap1 | 3271.7 |
+
+The mirror's row is 19.6 um long. With one ptap1 at its left end, its right end would lie 20.2
+um from the tie, past LU.b's 20 um, which the kit's deck in `signoff` does not see because it
+passes an N+Activ shape whole when any part of it is in reach. With a ptap1 at each end no
+part lies more than 10.52 um from a tie. `make check-ties` (sadl.check) holds each part of N+Activ outside
+NWell within LU_b of a substrate tie in every built cell (signoff/pending row
+kit-deck:drc:lu_b_each_part).
 
 ![sadl_mirror](images/sadl_mirror.png)
 
