@@ -584,15 +584,19 @@ def contact_problem(polygon, rules):
     return "a bar " + "; ".join(problems) if problems else None
 
 
-def read_contacts(gds_path, tech=None):
-    """Every Cont shape of the GDS's one top cell, flattened and merged, each judged."""
-    tech = tech or Tech()
-    layout = _load(gds_path)
+def _one_top(layout, gds_path):
     tops = layout.top_cells()
     if len(tops) != 1:
         names = ", ".join(cell.name for cell in tops) or "none"
         raise CheckError(f"GDS {gds_path} has {len(tops)} top cells ({names}), not one")
-    top = tops[0]
+    return tops[0]
+
+
+def read_contacts(gds_path, tech=None):
+    """Every Cont shape of the GDS's one top cell, flattened and merged, each judged."""
+    tech = tech or Tech()
+    layout = _load(gds_path)
+    top = _one_top(layout, gds_path)
     rules = ContactRules.of(tech, layout.dbu)
 
     index = layout.find_layer(*tech.layer("Cont"))
@@ -676,14 +680,6 @@ class Ties:
     far: list
 
 
-def _one_top(layout, gds_path):
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise CheckError(f"GDS {gds_path} has {len(tops)} top cells ({names}), not one")
-    return tops[0]
-
-
 def _circle(radius):
     points = [db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
                        round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS))) for k in range(CIRCLE_POINTS)]
@@ -724,7 +720,8 @@ def tie_lines(found):
                      f"({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) lies over "
                      f"{found.limit:.3f} um from every substrate tie")
     if found.far:
-        lines.append(f"ties: {name}: FAIL: {len(found.far)} parts of N+Activ out of reach")
+        count = len(found.far)
+        lines.append(f"ties: {name}: FAIL: {count} part{'' if count == 1 else 's'} of N+Activ out of reach")
         return lines, False
     lines.append(f"ties: {name}: PASS")
     return lines, True

@@ -92,7 +92,7 @@ def test_tie_in_nwell_is_not_a_substrate_tie(tech, tmp_path):
 def test_no_tie_fails(tech, tmp_path):
     result = _run(_gds(tech, tmp_path / "bare.gds", [(0, 0, 1, 1)]))
     assert result.returncode == 1
-    assert "0 substrate ties" in result.stdout and "ties: top: FAIL: 1 parts" in result.stdout
+    assert "0 substrate ties" in result.stdout and "ties: top: FAIL: 1 part of N+Activ out of reach" in result.stdout
 
 
 def test_no_activ_fails(tech, tmp_path):
