@@ -321,10 +321,9 @@ a check or a run, and low where it bears on the next release only.
        (0.14 x 0.16 um) passed `signoff run signoff/dac8.toml --only drc` on a patched copy and
        was caught by the contact check in `signoff run --only faults` on 2026-12-20.
    * - R25 a long N+Activ row passes LU.b with one substrate tie at an end
-     - Issue 36, a check of the built cells against LU.b part by part on 50cb3b3, found sadl_mirror's
-       right row end 20.2 um from its one ptap1, at the left end. The deck that `signoff` runs
-       passes an N+Activ shape whole when any part of it reaches the sized ptap, and the mirror's
-       row is one merged shape, so `signoff run` passed it.
+     - sadl_mirror's 19.6 um row with a ptap1 at its left end alone has its right end 20.2 um
+       from the tie, past LU.b. The deck that `signoff` runs passes an N+Activ shape whole when
+       any part of it reaches the sized ptap, and the row is one merged shape, so it passes.
      - medium
      - sadl_mirror has a ptap1 at each end, which leaves no part more than 10.52 um from a tie. A
        signoff/pending row kit-deck:drc:lu_b_each_part whose reason starts with 'tool:', and a

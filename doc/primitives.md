@@ -75,11 +75,11 @@ source array needs a routing of its own.
 | sadl_rppd | rppd_array, interdigitated, in series | A and B 4 segments each, dummies 2, of 1 / 10 um rppd, one ptap1 | 292.0 |
 | sadl_cmim | cap_cmim_array, 2 x 7 inside a ring of 22 dummies | A, B and C of 2, 4 and 8 units of 5 x 5 um cmim, one ptap1 | 3271.7 |
 
-The mirror's row is 19.6 um long. With one ptap1 at its left end, its right end would lie 20.2
-um from the tie, past LU.b's 20 um, which the kit's deck in `signoff` does not see because it
-passes an N+Activ shape whole when any part of it is in reach. With a ptap1 at each end no
-part lies more than 10.52 um from a tie. `make check-ties` (sadl.check) holds each part of N+Activ outside
-NWell within LU_b of a substrate tie in every built cell (signoff/pending row
+The mirror's row is 19.6 um long, so it has a ptap1 at each end and no part of it lies more than
+10.52 um from a tie. With the left tie alone its right end would lie 20.2 um away, past LU.b's 20
+um, and the kit's deck in `signoff` would pass it, since it passes an N+Activ shape whole when any
+part of it is in reach. `make check-ties` (sadl.check) holds each part of N+Activ outside NWell
+within LU_b of a substrate tie in every built cell (signoff/pending row
 kit-deck:drc:lu_b_each_part).
 
 ![sadl_mirror](images/sadl_mirror.png)
