@@ -8,8 +8,8 @@ changed plan, C1 and C2 from the second reading of the plan, P1 to P3 from the d
 the matching primitives and the source array, R13 and R14 from the review of the plan for
 the switch, bias and load cells (with R15 and R16, the switch cells' own, and R17 with its note,
 the bias cell's), R20 and R23 from the
-review of the plan for the top, R24 from the review of the error-budget sizing, and R25 from a check of the built cells
-against LU.b part by part. S1 came out
+review of the plan for the top, R24 from the review of the error-budget sizing, and R25 from a
+check of the built cells against LU.b part by part. S1 came out
 of the switch cells' design, S2 and S3 of their second drawing. Severity is high where the finding would let a
 signed-off block miss the specification or make sign-off impossible, medium where it would cost
 a check or a run, and low where it bears on the next release only.

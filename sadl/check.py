@@ -644,22 +644,26 @@ def contact_lines(found):
     return lines, True
 
 
-def contacts_main(argv):
-    parser = argparse.ArgumentParser(prog="python -m sadl.check contacts",
-                                     description="Holds every contact of each GDS to the kit's Cnt_a, "
-                                                 "CntB_a and CntB_a1.")
+def _each_gds(argv, name, description, read, report):
+    """Runs one check on each GDS named in argv and prints its lines; 1 if any file fails."""
+    parser = argparse.ArgumentParser(prog=f"python -m sadl.check {name}", description=description)
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--kit", default=KIT)
     args = parser.parse_args(argv)
     status = 0
     for gds in args.gds:
         try:
-            lines, passed = contact_lines(read_contacts(gds, Tech(args.kit)))
+            lines, passed = report(read(gds, Tech(args.kit)))
         except (CheckError, KitError) as error:
-            lines, passed = [f"contacts: {gds}: FAIL: {error}"], False
+            lines, passed = [f"{name}: {gds}: FAIL: {error}"], False
         print("\n".join(lines))
         status = status or (0 if passed else 1)
     return status
+
+
+def contacts_main(argv):
+    return _each_gds(argv, "contacts", "Holds every contact of each GDS to the kit's Cnt_a, CntB_a and CntB_a1.",
+                     read_contacts, contact_lines)
 
 
 # LU.b: each part of N+Activ outside NWell within LU_b of a substrate tie (Activ under pSD
@@ -700,8 +704,7 @@ def read_ties(gds_path, tech=None):
     activ, psd, nwell = region("Activ"), region("pSD"), region("NWell")
     nactiv = (activ - psd) - nwell
     ties = (activ & psd) - nwell
-    reach = ties.minkowski_sum(_circle(limit / layout.dbu)) if not ties.is_empty() else db.Region()
-    far = nactiv - reach
+    far = nactiv - ties.minkowski_sum(_circle(limit / layout.dbu))
     return Ties(top.name, limit, activ.count(), nactiv.area() * layout.dbu ** 2, ties.count(),
                 [polygon.bbox().to_dtype(layout.dbu) for polygon in far.each()])
 
@@ -728,21 +731,8 @@ def tie_lines(found):
 
 
 def ties_main(argv):
-    parser = argparse.ArgumentParser(prog="python -m sadl.check ties",
-                                     description="Holds each part of N+Activ outside NWell in each GDS within "
-                                                 "the kit's LU_b of a substrate tie.")
-    parser.add_argument("gds", nargs="+")
-    parser.add_argument("--kit", default=KIT)
-    args = parser.parse_args(argv)
-    status = 0
-    for gds in args.gds:
-        try:
-            lines, passed = tie_lines(read_ties(gds, Tech(args.kit)))
-        except (CheckError, KitError) as error:
-            lines, passed = [f"ties: {gds}: FAIL: {error}"], False
-        print("\n".join(lines))
-        status = status or (0 if passed else 1)
-    return status
+    return _each_gds(argv, "ties", "Holds each part of N+Activ outside NWell in each GDS within the kit's LU_b "
+                                   "of a substrate tie.", read_ties, tie_lines)
 
 
 def main(argv=None):

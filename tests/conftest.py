@@ -14,12 +14,17 @@ def tech():
     return Tech()
 
 
-@pytest.fixture(scope="session")
-def generator():
-    spec = importlib.util.spec_from_file_location("dac8_layout", ROOT / "designs" / "dac8" / "layout.py")
+def _layout_module(design):
+    """designs/DESIGN/layout.py as a module."""
+    spec = importlib.util.spec_from_file_location(f"{design}_layout", ROOT / "designs" / design / "layout.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="session")
+def generator():
+    return _layout_module("dac8")
 
 
 @pytest.fixture
@@ -36,3 +41,23 @@ def signoff_environment(monkeypatch, tmp_path):
         monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     return setup
+
+
+@pytest.fixture(scope="session")
+def sadl_generator():
+    return _layout_module("sadl")
+
+
+@pytest.fixture
+def garbled_gds(tmp_path):
+    """Three files that are not a readable GDS: noise after a GDS header, a real GDS cut short
+    by 40 bytes, and text."""
+    def make(real):
+        noise = tmp_path / "noise.gds"
+        noise.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
+        cut = tmp_path / "cut.gds"
+        cut.write_bytes(Path(real).read_bytes()[:-40])
+        text = tmp_path / "text.gds"
+        text.write_text("not a layout\n")
+        return noise, cut, text
+    return make

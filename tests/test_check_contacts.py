@@ -135,15 +135,8 @@ def test_missing_gds_fails(tmp_path):
     assert "FAIL: no GDS" in result.stdout
 
 
-def test_garbled_gds_fails(tech, tmp_path):
-    noise = tmp_path / "noise.gds"
-    noise.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    real = _gds(tech, tmp_path / "real.gds", [(0, 0, 0.16, 0.16)])
-    cut = tmp_path / "cut.gds"
-    cut.write_bytes(real.read_bytes()[:-40])
-    text = tmp_path / "text.gds"
-    text.write_text("not a layout\n")
-    for path in (noise, cut, text):
+def test_garbled_gds_fails(tech, tmp_path, garbled_gds):
+    for path in garbled_gds(_gds(tech, tmp_path / "real.gds", [(0, 0, 0.16, 0.16)])):
         with pytest.raises(CheckError, match="not read|top cells"):
             check.read_contacts(path, tech)
         assert _run(path).returncode == 1

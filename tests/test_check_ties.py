@@ -1,7 +1,6 @@
 """The substrate tie check of sadl.check: each part of N+Activ outside NWell within the kit's LU_b
 of a substrate tie."""
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,6 @@ from sadl import check, devices, primitives
 from sadl.check import CheckError
 
 ROOT = Path(__file__).resolve().parents[1]
-GENERATOR = ROOT / "designs" / "sadl" / "layout.py"
 
 
 def _run(*arguments):
@@ -126,15 +124,8 @@ def test_missing_gds_fails(tmp_path):
     assert "FAIL: no GDS" in result.stdout
 
 
-def test_garbled_gds_fails(tech, tmp_path):
-    noise = tmp_path / "noise.gds"
-    noise.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    real = _gds(tech, tmp_path / "real.gds", [(1, 0, 3, 1)], [TIE])
-    cut = tmp_path / "cut.gds"
-    cut.write_bytes(real.read_bytes()[:-40])
-    text = tmp_path / "text.gds"
-    text.write_text("not a layout\n")
-    for path in (noise, cut, text):
+def test_garbled_gds_fails(tech, tmp_path, garbled_gds):
+    for path in garbled_gds(_gds(tech, tmp_path / "real.gds", [(1, 0, 3, 1)], [TIE])):
         with pytest.raises(CheckError, match="not read|top cells"):
             check.read_ties(path, tech)
         assert _run(path).returncode == 1
@@ -146,18 +137,15 @@ def test_unknown_kit_fails(tech, tmp_path):
     assert "FAIL" in result.stdout
 
 
-def test_mirror_row_with_its_left_tie_alone_fails(tech, tmp_path):
+def test_mirror_row_with_its_left_tie_alone_fails(tech, tmp_path, sadl_generator):
     # sadl_mirror's row ends 20.07 um right of its left tie and its top edge is 2.32 um above
     # the tie, so its top right corner is 20.20 um away; the part past LU_b begins where
     # (x + 0.45)^2 + 2.32^2 = 20^2 on the top edge, x = 19.415 um, and ends at 19.62 um
-    spec = importlib.util.spec_from_file_location("sadl_layout", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
     layout = devices.new_layout(tech)
     cell = layout.create_cell("sadl_mirror")
-    placed = primitives.matched_mirror(cell, tech, ratio=(1, 4), w=module.FINGER_W, l=module.FINGER_L,
-                                       pattern="centroid")
-    module._tie(cell, tech, placed, "VSS", "left")
+    placed = primitives.matched_mirror(cell, tech, ratio=(1, 4), w=sadl_generator.FINGER_W,
+                                       l=sadl_generator.FINGER_L, pattern="centroid")
+    sadl_generator._tie(cell, tech, placed, "VSS", "left")
     path = tmp_path / "sadl_mirror.gds"
     devices.write_gds(layout, cell, path)
     (box,) = check.read_ties(path, tech).far

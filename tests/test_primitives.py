@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import subprocess
 import sys
@@ -19,14 +18,6 @@ CELLS = ["sadl_mirror", "sadl_pair_id", "sadl_pair_cc", "sadl_guard", "sadl_arra
 def _generate(*args):
     return subprocess.run([sys.executable, str(GENERATOR), *args], capture_output=True, text=True,
                           cwd=ROOT, timeout=300)
-
-
-@pytest.fixture(scope="module")
-def sadl_generator():
-    spec = importlib.util.spec_from_file_location("sadl_layout", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
